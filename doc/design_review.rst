@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the
+requirements and the plan. They worked cases by hand from the kit's model files and ran no
+simulation. A second reading of the plan added the cases C1 to C6. Each finding below holds for the
+plan, and the plan was changed to the fix shown. No limit was eased. The last column says which test
+or run covers the finding now, and what is still open. Open items are also in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss the termination is 54.5 to 55.7 ohm, and a pad load of about 250 fF leaves 9.9 dB of
+       return loss at 8 GHz.
+     - misses return_loss
+     - Pad load budgeted at ss: ESD 155 fF, pad metal 25 fF, termination and short 10 fF, CTLE input
+       25 fF. A T-coil is the route to the 13 dB stretch.
+     - ``rl`` bench at every corner (schematic). The extracted layout is not drawn yet.
+   * - R2
+     - A calibration short small enough for the pad budget (about 1 kohm) cannot short a live far
+       end, so trim ends tens of mV off without a failure.
+     - blocks the lane
+     - After each search the density must be at most 5 % four codes above and at least 95 % four
+       codes below the result, else trim ends with "input not quiet".
+     - Not built yet: the training logic and its bench are open.
+   * - R3
+     - An error bit sampled once a word on the CMOS clock lands at a different bit position per
+       corner, so the LMS pairs e[n] with the wrong data.
+     - blocks adaptation
+     - Each error stream is sub-sampled by a CML flip-flop at 2 GHz and deserialised by its own 1:8
+       branch.
+     - The sub-samplers and converters are in the transistor lane. The comparison of error bits
+       with their data bits is not built yet (see C4).
+   * - R4
+     - No corner combined low supply with cold, where VBE is largest.
+     - leaves range unchecked
+     - Corner ss_cold; slow-corner rows held at both slow corners; device ratings at both
+       temperature ends.
+     - Every row runs at ss_cold. The ``op`` ratings bench is not built yet.
+   * - R5
+     - Off boost switches leave their capacitors in series with the drain capacitance, so code 0
+       keeps 4.4 to 6.6 dB of peaking.
+     - misses peaking_bottom
+     - The fixed peaking at code 0 is budgeted at 2 dB or less at ss, and the code may switch part
+       of the passive capacitor.
+     - ``ctle`` bench at both slow corners (schematic).
+   * - R6
+     - The flight time of the long channel made a lane run 400 to 600 UI.
+     - misses the 30-minute aim
+     - Transient benches use the channel fit with its bulk delay cut to 1 ns; the lane runs about
+       300 UI.
+     - CI wall time in the README.
+   * - R7
+     - The slicer budget took one-sided terms from a two-sided eye.
+     - costs margin
+     - Budget per half eye, with a design target of 3 mV residual offset and 60 mV of eye at ss.
+     - The model's voltage budget is not built yet.
+   * - R8
+     - The clock phase came from a model without a clock path, and 25 to 35 ps of buffer delay moved
+       the sampling point to the eye's edge.
+     - misses prbs rows
+     - The delay from the clock pins to the sampling instant is measured at the corner and the lane
+       bench sets the phase with it.
+     - ``lane`` bench prints the phase it used.
+   * - R9
+     - ``vtt`` = vcc - 0.8 V forward-biases the CTLE input collectors at ff.
+     - costs margin
+     - ``vtt`` from a VBE replica; forward VBC checked at the slow corners.
+     - See C6 for the replacement rule. The ``op`` ratings bench is not built yet.
