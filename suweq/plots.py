@@ -1,0 +1,45 @@
+"""Figures for the documentation"""
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import channel  # noqa: E402
+
+
+def loss_plot(path):
+    """Insertion loss of both channels at full length, 10 MHz to 25 GHz."""
+    frequency = np.linspace(10e6, 25e9, 1000)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+
+    # Draw curves and 8 GHz targets
+    for name, colour in (("short", "tab:blue"), ("long", "tab:red")):
+        model = channel.channel(name)
+        spec = model.spec
+        loss = 20 * np.log10(np.abs(model.s21(frequency, "full")))
+        axes.plot(frequency / 1e9, loss, color=colour, lw=1.4,
+                  label=f"{name}: {spec.length:g} m, {spec.loss_db:g} dB target")
+        axes.plot(channel.REFERENCE_FREQUENCY / 1e9, -spec.loss_db, "o", color=colour, ms=5,
+                  mfc="none")
+        if model.notch_frequency:
+            axes.annotate(f"via stub, 1/(4 td) = {model.notch_frequency / 1e9:.1f} GHz",
+                          (model.notch_frequency / 1e9, -52), xytext=(-6, 0),
+                          textcoords="offset points", ha="right", va="center", fontsize=7,
+                          color=colour)
+
+    # Label axes
+    axes.axvline(8, color="grey", lw=0.6, ls="--")
+    axes.set_xlim(0, frequency[-1] / 1e9)
+    axes.set_ylim(-60, 2)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("|S21| (dB)")
+    axes.set_title("Channel insertion loss, one side in the odd mode (model)", fontsize=9)
+    axes.grid(True, lw=0.3, alpha=0.6)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
