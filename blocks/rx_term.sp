@@ -1,0 +1,30 @@
+* Input termination
+.subckt rx_term inp inn vtt cal_short vcc vdd vss
+* terminate, 14 ohm of each side in the contact heads
+xrp inp vtt vss rppd w=5u l=0.694u b=0  $ 50 ohm at tt
+xrn inn vtt vss rppd w=5u l=0.694u b=0
+
+* vtt replica
+* vtt is one replica VBE plus 0.64 to 0.74 V above ground, which is what the CTLE tails and
+* input swing need. A level of vcc - VBE - 0.2 V would leave the tails under 0.3 V of VDS
+* at full swing at ss_cold.
+xr1 vcc vtt vss rppd w=1u l=13u b=0  $ 0.3 mA replica
+xqr vtt vtt er vss npn13G2 Nx=1
+xr2 er vss vss rppd w=1u l=9.4u b=0  $ ratio sets vtt 1.48 V at ss_cold
+xcd vtt vss cap_cmim w=36u l=36u  $ 2 pF sets the common-mode corner near 50 MHz
+
+* calibration short
+* Use a thick-oxide pMOS with its well on vtt, which gets the whole of vtt as gate drive and
+* no body effect. An nMOS would get under 1 V above the pads and stay off at ss.
+xinp cal_n cal_short vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinn cal_n cal_short vss vss sg13_lv_nmos w=0.5u l=0.13u
+xls cal_n gate vcc vdd vss level_up
+xsh inp gate inn vtt sg13_hv_pmos w=10u l=0.45u  $ 1.1 to 1.5 kohm on, 9 fF a side off with wiring
+
+* wire loads
+cwp inp vss 3f
+cwn inn vss 3f
+cwvtt vtt vss 10f
+cwg gate vss 2f
+cwcal cal_n vss 1f
+.ends rx_term
