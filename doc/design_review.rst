@@ -77,3 +77,51 @@ Findings
      - costs margin
      - ``vtt`` from a VBE replica; forward VBC checked at the slow corners.
      - See C6 for the replacement rule. The ``op`` ratings bench is not built yet.
+   * - C1
+     - Each of the ten 1:8 branches divides the 2 GHz clock itself, so at power-up each byte can be
+       framed in any of eight phases, and the 128-bit word is scrambled while every row passes.
+     - scrambles the word
+     - One divider shared by all ten branches makes the load strobe and the 250 and 125 MHz clocks.
+     - The shared divider is in the first cut of the branch. A bench with two branches started in
+       different states is not built yet.
+   * - C2
+     - The demux outputs change just after the 2 GHz edge that also clocks the branches, so a branch
+       that captures on the rising edge takes the old or the new bit by corner and fan-out.
+     - errors in the assembled receiver
+     - The branches capture on the falling edge of the converted 2 GHz clock. The lane bench loads the
+       clock converter with ten branches and captures the eight converter outputs on the clock edge
+       farthest from every data transition, and prints that margin.
+     - ``lane`` bench (capture edge and margin). The branch's own capture inside the lane is not
+       compared yet.
+   * - C3
+     - Trim needs an idle far end and adaptation a live one, and nothing links the two, so
+       adaptation can run on noise and report a trained lane with a useless h1.
+     - false "trained" status
+     - After trim the sequencer waits in a ready-for-data state until the host sets a start bit, and
+       adaptation fails when the data level stays below a stated minimum.
+     - Not built yet: the training logic is open.
+   * - C4
+     - If the 2 GHz clock chain slows at ss, the error sub-sampler takes the next error decision
+       while every data bit stays right, and LMS pairs errors with the wrong data.
+     - wrong adaptation
+     - A run of both halves with error thresholds at zero and a large known input must show each
+       converted error bit equal to the data bit at its stated position, at every corner.
+     - Not built yet. The error sub-samplers were checked at four corners with emulated decisions
+       only.
+   * - C5
+     - A far end sending 1010 during trim gives each half a constant +A or -A, so trim settles A off
+       in opposite directions and both density checks pass.
+     - wrong trim
+     - Trim also ends "input not quiet" when the mean even and odd trims differ by more than the
+       mismatch bound, and the logic bench gets a 1010 far end.
+     - Not built yet: the training logic is open.
+   * - C6
+     - With ``vtt`` = vcc - VBE - 0.2 V the CTLE emitters sit near 0.4 V at ss_cold, so the current
+       sources below them saturate.
+     - misses headroom at ss_cold
+     - ``vtt`` is referenced to ground through a VBE replica (one VBE plus 0.64 to 0.74 V), and the
+       CTLE tails are sg13_lv nMOS.
+     - Headroom run of the front end at ss_cold and ff with full input swing: forward VBC of the
+       input pair 0.18 V at most behind the long channel, tail VDS 0.42 V or more. A short channel
+       overdrives the pair above code 4 at ss_cold (0.37 V at code 6), so that mode is limited to
+       code 4.

@@ -121,13 +121,32 @@ class LosslessLine:
 
 @dataclass
 class OpenStub:
+    """Open via stub as a lumped L-C ladder, since ngspice's T element stalls on an 11 ps open line."""
+
     delay: float
     impedance: float
     resistance: float
+    sections: int = 8
+
+    def _section(self, frequency):
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        inductance = self.impedance * self.delay / self.sections
+        capacitance = self.delay / self.impedance / self.sections
+        series = 1j * omega * inductance
+        shunt = 1j * omega * capacitance
+        one, zero = np.ones_like(series), np.zeros_like(series)
+        return np.einsum("ijf,jkf->ikf", np.array([[one, series], [zero, one]]),
+                         np.array([[one, zero], [shunt, one]]))
 
     def admittance(self, frequency):
-        tangent = np.tan(2 * np.pi * np.asarray(frequency, dtype=float) * self.delay)
-        return 1j * tangent / (self.impedance + 1j * self.resistance * tangent)
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        chain = np.broadcast_to(np.eye(2, dtype=complex)[:, :, None], (2, 2, frequency.size)).copy()
+        section = self._section(frequency)
+        for _ in range(self.sections):
+            chain = np.einsum("ijf,jkf->ikf", chain, section)
+        # Open end: the input admittance of the ladder is C/A, seen through the series resistance
+        ladder = chain[1, 0] / chain[0, 0]
+        return ladder / (1 + self.resistance * ladder)
 
     def abcd(self, frequency):
         y = self.admittance(frequency)
@@ -139,8 +158,11 @@ class OpenStub:
         if self.resistance > 0:
             tap = f"{name}_tap"
             lines.append(f"r{name} {node} {tap} {self.resistance:.6g}")
-        lines.append(f"t{name} {tap} {ground} {name}_end {ground} z0={self.impedance:.6g} "
-                     f"td={self.delay:.6g}")
+        inductance = self.impedance * self.delay / self.sections
+        capacitance = self.delay / self.impedance / self.sections
+        for k in range(self.sections):
+            lines.append(f"l{name}_{k} {tap if k == 0 else f'{name}_{k}'} {name}_{k + 1} {inductance:.6g}")
+            lines.append(f"c{name}_{k} {name}_{k + 1} {ground} {capacitance:.6g}")
         return lines
 
 
