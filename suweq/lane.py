@@ -161,7 +161,7 @@ def pulse_deck(corner, form, boost):
         channel_pair(form, "tx", "pad"),
         front_end(codes, boost),
         nodesets,
-        f".tran 0.5p {stop:.4e}",
+        f".tran 1p {stop:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -1,0 +1,169 @@
+"""Known-answer tests of the lane bench's measurements"""
+
+import re
+
+import numpy as np
+import pytest
+
+from suweq import lane, measure, prbs
+
+UI = lane.UI
+STEP = 1e-12
+
+
+def square(t, period, phase, low=0.0, high=1.2, edge=30e-12):
+    """CMOS clock with finite edges, rising at phase + k * period."""
+    where = np.mod(t - phase, period)
+    rise = np.clip(where / edge, 0, 1)
+    fall = np.clip((where - period / 2) / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def cmos_stream(t, bits, period, phase, high=1.2, edge=30e-12):
+    """CMOS bit stream whose bit m occupies [phase + m * period, phase + (m + 1) * period)."""
+    index = np.floor((t - phase) / period).astype(int)
+    level = bits[np.clip(index, 0, len(bits) - 1)].astype(float)
+    previous = bits[np.clip(index - 1, 0, len(bits) - 1)].astype(float)
+    ramp = np.clip((t - phase - index * period) / edge, 0, 1)
+    return high * (previous + (level - previous) * ramp)
+
+
+def converter_outputs(serial, data_phase, clock_phase, words=40):
+    """Eight converter outputs and the converted 2 GHz clock for a serial stream."""
+    period = lane.WORD_PERIOD
+    t = np.arange(0, words * period, STEP)
+    data = {"time": t, "v(ck2g)": square(t, period, clock_phase)}
+    for k in range(8):
+        data[f"v(d{k})"] = cmos_stream(t, serial[k::8][:words], period, data_phase)
+    return data
+
+
+def test_capture_on_the_edge_away_from_the_data():
+    serial = np.resize(prbs.prbs7(127), 8 * 40)
+    data = converter_outputs(serial, data_phase=100e-12, clock_phase=0.0)
+    times, edge, margin = lane.capture_times(data, 1.2)
+    assert edge == "falling"
+    assert margin == pytest.approx(150e-12, abs=3e-12)   # crossings at 265 ps (clock) and 115 ps (data)
+    assert np.allclose(np.mod(times, lane.WORD_PERIOD), 265e-12, atol=3e-12)
+
+
+def test_capture_picks_rising_in_the_other_order():
+    serial = np.resize(prbs.prbs7(127), 8 * 40)
+    data = converter_outputs(serial, data_phase=330e-12, clock_phase=0.0)
+    _, edge, margin = lane.capture_times(data, 1.2)
+    assert edge == "rising"
+    assert margin == pytest.approx(170e-12, abs=3e-12)   # 515 ps against 345 ps
+
+
+def test_compare_bits_clean_and_with_a_flip():
+    sent = prbs.prbs7(127)
+    serial = np.resize(np.roll(sent, -11), 8 * 40)
+    data = converter_outputs(serial, data_phase=100e-12, clock_phase=0.0)
+    result, edge, _ = lane.compare_bits(data, sent, 1.2)
+    assert edge == "falling"
+    assert result.bit_errors == 0
+    assert result.bits_compared >= 127
+
+    # Flip one bit of stream 3 in word 20
+    flipped = serial.copy()
+    flipped[8 * 20 + 3] ^= 1
+    data = converter_outputs(flipped, data_phase=100e-12, clock_phase=0.0)
+    result, _, _ = lane.compare_bits(data, sent, 1.2)
+    assert result.bit_errors == 1
+
+
+def test_compare_bits_catches_swapped_outputs():
+    sent = prbs.prbs7(127)
+    serial = np.resize(sent, 8 * 40)
+    data = converter_outputs(serial, data_phase=100e-12, clock_phase=0.0)
+    data["v(d1)"], data["v(d2)"] = data["v(d2)"], data["v(d1)"]
+    result, _, _ = lane.compare_bits(data, sent, 1.2)
+    assert result.bit_errors > 20
+
+
+def test_stuck_output_fails():
+    serial = np.resize(prbs.prbs7(127), 8 * 40)
+    data = converter_outputs(serial, data_phase=100e-12, clock_phase=0.0)
+    data["v(d4)"] = np.full_like(data["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        lane.capture_times(data, 1.2)
+
+
+def latch_inputs(amplitude, h1, lag, samples=200, swap=False):
+    """Both halves' +h1 and -h1 latch inputs for y[n] = A d[n] + h1 d[n-1], referred to +-h1."""
+    sent = prbs.prbs7(127)
+    bits = np.resize(np.roll(sent, -lag), 2 * samples + 4)
+    d = 2.0 * bits - 1
+    y = amplitude * d + h1 * np.concatenate(([d[0]], d[:-1]))
+    t = np.arange(-UI, (2 * samples + 2) * UI, 0.5e-12)
+
+    # Raised-cosine transitions between bit centres at n * UI
+    position = t / UI
+    index = np.clip(np.floor(position).astype(int), 0, len(y) - 2)
+    fraction = np.clip(position - index, 0, 1)
+    weight = 0.5 - 0.5 * np.cos(np.pi * fraction)
+    wave = y[index] + (y[index + 1] - y[index]) * weight
+    plus, minus = wave - h1, wave + h1
+    if swap:
+        plus, minus = minus, plus
+    clock = np.sin(2 * np.pi * t / lane.CLOCK_PERIOD)
+    return sent, {"time": t, "cke": clock, "cko": -clock, "even_hp": plus, "even_hn": minus,
+                  "odd_hp": plus, "odd_hn": minus}
+
+
+def test_half_eye_known_height():
+    sent, data = latch_inputs(0.1, 0.06, lag=5)
+    eye = lane.half_eye(data, "even", sent, start=2 * UI)
+    assert eye.height == pytest.approx(0.2, rel=0.02)
+    assert abs(eye.centre_offset) < 0.05 * UI
+    odd = lane.half_eye(data, "odd", sent, start=2 * UI)
+    assert odd.height == pytest.approx(0.2, rel=0.02)
+
+
+def test_half_eye_scales_with_the_signal():
+    sent, data = latch_inputs(0.2, 0.12, lag=9)
+    eye = lane.half_eye(data, "even", sent, start=2 * UI)
+    assert eye.height == pytest.approx(0.4, rel=0.02)
+
+
+def test_half_eye_with_swapped_latches_is_closed():
+    sent, data = latch_inputs(0.1, 0.06, lag=5, swap=True)
+    eye = lane.half_eye(data, "even", sent, start=2 * UI)
+    assert eye.height < 0
+
+
+def test_tied_codes():
+    assert lane.tied("", -14) == "vdd vdd vdd vdd vss vss vdd vss"
+    assert lane.tied("", 63) == "vss vss vdd vdd vdd vdd vdd vdd"
+    assert lane.tied("b", 15, 4) == "vdd vdd vdd vdd"
+    assert lane.tied("b", 2, 4) == "vss vss vdd vss"
+
+
+def test_dac_codes_round_and_clip():
+    class Cursor:
+        h0, h1 = 0.2, -0.045
+
+    codes = lane.dac_codes({"input": Cursor, "lsb": 2.5e-3})
+    assert codes["even"] == {"hp": -18, "hn": 18, "dl": 62}
+    Cursor.h0 = 2.0
+    assert lane.dac_codes({"input": Cursor, "lsb": 2.5e-3})["odd"]["dl"] == 127
+
+
+def test_clock_delay_lines_up_with_the_cursor():
+    data = {"latch_cursor": lane.PULSE_START + 1.2345e-9, "clk_delay": 11e-12}
+    delay = lane.clock_delay_for(data, lane.LANE_START)
+    assert 0 <= delay < lane.CLOCK_PERIOD
+    cursor = data["latch_cursor"] - lane.PULSE_START + lane.LANE_START
+    edge_at_pins = delay + 7.5e-12 + data["clk_delay"]
+    assert np.mod(edge_at_pins - cursor + 1e-15, lane.CLOCK_PERIOD) == pytest.approx(0, abs=1e-14)
+
+
+def test_transmitter_rests_at_the_midpoint():
+    text = lane.transmitter("tx", [1, 1, 0, 1], start=0.2e-9)
+    points = [float(word) for word in re.search(r"vtxp txsp 0 pwl\(([^)]*)\)", text)[1].split()]
+    times, volts = points[0::2], points[1::2]
+    assert volts[0] == 0.0
+    assert max(volts) == pytest.approx(0.4) and min(volts) == pytest.approx(-0.4)
+    assert times[1] == pytest.approx(0.2e-9) and times[2] == pytest.approx(0.2e-9 + lane.TX_EDGE)
+    negative = [float(word) for word in re.search(r"vtxn txsn 0 pwl\(([^)]*)\)", text)[1].split()]
+    assert negative[1::2] == [-v for v in volts]

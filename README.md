@@ -39,3 +39,51 @@ limits in `signoff/suweq.limits.toml`. That file is a locked copy and is never e
 project's benches, cells and faults are in `signoff/suweq.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items
 in `signoff/pending`, which `make check` prints.
+
+## Blocks
+
+Every leaf block is one SPICE subcircuit in `blocks/`, with the reason for each size beside the
+device. `dfe_half`, `demux_1to4` and `lane` only instantiate leaves. CML cells use two levels:
+D-level data (high at `vcc`, 0.3 V single-ended swing) and C-level clocks one emitter-follower VBE
+lower. Every tail is an sg13_lv nMOS mirrored from `vbn`, which the `bias` block makes from a
+250 µA reference.
+
+| block | function | ports besides supplies |
+|---|---|---|
+| `esd_pad` | kit 2 kV ESD diodes (150 fF at the pad bias) and 25 fF of pad metal | `pad` |
+| `rx_term` | 50 Ω rppd a side to `vtt`, ground-referenced VBE replica for `vtt`, thick-oxide calibration short | `inp inn vtt cal_short` |
+| `level_up` | 1.2 V to 2.5 V control shifter with no static current | `a y` |
+| `ctle` | RC high-pass, degenerated npn13G2 pair, folded active-inductor load, 4-bit boost bank | `inp inn outp outn b3..b0 vbn` |
+| `slicer` | degenerated summer with the DAC's load nodes, then a CML latch | `inp inn clkp clkn qp qn thrp thrn vbn` |
+| `slicer_dac` | 8-bit sign-magnitude current DAC into the summer load, two's-complement code | `c7..c0 thrp thrn vbn` |
+| `cml_mux` | 2:1 selector of the ±h1 decisions | `ap an bp bn selp seln yp yn vbn` |
+| `sel_follower` | emitter followers that drive the other half's select | `dp dn qp qn vbn` |
+| `cml_latch` | hold, retime, demux, divider and sub-sampler latch | `dp dn clkp clkn qp qn vbn` |
+| `clk_buf` | 8 GHz input termination, buffer and follower tree | `clkinp clkinn ckep cken ckop ckon ckdp ckdn vbn` |
+| `cml_div2` | static ÷2 with quadrature C-level outputs and D-level slave outputs | `clkp clkn ip in qp qn sp sn vbn` |
+| `demux_1to2` | master-slave and master-slave-master flip-flops | `dp dn clkp clkn q0p q0n q1p q1n vbn` |
+| `cml2cmos` | follower, divider and two sg13_lv amplifiers to a 1.2 V CMOS output | `inp inn out vbn` |
+| `bias` | mirror reference | `iref vbn` |
+
+The lane's eight converter outputs `d0` to `d7` carry serial bits 8m to 8m + 7 (the even half's
+1:4 outputs on even positions, the odd half's on odd positions), `err0` and `err1` carry each
+half's error bit 4m, and `ck2g` is the converted 2 GHz clock.
+
+## Benches
+
+| bench | kind | what it runs |
+|---|---|---|
+| `lane` | command `python3 -m suweq.lane` | front-end pulse response and PDA, DAC and clock-delay runs, then the whole transistor lane with PRBS7 over the long channel |
+| `ctle` | AC deck, post `suweq.measure peaking` | gain from the pads to the CTLE output at codes 15 and 0 |
+| `rl` | AC deck, post `suweq.measure rl` | differential input impedance at the pads, codes 0 and 15 |
+
+The lane bench takes its DAC codes from a peak-distortion pass over the pulse response at the
+slicer input (front end and both DFE halves in transistors, clocks held), so the +h1 and -h1
+slicers get thresholds of ±h1 and the error slicer gets h0 + h1. The clock phase puts the slicers'
+sampling edge on the latch-input pulse's best PDA phase, with the measured delay of the clock
+buffer included. The transmitter sends PRBS7 at 16 GBd, 800 mVppd into a matched load, with 50 Ω
+and 150 fF a side and 20 ps edges, through the long channel with its bulk delay cut to 1 ns and
+100 nF of coupling a side. The 8 GHz clock (300 mVppd into 50 Ω, 15 ps edges) and the 250 µA bias
+reference come through their own source impedances. After 5 ns, the eight converter outputs are
+captured on the edge of the converted 2 GHz clock that lies farthest from every data transition,
+interleaved in serial order and compared with the bits sent at the best single lag.
