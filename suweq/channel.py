@@ -279,7 +279,13 @@ class Channel:
 
     @property
     def notch_frequency(self):
-        return 1 / (4 * self.spec.stub_delay) if self.spec.stub_delay > 0 else None
+        """Deepest local minimum of |S21| from 10 to 40 GHz, near 1/(4 td) of the stub."""
+        if self.spec.stub_delay <= 0:
+            return None
+        frequency = np.linspace(10e9, 40e9, 3001)
+        magnitude = np.abs(self.s21(frequency, "full"))
+        inner = np.nonzero((magnitude[1:-1] < magnitude[:-2]) & (magnitude[1:-1] < magnitude[2:]))[0] + 1
+        return float(frequency[inner[np.argmin(magnitude[inner])]]) if inner.size else None
 
     def line_delay(self, form):
         if form == "full":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, measure, pda, prbs
+from . import channel, measure, pda, plots, prbs
 from .spice import Corner, SpiceError, values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -292,8 +292,8 @@ def compare_bits(data, sent, vdd):
     return result, edge, margin
 
 
-def half_eye(data, half, sent, start):
-    """Eye at the selected latch input of one half, referred to its threshold."""
+def half_windows(data, half, sent, start):
+    """Selected latch input of one half around each sampling edge, with the bit sent at each."""
     t = data["time"]
     clock = data["cke" if half == "even" else "cko"]
     closing = measure._crossings(t, clock, 0.0)
@@ -314,8 +314,13 @@ def half_eye(data, half, sent, start):
         if best is None or agree > best[0]:
             best = (agree, index, previous)
     _, index, previous = best
-    windows = measure.select_by_previous(plus, minus, previous)
-    return measure.eye_at_latch(None, windows, times, sent[index], UI)
+    return measure.select_by_previous(plus, minus, previous), sent[index], times
+
+
+def half_eye(data, half, sent, start):
+    """Eye at the selected latch input of one half, referred to its threshold."""
+    windows, bits, times = half_windows(data, half, sent, start)
+    return measure.eye_at_latch(None, windows, times, bits, UI)
 
 
 def energy_per_bit(data, vcc, vdd):
@@ -365,6 +370,8 @@ def main(argv=None):
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
     eyes = [half_eye(lane, half, sent, CAPTURE_START) for half in HALVES]
+    plots.eye_plot(corner.folder / "eye.png", {half: half_windows(lane, half, sent, CAPTURE_START)[:2]
+                                               for half in HALVES}, UI, corner.name)
     worst = measure.worst_eye(eyes)
     print(f"eye_height_mv = {worst.height * 1e3:.2f}")
     print(f"eye_width_ui = {worst.width_ui:.3f}")

@@ -25,7 +25,7 @@ def loss_plot(path):
         axes.plot(channel.REFERENCE_FREQUENCY / 1e9, -spec.loss_db, "o", color=colour, ms=5,
                   mfc="none")
         if model.notch_frequency:
-            axes.annotate(f"via stub, 1/(4 td) = {model.notch_frequency / 1e9:.1f} GHz",
+            axes.annotate(f"via stub notch {model.notch_frequency / 1e9:.1f} GHz",
                           (model.notch_frequency / 1e9, -52), xytext=(-6, 0),
                           textcoords="offset points", ha="right", va="center", fontsize=7,
                           color=colour)
@@ -39,6 +39,26 @@ def loss_plot(path):
     axes.set_title("Channel insertion loss, one side in the odd mode (model)", fontsize=9)
     axes.grid(True, lw=0.3, alpha=0.6)
     axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
+def eye_plot(path, halves, ui, corner):
+    """Selected latch input of each half around its sampling edge, coloured by the bit sent."""
+    figure, axes = plt.subplots(1, len(halves), figsize=(6, 2.8), dpi=100, sharey=True)
+    for axis, (half, (windows, bits)) in zip(np.atleast_1d(axes), halves.items()):
+        offsets = np.linspace(-ui / 2, ui / 2, windows.shape[1]) * 1e12
+        for row, bit in zip(windows, bits):
+            axis.plot(offsets, row * 1e3, color="tab:red" if bit else "tab:blue", lw=0.4, alpha=0.5)
+        axis.axhline(0, color="black", lw=0.6)
+        axis.axvline(0, color="grey", lw=0.6, ls="--")
+        axis.set_title(f"{half} half", fontsize=8)
+        axis.set_xlabel("time from sampling edge (ps)", fontsize=8)
+        axis.grid(True, lw=0.3, alpha=0.6)
+    np.atleast_1d(axes)[0].set_ylabel("latch input re threshold (mV)", fontsize=8)
+    figure.suptitle(f"Lane eye at the selected latch input, {corner} (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
