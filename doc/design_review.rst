@@ -81,9 +81,12 @@ Findings
      - Each of the ten 1:8 branches divides the 2 GHz clock itself, so at power-up each byte can be
        framed in any of eight phases, and the 128-bit word is scrambled while every row passes.
      - scrambles the word
-     - One divider shared by all ten branches makes the load strobe and the 250 and 125 MHz clocks.
-     - The shared divider is in the first cut of the branch. A bench with two branches started in
-       different states is not built yet.
+     - One divider shared by all ten branches, with a reset released synchronously to the 2 GHz
+       clock, makes the load strobe and the 250 and 125 MHz clocks, so every branch frames its byte
+       alike.
+     - With one divider there is no second divider to start apart. A framing run of the branch at
+       tt from three divider start states (one of them outside the count) gave the same word
+       boundary after reset. Without reset the boundary moves, but alike in every branch.
    * - C2
      - The demux outputs change just after the 2 GHz edge that also clocks the branches, so a branch
        that captures on the rising edge takes the old or the new bit by corner and fan-out.

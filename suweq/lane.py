@@ -198,7 +198,7 @@ def block_data(corner, form, boost):
     dac = values(corner.run_deck(ROOT / "benches/char/slicer_dac.sp"), "dac_lsb_mv", "summer_gain")
     clock = values(corner.run_deck(ROOT / "benches/char/clk_delay.sp"), "clk_delay_ps")
     return {
-        "input": input_pda, "latch": latch_pda, "latch_cursor": latch_cursor,
+        "input": input_pda, "latch": latch_pda, "latch_cursor": latch_cursor, "latch_pulse": (grid, at_latch),
         "lsb": dac["dac_lsb_mv"] * 1e-3, "summer_gain": dac["summer_gain"],
         "clk_delay": clock["clk_delay_ps"] * 1e-12,
     }
@@ -210,6 +210,25 @@ def dac_codes(data):
     step = lambda volts: int(np.clip(round(volts / lsb), -128, 127))
     half = {"hp": step(h1), "hn": step(-h1), "dl": step(h0 + h1)}
     return {"even": dict(half), "odd": dict(half)}
+
+
+def model_eye(t, pulse, sent, thresholds, phases=65):
+    """Eye the model predicts at the selected latch input for a repeated pattern.
+
+    The pulse response is superposed with the bits sent (+-1), and the latch that the previous bit
+    selects subtracts its threshold (thresholds[0] after a one, thresholds[1] after a zero). The
+    height is the best over one UI of sampling phase around the pulse peak.
+    """
+    sent = np.asarray(sent)
+    symbols = 2.0 * sent - 1
+    previous = np.roll(sent, 1)
+    best = -np.inf
+    for phase in np.linspace(-UI / 2, UI / 2, phases):
+        index, values = pda.cursors(t, pulse, UI, phase)
+        level = sum(value * np.roll(symbols, k) for k, value in zip(index, values))
+        selected = level - np.where(previous == 1, thresholds[0], thresholds[1])
+        best = max(best, selected[sent == 1].min() - selected[sent == 0].max())
+    return float(best)
 
 
 def clock_delay_for(data, lane_start):
@@ -323,11 +342,17 @@ def half_eye(data, half, sent, start):
     return measure.eye_at_latch(None, windows, times, bits, UI)
 
 
-def energy_per_bit(data, vcc, vdd):
+def lane_power(data, vcc, vdd):
+    """Mean power from both supplies after the capture starts, plus the bias reference from vcc."""
     t = data["time"]
     late = t >= CAPTURE_START
     power = vcc * data["icc"][late] + vdd * data["idd"][late]
-    return float(np.trapezoid(power, t[late]) / (t[late][-1] - t[late][0])) / 16e9
+    return float(np.trapezoid(power, t[late]) / (t[late][-1] - t[late][0])) + vcc * 250e-6
+
+
+def energy_per_bit(lane_watts, branch_watts, branches=10):
+    """Lane run plus every 1:8 branch, over 16 Gb/s."""
+    return (lane_watts + branches * branch_watts) / 16e9
 
 
 def main(argv=None):
@@ -374,10 +399,18 @@ def main(argv=None):
                                                for half in HALVES}, UI, corner.name)
     worst = measure.worst_eye(eyes)
     print(f"eye_height_mv = {worst.height * 1e3:.2f}")
+    step = data["lsb"] * data["summer_gain"]
+    predicted = model_eye(*data["latch_pulse"], sent, (codes["even"]["hp"] * step, codes["even"]["hn"] * step))
+    print(f"model_eye_mv = {predicted * 1e3:.2f}")
+    print(f"model_agreement_pct = {100 * abs(predicted - worst.height) / abs(worst.height):.2f}")
     print(f"eye_width_ui = {worst.width_ui:.3f}")
     for half, eye in zip(HALVES, eyes):
         print(f"eye_centre_{half}_ps = {eye.centre_offset * 1e12:.2f}")
-    print(f"lane_power_mw = {energy_per_bit(lane, vcc, vdd) * 16e9 * 1e3:.1f}")
+    branch = values(corner.run_deck(ROOT / "benches/branch.sp"), "branch_power_uw")["branch_power_uw"] * 1e-6
+    watts = lane_power(lane, vcc, vdd)
+    print(f"lane_power_mw = {watts * 1e3:.1f}")
+    print(f"branch_power_uw = {branch * 1e6:.1f}")
+    print(f"energy_pj_per_bit = {energy_per_bit(watts, branch) * 1e12:.2f}")
     return 0
 
 

@@ -167,3 +167,38 @@ def test_transmitter_rests_at_the_midpoint():
     assert times[1] == pytest.approx(0.2e-9) and times[2] == pytest.approx(0.2e-9 + lane.TX_EDGE)
     negative = [float(word) for word in re.search(r"vtxn txsn 0 pwl\(([^)]*)\)", text)[1].split()]
     assert negative[1::2] == [-v for v in volts]
+
+
+def test_energy_counts_ten_branches():
+    assert lane.energy_per_bit(0.28, 0.0007) == pytest.approx((0.28 + 0.007) / 16e9)
+    assert lane.energy_per_bit(0.28, 0.0007) * 1e12 == pytest.approx(17.94, abs=0.01)
+
+
+def test_lane_power_averages_after_capture_start():
+    t = np.linspace(0, 10e-9, 10001)
+    icc = np.where(t < lane.CAPTURE_START, 1.0, 0.1)
+    data = {"time": t, "icc": icc, "idd": np.full_like(t, 0.01)}
+    watts = lane.lane_power(data, 2.5, 1.2)
+    assert watts == pytest.approx(2.5 * 0.1 + 1.2 * 0.01 + 2.5 * 250e-6, rel=1e-3)
+
+
+def triangle_pulse(cursors, step=0.5e-12):
+    """Piecewise-linear pulse through the given cursors, one UI apart, peak at 1 ns."""
+    t = np.arange(0, 2e-9, step)
+    values = [0.0, *cursors, 0.0]
+    knots = 1e-9 + (np.arange(len(values)) - 2) * UI
+    return t, np.interp(t, knots, values, left=0.0, right=0.0)
+
+
+def test_model_eye_known_answer():
+    sent = prbs.prbs7(127)
+    t, pulse = triangle_pulse([0.01, 0.1, 0.03])
+    assert lane.model_eye(t, pulse, sent, (0.03, -0.03)) == pytest.approx(0.18, rel=0.01)
+    t, pulse = triangle_pulse([0.02, 0.2, 0.06])
+    assert lane.model_eye(t, pulse, sent, (0.06, -0.06)) == pytest.approx(0.36, rel=0.01)
+
+
+def test_model_eye_with_swapped_thresholds():
+    sent = prbs.prbs7(127)
+    t, pulse = triangle_pulse([0.01, 0.1, 0.03])
+    assert lane.model_eye(t, pulse, sent, (-0.03, 0.03)) == pytest.approx(0.06, rel=0.02)

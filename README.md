@@ -87,3 +87,21 @@ and 150 fF a side and 20 ps edges, through the long channel with its bulk delay 
 reference come through their own source impedances. After 5 ns, the eight converter outputs are
 captured on the edge of the converted 2 GHz clock that lies farthest from every data transition,
 interleaved in serial order and compared with the bits sent at the best single lag.
+
+## Results
+
+Every figure below comes from a schematic simulation in ngspice 45 with the kit's models, estimated
+wire loads and junction areas. Nothing is drawn or extracted yet. "Model" rows are peak-distortion
+figures computed from a transistor pulse response. A short run proves no low error rate: the lane
+compares 192 bits a corner, and ngspice's devices are silent in transient, so no noise or jitter
+is simulated.
+
+RESULTS_TABLE
+
+Open rows and parts are listed in `signoff/pending`, which `make check` prints at the end.
+
+## Documents
+
+- `doc/design_review.rst`: the design review's findings, their fixes and what covers each.
+- `doc/design_notes.rst`: design failures met while building the blocks, with cause and fix.
+- `doc/img/`: channel loss (model) and the lane's eye at tt (schematic).
