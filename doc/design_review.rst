@@ -25,7 +25,8 @@ Findings
      - misses return_loss
      - Pad load budgeted at ss: ESD 155 fF, pad metal 25 fF, termination and short 10 fF, CTLE input
        25 fF. A T-coil is the route to the 13 dB stretch.
-     - ``rl`` bench at every corner (schematic). The extracted layout is not drawn yet.
+     - ``rl`` bench at every corner (schematic): 11.72 dB worst, at ss. The layout is not drawn
+       yet, so no extracted figure exists.
    * - R2
      - A calibration short small enough for the pad budget (about 1 kohm) cannot short a live far
        end, so trim ends tens of mV off without a failure.
@@ -53,25 +54,27 @@ Findings
      - misses peaking_bottom
      - The fixed peaking at code 0 is budgeted at 2 dB or less at ss, and the code may switch part
        of the passive capacitor.
-     - ``ctle`` bench at both slow corners (schematic).
+     - ``ctle`` bench at both slow corners (schematic): 1.09 dB at code 0 and 13.04 dB at code 15
+       at ss.
    * - R6
      - The flight time of the long channel made a lane run 400 to 600 UI.
      - misses the 30-minute aim
      - Transient benches use the channel fit with its bulk delay cut to 1 ns; the lane runs about
        300 UI.
-     - CI wall time in the README.
+     - The lane runs 272 UI. The whole CI run took 19 minutes on 8 cores.
    * - R7
      - The slicer budget took one-sided terms from a two-sided eye.
      - costs margin
      - Budget per half eye, with a design target of 3 mV residual offset and 60 mV of eye at ss.
-     - The model's voltage budget is not built yet.
+     - The model's voltage budget is not built yet. The offset bench is open.
    * - R8
      - The clock phase came from a model without a clock path, and 25 to 35 ps of buffer delay moved
        the sampling point to the eye's edge.
      - misses prbs rows
      - The delay from the clock pins to the sampling instant is measured at the corner and the lane
        bench sets the phase with it.
-     - ``lane`` bench prints the phase it used.
+     - ``lane`` bench prints the phase it used and the eye centre it found: within 4 ps of the
+       sampling edge at every corner.
    * - R9
      - ``vtt`` = vcc - 0.8 V forward-biases the CTLE input collectors at ff.
      - costs margin

@@ -96,7 +96,49 @@ figures computed from a transistor pulse response. A short run proves no low err
 compares 192 bits a corner, and ngspice's devices are silent in transient, so no noise or jitter
 is simulated.
 
-RESULTS_TABLE
+The lane figures come from the `lane` bench of the CI run of `make check` on a clean clone
+(`signoff run`, 4 corners side by side on 8 cores, 19 minutes of wall time and 100 CPU-minutes in all
+for the whole CI run). Each lane run simulates 272 UI; its bits are compared from 5 ns on.
+
+| figure (lane bench, schematic) | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at the 8 converter outputs | 0 | 0 | 0 | 0 | 0 |
+| bits compared after settling | ≥ 127 | 192 | 192 | 192 | 192 |
+| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 284.4 | 230.3 | 302.5 | 317.6 |
+| eye width at the selected latch input (UI) | ≥ 0.30 at ss, ss_cold | 0.761 | 0.684 | 0.704 | 0.798 |
+| eye centre against the sampling edge, even / odd (ps) | | 3.6 / 4.0 | 2.5 / 2.8 | 3.0 / 3.3 | 2.1 / 2.3 |
+| model eye for the same pattern (mV) | | 283.6 | 234.2 | 292.8 | 307.4 |
+| model against transistors (%) | ≤ 20 | 0.3 | 1.7 | 3.2 | 3.2 |
+| energy per bit, lane run plus ten branches (pJ) | ≤ 20 at tt | 18.17 | 16.21 | 15.91 | 20.38 |
+| lane power without branches (mW) | | 283.6 | 253.0 | 248.2 | 317.9 |
+| clock source phase used (ps) | | 116.6 | 120.2 | 119.1 | 113.1 |
+| clock delay to the slicer clock pins (ps) | | 9.9 | 12.4 | 11.0 | 8.0 |
+| capture margin on the falling 2 GHz edge (ps) | | 227.0 | 222.3 | 231.4 | 226.9 |
+| h0 / h1 at the slicer input (mV) | | 248.8 / −44.8 | 247.0 / −9.3 | 283.9 / −48.6 | 230.9 / −50.4 |
+| DAC codes +h1 / −h1 / dLev | | −14 / 14 / 63 | −4 / 4 / 95 | −18 / 18 / 86 | −13 / 13 / 47 |
+
+The energy row is held at tt only, as the specification sets it; at ff the same count gives
+20.38 pJ. The model eye superposes the latch-input pulse response of the same corner with the
+PRBS7 bits sent and the DAC thresholds, so it is a linear prediction of the transistor eye.
+
+| figure (other benches, same CI run, schematic unless stated) | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| peak-distortion eye, long channel, code 15 (model, mV) | ≥ 30 at ss, ss_cold | 348.4 | 290.8 | 365.4 | 354.1 |
+| peak-distortion eye, short channel, code 2 (model, mV) | ≥ 30 at ss, ss_cold | 533.2 | 551.1 | 586.2 | 496.0 |
+| CTLE peaking at 8 GHz, code 15 (dB) | ≥ 11 at ss, ss_cold | 14.87 * | 13.04 | 15.06 | 15.18 * |
+| CTLE peaking at 8 GHz, code 0 (dB) | ≤ 3 at ss, ss_cold | 1.09 * | 1.09 | 1.09 | 1.07 * |
+| return loss at the pad, 0.1 to 8 GHz, worse code (dB) | ≥ 10 | 12.31 | 11.72 | 11.98 | 12.75 |
+| stretch: the same (dB) | ≥ 13, gates nothing | missed | missed | missed | missed |
+| 1:8 branch bit errors of 80 | 0 | 0 | 0 | 0 | 0 |
+| 1:8 branch power with a tenth of the divider (µW) | | 713 | 626 | 629 | 808 |
+
+\* The `ctle` bench runs where its rows apply (ss and ss_cold). The tt and ff peaking come from a
+run of the same deck by hand with the same corner models, outside the CI run.
+
+The peak-distortion figures come from a transient pulse through the channel's transient form and
+the transistor front end with both DFE halves loaded and their clocks held. The model's channel
+forms agree within 0.01 dB of |S21| up to 25 GHz, so the shortened form stands in for the full
+length there.
 
 Open rows and parts are listed in `signoff/pending`, which `make check` prints at the end.
 
