@@ -171,18 +171,24 @@ def read_wrdata(path, names=None):
 
 # Waveform helpers
 
+def _samples(axis, values, what, axis_name, value_name):
+    """A 1-D increasing, finite axis and values of the same length."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values)
+    if axis.ndim != 1 or values.shape != axis.shape:
+        raise MeasureError(f"{what}: {axis_name} and {value_name} must be 1-D arrays of one length")
+    if axis.size < 2:
+        raise MeasureError(f"{what}: fewer than two {axis_name} points")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what}: non-finite {axis_name} or {value_name}")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError(f"{what}: {axis_name} does not increase")
+    return axis, values
+
+
 def _waveform(t, v, what):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape:
-        raise MeasureError(f"{what}: time and voltage must be 1-D arrays of one length")
-    if t.size < 2:
-        raise MeasureError(f"{what}: fewer than two time points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError(f"{what}: non-finite time or voltage")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError(f"{what}: time does not increase")
-    return t, v
+    t, v = _samples(t, v, what, "time", "voltage")
+    return t, v.astype(float)
 
 
 def _bits(values, what):
@@ -460,17 +466,7 @@ def worst_eye(eyes):
 # Frequency responses
 
 def _response(freq, values, what):
-    freq = np.asarray(freq, dtype=float)
-    values = np.asarray(values)
-    if freq.ndim != 1 or values.shape != freq.shape:
-        raise MeasureError(f"{what}: frequency and values must be 1-D arrays of one length")
-    if freq.size < 2:
-        raise MeasureError(f"{what}: fewer than two frequency points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
-        raise MeasureError(f"{what}: non-finite frequency or value")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError(f"{what}: frequency does not increase")
-    return freq, values
+    return _samples(freq, values, what, "frequency", "value")
 
 
 def return_loss_db(freq, z_or_s11, f_lo, f_hi, kind="z", z0=100.0):
