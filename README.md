@@ -1,8 +1,9 @@
 # suweq
 
-suweq is a 16 GBd NRZ receiver lane in IHP SG13G2. It takes one differential lane from two pads to
-eight 2 Gb/s CMOS streams, and later to a 128-bit word at 125 MHz, for a link between accelerator
-cards over a 4 dB board trace or a 16 dB twinax cable (loss at 8 GHz). The analog path is npn13G2
+suweq is a 16 GBd NRZ receiver lane in IHP SG13G2 for a link between accelerator cards over a
+4 dB board trace or a 16 dB twinax cable (loss at 8 GHz). It takes one differential lane from two
+pads to eight 2 Gb/s CMOS streams, and ten sg13_lv 1:8 branches deserialise those and the two error
+streams for the logic, which will make a 128-bit word at 125 MHz. The logic is not built yet. The analog path is npn13G2
 CML on `vcc` (2.5 V) and sg13_lv CMOS on `vdd` (1.2 V), both ±5 %, from −20 to 105 °C.
 
 ```
@@ -10,6 +11,7 @@ CML on `vcc` (2.5 V) and sg13_lv CMOS on `vdd` (1.2 V), both ±5 %, from −20 t
  (800 mVppd, 50 Ω,   (AC-coupled,  (boost)   │           sel ◄── hold (odd)
   150 fF pad)         100 nF/side)           └─ odd:  slicer +h1, −h1, dLev ─ mux ─ hold ─ 1:4 demux ─ 4 × cml2cmos
  error: each dLev slicer ─ hold ─ 2 GHz sub-sampling flip-flop ─ cml2cmos
+ each converter output ─ sg13_lv 1:8 branch (one shared ÷8 makes the load strobe, 250 and 125 MHz)
  clk 8 GHz ─ clock buffer ─ slicers, holds ─ ÷2 (4 GHz) ─ ÷2 (2 GHz) ─ demux, sub-samplers, cml2cmos clock
 ```
 
@@ -64,6 +66,9 @@ lower. Every tail is an sg13_lv nMOS mirrored from `vbn`, which the `bias` block
 | `demux_1to2` | master-slave and master-slave-master flip-flops | `dp dn clkp clkn q0p q0n q1p q1n vbn` |
 | `cml2cmos` | follower, divider and two sg13_lv amplifiers to a 1.2 V CMOS output | `inp inn out vbn` |
 | `bias` | mirror reference | `iref vbn` |
+| `cmos_1to8` | 1:8 branch: shift register on the falling edge of `clk2g`, byte register loaded once a word | `d clk2g ld q7..q0` |
+| `cmos_div8` | the one ÷8 shared by all ten branches, with a reset released on `clk2g` | `clk2g rst_n ld clk250 clk125` |
+| `cmos_*` | CMOS cells of the branch (inverter, NOR, AOI, mux, flip-flops, clock gate) | |
 
 The lane's eight converter outputs `d0` to `d7` carry serial bits 8m to 8m + 7 (the even half's
 1:4 outputs on even positions, the odd half's on odd positions), `err0` and `err1` carry each
@@ -76,6 +81,8 @@ half's error bit 4m, and `ck2g` is the converted 2 GHz clock.
 | `lane` | command `python3 -m suweq.lane` | front-end pulse response and PDA, DAC and clock-delay runs, then the whole transistor lane with PRBS7 over the long channel |
 | `ctle` | AC deck, post `suweq.measure peaking` | gain from the pads to the CTLE output at codes 15 and 0 |
 | `rl` | AC deck, post `suweq.measure rl` | differential input impedance at the pads, codes 0 and 15 |
+| `model` | command `python3 -m suweq.lane --model-only` | the lane bench's block runs and peak-distortion pass, for both channels |
+| `branch` | transient deck | one 1:8 branch and the shared divider with PRBS7 at 2 Gb/s, nine more branches as their input capacitance |
 
 The lane bench takes its DAC codes from a peak-distortion pass over the pulse response at the
 slicer input (front end and both DFE halves in transistors, clocks held), so the +h1 and -h1
