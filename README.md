@@ -103,9 +103,10 @@ figures computed from a transistor pulse response. A short run proves no low err
 compares 192 bits a corner, and ngspice's devices are silent in transient, so no noise or jitter
 is simulated.
 
-The lane figures come from the `lane` bench of the CI run of `make check` on a clean clone
-(`signoff run`, 4 corners side by side on 8 cores, 19 minutes of wall time and 100 CPU-minutes in all
-for the whole CI run). Each lane run simulates 272 UI; its bits are compared from 5 ns on.
+The lane figures come from the `lane` bench of the CI run (`.ci/run`, which runs `make check`) on a
+clean clone of commit 415bd8f. `signoff run` ran the four corners side by side on 8 cores, and the
+whole CI run took 19.4 minutes of wall time and 104 CPU-minutes. It ended `SIGNOFF OPEN`, with every
+failure on the pending list. Each lane run simulates 272 UI; its bits are compared from 5 ns on.
 
 | figure (lane bench, schematic) | limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
