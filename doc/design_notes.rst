@@ -98,3 +98,34 @@ slicer clocks at DC and leaves the dividers out. An ngspice deck in batch mode w
 line and a ``.control`` block that runs it simulates twice, so each control block ends with
 ``quit``. At ngspice's default precision two time points 1e-18 s apart print as equal, so the
 benches write 12 digits.
+
+The first transistor lane at tt decided almost every bit as a one. The transmitter's PWL began at
+the first bit's level, so the 100 nF coupling capacitors charged to it and kept half the swing as
+a differential offset (about 0.2 V at the summer outputs) for the whole run. The transmitter now
+rests at its midpoint until the pattern starts. The pulse run, whose baseline is a long zero,
+rests at the zero level.
+
+DFE loop bench
+--------------
+
+The first ``dfe`` bench fed data that settled well before the clock edge, so the slicers decided
+while tracking and the printed loop delay (11 to 13 ps) was only the hold latch's clock-to-Q and
+the follower, not slicer, mux and hold in series. At ff, fixed codes put the threshold past the
+bench's h1 and the measure missed its event. A stress run showed that a small input after a full
+opposite bit needs 25 to 40 ps of setup before the edge. The bench is not registered until it
+forces the slicer to regenerate after the edge; the lane bench sets its phase from the latch-input
+pulse and finds the eye centre within 4 ps of the sampling edge at every corner.
+
+1:8 branch
+----------
+
+A binary counter as the divide-by-8 missed counts at 2 GHz, because clock-to-Q was about 190 ps at
+tt and the next-state logic pushed the path past 500 ps. It is a self-correcting Johnson counter
+with one gate between flip-flops. A byte register reloaded through muxes failed setup at ss (11
+errors in 80 bits), since retime flip-flop, select line and two transmission gates took the whole
+500 ps cycle. The byte register is now clocked once a word through a clock gate, which also cut
+the branch from 1047 to 713 uW at tt. The load strobe first came 430 to 540 ps after its clock
+edge and fired one edge late at ss, which moved the framing with the corner. It is decoded one
+state early and launched from a falling-edge flip-flop on the 2 GHz clock itself. The clock gate's
+enable first had only 36 ps of margin at ss_cold, and a NOR gate in place of latch, inverter and
+NAND gives it 120 ps.

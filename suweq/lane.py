@@ -16,15 +16,9 @@ CLOCK_PERIOD = 2 * UI
 TX_SWING = 0.4          # per side, open circuit: 1.6 Vppd behind 50 ohm, 800 mVppd matched
 TX_EDGE = 20e-12        # 0-100 % ramp of the bench transmitter
 PULSE_START = 1.0e-9
-LANE_BITS = 300
-SETTLE_BITS = 40        # serial bits skipped after the first arrivals
 SERIAL_ORDER = list(range(8))   # d0..d7 carry serial bits 8m + k
 BOOST_LONG = 15
 BOOST_SHORT = 2          # low enough that the unattenuated short channel keeps VBC <= 0.3 V
-
-FRONT_END = ["esd_pad", "rx_term", "ctle", "slicer", "slicer_dac", "cml_latch", "cml_mux", "bias",
-             "level_up"]
-
 
 def transmitter(name, bits, start, rest=0.0, edge=TX_EDGE, swing=TX_SWING):
     """Differential PWL transmitter with 50 ohm and 150 fF of pad per side.
@@ -67,10 +61,10 @@ def tied(prefix, code, bits=8):
     return " ".join("vdd" if value >> (bits - 1 - k) & 1 else "vss" for k in range(bits))
 
 
-def nodesets():
+def nodesets(halves):
     """Start the DAC cascode emitters near their bias, where the operating point search finds them."""
-    return "\n".join(f".nodeset v({HALVES[half]}.{dac}.casp)=1 v({HALVES[half]}.{dac}.casn)=1 "
-                     f"v({HALVES[half]}.{dac}.dump)=1" for half in ("even", "odd") for dac in ("xdp", "xdn", "xdl"))
+    return "\n".join(f".nodeset v({half}.{dac}.casp)=1 v({half}.{dac}.casn)=1 v({half}.{dac}.dump)=1"
+                     for half in halves for dac in ("xdp", "xdn", "xdl"))
 
 
 def supplies():
@@ -153,14 +147,12 @@ def pulse_deck(corner, form, boost):
     bits = np.zeros(int(stop / UI) + 2, dtype=int)
     bits[int(round(PULSE_START / UI))] = 1
     codes = {half: {"hp": 0, "hn": 0, "dl": 0} for half in HALVES}
-    nodesets = "\n".join(f".nodeset v({half}.{dac}.casp)=1 v({half}.{dac}.casn)=1 v({half}.{dac}.dump)=1"
-                          for half in FRONT_HALVES.values() for dac in ("xdp", "xdn", "xdl"))
     body = "\n".join([
         supplies(),
         transmitter("tx", bits, 0.0, rest=-TX_SWING),
         channel_pair(form, "tx", "pad"),
         front_end(codes, boost),
-        nodesets,
+        nodesets(FRONT_HALVES.values()),
         f".tran 1p {stop:.4e}",
         ".control",
         "set wr_singlescale",
@@ -256,7 +248,7 @@ def lane_deck(corner, form, codes, delay, bits):
         channel_pair(form, "tx", "pad"),
         clock_source(0.15, delay),
         lane_instance(codes, BOOST_LONG),
-        nodesets(),
+        nodesets(HALVES.values()),
         output_loads(),
         f".tran 2p {LANE_STOP:.4e}",
         ".control",
@@ -336,10 +328,14 @@ def half_windows(data, half, sent, start):
     return measure.select_by_previous(plus, minus, previous), sent[index], times
 
 
+def window_eye(windows, bits, times):
+    """Eye of selected latch-input windows, referred to the threshold."""
+    return measure.eye_at_latch(None, windows, times, bits, UI)
+
+
 def half_eye(data, half, sent, start):
     """Eye at the selected latch input of one half, referred to its threshold."""
-    windows, bits, times = half_windows(data, half, sent, start)
-    return measure.eye_at_latch(None, windows, times, bits, UI)
+    return window_eye(*half_windows(data, half, sent, start))
 
 
 def lane_power(data, vcc, vdd):
@@ -394,9 +390,9 @@ def main(argv=None):
     print(f"capture_margin_ps = {margin * 1e12:.1f}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
-    eyes = [half_eye(lane, half, sent, CAPTURE_START) for half in HALVES]
-    plots.eye_plot(corner.folder / "eye.png", {half: half_windows(lane, half, sent, CAPTURE_START)[:2]
-                                               for half in HALVES}, UI, corner.name)
+    windows = {half: half_windows(lane, half, sent, CAPTURE_START) for half in HALVES}
+    eyes = [window_eye(*found) for found in windows.values()]
+    plots.eye_plot(corner.folder / "eye.png", {half: found[:2] for half, found in windows.items()}, UI, corner.name)
     worst = measure.worst_eye(eyes)
     print(f"eye_height_mv = {worst.height * 1e3:.2f}")
     step = data["lsb"] * data["summer_gain"]

@@ -52,7 +52,6 @@ class Corner:
             raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
         return text
 
-
     def run_deck(self, path):
         """Run a bench deck with this corner's blocks in place of the leaf cells it includes."""
         path = Path(path)
