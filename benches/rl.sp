@@ -29,6 +29,11 @@ xctle padp padn outp outn b3 b2 b1 b0 vbn vcc vdd 0 ctle
 cloadp outp 0 78f
 cloadn outn 0 78f
 
+* spare pad at the pad bias, for its capacitance
+epadbias padbias 0 vtt 0 1
+vpadtest padtest padbias dc 0 ac 1
+xpadt padtest vcc 0 esd_pad
+
 * boost code
 vb3 b3 0 {vdd*floor(code/8)}
 vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -53,6 +58,11 @@ reset
 ac dec 40 100e6 8e9
 let zdiff = (v(padp) - v(padn)) / (-i(vport))
 let zdiff_top = ac1.zdiff_top
+
+* pad capacitance, ESD and metal, at 100 MHz and 8 GHz
+let pad_ff = imag(-i(vpadtest))/(2*pi*frequency)*1e15
+meas ac pad_cap_ff find pad_ff at=100e6
+meas ac pad_cap_8g_ff find pad_ff at=8e9
 
 wrdata rl_zdiff.data zdiff zdiff_top
 .endc

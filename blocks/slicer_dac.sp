@@ -13,6 +13,7 @@ xqd vcc vcb dump vss npn13G2 Nx=1  $ takes the unused current
 * keepers hold the idle cascode emitter inside the lv rating
 xkp casp vbn vss vss sg13_lv_nmos w=1.1u l=4u m=1
 xkn casn vbn vss vss sg13_lv_nmos w=1.1u l=4u m=1
+xkd dump vbn vss vss sg13_lv_nmos w=1.1u l=4u m=1  $ at code -128 the dump carries nothing and its emitter rose to 1.38 V at ff
 
 * complementary gates
 xip0 cb0 c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -35,60 +36,62 @@ xin7 cb7 c7 vss vss sg13_lv_nmos w=0.15u l=0.13u
 * magnitude cells, sign-steered
 * A positive code sends its bits to thrp. A negative code sends the inverted bits and one
 * extra unit to thrn, which is its magnitude, so the unused current goes to the dump.
-xc0 s0 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=1  $ unit near 5 uA, 2.5 mV at the input at ss; long gate for matching
-xa0 pos0 cb7 s0 vss sg13_lv_nmos w=0.3u l=0.13u
-xb0 neg0 c7 s0 vss sg13_lv_nmos w=0.3u l=0.13u
-xp0 casp c0 pos0 vss sg13_lv_nmos w=0.3u l=0.13u
-xd0 dump cb0 pos0 vss sg13_lv_nmos w=0.3u l=0.13u
-xn0 casn cb0 neg0 vss sg13_lv_nmos w=0.3u l=0.13u
-xe0 dump c0 neg0 vss sg13_lv_nmos w=0.3u l=0.13u
-xc1 s1 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=2
-xa1 pos1 cb7 s1 vss sg13_lv_nmos w=0.3u l=0.13u
-xb1 neg1 c7 s1 vss sg13_lv_nmos w=0.3u l=0.13u
-xp1 casp c1 pos1 vss sg13_lv_nmos w=0.3u l=0.13u
-xd1 dump cb1 pos1 vss sg13_lv_nmos w=0.3u l=0.13u
-xn1 casn cb1 neg1 vss sg13_lv_nmos w=0.3u l=0.13u
-xe1 dump c1 neg1 vss sg13_lv_nmos w=0.3u l=0.13u
-xc2 s2 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=4
-xa2 pos2 cb7 s2 vss sg13_lv_nmos w=0.3u l=0.13u
-xb2 neg2 c7 s2 vss sg13_lv_nmos w=0.3u l=0.13u
-xp2 casp c2 pos2 vss sg13_lv_nmos w=0.3u l=0.13u
-xd2 dump cb2 pos2 vss sg13_lv_nmos w=0.3u l=0.13u
-xn2 casn cb2 neg2 vss sg13_lv_nmos w=0.3u l=0.13u
-xe2 dump c2 neg2 vss sg13_lv_nmos w=0.3u l=0.13u
-xc3 s3 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=8
-xa3 pos3 cb7 s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xb3 neg3 c7 s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xp3 casp c3 pos3 vss sg13_lv_nmos w=0.3u l=0.13u
-xd3 dump cb3 pos3 vss sg13_lv_nmos w=0.3u l=0.13u
-xn3 casn cb3 neg3 vss sg13_lv_nmos w=0.3u l=0.13u
-xe3 dump c3 neg3 vss sg13_lv_nmos w=0.3u l=0.13u
-xc4 s4 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=16
-xa4 pos4 cb7 s4 vss sg13_lv_nmos w=0.6u l=0.13u
-xb4 neg4 c7 s4 vss sg13_lv_nmos w=0.6u l=0.13u
-xp4 casp c4 pos4 vss sg13_lv_nmos w=0.6u l=0.13u
-xd4 dump cb4 pos4 vss sg13_lv_nmos w=0.6u l=0.13u
-xn4 casn cb4 neg4 vss sg13_lv_nmos w=0.6u l=0.13u
-xe4 dump c4 neg4 vss sg13_lv_nmos w=0.6u l=0.13u
-xc5 s5 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=32
-xa5 pos5 cb7 s5 vss sg13_lv_nmos w=1.2u l=0.13u
-xb5 neg5 c7 s5 vss sg13_lv_nmos w=1.2u l=0.13u
-xp5 casp c5 pos5 vss sg13_lv_nmos w=1.2u l=0.13u
-xd5 dump cb5 pos5 vss sg13_lv_nmos w=1.2u l=0.13u
-xn5 casn cb5 neg5 vss sg13_lv_nmos w=1.2u l=0.13u
-xe5 dump c5 neg5 vss sg13_lv_nmos w=1.2u l=0.13u
-xc6 s6 vbn vss vss sg13_lv_nmos w=1.1u l=4u m=64
-xa6 pos6 cb7 s6 vss sg13_lv_nmos w=2.4u l=0.13u
-xb6 neg6 c7 s6 vss sg13_lv_nmos w=2.4u l=0.13u
-xp6 casp c6 pos6 vss sg13_lv_nmos w=2.4u l=0.13u
-xd6 dump cb6 pos6 vss sg13_lv_nmos w=2.4u l=0.13u
-xn6 casn cb6 neg6 vss sg13_lv_nmos w=2.4u l=0.13u
-xe6 dump c6 neg6 vss sg13_lv_nmos w=2.4u l=0.13u
+* Each bit is m copies of one unit cell and one set of unit switches, so every cell sees the
+* same switch drop and drain voltage and the bits stay in ratio at every corner.
+xc0 s0 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=1  $ unit near 4 uA in saturation, 2.5 mV at the input at ss; long gate for matching
+xa0 pos0 cb7 s0 vss sg13_lv_nmos w=0.3u l=0.13u m=1  $ unit switch, leaves every cell at least 0.36 V of drain at ss
+xb0 neg0 c7 s0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xp0 casp c0 pos0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xd0 dump cb0 pos0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xn0 casn cb0 neg0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xe0 dump c0 neg0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xc1 s1 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=2
+xa1 pos1 cb7 s1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xb1 neg1 c7 s1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xp1 casp c1 pos1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xd1 dump cb1 pos1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xn1 casn cb1 neg1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xe1 dump c1 neg1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xc2 s2 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=4
+xa2 pos2 cb7 s2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xb2 neg2 c7 s2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xp2 casp c2 pos2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xd2 dump cb2 pos2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xn2 casn cb2 neg2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xe2 dump c2 neg2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xc3 s3 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=8
+xa3 pos3 cb7 s3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xb3 neg3 c7 s3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xp3 casp c3 pos3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xd3 dump cb3 pos3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xn3 casn cb3 neg3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xe3 dump c3 neg3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xc4 s4 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=16
+xa4 pos4 cb7 s4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xb4 neg4 c7 s4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xp4 casp c4 pos4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xd4 dump cb4 pos4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xn4 casn cb4 neg4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xe4 dump c4 neg4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xc5 s5 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=32
+xa5 pos5 cb7 s5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xb5 neg5 c7 s5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xp5 casp c5 pos5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xd5 dump cb5 pos5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xn5 casn cb5 neg5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xe5 dump c5 neg5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xc6 s6 vbn vss vss sg13_lv_nmos w=0.47u l=4u m=64
+xa6 pos6 cb7 s6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
+xb6 neg6 c7 s6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
+xp6 casp c6 pos6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
+xd6 dump cb6 pos6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
+xn6 casn cb6 neg6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
+xe6 dump c6 neg6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
 
 * extra unit for negative codes
-xcx sx vbn vss vss sg13_lv_nmos w=1.1u l=4u m=1
-xnx casn c7 sx vss sg13_lv_nmos w=0.3u l=0.13u
-xdx dump cb7 sx vss sg13_lv_nmos w=0.3u l=0.13u
+xcx sx vbn vss vss sg13_lv_nmos w=0.47u l=4u m=1
+xnx casn c7 sx vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xdx dump cb7 sx vss sg13_lv_nmos w=0.3u l=0.13u m=1
 
 * wire loads
 cwthrp thrp vss 3f

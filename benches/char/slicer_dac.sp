@@ -49,7 +49,7 @@ xd4 one zero zero zero zero zero zero zero t4p t4n vbn vcc vdd 0 slicer_dac
 .nodeset v(xd2.casp)=1 v(xd2.casn)=1 v(xd2.dump)=1 v(xd3.casp)=1 v(xd3.casn)=1 v(xd3.dump)=1
 .nodeset v(xd4.casp)=1 v(xd4.casn)=1 v(xd4.dump)=1
 
-.dc vid -0.6 0.6 2m
+.dc vid -0.8 0.8 2m
 
 * thresholds, input-referred
 .meas dc vth_zero when par('v(t0p)-v(t0n)')=0
