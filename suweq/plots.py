@@ -63,3 +63,47 @@ def eye_plot(path, halves, ui, corner):
     figure.savefig(path, dpi=100)
     plt.close(figure)
     return path
+
+
+def training_trace(path, trace, title):
+    """The six DAC codes against time from reset, as the logic drove them."""
+    from .decisions import SLICERS
+
+    if not trace:
+        raise ValueError("the training trace is empty")
+    times = np.array([point[0] for point in trace])
+    codes = np.array([point[1] for point in trace])
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+
+    # Draw one line per slicer
+    for index, name in enumerate(SLICERS):
+        axes.step(times, codes[:, index], where="post", lw=1.0, label=name)
+
+    # Label axes
+    axes.set_xlabel("time from reset (us)")
+    axes.set_ylabel("DAC code")
+    axes.set_ylim(-135, 135)
+    axes.set_title(f"Training trace, {title}", fontsize=9)
+    axes.grid(True, lw=0.3, alpha=0.6)
+    axes.legend(fontsize=7, ncol=3, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
+def bathtub_plot(path, phases, log_rates, ui, title):
+    """Estimated bit-error rate against sampling phase, with the 1e-12 line."""
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(np.asarray(phases) / ui, log_rates, color="tab:red", lw=1.4)
+    axes.axhline(-12, color="grey", lw=0.6, ls="--")
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_ylim(max(-40, float(np.min(log_rates)) - 1), 0)
+    axes.set_xlabel("sampling phase from the best peak-distortion phase (UI)")
+    axes.set_ylabel("log10 BER (estimate)")
+    axes.set_title(f"Bathtub, {title} (model)", fontsize=9)
+    axes.grid(True, lw=0.3, alpha=0.6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
