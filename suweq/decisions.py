@@ -1,0 +1,295 @@
+"""Latch-decision model of the lane"""
+
+import json
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import prbs
+
+SLICERS = ("even_hp", "even_hn", "even_dl", "odd_hp", "odd_hn", "odd_dl")
+
+# Serial bit 8m + P whose error sign err0 and err1 of word m carry. The errpath bench (schematic,
+# all four corners) finds one 2 GHz period less latency in the error path than in the data
+# demultiplexers, so the signs belong to the first two bits of the next word.
+ERROR_POSITIONS = (8, 9)
+
+
+@dataclass
+class LaneParams:
+    """Block data of one corner, every voltage referred to the slicer input (CTLE output)."""
+
+    corner: str
+    channel: str                    # "long" or "short"
+    ui: float                       # s
+    main: int                       # index of h0 in every cursor list
+    cursors: dict                   # boost code (0..15) -> h[k] in V, one symbol of +1 through channel and front end
+    short_cursors: list             # h[k] in V with cal_short asserted, boost code of the mode
+    lsb: float                      # DAC step, V
+    offsets: list                   # systematic offsets of SLICERS, V (decision is x + offset > code * lsb)
+    noise_rms: float                # V
+    sensitivity: float              # V, least input a latch resolves in one UI
+    error_positions: tuple = ERROR_POSITIONS    # P of err0 and err1, serial bit 8m + P of word m
+    notes: dict = field(default_factory=dict)   # where each figure came from
+
+
+CHUNK = 64
+LOOKAHEAD = 8                   # bits of the next chunk that an error position of 8..15 reaches
+DAC_MIN = -128
+DAC_MAX = 127
+PATTERNS = ("idle", "prbs7", "prbs31", "1010")
+
+
+class ModelError(ValueError):
+    pass
+
+
+def params_from_dict(values):
+    """A LaneParams from its JSON form; cursor keys may be strings."""
+    try:
+        cursors = {int(code): [float(v) for v in h] for code, h in values["cursors"].items()}
+        params = LaneParams(
+            corner=str(values["corner"]), channel=str(values["channel"]), ui=float(values["ui"]),
+            main=int(values["main"]), cursors=cursors,
+            short_cursors=[float(v) for v in values["short_cursors"]], lsb=float(values["lsb"]),
+            offsets=[float(v) for v in values["offsets"]], noise_rms=float(values["noise_rms"]),
+            sensitivity=float(values["sensitivity"]),
+            error_positions=tuple(int(p) for p in values.get("error_positions", ERROR_POSITIONS)),
+            notes=dict(values.get("notes", {})))
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"lane parameters are incomplete or garbled: {error!r}") from None
+    check_params(params)
+    return params
+
+
+def check_params(params):
+    """Reject parameters that the model can't step."""
+    if params.lsb <= 0 or params.noise_rms < 0 or params.sensitivity < 0:
+        raise ModelError("lsb must be positive, noise and sensitivity non-negative")
+    if len(params.offsets) != len(SLICERS):
+        raise ModelError(f"{len(params.offsets)} offsets given for {len(SLICERS)} slicers")
+    if not params.cursors:
+        raise ModelError("no cursors")
+    for h in list(params.cursors.values()) + [params.short_cursors]:
+        if not 0 <= params.main < len(h) - 1:
+            raise ModelError(f"main cursor {params.main} and h1 must lie inside {len(h)} cursors")
+    check_positions(params.error_positions)
+
+
+def check_positions(positions):
+    """Error positions must be (even, odd), each from 0 to 15."""
+    try:
+        first, second = (int(p) for p in positions)
+    except (TypeError, ValueError):
+        raise ModelError(f"error positions {positions!r} are not two integers") from None
+    if first % 2 != 0 or second % 2 != 1 or not (0 <= first <= 15 and 0 <= second <= 15):
+        raise ModelError(f"error positions {tuple(positions)} must be (even, odd), each from 0 to 15")
+    return first, second
+
+
+def load_params(path):
+    """Both channels of a JSON snapshot: {"long": LaneParams, "short": LaneParams}."""
+    try:
+        text = json.loads(open(path).read())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    missing = [name for name in ("long", "short") if name not in text]
+    if missing:
+        raise ModelError(f"{path}: no {' or '.join(missing)} channel")
+    return {name: params_from_dict(text[name]) for name in ("long", "short")}
+
+
+def pack_data(bits):
+    """64 serial bits (oldest first) to the data word: data[8k + j] = serial bit 8j + k."""
+    bits = _chunk(bits)
+    word = 0
+    for k in range(8):
+        for j in range(8):
+            word |= int(bits[8 * j + k]) << (8 * k + j)
+    return word
+
+
+def unpack_data(word):
+    """The data word back to 64 serial bits."""
+    if not 0 <= int(word) < (1 << CHUNK):
+        raise ModelError(f"data word {word!r} is not 64 bits")
+    bits = np.zeros(CHUNK, dtype=np.uint8)
+    for k in range(8):
+        for j in range(8):
+            bits[8 * j + k] = (int(word) >> (8 * k + j)) & 1
+    return bits
+
+
+def error_keys(positions=ERROR_POSITIONS):
+    """Serial bits of a chunk, counted from its first, whose error signs err carries: (h, j) -> n."""
+    positions = check_positions(positions)
+    return {(h, j): 8 * j + positions[h] for h in range(2) for j in range(8)}
+
+
+def pack_errors(error_bits, positions=ERROR_POSITIONS):
+    """Error signs by serial bit to err[15:0]: err[8h + j] is the sign of bit 8j + positions[h].
+
+    error_bits is indexed by serial bit from the chunk's first and reaches into the next chunk
+    for positions of 8 and above. A sign that is missing or not 0 or 1 raises.
+    """
+    word = 0
+    for (h, j), n in error_keys(positions).items():
+        try:
+            sign = int(error_bits[n])
+        except (IndexError, KeyError, TypeError, ValueError):
+            raise ModelError(f"no error sign for serial bit {n}") from None
+        if sign not in (0, 1):
+            raise ModelError(f"error sign {sign} of serial bit {n} is not 0 or 1")
+        word |= sign << (8 * h + j)
+    return word
+
+
+def unpack_errors(word, positions=ERROR_POSITIONS):
+    """err[15:0] back to {serial bit: sign}."""
+    if not 0 <= int(word) < (1 << 16):
+        raise ModelError(f"error word {word!r} is not 16 bits")
+    return {n: (int(word) >> (8 * h + j)) & 1 for (h, j), n in error_keys(positions).items()}
+
+
+def _chunk(bits):
+    bits = np.asarray(bits)
+    if bits.shape != (CHUNK,) or not np.isin(bits, (0, 1)).all():
+        raise ModelError(f"a chunk is 64 bits of 0 or 1, got shape {bits.shape}")
+    return bits.astype(np.uint8)
+
+
+class Lane:
+    """The lane's slicers one clk250 cycle (64 serial bits) at a time."""
+
+    def __init__(self, params, seed=1, pattern="idle", amplitude=1.0, planted=None, prbs_seed=0x7F):
+        check_params(params)
+        self.params = params
+        self.random = np.random.default_rng(seed)
+        self.offsets = np.array(params.offsets, dtype=float)
+        for name, volts in (planted or {}).items():
+            self.offsets[SLICERS.index(name)] += volts
+        self.codes = [0] * len(SLICERS)
+        self.boost = max(params.cursors)
+        self.cal_short = True
+        self.previous = 0
+        self.prbs_seed = prbs_seed
+        longest = max(len(h) for h in list(params.cursors.values()) + [params.short_cursors])
+        self.past = np.zeros(longest)
+        self.ahead = np.zeros(0)
+        self.ahead_bits = np.zeros(0, dtype=np.uint8)
+        self.noise_ahead = np.zeros(0)
+        self.set_pattern(pattern, amplitude)
+        self.last_x = self.last_bits = self.last_sent = None
+        self.last_errors = {}
+
+    def set_pattern(self, pattern, amplitude=None):
+        """Change the far end from the next symbol not yet drawn."""
+        if pattern not in PATTERNS:
+            raise ModelError(f"unknown far-end pattern {pattern!r}")
+        self.pattern = pattern
+        if amplitude is not None:
+            self.amplitude = float(amplitude)
+        self.register = self.prbs_seed
+        self.drawn = 0
+
+    def set_codes(self, codes):
+        if len(codes) != len(SLICERS):
+            raise ModelError(f"{len(codes)} codes for {len(SLICERS)} slicers")
+        for code in codes:
+            if not DAC_MIN <= int(code) <= DAC_MAX:
+                raise ModelError(f"DAC code {code} outside {DAC_MIN}..{DAC_MAX}")
+        self.codes = [int(code) for code in codes]
+
+    def cursors(self):
+        if self.cal_short:
+            return np.array(self.params.short_cursors, dtype=float)
+        if self.boost not in self.params.cursors:
+            raise ModelError(f"no cursors for boost code {self.boost}")
+        return np.array(self.params.cursors[self.boost], dtype=float)
+
+    def _draw(self, count):
+        """The far end's next bits and symbols."""
+        if self.pattern == "idle":
+            bits = np.zeros(count, dtype=np.uint8)
+            return bits, np.zeros(count)
+        if self.pattern == "1010":
+            bits = ((np.arange(count) + self.drawn + 1) % 2).astype(np.uint8)
+        else:
+            degree = 7 if self.pattern == "prbs7" else 31
+            make = prbs.prbs7 if degree == 7 else prbs.prbs31
+            bits = make(count, self.register)
+            history = [(self.register >> age) & 1 for age in range(degree)][::-1] + bits.tolist()
+            self.register = sum(int(history[-1 - age]) << age for age in range(degree))
+        self.drawn += count
+        return bits, self.amplitude * (2.0 * bits - 1.0)
+
+    def step(self):
+        """One clk250 cycle: (data, err) packed as rx_logic takes them."""
+        bits, errors = self.step_serial()
+        return pack_data(bits), pack_errors(errors, self.params.error_positions)
+
+    def step_serial(self):
+        """One clk250 cycle: 64 serial decisions and 72 error-slicer decisions.
+
+        The error decisions reach LOOKAHEAD bits into the next chunk, decided with the codes in
+        force now, for error positions of 8 and above.
+        """
+        h = self.cursors()
+        main = self.params.main
+        span = CHUNK + LOOKAHEAD
+
+        # Draw symbols far enough ahead for the precursors
+        need = span + main - len(self.ahead)
+        if need > 0:
+            bits, symbols = self._draw(need)
+            self.ahead = np.concatenate([self.ahead, symbols])
+            self.ahead_bits = np.concatenate([self.ahead_bits, bits])
+        stream = np.concatenate([self.past, self.ahead])
+        start = len(self.past)
+
+        # Sum the cursors and the noise
+        x = np.zeros(span)
+        for index, tap in enumerate(h):
+            lag = index - main
+            x += tap * stream[start - lag:start - lag + span]
+
+        # Keep the noise of the bits past the chunk, so that their data decisions in the next cycle
+        # see the same input as the error slicer saw now
+        noise = self.noise_ahead
+        if self.params.noise_rms:
+            noise = np.concatenate([noise, self.random.normal(0.0, self.params.noise_rms, span - len(noise))])
+        else:
+            noise = np.zeros(span)
+        x += noise
+        self.noise_ahead = noise[CHUNK:]
+        self.last_sent = self.ahead_bits[:CHUNK].copy()
+        self.past = stream[start + CHUNK - len(self.past):start + CHUNK]
+        self.ahead = self.ahead[CHUNK:]
+        self.ahead_bits = self.ahead_bits[CHUNK:]
+
+        # Decide in every slicer of its own half
+        parity = np.arange(span) % 2
+        decided = {}
+        for index, name in enumerate(SLICERS):
+            margin = x + self.offsets[index] - self.codes[index] * self.params.lsb
+            decision = margin > 0
+            unsure = np.abs(margin) < self.params.sensitivity / 2
+            if unsure.any():
+                decision = np.where(unsure, self.random.random(span) < 0.5, decision)
+            decided[name] = decision & (parity == (0 if name.startswith("even") else 1))
+
+        # Select the +h1 or -h1 slicer by the previous decision
+        plus = decided["even_hp"] | decided["odd_hp"]
+        minus = decided["even_hn"] | decided["odd_hn"]
+        bits = np.zeros(CHUNK, dtype=np.uint8)
+        previous = self.previous
+        for n in range(CHUNK):
+            previous = int(plus[n] if previous else minus[n])
+            bits[n] = previous
+        self.previous = previous
+        errors = (decided["even_dl"] | decided["odd_dl"]).astype(np.uint8)
+
+        self.last_x = x[:CHUNK]
+        self.last_bits = bits
+        self.last_errors = {n: int(errors[n]) for n in error_keys(self.params.error_positions).values()}
+        return bits, errors

@@ -1,0 +1,378 @@
+"""Logic bench: rx_logic in Icarus, closed around the latch-decision model"""
+
+import argparse
+import dataclasses
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import decisions
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["rx_gearbox.sv", "prbs_gen.sv", "prbs_check.sv", "rx_train.sv", "rx_regs.sv", "rx_logic.sv"]
+BENCH_DIR = ROOT / "tests" / "logic"
+SNAPSHOT = ROOT / "tests" / "cases" / "model_tt.json"
+FOLDER = Path("build") / "logic"
+
+REGISTER = {"CONTROL": 0x00, "BOOST": 0x01, "TRIM_TIMEOUT": 0x02, "TRIM_TIMING": 0x03, "BOOST_WAIT": 0x04,
+            "ADAPT_CYCLES": 0x05, "ADAPT_SETUP": 0x06, "STATUS": 0x08, "CODES_LOW": 0x09,
+            "CODES_HIGH": 0x0A, "TRIMS_LOW": 0x0B, "TRIMS_HIGH": 0x0C, "LMS": 0x0D,
+            "PRBS_ERRORS": 0x0E, "PRBS_LOCK": 0x0F}
+STATUS_NAMES = {0: "trimming", 1: "ready for data", 2: "adapting", 3: "trained", 8: "input not quiet",
+                9: "trim at range end", 10: "trim time-out", 11: "data level low",
+                12: "level out of range"}
+BOOST = {"long": 15, "short": 1}
+
+# Tolerances against the model's best, in DAC codes
+TRIM_TOLERANCE = 1.5
+H1_TOLERANCE = 2.0
+DLEV_TOLERANCE = 3.0
+TRAINING_LIMIT_US = 200.0
+TRIM_TIMEOUT_CYCLES = 10000     # reset value of the trim time-out register
+
+# Offsets planted on top of the model's own in the training cases, of the size of the untrimmed
+# mismatch (about 4 mV sigma), so that the trims have something to find
+MISMATCH = {"even_hp": 0.0051, "even_hn": -0.0037, "even_dl": 0.0022, "odd_hp": -0.0063, "odd_hn": 0.0044,
+            "odd_dl": -0.0015}
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def split_codes(packed):
+    """Six signed 8-bit codes from a 48-bit vector, slicer 0 in bits 7:0."""
+    codes = []
+    for index in range(len(decisions.SLICERS)):
+        code = (int(packed) >> (8 * index)) & 0xFF
+        codes.append(code - 256 if code & 0x80 else code)
+    return codes
+
+
+def count_unknown(text):
+    """Bits of a logic value's text that are not 0 or 1 (X, Z and the other nine-valued states)."""
+    text = str(text).strip()
+    if not text:
+        raise LogicError("an output read back as an empty value")
+    return sum(1 for mark in text if mark not in "01")
+
+
+def compare_words(record, positions=decisions.ERROR_POSITIONS):
+    """Bit errors of every 128-bit word against the chunks driven before it.
+
+    record holds one entry per clk250 falling edge: clk125 then, word and word_err read then, and
+    the chunk driven then (its serial bits, and the error signs it carried keyed by serial bit
+    from the chunk's first, 64 and above for bits of the next chunk). A word that clk125 has just
+    loaded holds the chunks driven three and two falling edges earlier, older one in word[63:0],
+    and word_err[2m + h] holds the error sign of word bit 8m + positions[h] % 8, wherever that
+    sign was carried. Returns (words compared, data bit errors, error bit errors).
+    """
+    positions = decisions.check_positions(positions)
+    keys = set(decisions.error_keys(positions).values())
+    reach = max(positions) // 8
+
+    # Gather the error signs by serial bit from the record's first chunk
+    signs = {}
+    for index, entry in enumerate(record):
+        carried = {int(key) for key in entry["errors"]}
+        if carried != keys:
+            raise LogicError(f"chunk {index} carries error signs of bits {sorted(carried)}, "
+                             f"expected {sorted(keys)}")
+        for key, sign in entry["errors"].items():
+            if int(sign) not in (0, 1):
+                raise LogicError(f"chunk {index} carries error sign {sign!r} for bit {key}")
+            signs[decisions.CHUNK * index + int(key)] = int(sign)
+
+    compared = data_errors = error_errors = 0
+    for index in range(3 + reach, len(record)):
+        if not (record[index]["clk125"] == 1 and record[index - 1]["clk125"] == 0):
+            continue
+        older, newer = record[index - 3], record[index - 2]
+        bits = [int(b) for b in older["bits"] + newer["bits"]]
+        if len(bits) != 128:
+            raise LogicError(f"chunks of {len(older['bits'])} and {len(newer['bits'])} bits")
+        word = int(record[index]["word"], 16)
+        data_errors += sum(((word >> n) & 1) != bits[n] for n in range(128))
+        word_err = int(record[index]["word_err"], 16)
+        first_bit = decisions.CHUNK * (index - 3)
+        for octet in range(16):
+            for h in range(2):
+                expected = signs[first_bit + 8 * octet + positions[h] % 8]
+                got = (word_err >> (2 * octet + h)) & 1
+                error_errors += got != expected
+        compared += 1
+    if compared == 0:
+        raise LogicError("no word was loaded while the record ran")
+    return compared, data_errors, error_errors
+
+
+def train_case(name, channel, **options):
+    case = {"name": name, "kind": "train", "channel": channel, "seed": 11, "trim_pattern": "idle",
+            "data_pattern": "prbs7", "start": True, "max_cycles": 40000, "after_cycles": 0}
+    case.update(options)
+    return case
+
+
+def bench_cases(seed):
+    """The cases of the logic bench."""
+    cases = [
+        {"name": "reset", "kind": "reset", "seed": seed},
+        train_case("train_long", "long", seed=seed, capture=True, after_cycles=48, planted=MISMATCH),
+        train_case("train_short", "short", seed=seed + 1, planted=MISMATCH),
+        train_case("live_prbs_during_trim", "long", seed=seed + 2, trim_pattern="prbs7"),
+        train_case("1010_during_trim", "long", seed=seed + 3, trim_pattern="1010"),
+        train_case("offset_beyond_range", "long", seed=seed + 4, planted={"odd_hn": 0.5}),
+        train_case("offset_below_range", "long", seed=seed + 8, planted={"even_dl": -0.5}),
+        train_case("trim_time_out", "long", seed=seed + 5, registers={"TRIM_TIMEOUT": 1000}),
+        train_case("idle_after_trim_waits", "long", seed=seed + 6, data_pattern="idle", start=False,
+                   after_cycles=2000),
+        train_case("weak_far_end", "long", seed=seed + 7, amplitude=0.05),
+        train_case("strong_far_end", "long", seed=seed + 9, amplitude=1.6),
+        train_case("train_long_positions_0_1", "long", seed=seed + 10, capture=True, after_cycles=48,
+                   planted=MISMATCH, error_positions=[0, 1]),
+        {"name": "prbs7_checker", "kind": "prbs", "pattern": "prbs7", "checker": "prbs7",
+         "plant_from": 24, "errors": [[0, 5], [2, 0], [2, 63], [5, 31], [6, 7], [6, 40]]},
+        {"name": "prbs31_checker", "kind": "prbs", "pattern": "prbs31", "checker": "prbs31",
+         "plant_from": 24, "errors": [[1, 17], [3, 2], [3, 3], [8, 62]]},
+        {"name": "prbs7_into_prbs31_checker", "kind": "prbs", "pattern": "prbs7", "checker": "prbs31",
+         "plant_from": 24, "errors": []},
+        {"name": "idle_into_prbs7_checker", "kind": "prbs", "pattern": "idle", "checker": "prbs7",
+         "plant_from": 24, "errors": []},
+    ]
+    return cases
+
+
+def run_cases(cases, params_by_channel, folder, latency=2):
+    """Build rx_logic with its testbench in `folder`, run the cases, return their results."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"{tool} is not installed")
+    results_path = folder / "results.json"
+    if results_path.exists():
+        results_path.unlink()
+    positions = {tuple(p.error_positions) for p in params_by_channel.values()}
+    if len(positions) != 1:
+        raise LogicError(f"the channels disagree on the error positions: {sorted(positions)}")
+    first, second = positions.pop()
+    setup = {"params": {name: _as_dict(p) for name, p in params_by_channel.items()},
+             "cases": cases, "latency": latency, "positions": [first, second],
+             "results": str(results_path)}
+    setup_path = folder / "cases.json"
+    setup_path.write_text(json.dumps(setup))
+
+    runner = get_runner("icarus")
+    print(f"logic: building rx_logic in {folder} with error positions {first} and {second}", flush=True)
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "tb_rx_logic.sv"],
+                 hdl_toplevel="tb_rx_logic", build_dir=folder, build_args=["-g2012"], always=True,
+                 parameters={"POS0": first, "POS1": second}, log_file=folder / "build.log")
+    print(f"logic: running {len(cases)} cases", flush=True)
+    # The simulator's Python finds its modules through this process's path
+    added = [str(ROOT), str(BENCH_DIR)]
+    sys.path[:0] = added
+    try:
+        runner.test(test_module="rx_logic_cases", hdl_toplevel="tb_rx_logic", build_dir=folder,
+                    test_dir=folder, extra_env={"SUWEQ_LOGIC_CASES": str(setup_path)}, seed=1,
+                    results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+    finally:
+        del sys.path[:len(added)]
+    if not results_path.is_file():
+        raise LogicError(f"the simulation wrote no results; see {folder / 'sim.log'}")
+    results = json.loads(results_path.read_text())
+    if [r["name"] for r in results] != [c["name"] for c in cases]:
+        raise LogicError(f"the simulation stopped after {len(results)} of {len(cases)} cases; "
+                         f"see {folder / 'sim.log'}")
+    return results
+
+
+def case_positions(case):
+    """Error positions that a case names, else the lane's own."""
+    return decisions.check_positions(case.get("error_positions", decisions.ERROR_POSITIONS))
+
+
+def run_bench(cases, params_by_channel, folder, latency=2):
+    """Run the cases with one build of rx_logic for each set of error positions they name.
+
+    Every case runs at the lane's positions unless it names others, whatever positions the
+    parameter file holds. Results come back in the order of the cases.
+    """
+    folder = Path(folder)
+    groups = {}
+    for case in cases:
+        groups.setdefault(case_positions(case), []).append(case)
+    results = {}
+    for positions, group in groups.items():
+        params = {name: dataclasses.replace(p, error_positions=positions)
+                  for name, p in params_by_channel.items()}
+        place = folder if positions == decisions.ERROR_POSITIONS else \
+            folder / f"positions_{positions[0]}_{positions[1]}"
+        for result in run_cases(group, params, place, latency):
+            results[result["name"]] = result
+    return [results[case["name"]] for case in cases]
+
+
+def _as_dict(params):
+    values = dict(vars(params))
+    values["cursors"] = {str(code): list(h) for code, h in params.cursors.items()}
+    values["error_positions"] = list(params.error_positions)
+    return values
+
+
+def train(params, folder, channel_mode="long", seed=1, latency=2):
+    """Train rx_logic on the model of one channel; codes, boost, status, h1, dLev, time and trace."""
+    case = train_case("train", channel_mode, seed=seed, error_positions=list(params.error_positions))
+    result = run_bench([case], {channel_mode: params}, folder, latency)[0]
+    return {"codes": result["codes"], "trims": result["trims"], "boost": result["boost"],
+            "status": result["status_name"], "h1": result["h1"], "dlev": result["dlev"],
+            "training_us": result["trained_us"], "trace": result["trace"]}
+
+
+def expected(params, planted=None):
+    """The model's best trims, h1 and data level in DAC codes."""
+    h = params.cursors[BOOST[params.channel]]
+    offsets = [offset + (planted or {}).get(name, 0.0) for name, offset in zip(decisions.SLICERS, params.offsets)]
+    return {"trims": [offset / params.lsb for offset in offsets],
+            "h1": h[params.main + 1] / params.lsb, "dlev": h[params.main] / params.lsb}
+
+
+class Checks:
+    def __init__(self):
+        self.count = 0
+        self.failed = []
+
+    def check(self, name, passed, detail):
+        self.count += 1
+        print(f"  {'ok  ' if passed else 'MISS'} {name}: {detail}", flush=True)
+        if not passed:
+            self.failed.append(name)
+
+
+def judge(results, params_by_channel, cases):
+    """Hold each result to its case's expectation; returns the checks and the reset test's count."""
+    checks = Checks()
+    by_name = {r["name"]: r for r in results}
+    cases = {case["name"]: case for case in cases}
+    unknown = by_name["reset"]["total"]
+    listed = {key: count for key, count in by_name["reset"]["unknown"].items() if count}
+    print(f"  reset: {unknown} unknown output bits {listed if listed else ''}", flush=True)
+    checks.check("reset test sees unknown outputs before the first reset", by_name["reset"]["before"] > 0,
+                 f"{by_name['reset']['before']} unknown bits before reset")
+
+    for channel in ("long", "short"):
+        result = by_name[f"train_{channel}"]
+        best = expected(params_by_channel[channel], MISMATCH)
+        name = f"train_{channel}"
+        checks.check(f"{name} status", result["status_name"] == "trained", result["status_name"])
+        worst = max(abs(t - e) for t, e in zip(result["trims"], best["trims"]))
+        checks.check(f"{name} trims", worst <= TRIM_TOLERANCE,
+                     f"{result['trims']} against {[round(e, 2) for e in best['trims']]}, "
+                     f"worst {worst:.2f} codes (at most {TRIM_TOLERANCE})")
+        checks.check(f"{name} h1", abs(result["h1"] - best["h1"]) <= H1_TOLERANCE,
+                     f"{result['h1']:.2f} against {best['h1']:.2f} codes (within {H1_TOLERANCE})")
+        checks.check(f"{name} dLev", abs(result["dlev"] - best["dlev"]) <= DLEV_TOLERANCE,
+                     f"{result['dlev']:.2f} against {best['dlev']:.2f} codes (within {DLEV_TOLERANCE})")
+        checks.check(f"{name} boost", result["boost"] == BOOST[channel],
+                     f"{result['boost']} (mode register {BOOST[channel]})")
+        took = result["trained_us"]
+        checks.check(f"{name} time", took is not None and took <= TRAINING_LIMIT_US,
+                     f"{took} us from reset (at most {TRAINING_LIMIT_US:g})")
+
+    for name in ("train_long", "train_long_positions_0_1"):
+        result = by_name[name]
+        positions = case_positions(cases[name])
+        if name != "train_long":
+            checks.check(f"{name} status", result["status_name"] == "trained", result["status_name"])
+        fresh = result["prbs_errors"] - result.get("prbs_errors_at_final", 0)
+        checks.check(f"{name} prbs7 on the trained lane", result["prbs_locked"] == 1 and fresh == 0,
+                     f"locked {result['prbs_locked']}, {fresh} errors after training")
+        try:
+            compared, data_errors, error_errors = compare_words(result["record"], positions)
+            passed, detail = data_errors == 0 and error_errors == 0, \
+                f"{compared} words, {data_errors} data and {error_errors} error bits differ"
+        except (LogicError, KeyError, ValueError) as error:
+            passed, detail = False, f"comparison could not run: {error}"
+        checks.check(f"{name} word against the model at error positions {positions}", passed, detail)
+
+    for name, status, slicer in (("live_prbs_during_trim", "input not quiet", None),
+                                 ("1010_during_trim", "input not quiet", 7),
+                                 ("offset_beyond_range", "trim at range end", 4),
+                                 ("offset_below_range", "trim at range end", 2),
+                                 ("trim_time_out", "trim time-out", None),
+                                 ("weak_far_end", "data level low", None),
+                                 ("strong_far_end", "level out of range", None)):
+        result = by_name[name]
+        passed = result["status_name"] == status and (slicer is None or result["fail_slicer"] == slicer)
+        detail = (f"{result['status_name']} at slicer {result['fail_slicer']} "
+                  f"(expected {status}{'' if slicer is None else f' at slicer {slicer}'})")
+        if "range" in name:
+            ended = result.get("final_cycle")
+            passed = passed and ended is not None and ended <= TRIM_TIMEOUT_CYCLES
+            detail += f", ended {ended} cycles after reset (trim time-out {TRIM_TIMEOUT_CYCLES})"
+        checks.check(name, passed, detail)
+
+    result = by_name["idle_after_trim_waits"]
+    waiting = (result["status_name"] == "ready for data" and result["cal_short"] == 1
+               and result["codes"] == result["trims"] and result["h1"] == 0 and result["dlev"] == 0)
+    checks.check("idle_after_trim_waits", waiting,
+                 f"{result['status_name']}, cal_short {result['cal_short']}, h1 {result['h1']}, "
+                 f"dLev {result['dlev']}, codes equal trims {result['codes'] == result['trims']}")
+
+    for name in ("prbs7_checker", "prbs31_checker"):
+        result = by_name[name]
+        checks.check(f"{name} clean", result["locked_clean"] == 1 and result["errors_clean"] == 0,
+                     f"locked {result['locked_clean']}, {result['errors_clean']} errors")
+        checks.check(f"{name} planted", result["locked"] == 1 and result["errors"] == result["planted"]
+                     and result["planted"] > 0,
+                     f"{result['errors']} errors counted, {result['planted']} planted")
+    for name in ("prbs7_into_prbs31_checker", "idle_into_prbs7_checker"):
+        result = by_name[name]
+        checks.check(name, result["locked"] == 0 and result["locked_clean"] == 0, f"locked {result['locked']}")
+    return checks, unknown
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suweq.logic")
+    parser.add_argument("--params", default=str(SNAPSHOT), help="LaneParams JSON of both channels")
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--trace", default=str(FOLDER / "training_trace_long.png"))
+    args = parser.parse_args(argv)
+
+    began = time.time()
+    print(f"logic: model parameters from {args.params}", flush=True)
+    params = decisions.load_params(args.params)
+    given = sorted({tuple(p.error_positions) for p in params.values()})
+    if given != [decisions.ERROR_POSITIONS]:
+        print(f"logic: the parameter file holds error positions {given}, the bench takes the lane's "
+              f"{decisions.ERROR_POSITIONS} unless a case names others", flush=True)
+    cases = bench_cases(args.seed)
+    results = run_bench(cases, params, args.folder)
+    print(f"logic: cases ran in {time.time() - began:.1f} s of wall time", flush=True)
+    checks, unknown = judge(results, params, cases)
+
+    from . import plots
+    train_long = next(r for r in results if r["name"] == "train_long")
+    plots.training_trace(args.trace, train_long["trace"],
+                         f"long channel, {params['long'].corner} (model with the logic)")
+    print(f"logic: training trace written to {args.trace}")
+    if train_long["trained_us"] is not None:
+        print(f"training_long_us = {train_long['trained_us']:.2f}")
+    print(f"checks = {checks.count}")
+    print(f"failures = {len(checks.failed)}")
+    print(f"unknown_outputs = {unknown}")
+    for name in checks.failed:
+        print(f"failed case: {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (decisions.ModelError, LogicError, OSError, KeyError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,253 @@
+"""Cases of the lane logic, closed around the latch-decision model"""
+
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge
+
+from suweq import prbs
+from suweq.decisions import CHUNK, LOOKAHEAD, Lane, pack_data, pack_errors, params_from_dict
+from suweq.logic import REGISTER, STATUS_NAMES, count_unknown, split_codes
+
+TRACE_EVERY = 8
+
+
+def value(handle):
+    """Integer value of a signal; X or Z raises."""
+    return int(handle.value)
+
+
+def signed16(number):
+    return number - 0x10000 if number & 0x8000 else number
+
+
+def unknown_bits(handle):
+    return count_unknown(str(handle.value))
+
+
+class Bench:
+    def __init__(self, dut, latency, positions):
+        self.dut = dut
+        self.latency = latency
+        self.positions = tuple(positions)
+        self.address = REGISTER["STATUS"]
+        self.cycle = 0
+        self.lane = None
+        self.pipe = []
+        self.record = None
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.data.value = 0
+        dut.err.value = 0
+        dut.reg_address.value = self.address
+        dut.reg_write_data.value = 0
+        dut.reg_write.value = 0
+        for _ in range(4):
+            await FallingEdge(dut.clk250)
+        dut.rst_n.value = 1
+        self.reset_time = get_sim_time("us")
+        self.cycle = 0
+        self.pipe = []
+
+    async def step(self, drive=None):
+        """One clk250 cycle: read the outputs at the falling edge, then drive the next chunk."""
+        dut = self.dut
+        await FallingEdge(dut.clk250)
+        self.cycle += 1
+        read = value(dut.reg_read_data)
+        if self.lane is not None:
+            # Apply the codes read latency cycles ago, standing in for the DAC and branch delay
+            self.pipe.append((split_codes(value(dut.dac_code)), value(dut.cal_short), value(dut.boost)))
+            if len(self.pipe) > self.latency + 1:
+                self.pipe.pop(0)
+            codes, cal_short, boost = self.pipe[0]
+            self.lane.set_codes(codes)
+            self.lane.cal_short = bool(cal_short)
+            self.lane.boost = boost
+            data, err = self.lane.step()
+            bits = self.lane.last_bits
+            errors = self.lane.last_errors
+        else:
+            bits, errors = drive()
+            signs = [errors.get(n, 0) for n in range(CHUNK + LOOKAHEAD)]
+            data, err = pack_data(bits), pack_errors(signs, self.positions)
+        dut.data.value = data
+        dut.err.value = err
+        if self.record is not None:
+            self.record.append({
+                "clk125": value(dut.clk125), "word": f"{value(dut.word):032x}",
+                "word_err": f"{value(dut.word_err):08x}",
+                "bits": "".join(str(int(b)) for b in bits),
+                "errors": {str(n): int(e) for n, e in errors.items()},
+            })
+        return read
+
+    async def write(self, name, data, drive=None):
+        dut = self.dut
+        await self.step(drive)
+        dut.reg_address.value = REGISTER[name]
+        dut.reg_write_data.value = data
+        dut.reg_write.value = 1
+        await self.step(drive)
+        dut.reg_write.value = 0
+        dut.reg_address.value = self.address
+
+    async def read(self, name, drive=None):
+        dut = self.dut
+        await self.step(drive)
+        dut.reg_address.value = REGISTER[name]
+        result = await self.step(drive)
+        dut.reg_address.value = self.address
+        await self.step(drive)
+        return result
+
+
+async def train_case(bench, case, params):
+    """Trim, wait for start, adapt; returns what the registers and outputs show."""
+    lane = Lane(params, seed=case["seed"], pattern=case["trim_pattern"], planted=case.get("planted"),
+                prbs_seed=case.get("prbs_seed", 0x7F))
+    await bench.reset()
+    bench.lane = lane
+    mode = 2 if case["channel"] == "short" else 0
+    await bench.write("CONTROL", mode)
+    for name, data in case.get("registers", {}).items():
+        await bench.write(name, data)
+
+    result = {"name": case["name"], "trace": [], "ready_us": None, "trained_us": None}
+    final_at = None
+    while bench.cycle < case["max_cycles"]:
+        status = (await bench.step()) & 0xF
+        if bench.cycle % TRACE_EVERY == 0:
+            result["trace"].append([get_sim_time("us") - bench.reset_time,
+                                    split_codes(value(bench.dut.dac_code))])
+        if status == 1 and result["ready_us"] is None:
+            result["ready_us"] = get_sim_time("us") - bench.reset_time
+            lane.set_pattern(case["data_pattern"], case.get("amplitude", 1.0))
+            if case["start"]:
+                await bench.write("CONTROL", mode | 1)
+        if status == 3 and result["trained_us"] is None:
+            result["trained_us"] = get_sim_time("us") - bench.reset_time
+
+        # Hold on for a while after the final status
+        finished = status >= 8 or status == 3 or (status == 1 and not case["start"])
+        if finished and final_at is None:
+            final_at = bench.cycle
+            result["final_cycle"] = final_at
+            result["prbs_errors_at_final"] = await bench.read("PRBS_ERRORS")
+            if case.get("capture"):
+                bench.record = []
+        if final_at is not None and bench.cycle - final_at >= case.get("after_cycles", 0):
+            break
+    result["record"] = bench.record or []
+    bench.record = None
+
+    # Read back the final state
+    result["status"] = (await bench.read("STATUS")) & 0xF
+    result["status_name"] = STATUS_NAMES.get(result["status"], "unknown")
+    status_word = await bench.read("STATUS")
+    result["fail_slicer"] = (status_word >> 4) & 0x7
+    result["cal_short"] = (status_word >> 8) & 1
+    result["boost"] = (status_word >> 12) & 0xF
+    low, high = await bench.read("CODES_LOW"), await bench.read("CODES_HIGH")
+    result["codes"] = split_codes(low | (high << 32))
+    low, high = await bench.read("TRIMS_LOW"), await bench.read("TRIMS_HIGH")
+    result["trims"] = split_codes(low | (high << 32))
+    lms = await bench.read("LMS")
+    result["h1"] = signed16(lms & 0xFFFF) / 256
+    result["dlev"] = signed16(lms >> 16) / 256
+    result["prbs_locked"] = await bench.read("PRBS_LOCK")
+    result["prbs_errors"] = await bench.read("PRBS_ERRORS")
+    result["cycles"] = bench.cycle
+    bench.lane = None
+    return result
+
+
+async def prbs_case(bench, case):
+    """Ideal PRBS bits straight into the logic, with single-bit errors planted after lock."""
+    await bench.reset()
+    bench.lane = None
+    degree = 31 if case["pattern"] == "prbs31" else 7
+    source = {"register": 0x7FFFFFFF if degree == 31 else 0x7F, "chunk": 0}
+    planted = {tuple(p) for p in case.get("errors", [])}
+    flips = []
+
+    def drive():
+        make = prbs.prbs31 if degree == 31 else prbs.prbs7
+        if case["pattern"] == "idle":
+            source["chunk"] += 1
+            return np.zeros(64, dtype=np.uint8), {}
+        bits = make(64, source["register"])
+        history = [(source["register"] >> age) & 1 for age in range(degree)][::-1] + bits.tolist()
+        source["register"] = sum(int(history[-1 - age]) << age for age in range(degree))
+        for chunk, position in planted:
+            if chunk == source["chunk"] - case["plant_from"] and source["chunk"] >= case["plant_from"]:
+                bits[position] ^= 1
+                flips.append((chunk, position))
+        source["chunk"] += 1
+        return bits, {}
+
+    await bench.write("CONTROL", 4 if case["checker"] == "prbs31" else 0, drive)
+    for _ in range(case["plant_from"] - 4):
+        await bench.step(drive)
+    locked_clean = await bench.read("PRBS_LOCK", drive)
+    errors_clean = await bench.read("PRBS_ERRORS", drive)
+    while source["chunk"] < case["plant_from"] + max([c for c, _ in planted], default=0) + 8:
+        await bench.step(drive)
+    return {
+        "name": case["name"], "locked_clean": locked_clean, "errors_clean": errors_clean,
+        "locked": await bench.read("PRBS_LOCK", drive), "errors": await bench.read("PRBS_ERRORS", drive),
+        "planted": len(flips),
+    }
+
+
+async def reset_case(bench, case):
+    """Count unknown output bits after reset, with clocks running and inputs driven."""
+    dut = bench.dut
+    random = np.random.default_rng(case["seed"])
+    outputs = [dut.word, dut.word_err, dut.dac_code, dut.boost, dut.cal_short]
+
+    # Count before the first reset too, where the flip-flops are still unknown
+    await FallingEdge(dut.clk250)
+    before = sum(unknown_bits(handle) for handle in outputs)
+    await bench.reset()
+    unknown = {}
+    for moment in range(3):
+        await FallingEdge(dut.clk250)
+        dut.data.value = int(random.integers(0, 1 << 63)) * 2 + 1
+        dut.err.value = int(random.integers(0, 1 << 16))
+        for handle in outputs:
+            unknown[f"{handle._name}@{moment}"] = unknown_bits(handle)
+    for address in range(256):
+        dut.reg_address.value = address
+        await FallingEdge(dut.clk250)
+        unknown[f"reg_read_data[{address:#04x}]"] = unknown_bits(dut.reg_read_data)
+    dut.reg_address.value = REGISTER["STATUS"]
+    return {"name": case["name"], "unknown": unknown, "total": sum(unknown.values()), "before": before}
+
+
+@cocotb.test()
+async def lane_logic_cases(dut):
+    """Every case of the JSON file named by SUWEQ_LOGIC_CASES, each after its own reset."""
+    with open(os.environ["SUWEQ_LOGIC_CASES"]) as source:
+        setup = json.load(source)
+    channels = {name: params_from_dict(values) for name, values in setup["params"].items()}
+    bench = Bench(dut, setup.get("latency", 2), setup["positions"])
+    results = []
+    for case in setup["cases"]:
+        dut._log.info(f"case {case['name']}")
+        if case["kind"] == "train":
+            results.append(await train_case(bench, case, channels[case["channel"]]))
+        elif case["kind"] == "prbs":
+            results.append(await prbs_case(bench, case))
+        elif case["kind"] == "reset":
+            results.append(await reset_case(bench, case))
+        else:
+            raise ValueError(f"unknown case kind {case['kind']!r}")
+        dut._log.info(f"case {case['name']} done")
+        with open(setup["results"], "w") as output:
+            json.dump(results, output)
