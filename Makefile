@@ -2,13 +2,17 @@
 PYTHON ?= python3
 CONFIG := signoff/suweq.toml
 
-.PHONY: all channels test lane signoff pending check clean
+.PHONY: all channels rtl test lane model-params offset crossed signoff pending check clean
 
-all: channels
+all: channels rtl
 
 # Channel netlists for the benches and the model
 channels:
 	$(PYTHON) -m suweq.channel build/channels
+
+# Logic lint and synthesis
+rtl:
+	$(MAKE) -C rtl lint synth
 
 # Known-answer tests of the model and the measurement code
 test: all
@@ -17,7 +21,19 @@ test: all
 # The lane at the typical corner: figures and eye plot
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
-	cp build/signoff/suweq.sim.lane/spec/lane/tt/eye.png build/lane_eye_tt.png 2>/dev/null || true
+	cp build/signoff/suweq.sim.lane/spec/lane/tt/eye.png build/lane_eye_tt.png
+
+# Model snapshot at tt that the logic bench reads
+model-params: channels
+	signoff sim benches/model_params.toml model_export --corner tt
+
+# Offset bench at tt, outside CI
+offset: channels
+	signoff sim benches/offset.toml offset --corner tt
+
+# Crossed corners of each block's shortest bench, outside CI
+crossed: channels
+	$(PYTHON) -m suweq.crossed
 
 # Whole sign-off run
 signoff: all

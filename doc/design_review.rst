@@ -33,21 +33,23 @@ Findings
      - blocks the lane
      - After each search the density must be at most 5 % four codes above and at least 95 % four
        codes below the result, else trim ends with "input not quiet".
-     - Not built yet: the training logic and its bench are open.
+     - Logic bench (model with the logic at tt): a live PRBS far end during trim ends "input not
+       quiet".
    * - R3
      - An error bit sampled once a word on the CMOS clock lands at a different bit position per
        corner, so the LMS pairs e[n] with the wrong data.
      - blocks adaptation
      - Each error stream is sub-sampled by a CML flip-flop at 2 GHz and deserialised by its own 1:8
        branch.
-     - The sub-samplers and converters are in the transistor lane. The comparison of error bits
-       with their data bits is not built yet (see C4).
+     - ``errpath`` bench at every corner (see C4), and the logic bench's comparison of every
+       error bit of the word with the model's error sign at its position.
    * - R4
      - No corner combined low supply with cold, where VBE is largest.
      - leaves range unchecked
      - Corner ss_cold; slow-corner rows held at both slow corners; device ratings at both
        temperature ends.
-     - Every row runs at ss_cold. The ``op`` ratings bench is not built yet.
+     - Every row runs at ss_cold. The ``op`` bench runs every corner at -20 and 105 C, and the
+       device_ratings row it prints is still missed (see ``signoff/pending``).
    * - R5
      - Off boost switches leave their capacitors in series with the drain capacitance, so code 0
        keeps 4.4 to 6.6 dB of peaking.
@@ -66,7 +68,8 @@ Findings
      - The slicer budget took one-sided terms from a two-sided eye.
      - costs margin
      - Budget per half eye, with a design target of 3 mV residual offset and 60 mV of eye at ss.
-     - The model's voltage budget is not built yet. The offset bench is open.
+     - The ``model`` bench prints the budget per half eye at every corner. The ``offset`` bench
+       exists but is not in the CI run yet (see ``signoff/pending``).
    * - R8
      - The clock phase came from a model without a clock path, and 25 to 35 ps of buffer delay moved
        the sampling point to the eye's edge.
@@ -79,7 +82,8 @@ Findings
      - ``vtt`` = vcc - 0.8 V forward-biases the CTLE input collectors at ff.
      - costs margin
      - ``vtt`` from a VBE replica; forward VBC checked at the slow corners.
-     - See C6 for the replacement rule. The ``op`` ratings bench is not built yet.
+     - See C6 for the replacement rule. The ``op`` bench prints the worst forward VBC, which
+       exceeds 0.3 V at full pad swing (see ``signoff/pending``).
    * - C1
      - Each of the ten 1:8 branches divides the 2 GHz clock itself, so at power-up each byte can be
        framed in any of eight phases, and the 128-bit word is scrambled while every row passes.
@@ -97,30 +101,34 @@ Findings
      - The branches capture on the falling edge of the converted 2 GHz clock. The lane bench loads the
        clock converter with ten branches and captures the eight converter outputs on the clock edge
        farthest from every data transition, and prints that margin.
-     - ``lane`` bench (capture edge and margin). The branch's own capture inside the lane is not
-       compared yet.
+     - ``lane`` bench (capture edge and margin), and the project's row branch_capture: one real
+       1:8 branch with the shared divider on converter output d0 inside the lane, its bytes compared
+       with the bits sent at every corner.
    * - C3
      - Trim needs an idle far end and adaptation a live one, and nothing links the two, so
        adaptation can run on noise and report a trained lane with a useless h1.
      - false "trained" status
      - After trim the sequencer waits in a ready-for-data state until the host sets a start bit, and
        adaptation fails when the data level stays below a stated minimum.
-     - Not built yet: the training logic is open.
+     - Logic bench: an idle far end after trim leaves the logic waiting in "ready for data", and a
+       far end too weak for the minimum data level ends "data level low".
    * - C4
      - If the 2 GHz clock chain slows at ss, the error sub-sampler takes the next error decision
        while every data bit stays right, and LMS pairs errors with the wrong data.
      - wrong adaptation
      - A run of both halves with error thresholds at zero and a large known input must show each
        converted error bit equal to the data bit at its stated position, at every corner.
-     - Not built yet. The error sub-samplers were checked at four corners with emulated decisions
-       only.
+     - ``errpath`` bench and the project's row error_path at every corner. It found the error bits
+       one 2 GHz word ahead of the data (serial bits 8m + 8 and 8m + 9), and the logic and the model
+       now use those positions.
    * - C5
      - A far end sending 1010 during trim gives each half a constant +A or -A, so trim settles A off
        in opposite directions and both density checks pass.
      - wrong trim
      - Trim also ends "input not quiet" when the mean even and odd trims differ by more than the
        mismatch bound, and the logic bench gets a 1010 far end.
-     - Not built yet: the training logic is open.
+     - Logic bench: a 1010 far end during trim ends "input not quiet" at the even and odd balance
+       check.
    * - C6
      - With ``vtt`` = vcc - VBE - 0.2 V the CTLE emitters sit near 0.4 V at ss_cold, so the current
        sources below them saturate.
@@ -131,3 +139,62 @@ Findings
        input pair 0.18 V at most behind the long channel, tail VDS 0.42 V or more. A short channel
        overdrives the pair above code 4 at ss_cold (0.37 V at code 6), so that mode is limited to
        code 4.
+
+Review of the first lane
+------------------------
+
+After the first lane, its netlists, benches and waveforms were read and its CI run repeated. The
+findings L1 to L6 below came from that reading, and none eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The model took its pulse from a transient of the transistor front end, the pulse that also
+       shapes the lane's eye, so model_agreement compared a computation with itself.
+     - model_agreement proves little
+     - The model multiplies the channel's full-length response (ABCD chain with the bench
+       transmitter and the coupling capacitors, into the measured input impedance) by the front
+       end's small-signal response from one AC run at the corner, every boost code in one run. DAC,
+       clock-path, latch and noise data come from block runs of the same corner.
+     - ``model`` and ``lane`` benches at every corner. model_agreement now compares this model's
+       PRBS7 eye with the transistor eye.
+   * - L2
+     - The ``dfe`` bench took the first select crossing after a clock edge whether the decision
+       toggled or not, and started the path at the hold latch.
+     - dfe_loop unmeasured
+     - A pattern that toggles the measured decision at every measured edge, 25 mV of overdrive, the
+       path from the clock edge through slicer, mux, hold latch and follower to the other half's
+       select, and a run that fails when a decision or an event is missing.
+     - ``dfe`` bench, dfe_loop at every corner.
+   * - L3
+     - ``esd_pad`` used 3.3 copies of a kit ESD cell, which no layout can draw.
+     - rl row on a fiction
+     - Three whole 2 kV pairs (137 fF at the pad bias) and a parametric ``dantenna`` for the
+       remaining 13 fF. The diode model's series resistance hides most of that 13 fF at 8 GHz.
+     - ``rl`` bench at every corner, which also prints the pad capacitance.
+   * - L4
+     - The lane's DAC codes came from a rounding of h0 and h1 in Python, not from the logic.
+     - prbs rows not on real codes
+     - The lane command trains the RTL in Icarus against the model of its corner and ties the six
+       codes and the boost code that the logic settled on.
+     - ``lane`` bench at every corner, which prints the codes and the training time.
+   * - L5
+     - Code 15 over-equalises the long channel at tt, ff and ss_cold (h1 of -45 to -50 mV).
+     - margin
+     - The mode table picks each mode's code from the model's worst-corner margin.
+     - Not built yet: ``mode_table`` in ``signoff/pending``.
+   * - L6
+     - ``make lane`` copied the eye plot with a silent skip, the tt and ff peaking figures came from
+       runs outside CI, and no supply-current table per block existed.
+     - documentation
+     - ``make lane`` fails when the plot is missing, every figure names its run, and the ``op``
+       bench prints the supply current of every block.
+     - README.
+

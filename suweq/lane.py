@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, measure, pda, plots, prbs
+from . import channel, logic, measure, model, plots, prbs
+from .decisions import SLICERS
 from .spice import Corner, SpiceError, values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,10 +16,7 @@ UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 TX_SWING = 0.4          # per side, open circuit: 1.6 Vppd behind 50 ohm, 800 mVppd matched
 TX_EDGE = 20e-12        # 0-100 % ramp of the bench transmitter
-PULSE_START = 1.0e-9
 SERIAL_ORDER = list(range(8))   # d0..d7 carry serial bits 8m + k
-BOOST_LONG = 15
-BOOST_SHORT = 2          # low enough that the unattenuated short channel keeps VBC <= 0.3 V
 
 def transmitter(name, bits, start, rest=0.0, edge=TX_EDGE, swing=TX_SWING):
     """Differential PWL transmitter with 50 ohm and 150 fF of pad per side.
@@ -102,10 +100,42 @@ def lane_instance(codes, boost, cal_short=0):
     return "xlane " + " ".join(nets)
 
 
+BRANCH_INPUT = 0          # converter output whose stream the real 1:8 branch takes
+BRANCH_RESET = 3.0e-9
+BRANCH_OUTPUTS = [f"q{j}" for j in range(8)]
+
+
 def output_loads():
-    """One 1:8 branch input and its wire on each converter output."""
-    return "\n".join(f"cl{net} {net} 0 25f" for net in [*(f"d{k}" for k in range(8)), "err0", "err1"]) + \
-        "\nclck2g ck2g 0 120f"
+    """The real 1:8 branch and shared divider on their own supply, the other branches as load."""
+    others = [*(f"d{k}" for k in range(8) if k != BRANCH_INPUT), "err0", "err1"]
+    return "\n".join([
+        *(f"cl{net} {net} 0 25f" for net in others),
+        "vddb vddb 0 {vdd}",
+        f"vrst rst_n 0 pwl(0 0 {BRANCH_RESET:.4e} 0 {BRANCH_RESET + 0.1e-9:.4e} {{vdd}})",
+        "xdiv ck2g rst_n ld clk250 clk125 vddb vss cmos_div8",
+        f"xbranch d{BRANCH_INPUT} ck2g ld {' '.join(reversed(BRANCH_OUTPUTS))} vddb vss cmos_1to8",
+        "* nine more branches on clk2g and ld, and the routes across ten",
+        "clck2g ck2g 0 86f",
+        "clld ld 0 82f",
+        *(f"cl{net} {net} 0 5f" for net in BRANCH_OUTPUTS),
+        "clclk250 clk250 0 50f",
+        "clclk125 clk125 0 50f",
+    ])
+
+
+def pad_drive(bits, start, codes, boost, clock_delay):
+    """The lane with the transmitter straight into its pads, no channel, converter outputs loaded."""
+    return [
+        supplies(),
+        transmitter("tx", bits, start),
+        "cacp txp padp 100n",
+        "cacn txn padn 100n",
+        clock_source(0.15, clock_delay),
+        lane_instance(codes, boost),
+        nodesets(HALVES.values()),
+        *(f"cl{net} {net} 0 25f" for net in [*(f"d{k}" for k in range(8)), "err0", "err1"]),
+        "clck2g ck2g 0 120f",
+    ]
 
 
 HALVES = {"even": "xlane.xeven", "odd": "xlane.xodd"}
@@ -117,127 +147,33 @@ def latch_input(half, slicer):
     return f"v({net}_p)-v({net}_n)"
 
 
-def front_end(codes, boost):
-    """Pads, termination, equaliser and both DFE halves with their clocks held, as in the lane."""
-    even, odd = codes["even"], codes["odd"]
-    return "\n".join([
-        "xbias iref vbn vss bias",
-        "xpadp padp vcc vss esd_pad",
-        "xpadn padn vcc vss esd_pad",
-        "xterm padp padn vtt vss vcc vdd vss rx_term",
-        f"xctle padp padn ctlep ctlen {tied('b', boost, 4)} vbn vcc vdd vss ctle",
-        "cwctlep ctlep vss 30f",
-        "cwctlen ctlen vss 30f",
-        "* clocks held with the slicers tracking",
-        "vckh ckh 0 {vcc-1.1}",
-        "vckl ckl 0 {vcc-0.75}",
-        f"xeven ctlep ctlen ckh ckl slop slon dep den slep slen erep eren "
-        f"{tied('', even['hp'])} {tied('', even['hn'])} {tied('', even['dl'])} vbn vcc vdd vss dfe_half",
-        f"xodd ctlep ctlen ckh ckl slep slen dop don slop slon erop eron "
-        f"{tied('', odd['hp'])} {tied('', odd['hn'])} {tied('', odd['dl'])} vbn vcc vdd vss dfe_half",
-    ])
+def clock_delay_for(crossing, clk_delay, lane_start):
+    """Source delay that puts the clock crossing at the slicer pins where the model samples.
 
-
-FRONT_HALVES = {"even": "xeven", "odd": "xodd"}
-
-
-def pulse_deck(corner, form, boost):
-    """One isolated bit from the transmitter through the channel to the slicers, clocks held."""
-    stop = PULSE_START + 4.0e-9
-    bits = np.zeros(int(stop / UI) + 2, dtype=int)
-    bits[int(round(PULSE_START / UI))] = 1
-    codes = {half: {"hp": 0, "hn": 0, "dl": 0} for half in HALVES}
-    body = "\n".join([
-        supplies(),
-        transmitter("tx", bits, 0.0, rest=-TX_SWING),
-        channel_pair(form, "tx", "pad"),
-        front_end(codes, boost),
-        nodesets(FRONT_HALVES.values()),
-        f".tran 1p {stop:.4e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "run",
-        "let ctle = v(ctlep)-v(ctlen)",
-        "let latch = v(xeven.sum_plus_p)-v(xeven.sum_plus_n)",
-        f"wrdata pulse_{form}.txt ctle latch",
-        "quit",
-        ".endc",
-    ])
-    corner.run(f"pulse_{form}", body)
-    data = measure.read_wrdata(corner.folder / f"pulse_{form}.txt", ["ctle", "latch"])
-    t = data["time"]
-    before = (t < PULSE_START) & (t > PULSE_START / 2)
-    responses = {name: (data[name] - np.median(data[name][before])) / 2 for name in ("ctle", "latch")}
-    return t, responses
-
-
-def uniform(t, v, step=0.5e-12):
-    grid = np.arange(t[0], t[-1], step)
-    return grid, np.interp(grid, t, v)
-
-
-def block_data(corner, form, boost):
-    """Pulse response, DAC gain and clock delay of this corner's blocks."""
-    t, responses = pulse_deck(corner, form, boost)
-    grid, at_input = uniform(t, responses["ctle"])
-    _, at_latch = uniform(t, responses["latch"])
-    input_pda = pda.pda(grid, at_input, UI)
-    latch_pda = pda.pda(grid, at_latch, UI)
-    latch_cursor = grid[np.argmax(at_latch)] + latch_pda.phase
-
-    dac = values(corner.run_deck(ROOT / "benches/char/slicer_dac.sp"), "dac_lsb_mv", "summer_gain")
-    clock = values(corner.run_deck(ROOT / "benches/char/clk_delay.sp"), "clk_delay_ps")
-    return {
-        "input": input_pda, "latch": latch_pda, "latch_cursor": latch_cursor, "latch_pulse": (grid, at_latch),
-        "lsb": dac["dac_lsb_mv"] * 1e-3, "summer_gain": dac["summer_gain"],
-        "clk_delay": clock["clk_delay_ps"] * 1e-12,
-    }
-
-
-def dac_codes(data):
-    """Loop-unrolled thresholds +-h1 and the error level dLev + h1, in DAC steps."""
-    h0, h1, lsb = data["input"].h0, data["input"].h1, data["lsb"]
-    step = lambda volts: int(np.clip(round(volts / lsb), -128, 127))
-    half = {"hp": step(h1), "hn": step(-h1), "dl": step(h0 + h1)}
-    return {"even": dict(half), "odd": dict(half)}
-
-
-def model_eye(t, pulse, sent, thresholds, phases=65):
-    """Eye the model predicts at the selected latch input for a repeated pattern.
-
-    The pulse response is superposed with the bits sent (+-1), and the latch that the previous bit
-    selects subtracts its threshold (thresholds[0] after a one, thresholds[1] after a zero). The
-    height is the best over one UI of sampling phase around the pulse peak.
+    crossing is the model's time from a bit's launch to the clock crossing that samples it. The
+    source's own crossing comes half its 15 ps edge after its delay.
     """
-    sent = np.asarray(sent)
-    symbols = 2.0 * sent - 1
-    previous = np.roll(sent, 1)
-    best = -np.inf
-    for phase in np.linspace(-UI / 2, UI / 2, phases):
-        index, values = pda.cursors(t, pulse, UI, phase)
-        level = sum(value * np.roll(symbols, k) for k, value in zip(index, values))
-        selected = level - np.where(previous == 1, thresholds[0], thresholds[1])
-        best = max(best, selected[sent == 1].min() - selected[sent == 0].max())
-    return float(best)
+    return (crossing + lane_start - clk_delay - 7.5e-12) % CLOCK_PERIOD
 
 
-def clock_delay_for(data, lane_start):
-    """Source delay that puts the slicers' sampling edges on the eye centre."""
-    cursor = data["latch_cursor"] - PULSE_START + lane_start
-    crossing = cursor - data["clk_delay"]
-    return (crossing - 7.5e-12) % CLOCK_PERIOD
+def trained_codes(codes):
+    """The logic's six codes, in the order of decisions.SLICERS, as the halves' tie-offs."""
+    if len(codes) != len(SLICERS):
+        raise ValueError(f"the logic gave {len(codes)} codes, not {len(SLICERS)}")
+    named = dict(zip(SLICERS, (int(code) for code in codes)))
+    return {half: {slicer: named[f"{half}_{slicer}"] for slicer in ("hp", "hn", "dl")} for half in HALVES}
 
 
 LANE_START = 0.2e-9
-LANE_STOP = 17.0e-9
+LANE_STOP = 18.5e-9
 CAPTURE_START = 5.0e-9
+BRANCH_START = 3.5e-9    # the branch's first byte starts earlier so that three bytes fit in the run
 WORD_PERIOD = 8 * UI
-CONVERTER_OUTPUTS = [*(f"d{k}" for k in range(8)), "err0", "err1", "ck2g"]
+BYTE_SPAN = 12 * WORD_PERIOD   # a byte read at a rising clk250 edge holds bits from 12 to 4 words earlier
+CONVERTER_OUTPUTS = [*(f"d{k}" for k in range(8)), "err0", "err1", "ck2g", *BRANCH_OUTPUTS, "clk250"]
 
 
-def lane_deck(corner, form, codes, delay, bits):
+def lane_deck(corner, form, codes, boost, delay, bits):
     slicer_nets = {f"{half}_{slicer}": latch_input(half, slicer) for half in HALVES for slicer in LATCH_INPUTS}
     lets = [f"let {name} = {expression}" for name, expression in slicer_nets.items()]
     lets += ["let cke = v(xlane.ckep)-v(xlane.cken)", "let cko = v(xlane.ckop)-v(xlane.ckon)"]
@@ -247,7 +183,7 @@ def lane_deck(corner, form, codes, delay, bits):
         transmitter("tx", bits, LANE_START),
         channel_pair(form, "tx", "pad"),
         clock_source(0.15, delay),
-        lane_instance(codes, BOOST_LONG),
+        lane_instance(codes, boost),
         nodesets(HALVES.values()),
         output_loads(),
         f".tran 2p {LANE_STOP:.4e}",
@@ -303,6 +239,41 @@ def compare_bits(data, sent, vdd):
     return result, edge, margin
 
 
+def branch_stream(data, vdd, start):
+    """Bytes of the real 1:8 branch read at rising clk250 edges, oldest bit first.
+
+    Each byte is loaded half a clk250 period before the rising edge that reads it. A level outside
+    the outer 20 % of either rail is returned as 2, which matches no bit.
+    """
+    t = data["time"]
+    clock = data["v(clk250)"]
+    edges = measure._crossings(t, clock, vdd / 2)
+    rising = edges[np.interp(edges + 20e-12, t, clock) > vdd / 2]
+    rising = rising[(rising >= start) & (rising < t[-1] - 20e-12)]
+    if rising.size == 0:
+        raise measure.MeasureError(f"no rising clk250 edge after {start * 1e9:.1f} ns")
+    levels = np.array([[np.interp(when, t, data[f"v({net})"]) for net in BRANCH_OUTPUTS] for when in rising])
+    bits = np.full(levels.shape, 2, dtype=np.uint8)
+    bits[levels > 0.8 * vdd] = 1
+    bits[levels < 0.2 * vdd] = 0
+    return bits.reshape(-1), rising
+
+
+def compare_branch(stream, sent, position=BRANCH_INPUT):
+    """Branch bits against every eighth bit sent, from serial position `position`, at the best lag."""
+    stream = np.asarray(stream)
+    if stream.size == 0:
+        raise measure.MeasureError("the branch gave no bits")
+    period = len(sent)
+    best = None
+    for lag in range(period):
+        expected = np.asarray(sent)[(8 * np.arange(stream.size) + position + lag) % period]
+        errors = int(np.count_nonzero(stream != expected))
+        if best is None or errors < best[0]:
+            best = (errors, lag)
+    return best
+
+
 def half_windows(data, half, sent, start):
     """Selected latch input of one half around each sampling edge, with the bit sent at each."""
     t = data["time"]
@@ -352,9 +323,7 @@ def energy_per_bit(lane_watts, branch_watts, branches=10):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m suweq.lane")
-    parser.add_argument("--model-only", action="store_true", help="stop after the block runs and the model")
-    arguments = parser.parse_args(argv)
+    argparse.ArgumentParser(prog="python3 -m suweq.lane").parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     channel.write_netlists(folder)
     parents = [ROOT / "blocks" / f"{name}.sp" for name in ("dfe_half", "demux_1to4", "lane")]
@@ -362,46 +331,54 @@ def main(argv=None):
     corner = Corner(folder=folder, includes=[*parents, *channels])
     vcc, vdd = float(_parameter("vcc")), float(_parameter("vdd"))
 
-    # Block runs and the peak-distortion pass
-    data = block_data(corner, "long_tran", BOOST_LONG)
-    codes = dac_codes(data)
-    delay = clock_delay_for(data, LANE_START)
-    model = data["input"]
-    print(f"h0_mv = {model.h0 * 1e3:.2f}")
-    print(f"h1_mv = {model.h1 * 1e3:.2f}")
-    print(f"pda_eye_input_mv = {model.eye * 1e3:.2f}")
-    print(f"dac_lsb_mv = {data['lsb'] * 1e3:.3f}")
-    print(f"clk_delay_ps = {data['clk_delay'] * 1e12:.2f}")
-    print(f"codes: +h1 {codes['even']['hp']}, -h1 {codes['even']['hn']}, dLev {codes['even']['dl']}")
-    print(f"clock_phase_ps = {delay * 1e12:.2f}")
-    if arguments.model_only:
-        t, responses = pulse_deck(corner, "short_tran", BOOST_SHORT)
-        short = pda.pda(*uniform(t, responses["ctle"]), UI)
-        print(f"pda_eye_long_mv = {model.eye * 1e3:.2f}")
-        print(f"pda_eye_short_mv = {short.eye * 1e3:.2f}")
-        return 0
+    # Model of this corner from block runs
+    found = model.corner_model(corner)
+    model.report(found)
 
-    # Transistor lane
+    # Train the logic on the model
+    trained = logic.train(found["params"]["long"], folder / "logic", channel_mode="long")
+    print(f"training status: {trained['status']}")
+    if trained["status"] != "trained":
+        raise SpiceError(f"the logic ended training with '{trained['status']}', so the lane has no codes")
+    codes = trained_codes(trained["codes"])
+    boost = int(trained["boost"])
+    print(f"training_us = {trained['training_us']:.2f}")
+    for half in HALVES:
+        print(f"codes {half}: +h1 {codes[half]['hp']}, -h1 {codes[half]['hn']}, dLev {codes[half]['dl']}")
+    print(f"boost_code = {boost}")
+    delay = clock_delay_for(found["clock_crossing_tran"], found["clk_delay"], LANE_START)
+    print(f"clock_phase_ps = {delay * 1e12:.2f}")
+
+    # Transistor lane on the logic's codes
     sent = prbs.prbs7(127)
     bits = np.resize(sent, int(LANE_STOP / UI) + 1)
-    lane = lane_deck(corner, "long_tran", codes, delay, bits)
+    lane = lane_deck(corner, "long_tran", codes, boost, delay, bits)
     result, edge, margin = compare_bits(lane, sent, vdd)
     print(f"capture edge of the 2 GHz clock: {edge}")
     print(f"capture_margin_ps = {margin * 1e12:.1f}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
+    stream, reads = branch_stream(lane, vdd, BRANCH_START + BYTE_SPAN)
+    branch_errors, branch_lag = compare_branch(stream, sent)
+    print(f"branch bytes read at {', '.join(f'{when * 1e9:.2f}' for when in reads)} ns, lag {branch_lag}")
+    print(f"branch_bits_compared = {stream.size}")
+    print(f"branch_bit_errors = {branch_errors}")
+
+    # Eye at the selected latch input against the model's
     windows = {half: half_windows(lane, half, sent, CAPTURE_START) for half in HALVES}
-    eyes = [window_eye(*found) for found in windows.values()]
-    plots.eye_plot(corner.folder / "eye.png", {half: found[:2] for half, found in windows.items()}, UI, corner.name)
+    eyes = [window_eye(*found_windows) for found_windows in windows.values()]
+    plots.eye_plot(corner.folder / "eye.png", {half: w[:2] for half, w in windows.items()}, UI, corner.name)
     worst = measure.worst_eye(eyes)
     print(f"eye_height_mv = {worst.height * 1e3:.2f}")
-    step = data["lsb"] * data["summer_gain"]
-    predicted = model_eye(*data["latch_pulse"], sent, (codes["even"]["hp"] * step, codes["even"]["hn"] * step))
-    print(f"model_eye_mv = {predicted * 1e3:.2f}")
-    print(f"model_agreement_pct = {100 * abs(predicted - worst.height) / abs(worst.height):.2f}")
     print(f"eye_width_ui = {worst.width_ui:.3f}")
     for half, eye in zip(HALVES, eyes):
         print(f"eye_centre_{half}_ps = {eye.centre_offset * 1e12:.2f}")
+    predicted = min(model.model_eye(found["lane_eye_data"], sent, (codes[half]["hp"], codes[half]["hn"]))
+                    for half in HALVES)
+    print(f"model_eye_mv = {predicted * 1e3:.2f}")
+    print(f"model_agreement_pct = {100 * abs(predicted - worst.height) / abs(worst.height):.2f}")
+
+    # Power with ten branches
     branch = values(corner.run_deck(ROOT / "benches/branch.sp"), "branch_power_uw")["branch_power_uw"] * 1e-6
     watts = lane_power(lane, vcc, vdd)
     print(f"lane_power_mw = {watts * 1e3:.1f}")
@@ -420,6 +397,6 @@ def _parameter(name):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, measure.MeasureError, ValueError) as error:
+    except (SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -139,23 +139,25 @@ def test_tied_codes():
     assert lane.tied("b", 2, 4) == "vss vss vdd vss"
 
 
-def test_dac_codes_round_and_clip():
-    class Cursor:
-        h0, h1 = 0.2, -0.045
-
-    codes = lane.dac_codes({"input": Cursor, "lsb": 2.5e-3})
-    assert codes["even"] == {"hp": -18, "hn": 18, "dl": 62}
-    Cursor.h0 = 2.0
-    assert lane.dac_codes({"input": Cursor, "lsb": 2.5e-3})["odd"]["dl"] == 127
+def test_trained_codes_follow_the_slicer_order():
+    codes = lane.trained_codes([-14, 15, 63, -12, 13, 60])
+    assert codes["even"] == {"hp": -14, "hn": 15, "dl": 63}
+    assert codes["odd"] == {"hp": -12, "hn": 13, "dl": 60}
+    with pytest.raises(ValueError):
+        lane.trained_codes([1, 2, 3])
 
 
-def test_clock_delay_lines_up_with_the_cursor():
-    data = {"latch_cursor": lane.PULSE_START + 1.2345e-9, "clk_delay": 11e-12}
-    delay = lane.clock_delay_for(data, lane.LANE_START)
+def test_clock_delay_lines_up_with_the_crossing():
+    crossing, clk_delay = 1.2345e-9, 11e-12
+    delay = lane.clock_delay_for(crossing, clk_delay, lane.LANE_START)
     assert 0 <= delay < lane.CLOCK_PERIOD
-    cursor = data["latch_cursor"] - lane.PULSE_START + lane.LANE_START
-    edge_at_pins = delay + 7.5e-12 + data["clk_delay"]
-    assert np.mod(edge_at_pins - cursor + 1e-15, lane.CLOCK_PERIOD) == pytest.approx(0, abs=1e-14)
+    edge_at_pins = delay + 7.5e-12 + clk_delay
+    wanted = crossing + lane.LANE_START
+    assert np.mod(edge_at_pins - wanted + 1e-15, lane.CLOCK_PERIOD) == pytest.approx(0, abs=1e-14)
+
+    # A later crossing moves the source later by the same time
+    later = lane.clock_delay_for(crossing + 20e-12, clk_delay, lane.LANE_START)
+    assert np.mod(later - delay, lane.CLOCK_PERIOD) == pytest.approx(20e-12, abs=1e-15)
 
 
 def test_transmitter_rests_at_the_midpoint():
@@ -182,23 +184,52 @@ def test_lane_power_averages_after_capture_start():
     assert watts == pytest.approx(2.5 * 0.1 + 1.2 * 0.01 + 2.5 * 250e-6, rel=1e-3)
 
 
-def triangle_pulse(cursors, step=0.5e-12):
-    """Piecewise-linear pulse through the given cursors, one UI apart, peak at 1 ns."""
-    t = np.arange(0, 2e-9, step)
-    values = [0.0, *cursors, 0.0]
-    knots = 1e-9 + (np.arange(len(values)) - 2) * UI
-    return t, np.interp(t, knots, values, left=0.0, right=0.0)
+def branch_outputs(sent, position, lag, reads=4, vdd=1.2, phase=0.3e-9):
+    """Branch bytes q0..q7 that change 2 ns before each rising clk250 edge."""
+    period = 4e-9
+    t = np.arange(0, (reads + 1) * period, 5e-12)
+    data = {"time": t, "v(clk250)": square(t, period, phase + period / 2)}
+    stream = np.asarray(sent)[(8 * np.arange(8 * (reads + 1)) + position + lag) % len(sent)]
+    for j in range(8):
+        data[f"v(q{j})"] = cmos_stream(t, stream[j::8], period, phase, high=vdd)
+    return data
 
 
-def test_model_eye_known_answer():
+def test_branch_stream_reads_bytes_oldest_first():
     sent = prbs.prbs7(127)
-    t, pulse = triangle_pulse([0.01, 0.1, 0.03])
-    assert lane.model_eye(t, pulse, sent, (0.03, -0.03)) == pytest.approx(0.18, rel=0.01)
-    t, pulse = triangle_pulse([0.02, 0.2, 0.06])
-    assert lane.model_eye(t, pulse, sent, (0.06, -0.06)) == pytest.approx(0.36, rel=0.01)
+    data = branch_outputs(sent, position=0, lag=17)
+    stream, reads = lane.branch_stream(data, 1.2, start=0.0)
+    assert reads.size == 5
+    assert np.allclose(np.mod(reads, 4e-9), 2.315e-9, atol=2e-12)   # mid-edge of a 30 ps rise
+    errors, lag = lane.compare_branch(stream, sent)
+    assert (errors, lag) == (0, 17)
 
 
-def test_model_eye_with_swapped_thresholds():
+def test_branch_compare_counts_a_flip_and_a_swap():
     sent = prbs.prbs7(127)
-    t, pulse = triangle_pulse([0.01, 0.1, 0.03])
-    assert lane.model_eye(t, pulse, sent, (-0.03, 0.03)) == pytest.approx(0.06, rel=0.02)
+    data = branch_outputs(sent, position=0, lag=40)
+    data["v(q5)"] = 1.2 - data["v(q5)"]
+    stream, _ = lane.branch_stream(data, 1.2, start=4e-9)
+    errors, _ = lane.compare_branch(stream, sent)
+    assert errors == 4
+
+    data = branch_outputs(sent, position=0, lag=40)
+    data["v(q0)"], data["v(q7)"] = data["v(q7)"], data["v(q0)"]
+    stream, _ = lane.branch_stream(data, 1.2, start=0.0)
+    assert lane.compare_branch(stream, sent)[0] > 3
+
+
+def test_branch_level_between_rails_is_an_error():
+    sent = prbs.prbs7(127)
+    data = branch_outputs(sent, position=0, lag=3)
+    data["v(q2)"] = np.full_like(data["time"], 0.6)
+    stream, _ = lane.branch_stream(data, 1.2, start=0.0)
+    assert lane.compare_branch(stream, sent)[0] == 5
+
+
+def test_branch_without_clock_edges_fails():
+    sent = prbs.prbs7(127)
+    data = branch_outputs(sent, position=0, lag=3)
+    data["v(clk250)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        lane.branch_stream(data, 1.2, start=0.0)

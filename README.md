@@ -2,17 +2,17 @@
 
 suweq is a 16 GBd NRZ receiver lane in IHP SG13G2 for a link between accelerator cards over a
 4 dB board trace or a 16 dB twinax cable (loss at 8 GHz). It takes one differential lane from two
-pads to eight 2 Gb/s CMOS streams, and ten sg13_lv 1:8 branches deserialise those and the two error
-streams for the logic, which will make a 128-bit word at 125 MHz. The logic is not built yet. The analog path is npn13G2
-CML on `vcc` (2.5 V) and sg13_lv CMOS on `vdd` (1.2 V), both ±5 %, from −20 to 105 °C.
+pads to a 128-bit word at 125 MHz. The analog path ends in eight 2 Gb/s CMOS streams and two error
+streams, ten sg13_lv 1:8 branches deserialise them, and the logic assembles the word, trims the
+slicers and adapts the DFE. The analog path is npn13G2 CML on `vcc` (2.5 V) and sg13_lv CMOS on
+`vdd` (1.2 V), both ±5 %, from −20 to 105 °C.
 
 ```
- bench TX ─ channel ─ pad/ESD ─ term ─ CTLE ─┬─ even: slicer +h1, −h1, dLev ─ mux ─ hold ─ 1:4 demux ─ 4 × cml2cmos
- (800 mVppd, 50 Ω,   (AC-coupled,  (boost)   │           sel ◄── hold (odd)
-  150 fF pad)         100 nF/side)           └─ odd:  slicer +h1, −h1, dLev ─ mux ─ hold ─ 1:4 demux ─ 4 × cml2cmos
- error: each dLev slicer ─ hold ─ 2 GHz sub-sampling flip-flop ─ cml2cmos
- each converter output ─ sg13_lv 1:8 branch (one shared ÷8 makes the load strobe, 250 and 125 MHz)
- clk 8 GHz ─ clock buffer ─ slicers, holds ─ ÷2 (4 GHz) ─ ÷2 (2 GHz) ─ demux, sub-samplers, cml2cmos clock
+ bench TX ─ channel ─ pad/ESD ─ term ─ CTLE ─┬─ even: slicer +h1, −h1, dLev ─ mux ─ hold ─ 1:4 demux ─ 4 × cml2cmos ─ 4 × 1:8 ─┐
+ (800 mVppd, 50 Ω,   (AC-coupled,  (boost)   │           sel ◄── hold (odd) │                                                     ├ rx_logic ─ word[127:0] @125 MHz
+  150 fF pad)         100 nF/side)           └─ odd:  slicer +h1, −h1, dLev ─ mux ─ hold ─ 1:4 demux ─ 4 × cml2cmos ─ 4 × 1:8 ─┘   gearbox, PRBS, training, registers
+ error: each dLev slicer ─ hold ─ 2 GHz sub-sampler ─ cml2cmos ─ its own 1:8 ─ err[15:0]
+ clk 8 GHz ─ clock buffer ─ slicers, holds ─ ÷2 (4 GHz) ─ ÷2 (2 GHz) ─ demux, sub-samplers, cml2cmos clock ─ one CMOS ÷8 (250, 125 MHz)
 ```
 
 The equaliser is a hybrid passive/active CTLE: an RC high-pass of rppd and cap_cmim feeds one
@@ -20,7 +20,8 @@ emitter-degenerated HBT stage with a folded active-inductor load, and a 4-bit sw
 sets the boost. A half-rate, loop-unrolled, one-tap DFE follows. Each half has two slicers at +h1
 and −h1 whose outputs a CML mux selects by the other half's last decision, and a third slicer at
 the data level that gives the error sign. The even half samples on the rising edge of the 8 GHz
-clock and the odd half on the falling edge.
+clock and the odd half on the falling edge. Every slicer threshold is an 8-bit current DAC code
+that the logic sets.
 
 ## Quick start
 
@@ -28,19 +29,21 @@ On a fresh machine with the kit and tools of this project's image:
 
 | what | command |
 |---|---|
-| Main job: the lane at tt, its figures and eye plot | `make lane` |
-| Tests: build, known-answer tests, whole sign-off, open items | `make check` |
+| Main job: the lane at tt, trained by the logic on the model, its figures and eye plot | `make lane` |
+| Tests: build, lint and synthesis, known-answer tests, whole sign-off, open items | `make check` |
 
 `make check` is what CI runs (`.ci/run` installs the packages first). `make lane` leaves its run in
-`build/signoff/suweq.sim.lane/` and the eye plot in `build/lane_eye_tt.png`.
+`build/signoff/suweq.sim.lane/` and the eye plot in `build/lane_eye_tt.png`. Two more targets run
+outside CI: `make model-params` rewrites the model snapshot at tt that the logic bench reads, and
+`make crossed` runs the short benches at the crossed corners.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits in `signoff/suweq.limits.toml`. That file is a locked copy and is never edited here. The
-project's benches, cells and faults are in `signoff/suweq.toml`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items
-in `signoff/pending`, which `make check` prints.
+limits in `signoff/suweq.limits.toml`. That file and `signoff/suweq_front.limits.toml` are locked
+copies and are never edited here. The project's benches, cells, own rows and faults are in
+`signoff/suweq.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failure is on the list of open items in `signoff/pending`, which `make check` prints.
 
 ## Blocks
 
@@ -52,12 +55,12 @@ lower. Every tail is an sg13_lv nMOS mirrored from `vbn`, which the `bias` block
 
 | block | function | ports besides supplies |
 |---|---|---|
-| `esd_pad` | kit 2 kV ESD diodes (150 fF at the pad bias) and 25 fF of pad metal | `pad` |
+| `esd_pad` | three whole kit 2 kV ESD pairs and a `dantenna` remainder (150 fF at the pad bias), 25 fF of pad metal | `pad` |
 | `rx_term` | 50 Ω rppd a side to `vtt`, ground-referenced VBE replica for `vtt`, thick-oxide calibration short | `inp inn vtt cal_short` |
 | `level_up` | 1.2 V to 2.5 V control shifter with no static current | `a y` |
 | `ctle` | RC high-pass, degenerated npn13G2 pair, folded active-inductor load, 4-bit boost bank | `inp inn outp outn b3..b0 vbn` |
 | `slicer` | degenerated summer with the DAC's load nodes, then a CML latch | `inp inn clkp clkn qp qn thrp thrn vbn` |
-| `slicer_dac` | 8-bit sign-magnitude current DAC into the summer load, two's-complement code | `c7..c0 thrp thrn vbn` |
+| `slicer_dac` | 8-bit sign-magnitude current DAC built from one unit cell, two's-complement code | `c7..c0 thrp thrn vbn` |
 | `cml_mux` | 2:1 selector of the ±h1 decisions | `ap an bp bn selp seln yp yn vbn` |
 | `sel_follower` | emitter followers that drive the other half's select | `dp dn qp qn vbn` |
 | `cml_latch` | hold, retime, demux, divider and sub-sampler latch | `dp dn clkp clkn qp qn vbn` |
@@ -70,88 +73,152 @@ lower. Every tail is an sg13_lv nMOS mirrored from `vbn`, which the `bias` block
 | `cmos_div8` | the one ÷8 shared by all ten branches, with a reset released on `clk2g` | `clk2g rst_n ld clk250 clk125` |
 | `cmos_*` | CMOS cells of the branch (inverter, NOR, AOI, mux, flip-flops, clock gate) | |
 
-The lane's eight converter outputs `d0` to `d7` carry serial bits 8m to 8m + 7 (the even half's
-1:4 outputs on even positions, the odd half's on odd positions), `err0` and `err1` carry each
-half's error bit 4m, and `ck2g` is the converted 2 GHz clock.
+The eight converter outputs `d0` to `d7` carry serial bits 8m to 8m + 7 (the even half's 1:4
+outputs on even positions, the odd half's on odd positions), and `ck2g` is the converted 2 GHz
+clock. The error path is one 2 GHz word shorter than the data path, so `err0` carries the even
+half's error sign of serial bit 8m + 8 and `err1` the odd half's of serial bit 8m + 9. The
+`errpath` bench confirms these positions at every corner.
+
+## Logic
+
+The logic in `rtl/` is synthesisable SystemVerilog. `make rtl` lints it with
+`verilator --lint-only -Wall` and synthesises it with Yosys (read_slang), which gives about 7000
+generic cells. `rx_logic` is the top, with `rx_gearbox`, `prbs_gen`, `prbs_check`, `rx_train` and
+`rx_regs` below it. It runs on `clk250` and `clk125` from the CMOS divider, whose rising edges are
+aligned.
+
+| port | dir | width | function |
+|---|---|---|---|
+| `clk250`, `clk125` | in | 1 | clocks from `cmos_div8` |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `data` | in | 64 | branch k's byte on bits 8k to 8k + 7; `data[8k + j]` is serial bit 8j + k of the cycle |
+| `err` | in | 16 | error branches; `err[8h + j]` is the error sign of serial bit 8j + POS[h], POS = (8, 9) |
+| `reg_address`, `reg_write_data`, `reg_write` | in | 8, 32, 1 | register writes on a rising `clk250` edge |
+| `reg_read_data` | out | 32 | register read, combinational |
+| `word` | out | 128 | serial order at 125 MHz, `word[0]` oldest |
+| `word_err` | out | 32 | `word_err[2m + h]` is the error sign of `word[8m + POS[h] % 8]` |
+| `dac_code` | out | 48 | six 8-bit two's-complement codes: even +h1, even −h1, even dLev, odd +h1, odd −h1, odd dLev from bit 0 |
+| `boost` | out | 4 | CTLE boost code of the selected mode |
+| `cal_short` | out | 1 | calibration short across the pads |
+
+The gearbox puts the chunk that arrives on the `clk250` edge aligned with a `clk125` edge in
+`word[63:0]` and the next chunk in `word[127:64]`. It moves each error sign to the octet of its own
+bit, holding the signs that belong to the next chunk for one cycle. The PRBS checker takes PRBS7
+(x⁷ + x⁶ + 1) or PRBS31 (x³¹ + x²⁸ + 1), 128 bits a cycle, loads its state from the received word,
+locks when its prediction holds and counts bit errors from reset or the last change of pattern. It
+refuses an all-zero state, so an idle input never locks it.
+
+### Training
+
+After reset the sequencer asserts `cal_short` and trims the six slicers one at a time. A slicer's
+trim is the mean of two binary searches, one for the code where the ones density falls through
+3/4 and one for 1/4, because the latch's limited sensitivity leaves a flat 50 % region. To trim an
+even data slicer, both odd data slicers are driven to full scale, so the odd decisions and the even
+mux select stay constant; the error slicers are read on `err`. After each search the density must
+be at most 5 % four codes above the trim and at least 95 % four codes below, and the mean even and
+odd trims must agree within the mismatch bound, or trim ends "input not quiet". A trim that reaches
+the end of the DAC range ends "trim at range end". The sequencer then waits in "ready for data"
+until you set the start bit. It releases `cal_short`, applies the boost code of the selected mode
+and adapts h1 and the data level dLev by sign-sign LMS with a pattern filter. The error slicer's
+threshold is dLev + s·h1 with s alternating, and only error samples with d[n] = 1 and d[n−1] = s
+update dLev ← dLev + µe and h1 ← h1 + µse. The data slicers run at trim ± h1. Adaptation fails
+when dLev stays below its minimum ("data level low") or when a code would leave the DAC range
+("level out of range"). Every phase has a time-out.
+
+| address | register | fields (reset value) |
+|---|---|---|
+| 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0) |
+| 0x01 | BOOST | [3:0] long-mode code (15), [7:4] short-mode code (1) |
+| 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles from reset (10000) |
+| 0x03 | TRIM_TIMING | [3:0] settle cycles (6), [15:8] cycles a window (32) |
+| 0x04 | BOOST_WAIT | [15:0] cycles after `cal_short` is released (250) |
+| 0x05 | ADAPT_CYCLES | [19:0] adaptation length and time-out (5000) |
+| 0x06 | ADAPT_SETUP | [3:0] µ shift (4, µ = 1/16 code), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
+| 0x08 | STATUS (read) | [3:0] status, [6:4] failing slicer (7 for the even and odd balance), [8] `cal_short`, [15:12] boost |
+| 0x09, 0x0A | CODES (read) | slicer i in bits 8i + 7 to 8i of the 48-bit pair |
+| 0x0B, 0x0C | TRIMS (read) | as CODES |
+| 0x0D | LMS (read) | [15:0] h1, [31:16] dLev, signed, codes × 256 |
+| 0x0E | PRBS_ERRORS (read) | saturating error count |
+| 0x0F | PRBS_LOCK (read) | [0] locked |
+
+| status | meaning |
+|---|---|
+| 0 | trimming |
+| 1 | ready for data |
+| 2 | adapting |
+| 3 | trained |
+| 8 | input not quiet |
+| 9 | trim at range end |
+| 10 | trim time-out |
+| 11 | data level low |
+| 12 | level out of range |
+
+## Model
+
+The model in `suweq/model.py` predicts the lane from block data of one corner. One AC run of the
+pads, termination and CTLE, loaded by both DFE halves with their clocks held, gives for every boost
+code the input impedance at the pads and the transfer from the pads to the slicer input and to the
+latch input. The channel is its full-length RLGC model in ABCD form behind the bench transmitter
+(0.4 V open circuit a side behind 50 Ω and 150 fF, 20 ps edges) and 100 nF of coupling a side,
+terminated in the measured input impedance. The pulse response is the inverse FFT of one bit's
+spectrum times that chain and the front end's transfer. Peak-distortion analysis cancels h1 and
+counts every other cursor, reflections included, as residual ISI. The DAC step, summer gain and
+offset come from `benches/char/slicer_dac.sp`, the clock-path delay from
+`benches/char/clk_delay.sp`, the latch sensitivity, aperture and decision instant from a slicer
+timing run, and the noise from a `.noise` run of the front end at the mode's code.
+
+The voltage budget per half eye is Q·σ of the front-end noise with Q = 7.03 for 10⁻¹², the
+specification's 8 mV of residual offset, half an LSB of DAC quantisation and half the latch
+sensitivity. The bathtub and the BER estimate combine the cursors, the Gaussian front-end noise
+and 0.5 ps rms of random clock jitter, which the model assumes. Summer and latch noise are not
+included, and a BER from the model is an estimate under these assumptions only.
+
+The same data give the latch-decision model in `suweq/decisions.py`, which steps the lane one
+`clk250` cycle at a time for the logic: every slicer decides x + offset > code × LSB, with the
+cursors of the boost code in force (or of the calibration short while `cal_short` is asserted) and
+seeded Gaussian noise. The `model` and `lane` benches train the RTL in Icarus against this model of
+their own corner. The `logic` bench reads a snapshot of the tt model, `tests/cases/model_tt.json`,
+which `make model-params` generates.
 
 ## Benches
 
 | bench | kind | what it runs |
 |---|---|---|
-| `lane` | command `python3 -m suweq.lane` | front-end pulse response and PDA, DAC and clock-delay runs, then the whole transistor lane with PRBS7 over the long channel |
+| `lane` | command `python3 -m suweq.lane` | the model of the corner, training of the RTL on it, then the whole transistor lane with PRBS7 over the long channel on the logic's codes, one real 1:8 branch inside |
+| `model` | command `python3 -m suweq.model` | the model of the corner, both channels, and training of the RTL on each mode |
+| `logic` | command `python3 -m suweq.logic`, no corners | cocotb bench of `rx_logic` in Icarus closed around the tt model, and the reset test |
 | `ctle` | AC deck, post `suweq.measure peaking` | gain from the pads to the CTLE output at codes 15 and 0 |
-| `rl` | AC deck, post `suweq.measure rl` | differential input impedance at the pads, codes 0 and 15 |
-| `model` | command `python3 -m suweq.lane --model-only` | the lane bench's block runs and peak-distortion pass, for both channels |
+| `rl` | AC deck, post `suweq.measure rl` | differential input impedance and pad capacitance at the pads, codes 0 and 15 |
+| `dfe` | transient deck | both DFE halves, clock edge to the other half's settled select at 25 mV of overdrive |
+| `op` | command `python3 -m suweq.op` | operating point and a 3 ns clocked transient of the lane at full pad swing, every device against its rating, supply current per block |
+| `errpath` | command `python3 -m suweq.errpath` | the lane with every threshold at zero, each converted error bit against its data bit |
 | `branch` | transient deck | one 1:8 branch and the shared divider with PRBS7 at 2 Gb/s, nine more branches as their input capacitance |
 
-The lane bench takes its DAC codes from a peak-distortion pass over the pulse response at the
-slicer input (front end and both DFE halves in transistors, clocks held), so the +h1 and -h1
-slicers get thresholds of ±h1 and the error slicer gets h0 + h1. The clock phase puts the slicers'
-sampling edge on the latch-input pulse's best PDA phase, with the measured delay of the clock
-buffer included. The transmitter sends PRBS7 at 16 GBd, 800 mVppd into a matched load, with 50 Ω
-and 150 fF a side and 20 ps edges, through the long channel with its bulk delay cut to 1 ns and
-100 nF of coupling a side. The 8 GHz clock (300 mVppd into 50 Ω, 15 ps edges) and the 250 µA bias
-reference come through their own source impedances. After 5 ns, the eight converter outputs are
-captured on the edge of the converted 2 GHz clock that lies farthest from every data transition,
-interleaved in serial order and compared with the bits sent at the best single lag.
+The lane bench sets the 8 GHz clock's phase so that the slicers sample where the model puts the
+best peak-distortion phase, with the measured clock-path delay and decision instant included. The
+transmitter sends PRBS7 at 16 GBd, 800 mVppd into a matched load, with 50 Ω and 150 fF a side and
+20 ps edges, through the long channel with its bulk delay cut to 1 ns and 100 nF of coupling a
+side. The 8 GHz clock (300 mVppd into 50 Ω, 15 ps edges) and the 250 µA bias reference come
+through their own source impedances. After 5 ns the eight converter outputs are captured on the
+edge of the converted 2 GHz clock that lies farthest from every data transition, interleaved in
+serial order and compared with the bits sent at the best single lag. A real `cmos_1to8` with the
+shared `cmos_div8` takes `d0` on its own supply, and its bytes from 3.5 ns on are compared with
+every eighth bit sent. The lane's power excludes that branch and adds ten branches from the
+`branch` bench.
+
+The offset bench `benches/offset.sp` (six slicers with their DACs behind the shorted termination,
+trim search and residual in one run) exists but is not in the CI configuration, because ngspice
+stops in some of its runs and a run takes about 7 minutes. Its figures so far are in
+`signoff/pending`.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice 45 with the kit's models, estimated
-wire loads and junction areas. Nothing is drawn or extracted yet. "Model" rows are peak-distortion
-figures computed from a transistor pulse response. A short run proves no low error rate: the lane
-compares 192 bits a corner, and ngspice's devices are silent in transient, so no noise or jitter
-is simulated.
-
-The lane figures come from the `lane` bench of the CI run (`.ci/run`, which runs `make check`) on a
-clean clone of commit 415bd8f. `signoff run` ran the four corners side by side on 8 cores, and the
-whole CI run took 19.4 minutes of wall time and 104 CPU-minutes. It ended `SIGNOFF OPEN`, with every
-failure on the pending list. Each lane run simulates 272 UI; its bits are compared from 5 ns on.
-
-| figure (lane bench, schematic) | limit | tt | ss | ss_cold | ff |
-|---|---|---|---|---|---|
-| PRBS7 bit errors at the 8 converter outputs | 0 | 0 | 0 | 0 | 0 |
-| bits compared after settling | ≥ 127 | 192 | 192 | 192 | 192 |
-| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 284.4 | 230.3 | 302.5 | 317.6 |
-| eye width at the selected latch input (UI) | ≥ 0.30 at ss, ss_cold | 0.761 | 0.684 | 0.704 | 0.798 |
-| eye centre against the sampling edge, even / odd (ps) | | 3.6 / 4.0 | 2.5 / 2.8 | 3.0 / 3.3 | 2.1 / 2.3 |
-| model eye for the same pattern (mV) | | 283.6 | 234.2 | 292.8 | 307.4 |
-| model against transistors (%) | ≤ 20 | 0.3 | 1.7 | 3.2 | 3.2 |
-| energy per bit, lane run plus ten branches (pJ) | ≤ 20 at tt | 18.17 | 16.21 | 15.91 | 20.38 |
-| lane power without branches (mW) | | 283.6 | 253.0 | 248.2 | 317.9 |
-| clock source phase used (ps) | | 116.6 | 120.2 | 119.1 | 113.1 |
-| clock delay to the slicer clock pins (ps) | | 9.9 | 12.4 | 11.0 | 8.0 |
-| capture margin on the falling 2 GHz edge (ps) | | 227.0 | 222.3 | 231.4 | 226.9 |
-| h0 / h1 at the slicer input (mV) | | 248.8 / −44.8 | 247.0 / −9.3 | 283.9 / −48.6 | 230.9 / −50.4 |
-| DAC codes +h1 / −h1 / dLev | | −14 / 14 / 63 | −4 / 4 / 95 | −18 / 18 / 86 | −13 / 13 / 47 |
-
-The energy row is held at tt only, as the specification sets it; at ff the same count gives
-20.38 pJ. The model eye superposes the latch-input pulse response of the same corner with the
-PRBS7 bits sent and the DAC thresholds, so it is a linear prediction of the transistor eye.
-
-| figure (other benches, same CI run, schematic unless stated) | limit | tt | ss | ss_cold | ff |
-|---|---|---|---|---|---|
-| peak-distortion eye, long channel, code 15 (model, mV) | ≥ 30 at ss, ss_cold | 348.4 | 290.8 | 365.4 | 354.1 |
-| peak-distortion eye, short channel, code 2 (model, mV) | ≥ 30 at ss, ss_cold | 533.2 | 551.1 | 586.2 | 496.0 |
-| CTLE peaking at 8 GHz, code 15 (dB) | ≥ 11 at ss, ss_cold | 14.87 * | 13.04 | 15.06 | 15.18 * |
-| CTLE peaking at 8 GHz, code 0 (dB) | ≤ 3 at ss, ss_cold | 1.09 * | 1.09 | 1.09 | 1.07 * |
-| return loss at the pad, 0.1 to 8 GHz, worse code (dB) | ≥ 10 | 12.31 | 11.72 | 11.98 | 12.75 |
-| stretch: the same (dB) | ≥ 13, gates nothing | missed | missed | missed | missed |
-| 1:8 branch bit errors of 80 | 0 | 0 | 0 | 0 | 0 |
-| 1:8 branch power with a tenth of the divider (µW) | | 713 | 626 | 629 | 808 |
-
-\* The `ctle` bench runs where its rows apply (ss and ss_cold). The tt and ff peaking come from a
-run of the same deck by hand with the same corner models, outside the CI run.
-
-The peak-distortion figures come from a transient pulse through the channel's transient form and
-the transistor front end with both DFE halves loaded and their clocks held. The model's channel
-forms agree within 0.01 dB of |S21| up to 25 GHz, so the shortened form stands in for the full
-length there.
-
-Open rows and parts are listed in `signoff/pending`, which `make check` prints at the end.
+@@RESULTS@@
 
 ## Documents
 
 - `doc/design_review.rst`: the design review's findings, their fixes and what covers each.
-- `doc/design_notes.rst`: design failures met while building the blocks, with cause and fix.
-- `doc/img/`: channel loss (model) and the lane's eye at tt (schematic).
+- `doc/design_notes.rst`: design failures met while building the lane, with cause and fix, and the
+  crossed-corner runs.
+- `doc/img/`: channel loss (model), the lane's eye at tt (schematic), the long channel's bathtub
+  at ss (model) and the training trace at tt (model with the logic).
