@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/suweq.toml
 
-.PHONY: all channels rtl test lane model-params offset crossed signoff pending check clean
+.PHONY: all channels rtl test lane model-params offset dac crossed signoff pending check clean
 
 all: channels rtl
 
@@ -30,6 +30,10 @@ model-params: channels
 # Offset bench at tt, outside CI
 offset: channels
 	signoff sim benches/offset.toml offset --corner tt
+
+# Slicer DAC linearity at the four corners, outside CI
+dac:
+	for corner in tt ss ss_cold ff; do signoff sim benches/dac.toml dac_linearity --corner $$corner || exit 1; done
 
 # Crossed corners of each block's shortest bench, outside CI
 crossed: channels

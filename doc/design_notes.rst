@@ -112,9 +112,9 @@ The first ``dfe`` bench fed data that settled well before the clock edge, so the
 while tracking and the printed loop delay (11 to 13 ps) was only the hold latch's clock-to-Q and
 the follower, not slicer, mux and hold in series. At ff, fixed codes put the threshold past the
 bench's h1 and the measure missed its event. A stress run showed that a small input after a full
-opposite bit needs 25 to 40 ps of setup before the edge. The bench is not registered until it
-forces the slicer to regenerate after the edge; the lane bench sets its phase from the latch-input
-pulse and finds the eye centre within 4 ps of the sampling edge at every corner.
+opposite bit needs 25 to 40 ps of setup before the edge. The bench was rebuilt so that every
+measured decision toggles and regenerates after the edge (see `Op, DFE loop and error-path
+benches`_).
 
 1:8 branch
 ----------
@@ -129,3 +129,753 @@ edge and fired one edge late at ss, which moved the framing with the corner. It 
 state early and launched from a falling-edge flip-flop on the 2 GHz clock itself. The clock gate's
 enable first had only 36 ps of margin at ss_cold, and a NOR gate in place of latch, inverter and
 NAND gives it 120 ps.
+
+Model from the AC response
+--------------------------
+
+Front-end operating point needs gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The front end with both DFE halves as load (schematic, tt) does not converge by plain Newton
+iteration. ngspice falls back to dynamic and then true gmin stepping, and every operating point
+costs about 7 s. With 16 boost codes plus two cal_short passes through ``alterparam`` and
+``reset``, the AC run took 38 s. The fix is a first run that prints every node voltage of one
+operating point, and ``.nodeset`` lines built from it in the AC and noise decks. The codes are
+then changed with ``alter`` on the boost sources instead of ``alterparam`` and ``reset``, so each
+pass reads its boost code from the sources. The AC run now takes about 15 s at tt, and its
+responses match the ``alterparam`` run to every printed digit.
+
+At ss the same nodesets made things worse. There the plain operating point needs only dynamic
+gmin stepping (about 2 s), while the full set of nodesets pushed every pass into 13 s of stepping,
+and raising ``itl1`` to 1000 made it 62 s. The model now keeps the full nodesets only where the
+first operating point needs true gmin stepping (tt and ss_cold in these runs) and the DAC nodesets
+alone elsewhere. The AC run takes about 50 s at ss.
+
+Many slicer copies in one transient were slow, and failed to converge alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first slicer timing bench put every sensitivity and aperture case into its own slicer copy,
+all in one transient. With 34 copies its operating point fell back to gmin stepping on the large
+circuit and took 177 s (schematic, tt). Nodesets from one copy's operating point brought it to
+37 s at tt, but at ss the same deck still spent 3.7 minutes in true gmin stepping, and without any
+nodesets true gmin stepping failed after 5 minutes. The bench now uses one slicer that meets every
+case in turn, two clock periods a case, and takes about 20 s at tt and ss.
+
+Noise of the second code read the first code's spectrum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``setplot noise1`` after each ``noise`` command always selects the first run's spectrum, so both
+codes printed the same 0.898 mV (schematic, tt). Each noise analysis makes two plots (spectrum and
+integral), so run k of the deck reads ``noise{2k-1}``. Codes 2 and 15 now give 0.90 and 1.55 mV.
+
+``wrdata`` file names
+~~~~~~~~~~~~~~~~~~~~~
+``wrdata front_$code.data`` writes a file named ``front_`` because the variable name swallows
+the dot. The AC deck is generated in Python with literal file names instead.
+
+Latch memory sets the sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the previous decision made by the latch itself, one period earlier and of the other sign,
+small inputs leave the old decision in place at full swing one UI after the edge. After a
+decision of equal size (1010 pattern), 4 mV failed and 8 mV resolved. After a 64 mV decision,
+12 mV resolves at tt and 14 mV at ss (schematic, 2 mV grid). The sensitivity is therefore set by
+what the 62.5 ps track phase leaves of the last decision, not by the latch's gain, and it grows
+with the last input. A version that set the previous decision by nodesets at a held clock found
+every input down to 1 mV resolved. It most likely started from the latch's metastable point, so
+it is not used.
+
+Long tail of the AC-derived pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The peak-distortion eye of the long channel at code 15 (model, tt) is 304.7 mV from the
+AC-derived pulse over a 2048 UI record, against 348.4 mV from the transient pulse of the earlier
+model bench. Summing only the cursors within 64 UI of the main cursor gives 343 mV, close to the
+transient figure, whose record ended about 4 ns after the pulse. The remaining 40 mV is the slow
+tail of the channel and equaliser between 64 and 2048 UI, which the transient pulse could not see.
+
+
+Lane logic
+----------
+
+Icarus rejects automatic variables in a loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pattern filter of ``rx_train`` first declared the bit position and the previous decision as
+``automatic`` variables inside its ``always_comb`` loop. Verilator and Yosys accepted it, but
+Icarus 13 stopped the logic bench's build with "Overriding the default variable lifetime is not yet
+supported". The previous decisions are now one 64-bit vector, ``{chunk[62:0], last_bit}``, indexed
+with the constant error positions. Seen when building the logic bench (Icarus, no corner).
+
+An out-of-range offset in the forced half ended trim at the wrong slicer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With +0.5 V planted on ``odd_hn`` (beyond the DAC's full scale of 127 codes), trim ended with
+"input not quiet" at slicer 1 (``even_hn``) instead of "trim at range end". While ``even_hn`` is
+trimmed, both odd data slicers are forced to +127 so that the odd decisions stay 0, but ``odd_hn``
+still decided 1, so the even mux select moved and the density never switched cleanly. The sequencer
+now watches the forced half during every counting window and, when a forced decision leaves its
+full-scale value, ends trim with "trim at range end" at that slicer, telling ``hp`` from ``hn`` by the
+previous decision. Seen in the logic bench, model with the logic at tt on development parameters typed
+into ``build/wip/logic_params_tt.json`` (not a model output).
+
+cocotb's runner takes the simulator's Python path from the caller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the bench failed with "No module named 'rx_logic_cases'" although ``PYTHONPATH``
+was passed in ``extra_env``. The cocotb 2.1 runner overwrites ``PYTHONPATH`` with the calling
+process's ``sys.path``, so ``suweq.logic`` now puts the project root and ``tests/logic`` at the front
+of ``sys.path`` for the duration of the run.
+
+A data level beyond the error DAC's range trained to wrong codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a parameter set made up to resemble ss (LSB 2.5 mV, short channel h0 300 mV and h1 +40 mV, not a
+model output), the short mode ended "trained" with dLev 127 and h1 28.3 codes against 120 and 16.
+The error slicer needs h0 + ``|h1|`` = 136 codes for one sign of s, beyond +127. Its code clipped, that
+sign's error stayed positive, and dLev and h1 ran to the end of their range. The sequencer now checks
+at the end of adaptation that the hp, hn and both error-slicer codes of each half fit the DAC before
+clipping, and otherwise ends with status 12, "level out of range". The logic bench has a case for it
+(a far end at 1.6 times the amplitude on the long channel).
+
+The model bench at ss (block data from schematic runs, before the unit-cell DAC) printed
+h0_short_mv = 299.16, h1_short_mv = -56.33 and dac_lsb_mv = 2.500, which is h0 + ``|h1|`` = 142
+codes at the slicer input. With the unit-cell DAC the logic bench's short-mode case ended "level out
+of range" even at tt, since h0 + ``|h1|`` at boost code 2 is 126 codes there before the trim. The
+short mode's reset code is therefore 1, where the model at tt gives h0 = 245.6 mV and h1 = -18.8 mV,
+98 codes in all.
+
+Sign-sign LMS settles loosely when a precursor dominates the residual ISI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the same made-up ss-like set, a precursor of 6 codes made the pattern-filtered data level
+bimodal. Sign-sign LMS then has no single median and settles anywhere in the gap between the modes.
+h1 ended 2.1 codes from the cursor's value, just outside the bench's tolerance of 2 codes. This is a
+property of the algorithm, not of the RTL, and the bench's tolerance was left as stated.
+On the development tt set typed into ``build/wip/logic_params_tt.json`` (a 20 mV precursor on the
+short channel), the short mode's h1 ended 6.94 codes against 9.38 after the trim change below, a
+miss of that development run. The committed bench runs on the model's snapshot, where the
+precursors are smaller, and there both modes are within tolerance.
+
+A latch that can't resolve small inputs ended trim as not quiet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run on the model's tt snapshot (``tests/cases/model_tt.json``) ended both training cases
+"input not quiet", and the 1010 case at slicer 4 instead of the trim balance check. The snapshot
+gives a latch sensitivity of 12 mV, and the decision model resolves a margin below half of it by a
+coin flip, so the density is a flat 50 % over about 3.7 codes. A single binary search to 50 % landed
+anywhere on that plateau, and four codes from an edge of it the density was still far from 5 % or
+95 %. Each slicer is now searched twice, for the codes where the density falls through 3/4 and
+through 1/4, and the trim is their mean (rounded down). The trim then sits in the middle of the
+plateau, and the quiet check four codes away passes. Trim takes 16 windows a slicer instead of 8, and
+training from reset went from 30.4 to 37.9 us. Seen in the logic bench, model with the logic at tt.
+
+An idle input locked the PRBS checker
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the checker's count was changed to accumulate from reset (it had been cleared on every lock,
+so a loss and relock of lock hid errors), the PRBS7 case counted 91 errors on clean data. The
+gearbox's all-zero words after reset had loaded an all-zero seed, which predicts zeros, so the
+checker locked on them and counted the first real word when it lost lock. The checker now refuses an
+all-zero seed, and the bench has a case with an idle input that must not lock. Seen in the logic
+bench (Icarus, no corner).
+
+Error signs left in the octet they arrive with
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The errpath bench (schematic, all four corners) places the error sign that err0 and err1 of word m
+carry at serial bits 8m + 8 and 8m + 9, one 2 GHz word ahead of the data. The logic paired each sign
+with the bit of its own octet, which is right only for positions 0 to 7. To show what that costs, a
+scratch copy of the tree had ``rx_gearbox`` pass the error signs through unaligned at positions
+(8, 9). The logic bench then reported 9 failures out of 32 checks. Both training cases ended "data
+level low" (the short mode's dLev settled at -1.5 codes against 88.2), ``strong_far_end`` ended
+"data level low" instead of "level out of range", and the word comparison found 342 error bits that
+differed over 21 words. Seen in the logic bench, model with the logic at tt (``tests/cases/model_tt.json``),
+run from ``/tmp``.
+
+``rx_gearbox`` now moves every sign to the octet of its own bit. For a position of 8 or more, the
+sign of octet j arrives with octet j - 1, and that of octet 0 with the last octet of the chunk
+before, so those two bits are held over one clk250 cycle. The data are not delayed. ``chunk_err``
+and ``word_err`` then hold, at bit 2m + h, the sign of bit 8m + POS[h] % 8 of their own chunk or
+word, and ``rx_train`` applies its pattern filter to that bit and the one before it. The same bench
+with the fix passed all 32 checks.
+
+Error decisions past the end of the chunk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision model computed the slicer input only for the 64 bits of the current chunk, so it could
+not give the sign of bit 8j + 8 for j = 7. It now computes 8 bits more and decides the error slicers
+there with the codes in force. The noise drawn for those 8 bits is kept and added again when the
+same bits come up as data in the next cycle. Without that, the data and error decisions of one bit
+would see different inputs. A known-answer test catches the difference (equal codes, idle far end,
+so every decision follows the noise alone).
+
+The committed snapshot still holds positions (0, 1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/model_tt.json`` was written while the default of ``LaneParams.error_positions`` was
+(0, 1). The logic bench now prints a note when it sees such a file and runs every case at the lane's
+positions (8, 9) unless the case names others. One case, ``train_long_positions_0_1``, runs a
+second build of ``rx_logic`` at (0, 1), which keeps the position parameters covered.
+
+
+Slicer DAC built from one unit cell
+-----------------------------------
+
+Bits 3 to 6 out of ratio (schematic, tt)
+   Code 7 gave a threshold of 33.9 mV and code 8 gave 22.9 mV, and code 1 gave 6.1 mV against a
+   3.2 mV LSB. The cause was the steering pair (sign switch under magnitude switch) of each cell. Bits
+   0 to 2 had 0.3 um switches for 1 to 4 units and bits 3 to 6 had 8 to 64 units on 0.3 to 2.4 um,
+   twice the current per width. With the gates at vdd and the cascode emitters near 1 V, the
+   switches of bits 3 to 6 dropped so much that their cells sat at 0.08 to 0.15 V of drain, in
+   triode, and gave less than their weight. Widening only those switches brought the cells out of
+   triode and raised the unit current with them, so the LSB doubled. The fix builds every bit from
+   m = 2^k copies of one unit cell and one set of unit switches. Every cell then sees exactly the same
+   drop and drain voltage (0.36 V at ss, 0.43 V at tt, 0.55 V at ff), so the weights hold whatever
+   the switch drop is. The unit cell was narrowed from 1.1 um to 0.47 um (l = 4 um) to bring the
+   LSB, now set by a saturated cell, back to about 2.5 mV at ss.
+
+Dump emitter above the sg13_lv rating at code -128 (schematic operating point, ff)
+   At code -128 every magnitude cell and the extra unit go to thrn, so the dump cascode carries no
+   current and its emitter rose to 1.38 V at ff, above the 1.32 V rating of the switches that hang
+   from it (drain to gate and drain to bulk). A third keeper, the same size as the two on casp and
+   casn, now holds the dump emitter at 1.15 V. It only adds to the dump current, which goes to vcc,
+   so the thresholds do not move.
+
+Operating point of the linearity deck fails at some codes (schematic, ss_cold)
+   The linearity deck solves a fresh operating point for every code. At ss_cold, gmin and source
+   stepping both failed at codes -85, -74, -54 and +104 in the first run, the thresholds there read
+   0 and the run was voided by the ngspice error, as it must be. With the held latch output set by
+   a nodeset only code +114 still failed. Nodesets on the cascode base, the summer load nodes and
+   vbn, next to the existing ones on the cascode emitters, made codes 112 to 116 converge at
+   ss_cold without source stepping. The block itself is unchanged by this. In the first CI run with
+   the deck, those nodesets made every code at ff fall back to a transient operating point, and the
+   run passed its 20-minute limit. The summer-load nodesets are gone, and ``.option rshunt=1e12``
+   (1 Tohm from every node to ground) lets ss_cold converge without them.
+
+Results of the unit-cell DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic runs of ``signoff sim`` with the two DAC decks, one corner at a time. The linearity deck
+refers the summer output at zero input to the input with the summer gain at code 0, so its full
+scale reads a little beyond the swept thresholds of the slicer_dac bench, where the summer
+compresses. The DNL is taken against the endpoint LSB over all 256 codes.
+
+========  =========  ==========  ===========  =========  ===================
+corner    LSB (mV)   worst DNL   monotonic    LSB (mV)   full scale (mV)
+          endpoint   (LSB)                    (+-64)     (+127 / -128)
+========  =========  ==========  ===========  =========  ===================
+tt        2.678      0.011       yes          2.688      +345.1 / -347.9
+ss        2.586      0.055       yes          2.598      +332.4 / -335.2
+ff        2.621      0.007       yes          2.631      +338.2 / -341.0
+ss_cold   2.907      0.028       yes          2.919      +374.1 / -377.2
+========  =========  ==========  ===========  =========  ===================
+
+The first three columns come from the dac_linearity deck and
+the last two from the slicer_dac bench. Every run used the final block. The tt and ff linearity
+runs used the deck before its last nodeset line was added. Every code converged at both corners,
+so that line cannot change their figures.
+
+At ff the worst ratings in an operating point of codes 0, +1, -1, +127 and -128 were a VCE of
+1.572 V on the dump cascode at code 0 (limit 1.6 V) and 1.152 V on an lv node (casp and casn at
+code 0, limit 1.32 V).
+
+DAC runs not made
+~~~~~~~~~~~~~~~~~
+
+The crossed corners were not finished. At ff_rc_wcs the linearity deck did not reach its first
+operating point (gmin and source stepping and the transient operating point all failed) and the
+run was stopped. ff_hot and ss_rc_bcs were not run. The slicer_dac bench was not rerun with the
+wider sweep at ff_rc_wcs, where the -128 threshold had fallen outside the old one.
+
+
+Op, DFE loop and error-path benches
+-----------------------------------
+
+The notes below were met while building the ``op``, ``dfe`` and ``errpath`` benches. Every figure
+comes from a schematic simulation in ngspice 45 with the kit's models, run one bench at one corner
+through ``signoff sim``. Only the select-follower fix has been applied to a block so far.
+
+Select follower sink above the sg13_lv rating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sink nMOS of ``sel_follower`` (``xm1``, ``xm2``) had its drain directly on the follower output,
+one VBE below a D-level high. Its VDS was 1.61 V at tt and -20 C, 1.71 V at tt and 105 C, and
+1.74 to 1.85 V at ff (op bench, schematic), against the 1.32 V rating of sg13_lv. This was the worst
+device of the op bench at tt and ff, already at the operating point
+(``op_rating_margin_mv`` -275 to -513 mV). The fix is the one ``clk_buf`` and ``cml_div2`` already
+use: a series rppd between each emitter and its sink drain. It is 3.3 um long and 1 um wide, which
+drops 0.6 V at bcs and 0.73 V at wcs at 0.75 mA and leaves the sinks at least 0.55 V at ss_cold. The
+sink current, the select swing and the select timing are unchanged, since the output stays on the
+emitter.
+
+Slicer summer and CTLE at full swing with the top boost code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 800 mVppd straight into the pads (no channel) and boost code 15, the CTLE output swings far
+enough that the summer emitters follow it down and up. At ss and -20 C the slicer input pair
+reaches a VCE of 1.87 V (rating 1.6 V). At tt the slicer tails reach a VDS of 1.42 V (-20 C) and
+1.49 V (105 C), and the CTLE input pair a VCE of 1.78 V with 0.64 V of forward VBC. The short
+channel's own mode uses code 2, so this stimulus is beyond the normal modes, but a boost register
+written with the long channel's code while the short channel is connected gives exactly this
+state. Either the summer needs headroom for the full CTLE swing (a lower summer load drop, or
+emitter followers ahead of the summer pair), or the boost code must be limited by the mode
+logic and the row's stimulus restated with the worst mode. The choice is open.
+
+Ratings in the short channel's own mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run of the same op deck with boost code 2 and the lane's codes (-14, 14 and 63 on both halves),
+made with a throwaway copy of the bench settings at ff, still misses at both temperatures. Besides
+the select follower, at -20 C the slicer input pairs reach a VCE of 1.71 V, and at 105 C the
+slicer tails reach a VDS of 1.38 V, the divider follower sinks of ``cml_div2`` 1.37 V and the
+follower sinks of ``clk_buf`` 1.33 to 1.39 V (``xmdp`` the highest). Their series rppd were sized
+for ff at -20 C, and the follower emitters sit higher at 105 C, where VBE is smaller. The worst
+margin of that run is -525 mV (the select follower), and -109 mV without it. The signoff row runs
+every corner at both -20 and 105 C, so these sinks need about 0.1 V more drop, and the slicer pair
+and tail need the headroom noted above.
+
+Full-scale DAC codes forward-bias the summer pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The op bench runs the odd half at codes +127, -127 and +127, the state used to force slicers
+during trim. The summer transistor on the loaded side then has a forward VBC of 0.76 V at tt and
+-20 C and 0.79 V at ff and -20 C, so it saturates. The DAC full-scale current of about 0.6 mA into
+the 457 ohm load drops the collector by 0.29 V below the code-0 level. Trim only needs the forced
+slicer to hold one decision, so this costs no function, but saturation slows the slicer's recovery
+when the code is released. A smaller full-scale range for forcing, or a forced code of half scale,
+avoids it.
+
+Slicer setup at the eye limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DFE loop bench first delayed the input until the selected latch input crossed its threshold
+0.15 UI (9.4 ps) before the clock edge at the slicer clock pins, to model a 0.30 UI eye. At
+ss_cold the slicers then decided wrongly. With the crossing 16 ps ahead a decision still went
+wrong, and with 20 ps ahead the measured decisions were right (loop delay 23.2 ps against 21.7 ps
+with the crossing 26 ps ahead, as in the final bench). At ss, an isolated bit (pattern 010 with thresholds of -50 and +35 mV and
+25 mV of overdrive) was also decided wrongly with the bits centred on the clock edge, because the
+large swing into the isolated bit crosses the threshold later than the other bits do. The latch needs about 16 to 20 ps of
+settled input ahead of the clock crossing at its pins. This matters for the eye-width row: a
+0.30 UI eye centred on the clock edge at the pins is not resolved, so the lane's sampling phase
+must sit that far after the eye centre, or the latch's track bandwidth must rise. The final bench
+avoids isolated bits and leaves this case to the eye rows.
+
+Operating point of the whole lane in the op and errpath benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first CI run with these benches, the ``errpath`` bench at ss_cold and the ``op`` bench at ff
+and 105 C stopped before the transient. Gmin and source stepping and the transient operating point
+all failed, at a divider follower (``xdiv2``) and at the ``vtt`` replica transistor of ``rx_term``.
+The lane bench, whose deck differs only in its stimulus, converged at both corners. With
+``.option rshunt=1e12`` the same errpath deck found its operating point by dynamic gmin stepping,
+so both benches now carry it. It adds 1 Tohm from every node to ground.
+
+DFE bench operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of the two halves with the bench's clock followers fails at ff and ss_cold as
+soon as the slicer input is not zero (the kit's HBT self-heating node reports NaN in the clock
+follower). A DC sweep of the input therefore cannot give the slicer thresholds at those corners.
+The bench takes each threshold from the summer output at zero input and its small-signal gain
+there. At the corners where a DC sweep did converge, the two differ by 1 to 2.3 mV, so the
+overdrive of the measured decisions is 25 mV within about 10 %.
+
+Error-bit positions
+~~~~~~~~~~~~~~~~~~~
+
+With every threshold at zero and 800 mVppd straight into the pads, each converted error bit
+equals a data bit at every corner: err0 carries serial bit 8m + 8 and err1 serial bit 8m + 9, where
+d0 to d7 carry 8m to 8m + 7 of the same capture. The error path has one word less latency than the
+1:4 demultiplexers, so the error bits of word m belong to bits 0 and 1 of word m + 1. The logic's
+parameters must be 8 and 9, not 0 and 1.
+
+
+Offset bench and ESD pad
+------------------------
+
+Every run below is a schematic simulation in ngspice 45 with the kit's models.
+
+Slicer DAC bit weights are not binary
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An operating-point run of the offset bench circuit at tt (no mismatch, clock at its mean) moves
+the summer output of one slicer by 5.19 mV from code 0 to +1 and by 5.36 mV from code 0 to -1,
+but by 175.0 mV from code 0 to +64, which is 2.73 mV a code. With the summer gain of 0.856 from
+the same run, the first step is 6.1 mV at the slicer input and the mean step over ±64 codes is
+3.2 mV. The cause is the steering in `slicer_dac`. Each cell's current passes two stacked nMOS
+switches whose gates sit at `vdd`, and their widths (0.3 µm up to 8 units, then 0.6, 1.2 and
+2.4 µm for 16, 32 and 64 units) do not follow the cell current. The 64-unit cell's drain sits at
+0.126 V and the unit cell's at 0.36 V, so the large cells run in triode and give about half their
+nominal current. The trim therefore steps by about 6 mV near code 0 instead of 3.2 mV, and any
+code computed with a linear 3.2 mV LSB is off at large codes (the mismatch samples trimmed a
+19.6 mV offset to code 8). The DAC is now built from one unit cell (see `Slicer DAC built from one unit
+cell`_), and the offset bench has not been rerun with it.
+
+Slicer decision memory
+~~~~~~~~~~~~~~~~~~~~~~
+
+With no mismatch at tt, the flip of a slicer at code 0 moved by about 3 mV with the decision that
+came before the trial (1 or 0), and an identical code-0 search read 2.6 mV at 6 to 10 ns into the
+run and 0 to 0.4 mV at 13 to 17 ns. Two effects cause this. The latch output keeps about 1 mV of
+its last decision at the end of the 62.5 ps track phase, and the kickback of six latches moves the
+shared CTLE output. The npn13G2 models also self-heat, with a thermal time constant near 5 ns
+(1.6 pF and 3.26 kK/W scaled to Nx=1), so a latch's threshold follows its ones density of the last
+few nanoseconds. The bench now presets the latch to 1 and to 0 on alternate steps and takes the
+mean of the two flips, keeps the ones density near one half, starts with 6 ns of alternating
+decisions and measures the untrimmed offset last. A drift of up to about 1 mV between the residual
+and untrimmed searches remains at tt and ss without mismatch. Some mismatch samples show a much
+larger memory at code 0: 18 mV on one slicer of ss seed 1 and 10 mV on one slicer of tt seed 2
+with the final deck, and 11 to 15 mV on four slicers of tt seed 1 with an earlier deck, against
+2.5 to 5 mV on the other slicers. The cause was not isolated. A memory of that size eats into the
+per-half eye budget of the lane and is not covered by any row yet.
+
+Systematic slicer offset
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With no mismatch, the untrimmed figure of every slicer read between -0.75 and +3.9 mV at tt over
+the versions of the deck, and -0.75 to -0.6 mV with the final deck. At ss it read 0.4 to 1.1 mV.
+The operating point of the summer shows no offset (7.6 µV at code 0), so what remains arises while
+the latch is clocked, and its spread over deck versions is a measure of the bench's own
+uncertainty, about 2 mV. Its cause was not isolated. The trim removes it.
+
+Bench solver stops
+~~~~~~~~~~~~~~~~~~
+
+The deck stopped several times with "timestep too small", always inside a latch HBT or at a series
+test source. These were met at tt without mismatch and in mismatch samples at tt:
+
+* at the first time point, when the clock source started on a rail or a moving edge, and when the
+  series test sources had no resistance behind them;
+* at 3.4 ns and 9.0 ns, where a DAC code or a test input changed as a hard step;
+* at 1.4 to 14.4 ns in the hold pair or clock pair of a latch, where the log also shows "The
+  temperature limiting function received NaN" from the HBT self-heating;
+* at 6.36 ns on a stop that fell on a corner of the clock waveform;
+* at 9.6 ns in the clock pair of an odd latch at ss without mismatch, with the final deck.
+
+The deck now holds the clock at its mean for 50 ps and uses raised-cosine edges, filters the test
+inputs and code bits to 10 ps edges, puts 1 ohm of wire behind each test source, uses gear
+integration with `rshunt` (1 Gohm a node), and places every stop on a flat part of the clock. With
+that deck, tt without mismatch and tt mismatch seeds 2 and 3 completed, and ss without mismatch
+stopped at 9.6 ns. The bench is therefore not yet robust enough for the forty runs of a CI run.
+A run also takes about 6.5 to 7.5 minutes of wall time on the shared machine, against an aim of
+3 CPU-minutes.
+
+ESD remainder diode
+~~~~~~~~~~~~~~~~~~~
+
+`esd_pad` now holds three whole pairs of `diodevdd_2kv` and `diodevss_2kv` (137.0 fF at the tt pad
+bias of 1.51 V) and a `dantenna` of 4.4 µm by 4.4 µm for the remaining 13 fF. The antenna diode's
+model carries about 11 kohm of series resistance at this size, so an AC run of the spare pad in
+the `rl` bench reads 175.1 fF (ESD and 25 fF of pad metal) at 100 MHz and 162.4 fF at 8 GHz at tt.
+The return loss at 8 GHz therefore sees about 137 fF of ESD, where the earlier m=3.3 pad showed the
+whole 150 fF. Return loss at ss rose from 11.72 dB to 12.30 dB for that reason. The earlier figure
+of 11.72 dB is the one for a pad whose whole 150 fF stays visible at 8 GHz.
+
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with slow passives and fast devices with fast passives. The
+specification's ranges (1.2 V and 2.5 V, both ±5 %, -20 to 105 C) also allow crossings, so the
+shortest bench of each block has been run once at three more corners. They are defined in
+``benches/crossed.toml``, which includes ``signoff/suweq.toml``, so CI never runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 12 12 12 20
+
+   * - Corner
+     - Devices
+     - res, cap, hbt
+     - vdd (V)
+     - vcc (V)
+     - Temp (C)
+     - Crossing
+   * - ``ff_hot``
+     - ff
+     - bcs, bcs, bcs
+     - 1.14
+     - 2.375
+     - 105
+     - fast and hot at low supply
+   * - ``ff_rc_wcs``
+     - ff
+     - wcs, wcs, bcs
+     - 1.26
+     - 2.625
+     - -20
+     - slow passives, fast transistors
+   * - ``ss_rc_bcs``
+     - ss
+     - bcs, bcs, wcs
+     - 1.14
+     - 2.375
+     - 105
+     - fast passives, slow transistors
+
+The slow and cold crossing (ss devices, wcs passives, 1.14/2.375 V, -20 C) is the locked corner
+``ss_cold``, which CI already runs, so it has no run here.
+
+To repeat the runs, use ``python3 -m suweq.crossed``. It calls
+``signoff sim benches/crossed.toml BENCH --corner CORNER`` for each bench and corner in turn, prints
+the figures and the verdict of each row, and writes ``build/crossed/table.md``. By default it runs
+``rl``, ``ctle``, ``branch`` and ``model``. You can name other benches on the command line (for
+example ``python3 -m suweq.crossed dfe op``), and a bench that the configuration does not hold is
+reported as not run. The script exits non-zero when a run fails or does not run, or when a row that
+is not a stretch row is missed.
+
+The figures below are schematic simulations in ngspice 45, outside CI, from one run of
+``python3 -m suweq.crossed`` in an export of commit 382c216 with ``benches/crossed.toml`` and
+``suweq/crossed.py`` added. The ``model`` rows are peak-distortion figures (model) computed from
+transistor block runs of the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 48 30
+
+   * - Bench
+     - Corner
+     - Figures
+     - Rows
+   * - ``rl``
+     - ``ff_hot``
+     - return loss 12.31 dB at code 0, 12.45 dB at code 15
+     - return_loss met, stretch missed
+   * - ``rl``
+     - ``ff_rc_wcs``
+     - return loss 12.21 dB at code 0, 13.03 dB at code 15
+     - return_loss met, stretch missed
+   * - ``rl``
+     - ``ss_rc_bcs``
+     - return loss 12.22 dB at code 0, 12.19 dB at code 15
+     - return_loss met, stretch missed
+   * - ``ctle``
+     - ``ff_hot``
+     - peaking 13.17 dB at code 15, 0.95 dB at code 0
+     - both met
+   * - ``ctle``
+     - ``ff_rc_wcs``
+     - peaking 18.97 dB at code 15, 1.52 dB at code 0
+     - both met
+   * - ``ctle``
+     - ``ss_rc_bcs``
+     - peaking 11.015 dB at code 15, 0.64 dB at code 0
+     - both met, top code by 0.015 dB
+   * - ``branch``
+     - ``ff_hot``
+     - 0 errors of 80 bits, 666 µW
+     - both met
+   * - ``branch``
+     - ``ff_rc_wcs``
+     - 0 errors of 80 bits, 808 µW
+     - both met
+   * - ``branch``
+     - ``ss_rc_bcs``
+     - 0 errors of 80 bits, 626 µW
+     - both met
+   * - ``model``
+     - ``ff_hot``
+     - PDA eye 287.3 mV long, 473.1 mV short, h0 204.3 mV, h1 -21.8 mV, DAC LSB 2.733 mV,
+       clock delay 9.23 ps
+     - pda_eye_long and pda_eye_short met; training_time not measured
+   * - ``model``
+     - ``ff_rc_wcs``
+     - none, the bench stopped in its DAC characterisation deck
+     - failed; pda_eye_long, pda_eye_short and training_time not measured
+   * - ``model``
+     - ``ss_rc_bcs``
+     - PDA eye 226.4 mV long, 432.0 mV short, h0 174.1 mV, h1 +6.4 mV, DAC LSB 2.153 mV,
+       clock delay 11.83 ps
+     - pda_eye_long and pda_eye_short met; training_time not measured
+
+The rows are judged at the crossed corners even where the locked configuration holds them at the
+slow corners only. These runs were made before the training sequencer, the unit-cell DAC and the
+model from the AC response existed, so the ``model`` figures above are those of the earlier
+transient-pulse model and no training time was measured. The ``dfe``, ``op`` and ``errpath``
+benches ran later, on the design with the sequencer and before the unit-cell DAC (see below). The
+``offset`` and ``dac_linearity`` benches have not run at the crossed corners.
+
+DAC characterisation range at ff_rc_wcs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench stopped at ``ff_rc_wcs`` in ``benches/char/slicer_dac.sp``. The deck sweeps the
+input from -0.6 to 0.6 V, and at this corner the threshold of code -128 lies at -599.9 mV, so the
+``vth_bottom`` measure finds no crossing. ``full_scale_neg_mv`` uses that measure, ngspice reports an
+undefined parameter, and the run is void. The cause is the DAC's gain spread, which is larger than
+the mirror and the summer's rppd explain. A unit cell with its drain at 1 V carries 10.7 to 13.1 µA
+over the seven corners, but the upper bits' cells run in triode (see `Slicer DAC steps back at the
+major carries`_), so the LSB follows vdd and the switches' threshold as well. The same deck
+with a sweep of ±1.0 V (schematic, ``signoff sim`` of a copy of the deck, one run a corner) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ff_rc_wcs
+     - ss_rc_bcs
+   * - LSB (mV)
+     - 3.215
+     - 2.500
+     - 2.725
+     - 3.841
+     - 2.733
+     - 4.504
+     - 2.153
+   * - Full scale, code -128 (mV)
+     - -417.9
+     - -321.6
+     - -350.7
+     - -515.2
+     - -355.3
+     - -599.9
+     - -277.4
+
+The fix is a sweep of -0.8 to 0.8 V in ``benches/char/slicer_dac.sp``, which covers every corner
+with 200 mV to spare. With that sweep in a second export of the same commit, the ``model`` bench
+runs at ``ff_rc_wcs`` and gives a peak-distortion eye of 559.9 mV on the long channel and 652.6 mV
+on the short one (model), with h0 of 350.7 mV, h1 of -142.2 mV and codes of -32, 32 and 46. Code 15
+over-equalises the long channel strongly at this corner (18.97 dB of peaking), and the lane has not
+been run there. Note that at ``ss_rc_bcs`` the full scale is 277 mV, below the 320 mV planned
+for the DAC, and the model put the data level at code 84 of 127 there. At ``ff_rc_wcs`` half an LSB
+is 2.25 mV, against the 1.25 mV of quantisation in the slicer budget.
+
+Top-code peaking with fast passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ss_rc_bcs`` the ``ctle`` bench gives 11.015 dB at code 15, which meets the 11 dB row by only
+0.015 dB (13.04 dB at ``ss``). The bcs capacitors raise the zeros of the boost bank and of the
+passive high-pass, and the bcs rppd lowers the load against the fixed emitter resistance of the pair
+and the on-resistance of the switches. With only the capacitors at bcs (ss otherwise) the deck gives
+11.57 dB, and with only the resistors at bcs 12.43 dB. Against ``ss`` the gain at 8 GHz falls by
+3.0 dB and the DC gain by 1.0 dB.
+
+A longer degeneration resistor ``xre`` in ``blocks/ctle.sp`` (l = 2.6 µm in place of 2.2 µm, about
+370 ohm in place of 320 ohm) restores about 1 dB of peaking at every corner. It lowers the DC gain by
+about 1 dB and leaves the gain at 8 GHz and the return loss unchanged. The ``ctle`` deck was run with
+the change on a copy of the corner's netlist (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - ff_rc_wcs
+     - ss_rc_bcs
+   * - Code 15 (dB)
+     - 15.91
+     - 14.01
+     - 16.10
+     - 16.23
+     - 14.19
+     - 20.04
+     - 11.99
+   * - Code 0 (dB)
+     - 1.61
+     - 1.66
+     - 1.65
+     - 1.51
+     - 1.43
+     - 2.06
+     - 1.13
+
+The return loss with the change was 12.19 dB at ``ss_rc_bcs``, 12.21 dB at ``ff_rc_wcs`` and
+11.72 dB at ``ss``, the same as without it to within 0.02 dB. The lane and the model have not been
+run with this change. A larger MSB capacitor (14 by 36 µm) gives only 11.25 dB, and wider MSB
+switches only 11.29 dB, at ``ss_rc_bcs``.
+
+Slicer DAC steps back at the major carries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LSB spread above led to the DAC's current cells. In ``blocks/slicer_dac.sp`` every steering
+switch of bits 0 to 3 is 0.3 µm wide, and bits 4 to 6 keep the density of bit 3 (8 units per
+0.3 µm). The switches of bits 3 to 6 drop so much that the drains of their l = 4 µm cells sit at
+0.08 to 0.15 V (bit 6, code 127, from 0.077 V at ``ss_cold`` to 0.148 V at ``ff``), so those cells
+are in triode and give about half of their share, while the cell of bit 0 keeps 0.24 to 0.45 V. The
+threshold then falls from code 7 to code 8, and by the same count at 15 to 16 and the later carries.
+The LSB that the model takes from codes ±64 belongs to the starved cells, and its spread over
+corners follows vdd and the switches' threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold (mV)
+     - code 1
+     - code 2
+     - code 7
+     - code 8
+     - code 64
+     - code 127
+   * - tt
+     - 6.08
+     - 10.86
+     - 33.87
+     - 22.88
+     - 205.0
+     - 411.1
+   * - ss_cold
+     - 6.36
+     - 10.27
+     - 31.15
+     - 18.21
+     - 173.9
+     - 343.4
+   * - ss_rc_bcs
+     - 4.67
+     - 7.69
+     - 23.65
+     - 14.75
+     - 137.2
+     - 272.0
+   * - ff_rc_wcs
+     - 6.96
+     - 13.56
+     - 44.01
+     - 33.35
+     - 287.8
+     - 590.7
+
+These thresholds come from copies of the DAC characterisation deck with other codes on two of its
+five DACs (schematic, ``signoff sim``, one run a corner). Switches four times wider for bits 3 to 6
+lift the bit-6 drain to 0.23 to 0.41 V and make code 8 (44.7 mV at tt) exceed code 7 (33.8 mV), but
+they also double the current of the upper bits, to an LSB of 4.4 to 7.0 mV over the seven corners.
+The fix therefore needs the cells and switches sized together. The DAC is now built from one unit
+cell and one set of unit switches for every bit (see `Slicer DAC built from one unit cell`_), and
+``benches/char/slicer_dac.sp`` sweeps -0.8 to 0.8 V.
+
+Later crossed runs of the dfe, op and errpath benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m suweq.crossed dfe op errpath`` ran the three benches at the three crossed corners
+(schematic, outside CI) on the design with the training sequencer, the select-follower sink drop
+and the ESD pad from whole cells, before the unit-cell DAC. Every ``dfe`` and ``errpath`` row held.
+The ``op`` bench missed device_ratings at every crossed corner, as it does at the locked corners,
+and failed to run at ``ff_hot`` and 105 C, where the transient's operating point stopped with
+"timestep too small" in the ``vtt`` replica transistor of ``rx_term``. The operating point alone
+(``op_rating_margin_mv``) now holds at every corner that ran, so the misses come from the transient
+at full pad swing with boost 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - Corner
+     - ``dfe`` loop delay (ps)
+     - ``errpath`` mismatches (bits), positions
+     - ``op`` least margin (mV), worst device, at -20 C / 105 C
+   * - ``ff_hot``
+     - 18.0
+     - 0 (32), 8 and 9
+     - -126.7, slicer summer pair VCE 1.73 V / run failed (operating point of the transient)
+   * - ``ff_rc_wcs``
+     - 15.9
+     - 0 (32), 8 and 9
+     - -327.1, slicer summer pair VCE 1.93 V / -314.9, slicer tail VDS 1.64 V
+   * - ``ss_rc_bcs``
+     - 26.2
+     - 0 (32), 8 and 9
+     - -125.0, slicer summer pair VCE 1.73 V / -34.9, CTLE input pair VCE 1.64 V

@@ -77,6 +77,10 @@ def deck(bits):
     saved = " ".join(f"v({net})" for net in OUTPUTS)
     return "\n".join([
         *lane.pad_drive(bits, TX_START, CODES, BOOST, CLOCK_DELAY),
+        # The lane's operating point fails its gmin and source stepping at some corners (errpath at
+        # ss_cold, op at ff and 105 C). 1 Tohm from every node to ground lets it converge and
+        # draws at most a few pA.
+        ".option rshunt=1e12",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

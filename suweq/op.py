@@ -312,6 +312,10 @@ def op_deck(devices, meters):
     return "\n".join([
         *lane.pad_drive(stimulus_bits(), TX_START, CODES, BOOST, CLOCK_DELAY),
         *save_lines,
+        # The lane's operating point fails its gmin and source stepping at some corners (errpath at
+        # ss_cold, op at ff and 105 C). 1 Tohm from every node to ground lets it converge and
+        # draws at most a few pA.
+        ".option rshunt=1e12",
         ".control",
         "set filetype=binary",
         f"tran 2p {STOP:.4e}",

@@ -33,11 +33,14 @@ vc0 c0 0 0
 xs inp inn clkp clkn qp qn tp tn vbn vcc 0 slicer
 xd c7 c6 c5 c4 c3 c2 c1 c0 tp tn vbn vcc vdd 0 slicer_dac
 
-* start the DAC, the summer load and the held latch near their operating point, because
-* the operating point fails to converge at some codes at ss_cold without them
+* start the DAC cascodes and the held latch near their operating point
 .nodeset v(xd.casp)=1 v(xd.casn)=1 v(xd.dump)=1
 .nodeset v(qp)={vcc} v(qn)={vcc-0.3}
-.nodeset v(xd.vcb)={0.74*vcc} v(tp)={vcc-0.3} v(tn)={vcc-0.3} v(vbn)=0.75
+
+* Some codes fail gmin and source stepping at ss_cold, and nodesets on the summer load that cured
+* them made every code fall back to a transient operating point at ff. 1 Tohm from every node to
+* ground converges at both and draws at most a few pA.
+.option rshunt=1e12
 
 .control
 * Work vectors live in the const plot, which every analysis plot can read.

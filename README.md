@@ -206,14 +206,123 @@ shared `cmos_div8` takes `d0` on its own supply, and its bytes from 3.5 ns on ar
 every eighth bit sent. The lane's power excludes that branch and adds ten branches from the
 `branch` bench.
 
-The offset bench `benches/offset.sp` (six slicers with their DACs behind the shorted termination,
-trim search and residual in one run) exists but is not in the CI configuration, because ngspice
-stops in some of its runs and a run takes about 7 minutes. Its figures so far are in
-`signoff/pending`.
+Two benches run outside CI. The offset bench `benches/offset.sp` (six slicers with their DACs
+behind the shorted termination, trim search and residual in one run, `make offset`) is not in the
+CI configuration, because ngspice stops in some of its runs and a run takes about 7 minutes. The
+DAC linearity deck `benches/char/dac_linearity.sp` (`make dac`) steps all 256 codes of one slicer
+and DAC, and its operating point still fails at two codes at ff. Their figures so far are in
+`signoff/pending` and below.
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from a schematic simulation in ngspice 45 with the kit's models, estimated
+wire loads and junction areas, or from the model built on such simulations. Nothing is drawn or
+extracted yet. A short run proves no low error rate: the lane compares 216 bits a corner at the
+converter outputs and 24 at the real 1:8 branch, and ngspice's devices are silent in transient,
+so no noise or jitter is simulated. A BER from the model is an estimate with the noise and jitter
+stated under Model.
+
+The figures come from the CI run (`.ci/run`, which runs `make check`) on a clean clone of commit
+@@COMMIT@@. `signoff run` ran the four corners side by side on 8 cores, and the whole CI run took
+@@MINUTES@@ minutes of wall time. It ended `SIGNOFF OPEN`, with every failure on the list in
+`signoff/pending`.
+
+### Lane (transistors, trained by the logic on the model of its corner)
+
+| figure (lane bench, schematic) | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at the 8 converter outputs | 0 | 0 | 0 | 0 | 0 |
+| bits compared after settling | ≥ 127 | 216 | 216 | 216 | 216 |
+| bit errors of the real 1:8 branch (bits compared) | 0 (≥ 24) | 0 (24) | 0 (24) | 0 (24) | 0 (24) |
+| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 292.8 | 222.7 | 289.6 | 329.1 |
+| eye width at the selected latch input (UI) | ≥ 0.30 at ss, ss_cold | 0.765 | 0.695 | 0.705 | 0.823 |
+| eye centre against the sampling edge, even / odd (ps) | | −3.7 / −3.5 | −7.1 / −7.1 | −4.9 / −4.9 | −3.4 / −3.3 |
+| model eye for the same pattern and codes (mV) | | 267.4 | 210.4 | 265.1 | 296.0 |
+| model against transistors (%) | ≤ 20 | 8.70 | 5.50 | 8.48 | 10.07 |
+| energy per bit, lane run plus ten branches (pJ) | ≤ 20 at tt | 18.09 | 16.23 | 15.95 | 20.11 |
+| lane power without branches (mW) | | 282.3 | 253.4 | 248.8 | 313.7 |
+| 1:8 branch power with a tenth of the divider (µW) | | 713 | 626 | 629 | 808 |
+| training from reset (µs, model with the logic) | | 37.87 | 37.87 | 37.87 | 37.87 |
+| codes the logic found: +h1 / −h1 / dLev, both halves | | −18 / 18 / 104 | −9 / 9 / 102 | −20 / 20 / 115 | −18 / 18 / 109 |
+| boost code the logic applied | | 15 | 15 | 15 | 15 |
+| clock source phase used (ps) | | 123.4 | 4.8 | 2.2 | 118.4 |
+| capture margin on the falling 2 GHz edge (ps) | | 225.9 | 220.2 | 229.3 | 226.4 |
+
+The energy row is held at tt only, as the specification sets it; at ff the same count gives
+20.11 pJ. The model eye comes from the model's AC-derived pulse at the latch input, with the DAC
+step at the latch input and the codes that the logic found, so it is an independent prediction of
+the transistor eye. The dLev code is the one in force when training ended (dLev + s·h1).
+
+### Model (both channels, boost 15 long and 1 short)
+
+| figure (model bench) | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| peak-distortion eye, long channel (mV) | ≥ 30 at ss, ss_cold | 304.7 | 251.5 | 321.7 | 306.9 |
+| peak-distortion eye, short channel (mV) | ≥ 30 at ss, ss_cold | 451.9 | 483.5 | 496.5 | 422.3 |
+| h0 / h1 at the slicer input, long (mV) | | 249.7 / −43.5 | 250.7 / −10.6 | 285.4 / −48.0 | 228.8 / −45.5 |
+| h0 / h1 at the slicer input, short (mV) | | 247.2 / −20.6 | 261.6 / −23.7 | 268.7 / −27.0 | 232.5 / −14.1 |
+| residual ISI after h1, long (mV) | | 97.3 | 125.0 | 124.5 | 75.4 |
+| front-end noise at the slicer input, long (mV rms) | | 1.56 | 1.56 | 1.49 | 1.54 |
+| voltage budget per half eye, long (mV) | | 26.3 | 27.3 | 26.9 | 27.1 |
+| half-eye margin over the budget, long / short (mV) | | 126.1 / 204.7 | 98.5 / 219.0 | 133.9 / 226.2 | 126.3 / 189.2 |
+| bathtub width at 10⁻¹², long (UI, estimate) | | 0.633 | 0.553 | 0.585 | 0.686 |
+| DAC LSB at the slicer input (mV) | | 2.688 | 2.598 | 2.919 | 2.631 |
+| latch sensitivity (mV) | | 12 | 14 | 14 | 14 |
+| full against shortened channel form, long eye (%) | | 0.22 | 0.28 | 0.26 | 0.24 |
+| training from reset, long / short mode (µs) | ≤ 200 | 37.87 / 37.87 | 37.87 / 37.87 | 37.87 / 37.87 | 37.87 / 37.87 |
+
+The row training_time holds the long mode, which the lane runs; the short mode trains at every
+corner too. The training time is set by counts of `clk250` cycles, so it is the same at every
+corner.
+
+### Other benches
+
+| figure (schematic) | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| CTLE peaking at 8 GHz, code 15 (dB) | ≥ 11 at ss, ss_cold | not run | 13.05 | 15.08 | not run |
+| CTLE peaking at 8 GHz, code 0 (dB) | ≤ 3 at ss, ss_cold | not run | 1.11 | 1.11 | not run |
+| return loss at the pad, 0.1 to 8 GHz, codes 0 / 15 (dB) | ≥ 10 | 12.89 / 13.12 | 12.31 / 12.30 | 12.56 / 12.71 | 13.30 / 13.66 |
+| stretch: the same (dB) | ≥ 13, gates nothing | missed | missed | missed | missed at code 0 |
+| pad capacitance, ESD and metal, at 100 MHz / 8 GHz (fF) | | 175.1 / 162.3 | 180.4 / 167.0 | 172.9 / 160.4 | 170.0 / 157.7 |
+| DFE loop, clock edge to the other half's select (ps) | ≤ 62.5 | 19.2 | 26.7 | 20.9 | 14.6 |
+| error bits against their data bits, mismatches (bits) | 0 | 0 (32) | 0 (32) | @@ERR_SS_COLD@@ | 0 (32) |
+| error bit positions, err0 / err1 | | 8 / 9 | 8 / 9 | @@POS_SS_COLD@@ | 8 / 9 |
+| device rating margin at −20 / 105 °C (mV) | ≥ 0 | −218.1 / −164.1 | −269.3 / −161.5 | −269.3 / −161.5 | −247.3 / @@OP_FF_105@@ |
+| the same at the operating point alone (mV) | | 42.5 / 120.0 | 46.7 / 139.5 | 46.7 / 139.5 | 28.4 / @@OPOP_FF_105@@ |
+| worst forward VBC at −20 / 105 °C (mV) | | 723 / 633 | 741 / 643 | 741 / 643 | 690 / @@VBC_FF_105@@ |
+| 1:8 branch bit errors of 80 | 0 | 0 | 0 | 0 | 0 |
+
+The `ctle` bench runs only at the corners where its rows apply. The device-rating row is missed:
+at full pad swing with boost 15 the slicer summer pair reaches a VCE of 1.82 to 1.87 V and the slicer
+tails a VDS of 1.48 to 1.57 V. The `op` bench runs every corner at both temperature ends, so ss and
+ss_cold give the same runs. The logic bench (Icarus, tt model snapshot) ran 32 checks with 0
+failures and 0 unknown output bits after reset, and the planted LMS sign fault gave failures, so it
+was caught.
+
+Outside CI, the DAC linearity deck (`signoff sim benches/dac.toml dac_linearity`, schematic, one
+run a corner) found the DAC monotonic over all 256 codes with a worst DNL of 0.011 LSB at tt,
+0.055 LSB at ss and 0.028 LSB at ss_cold (endpoint LSB 2.68, 2.59 and 2.91 mV). At ff two codes
+failed their operating point, so that run is void. The offset bench ran before the unit-cell DAC
+and outside CI. Its completed runs gave a worst residual offset of 1.1 mV at tt without mismatch
+and 3.25 to 3.38 mV in three mismatch samples (tt seeds 2 and 3, ss seed 1), against 18.8 to
+27.4 mV untrimmed (schematic). Ten samples a corner have not been run.
+
+### Supply current per block
+
+From the `op` bench at tt (3 ns transient at full pad swing, boost 15, schematic), mean current per
+instance after 1 ns. The lane's total is 107.4 mA from `vcc` and 10.7 mA from `vdd` at −20 °C.
+
+| block (instances) | vcc at −20 / 105 °C (mA each) | vdd at −20 / 105 °C (mA each) |
+|---|---|---|
+| `rx_term` | 0.28 / 0.30 | 0 / 0 |
+| `ctle` | 7.56 / 7.45 | 0 / 0 |
+| `clk_buf` | 8.17 / 8.15 | |
+| `cml_div2` (2) | 7.17 / 7.23 | |
+| `dfe_half` (2) | 18.66 / 18.56 | 0 / 0 |
+| `demux_1to4` (2) | 10.08 / 10.23 | |
+| error sub-sampler latches (5) | 1.00 / 1.02 | |
+| `cml2cmos` for data and errors (10) | 1.33 / 1.37 | 0.71 to 0.94 / 0.87 to 1.10 |
+| `cml2cmos` for the clock | 1.33 / 1.37 | 1.84 / 1.92 |
 
 ## Documents
 
