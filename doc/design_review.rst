@@ -63,7 +63,7 @@ Findings
      - misses the 30-minute aim
      - Transient benches use the channel fit with its bulk delay cut to 1 ns; the lane runs about
        300 UI.
-     - The lane runs 272 UI. The whole CI run took 19 minutes on 8 cores.
+     - The lane runs 296 UI. The whole CI run took 29.5 minutes on 8 cores (commit bed840e).
    * - R7
      - The slicer budget took one-sided terms from a two-sided eye.
      - costs margin

@@ -223,8 +223,8 @@ so no noise or jitter is simulated. A BER from the model is an estimate with the
 stated under Model.
 
 The figures come from the CI run (`.ci/run`, which runs `make check`) on a clean clone of commit
-@@COMMIT@@. `signoff run` ran the four corners side by side on 8 cores, and the whole CI run took
-@@MINUTES@@ minutes of wall time. It ended `SIGNOFF OPEN`, with every failure on the list in
+bed840e. `signoff run` ran the four corners side by side on 8 cores, and the whole CI run took
+29.5 minutes of wall time. It ended `SIGNOFF OPEN`, with every failure on the list in
 `signoff/pending`.
 
 ### Lane (transistors, trained by the logic on the model of its corner)
@@ -285,16 +285,16 @@ corner.
 | stretch: the same (dB) | ≥ 13, gates nothing | missed | missed | missed | missed at code 0 |
 | pad capacitance, ESD and metal, at 100 MHz / 8 GHz (fF) | | 175.1 / 162.3 | 180.4 / 167.0 | 172.9 / 160.4 | 170.0 / 157.7 |
 | DFE loop, clock edge to the other half's select (ps) | ≤ 62.5 | 19.2 | 26.7 | 20.9 | 14.6 |
-| error bits against their data bits, mismatches (bits) | 0 | 0 (32) | 0 (32) | @@ERR_SS_COLD@@ | 0 (32) |
-| error bit positions, err0 / err1 | | 8 / 9 | 8 / 9 | @@POS_SS_COLD@@ | 8 / 9 |
-| device rating margin at −20 / 105 °C (mV) | ≥ 0 | −218.1 / −164.1 | −269.3 / −161.5 | −269.3 / −161.5 | −247.3 / @@OP_FF_105@@ |
-| the same at the operating point alone (mV) | | 42.5 / 120.0 | 46.7 / 139.5 | 46.7 / 139.5 | 28.4 / @@OPOP_FF_105@@ |
-| worst forward VBC at −20 / 105 °C (mV) | | 723 / 633 | 741 / 643 | 741 / 643 | 690 / @@VBC_FF_105@@ |
+| error bits against their data bits, mismatches (bits) | 0 | 0 (32) | 0 (32) | 0 (34) | 0 (32) |
+| error bit positions, err0 / err1 | | 8 / 9 | 8 / 9 | 8 / 9 | 8 / 9 |
+| device rating margin at −20 / 105 °C (mV) | ≥ 0 | −218.1 / −164.1 | −269.3 / −161.5 | −269.3 / −161.5 | −247.3 / −312.9 |
+| the same at the operating point alone (mV) | | 42.5 / 120.0 | 46.7 / 139.5 | 46.7 / 139.5 | 28.4 / 15.6 |
+| worst forward VBC at −20 / 105 °C (mV) | | 723 / 633 | 741 / 643 | 741 / 643 | 690 / 602 |
 | 1:8 branch bit errors of 80 | 0 | 0 | 0 | 0 | 0 |
 
 The `ctle` bench runs only at the corners where its rows apply. The device-rating row is missed:
-at full pad swing with boost 15 the slicer summer pair reaches a VCE of 1.82 to 1.87 V and the slicer
-tails a VDS of 1.48 to 1.57 V. The `op` bench runs every corner at both temperature ends, so ss and
+at full pad swing with boost 15 the slicer summer pair reaches a VCE of 1.76 to 1.87 V and the slicer
+tails a VDS of 1.48 to 1.63 V. The `op` bench runs every corner at both temperature ends, so ss and
 ss_cold give the same runs. The logic bench (Icarus, tt model snapshot) ran 32 checks with 0
 failures and 0 unknown output bits after reset, and the planted LMS sign fault gave failures, so it
 was caught.
@@ -329,5 +329,6 @@ instance after 1 ns. The lane's total is 107.4 mA from `vcc` and 10.7 mA from `v
 - `doc/design_review.rst`: the design review's findings, their fixes and what covers each.
 - `doc/design_notes.rst`: design failures met while building the lane, with cause and fix, and the
   crossed-corner runs.
-- `doc/img/`: channel loss (model), the lane's eye at tt (schematic), the long channel's bathtub
-  at ss (model) and the training trace at tt (model with the logic).
+- `doc/img/`: channel loss (model), the lane's eye at tt (schematic, `eye_tt.png`), the long
+  channel's bathtub at ss (model, `bathtub_long_ss.png`) and the training trace of the logic bench
+  at tt (model with the logic, `training_tt.png`), all from the CI run named under Results.
