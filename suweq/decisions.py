@@ -1,7 +1,7 @@
 """Latch-decision model of the lane"""
 
 import json
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -87,16 +87,35 @@ def check_positions(positions):
     return first, second
 
 
-def load_params(path):
-    """Both channels of a JSON snapshot: {"long": LaneParams, "short": LaneParams}."""
+def params_to_dict(params):
+    """The JSON form of a LaneParams."""
+    values = asdict(params)
+    values["cursors"] = {str(code): [float(v) for v in h] for code, h in params.cursors.items()}
+    values["error_positions"] = list(params.error_positions)
+    return values
+
+
+def params_from_json(text):
+    """Both channels of a JSON snapshot's text: {"long": LaneParams, "short": LaneParams}."""
     try:
-        text = json.loads(open(path).read())
-    except (OSError, json.JSONDecodeError) as error:
-        raise ModelError(f"{path}: {error}") from None
-    missing = [name for name in ("long", "short") if name not in text]
+        document = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"the snapshot is not JSON: {error}") from None
+    if not isinstance(document, dict):
+        raise ModelError("the snapshot is not a JSON object")
+    missing = [name for name in ("long", "short") if name not in document]
     if missing:
-        raise ModelError(f"{path}: no {' or '.join(missing)} channel")
-    return {name: params_from_dict(text[name]) for name in ("long", "short")}
+        raise ModelError(f"the snapshot has no {' or '.join(missing)} channel")
+    return {name: params_from_dict(document[name]) for name in ("long", "short")}
+
+
+def load_params(path):
+    """Both channels of a JSON snapshot file."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ModelError(f"{path}: {error}") from None
+    return params_from_json(text)
 
 
 def pack_data(bits):

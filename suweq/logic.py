@@ -160,7 +160,7 @@ def run_cases(cases, params_by_channel, folder, latency=2):
     if len(positions) != 1:
         raise LogicError(f"the channels disagree on the error positions: {sorted(positions)}")
     first, second = positions.pop()
-    setup = {"params": {name: _as_dict(p) for name, p in params_by_channel.items()},
+    setup = {"params": {name: decisions.params_to_dict(p) for name, p in params_by_channel.items()},
              "cases": cases, "latency": latency, "positions": [first, second],
              "results": str(results_path)}
     setup_path = folder / "cases.json"
@@ -214,13 +214,6 @@ def run_bench(cases, params_by_channel, folder, latency=2):
         for result in run_cases(group, params, place, latency):
             results[result["name"]] = result
     return [results[case["name"]] for case in cases]
-
-
-def _as_dict(params):
-    values = dict(vars(params))
-    values["cursors"] = {str(code): list(h) for code, h in params.cursors.items()}
-    values["error_positions"] = list(params.error_positions)
-    return values
 
 
 def train(params, folder, channel_mode="long", seed=1, latency=2):

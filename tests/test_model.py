@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtr
 
-from suweq import channel, measure, model
+from suweq import channel, decisions, measure, model
 from suweq.decisions import SLICERS, LaneParams
 
 UI = model.UI
@@ -209,7 +209,7 @@ def test_json_round_trip():
     params = {"long": sample_params("long"), "short": sample_params("short")}
     text = model.to_json(params, "python3 -m suweq.model --export x.json")
     assert next(iter(json.loads(text))) == "generated"
-    back = model.from_json(text)
+    back = decisions.params_from_json(text)
     assert back == params
     assert len(back["long"].offsets) == len(SLICERS)
 
@@ -219,11 +219,11 @@ def test_garbled_json_fails():
     document = json.loads(model.to_json(params, "test"))
     del document["short"]["lsb"]
     with pytest.raises(model.ModelError):
-        model.from_json(json.dumps(document))
+        decisions.params_from_json(json.dumps(document))
     with pytest.raises(model.ModelError):
-        model.from_json("{not json")
+        decisions.params_from_json("{not json")
     with pytest.raises(model.ModelError):
-        model.from_json(json.dumps({"long": document["long"]}))
+        decisions.params_from_json(json.dumps({"long": document["long"]}))
 
 
 def test_ac_files_read_and_missing_or_garbled_fail(tmp_path):
