@@ -1,10 +1,12 @@
 # suweq build, tests and sign-off
 PYTHON ?= python3
+PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/suweq.toml
+FRONT := signoff/suweq_front.toml
 
-.PHONY: all channels rtl test lane model-params offset dac crossed signoff pending check clean
+.PHONY: all channels rtl layout layout-png test lane model-params offset dac crossed signoff pending check clean
 
-all: channels rtl
+all: channels rtl layout
 
 # Channel netlists for the benches and the model
 channels:
@@ -13,6 +15,16 @@ channels:
 # Logic lint and synthesis
 rtl:
 	$(MAKE) -C rtl lint synth
+
+# Drawn termination and equaliser, GDS under build/layout
+layout:
+	$(PYTHON) layout/rx_term.py
+	$(PYTHON) layout/ctle.py
+
+# Layout pictures for the documents
+layout-png: layout
+	$(PYEXE) layout/plot.py build/layout/rx_term.gds doc/img/layout_rx_term.png
+	$(PYEXE) layout/plot.py build/layout/ctle.gds doc/img/layout_ctle.png
 
 # Known-answer tests of the model and the measurement code
 test: all
@@ -42,6 +54,7 @@ crossed: channels
 # Whole sign-off run
 signoff: all
 	signoff run $(CONFIG)
+	signoff run $(FRONT)
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -49,7 +62,10 @@ pending:
 
 # What CI runs
 check: test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run $(FRONT); front=$$?; \
+	signoff run $(CONFIG); lane=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	test $$front -eq 0 && test $$lane -eq 0
 
 clean:
 	rm -rf build

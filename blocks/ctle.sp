@@ -10,9 +10,12 @@ xcsn inn bn cap_cmim w=6u l=6u
 xrd bp bn vss rppd w=1u l=16u b=0
 
 * degenerated pair
-xq1 outn bp e1 vss npn13G2 Nx=4  $ 2.5x the gm of Nx=1 at 3.5 mA, whose emitter resistance dominates
-xq2 outp bn e2 vss npn13G2 Nx=4
-xre e1 e2 vss rppd w=2u l=2.2u b=0  $ 320 ohm, 12 to 14 dB of switchable boost
+* Each side is two Nx=2 halves, drawn ABBA in one row so that both sides share a centroid.
+xq1a outn bp e1 vss npn13G2 Nx=2  $ Nx=4 a side, 2.5x the gm of Nx=1 at 3.5 mA, whose emitter resistance dominates
+xq1b outn bp e1 vss npn13G2 Nx=2
+xq2a outp bn e2 vss npn13G2 Nx=2
+xq2b outp bn e2 vss npn13G2 Nx=2
+xre e1 e2 vss rppd w=2u l=2.5u b=0  $ 358 ohm keeps 11 dB of top-code boost at ss_rc_bcs once drawn (320 ohm gave 10.4)
 xt1 e1 vbn vss vss sg13_lv_nmos w=4u l=0.5u m=14  $ 3.5 mA
 xt2 e2 vbn vss vss sg13_lv_nmos w=4u l=0.5u m=14
 
@@ -25,14 +28,15 @@ xcnn bn outn cap_cmim w=3u l=3u
 * boost bank, binary
 * Keep the switches small (6 um per 75 fF unit). Each off capacitor stays in series with its
 * switch's drain capacitance, and that residue sets the bottom-code peaking.
+* Every capacitor is m units of one 7 um cell, so the binary ratios rest on the unit's matching.
 xc0p e1 d0p cap_cmim w=7u l=7u
 xc0n e2 d0n cap_cmim w=7u l=7u
-xc1p e1 d1p cap_cmim w=7u l=14u
-xc1n e2 d1n cap_cmim w=7u l=14u
-xc2p e1 d2p cap_cmim w=14u l=14u
-xc2n e2 d2n cap_cmim w=14u l=14u
-xc3p e1 d3p cap_cmim w=14u l=28u
-xc3n e2 d3n cap_cmim w=14u l=28u
+xc1p e1 d1p cap_cmim w=7u l=7u m=2
+xc1n e2 d1n cap_cmim w=7u l=7u m=2
+xc2p e1 d2p cap_cmim w=7u l=7u m=4
+xc2n e2 d2n cap_cmim w=7u l=7u m=4
+xc3p e1 d3p cap_cmim w=7u l=7u m=8
+xc3n e2 d3n cap_cmim w=7u l=7u m=8
 xs0p d0p b0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xs0n d0n b0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xs1p d1p b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
@@ -53,8 +57,11 @@ xh3p d3p vss vss rhigh w=0.5u l=10u b=0
 xh3n d3n vss vss rhigh w=0.5u l=10u b=0
 
 * loads
-xrlp vcc outp vss rppd w=2u l=1.25u b=0  $ 197 ohm, output common mode near vcc - 0.73 V
-xrln vcc outn vss rppd w=2u l=1.25u b=0
+* Each load is two 1 um segments, drawn n p p n across the axis.
+xrlpa vcc outp vss rppd w=1u l=1.25u b=0  $ 196 ohm a pair, output common mode near vcc - 0.73 V
+xrlpb vcc outp vss rppd w=1u l=1.25u b=0
+xrlna vcc outn vss rppd w=1u l=1.25u b=0
+xrlnb vcc outn vss rppd w=1u l=1.25u b=0
 
 * folded active inductor
 * The inductor devices hang from the outputs into their own tail, so the outputs sit at the
@@ -67,12 +74,4 @@ xrep fp ft vss rppd w=1u l=2u b=0  $ 590 ohm keeps the inductor pair linear to 0
 xren fn ft vss rppd w=1u l=2u b=0
 xtf ft vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2  $ 0.25 mA a side keeps the fixed peaking near 1 dB
 
-* wire loads
-cwbp bp vss 3f
-cwbn bn vss 3f
-cwe1 e1 vss 5f
-cwe2 e2 vss 5f
-cwft ft vss 2f
-cwop outp vss 5f
-cwon outn vss 5f
 .ends ctle

@@ -11,9 +11,4 @@ xny y ab vss vss sg13_hv_nmos w=2u l=0.45u
 * cross-coupled pull up
 xpb yb y vcc vcc sg13_hv_pmos w=0.5u l=0.45u
 xpy y yb vcc vcc sg13_hv_pmos w=0.5u l=0.45u
-
-* wire loads
-cwab ab vss 1f
-cwyb yb vss 1f
-cwy y vss 2f
 .ends level_up

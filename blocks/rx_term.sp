@@ -1,8 +1,10 @@
 * Input termination
+.include level_up.sp
+
 .subckt rx_term inp inn vtt cal_short vcc vdd vss
 * terminate, 14 ohm of each side in the contact heads
-xrp inp vtt vss rppd w=5u l=0.694u b=0  $ 50 ohm at tt
-xrn inn vtt vss rppd w=5u l=0.694u b=0
+xrp inp vtt vss rppd w=5u l=0.695u b=0  $ 50 ohm at tt, l on the 5 nm grid
+xrn inn vtt vss rppd w=5u l=0.695u b=0
 
 * vtt replica
 * vtt is one replica VBE plus 0.64 to 0.74 V above ground, which is what the CTLE tails and
@@ -20,11 +22,4 @@ xinp cal_n cal_short vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinn cal_n cal_short vss vss sg13_lv_nmos w=0.5u l=0.13u
 xls cal_n gate vcc vdd vss level_up
 xsh inp gate inn vtt sg13_hv_pmos w=10u l=0.45u  $ 1.1 to 1.5 kohm on, 9 fF a side off with wiring
-
-* wire loads
-cwp inp vss 3f
-cwn inn vss 3f
-cwvtt vtt vss 10f
-cwg gate vss 2f
-cwcal cal_n vss 1f
 .ends rx_term

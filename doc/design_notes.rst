@@ -879,3 +879,114 @@ at full pad swing with boost 15.
      - 26.2
      - 0 (32), 8 and 9
      - -125.0, slicer summer pair VCE 1.73 V / -34.9, CTLE input pair VCE 1.64 V
+
+Drawn termination and equaliser
+-------------------------------
+
+``layout/rx_term.py`` and ``layout/ctle.py`` draw the two cells with gdstk from the kit's PCells
+(``layout/pcells.py``) and, for the replica diode, the kit's fixed npn13G2 cell. ``level_up`` is
+drawn flat inside ``rx_term``, whose schematic includes ``level_up.sp`` so that LVS finds the
+subcircuit. The failures below were met on the way, each in the kit's KLayout DRC deck or in the
+LVS match of ``signoff run signoff/suweq_front.toml``.
+
+Off-grid sizes
+   The termination's rppd at l = 0.694 um is off the 5 nm drawing grid. Both legs are now
+   l = 0.695 um, 50.05 ohm at tt.
+
+Device texts
+   ``layout/pcells.py`` drops every PCell text, so that only the top cell's labels name nets. The
+   DRC deck recognises an npn13G2 by its ``npn13G2`` and ``E`` texts on layer 63, and without them
+   it reported nSDB.e and CntB.h1 at every npn. ``rx_term`` places the kit's fixed npn13G2 cell
+   from ``sg13g2_pr.gds``, and the ``ctle`` wraps its Nx = 2 and Nx = 1 PCells in a cell that puts
+   the two texts back.
+
+Spacing and area rules
+   The pair's guard ring was 0.27 um from the npn's pSD (pSD.b, 0.31 um), so the ring now stands
+   0.6 um off the device Activ. The ring's tap strips left Metal1 notches at the corners (M1.b),
+   closed by a Metal1 strip along each side. Load segments at 1.80 um pitch left 0.40 um between
+   their salicide blocks (Sal.b, 0.42 um), so the pitch is 1.85 um. The contacts on 0.13 um switch
+   gates overhung the poly bar (Cnt.g), so the bar runs 0.085 um further at each end. A pull-up
+   gate pad of 0.3 x 0.32 um under a Via2 was below the Metal2 area rule (M2.d) and is now
+   0.3 x 0.5 um. A pMOS source strap left a 10 nm Metal1 sliver against the n-tap (M1.a), and the
+   tap moved 0.1 um. A TopVia1 needs 0.42 um of TopMetal1 around it (TV1.d), more than the box of
+   ``kit.vias``, so the scripts draw that TopMetal1 themselves.
+
+Connections
+   The ctle's inputs arrive on TopMetal1, and a via stack that stopped at Metal5 left ``inp``
+   without its shunt resistor. The active-inductor tail's source reached ``vss`` only through the
+   substrate, because the inductor npn rings were not tied to the pair ring (LVS calls a source fed
+   only through a well open), so a Metal1 bridge joins the rings. Two cells of the same name in one
+   GDS made the file unreadable or dropped the tail from LVS, so every cell name is unique.
+
+Port metal
+   ``inp`` and ``inn`` of ``rx_term`` on a TopMetal2 stack gave 5.17 fF a pad node, against 2.97 fF
+   on Metal2, because the stack's vias and landing pads add more than the thick metal saves. The
+   ports are on Metal2, worth 0.12 dB of return loss at ss.
+
+Peaking lost in layout
+   The first extracted ``ctle`` gave 12.21 dB of top-code peaking at ss against 13.64 dB on its
+   schematic without wire loads, and 10.39 dB at the crossed corner ``ss_rc_bcs``, under the 11 dB
+   that the slow corners must meet. The extracted capacitances, added one node at a time to the
+   schematic in a scratch deck at ``ss_rc_bcs``, cost 0.57 dB on the bases to ground (5.6 and
+   4.4 fF), 0.25 dB on the outputs to ground, 0.23 dB in the base-to-base coupling, 0.14 dB in the
+   output coupling and 0.10 dB from bases to emitters. The 35 fF on each emitter mostly raises the
+   bottom code. Most of the base capacitance is the 30 um track that the ABBA pair needs, the npn's
+   own metal and the capacitor plates, so wider track spacing won back only about 0.12 dB. The
+   degeneration ``xre`` is now l = 2.5 um (358 ohm instead of 320 ohm), which gives 11.25 dB at
+   ``ss_rc_bcs``, 13.10 dB at ss and 15.18 dB at ss_cold, with 2.23 and 2.32 dB at the bottom
+   code. It costs 0.75 dB of low-frequency gain at ss. A larger neutralising capacitor was tried
+   only in the scratch deck (+0.37 dB) and rejected, because it raised the top code by 1.2 dB at
+   ``ff_rc_wcs``.
+
+Return-loss stretch
+   The stretch of 13 dB is missed at ss. The attempts, with the worst code at each corner, were:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 12 12 12 18
+
+      * - Change (kind of run)
+        - ss
+        - tt
+        - ff
+        - ss_cold
+      * - First drawn ``rx_term``, schematic ``ctle`` (extracted ``rx_term``)
+        - 12.40
+        - 12.99
+        - 13.41
+        - 12.66
+      * - Ports on a TopMetal2 stack instead of Metal2 (extracted ``rx_term``, ss only)
+        - 0.12 lower
+        -
+        -
+        -
+      * - Metal4 ``vtt`` spine and 0.2 um drain routes (extracted ``rx_term``, ss only)
+        - 0.002 higher
+        -
+        -
+        -
+      * - Termination l = 0.65 um (schematic)
+        - 12.73
+        - 13.20
+        - 13.46
+        - 13.01
+      * - Termination l = 0.60 um (schematic)
+        - 12.89
+        - 13.20
+        - 13.30
+        - 13.20
+      * - Termination l = 0.55 um (schematic)
+        - 12.91
+        - 13.06
+        - 13.00
+        - 13.25
+      * - ``ctle`` with no wiring at all (schematic, ss only)
+        - 12.50
+        -
+        -
+        -
+
+   A shorter termination lowers the DC resistance to trade match at low frequency for match at
+   8 GHz, and none of the lengths reaches 13 dB at ss, so the 50 ohm legs stayed. Even an ideal
+   ``ctle`` input leaves ss at 12.50 dB. The rest is the pad, whose ESD and metal present 167 fF at
+   8 GHz at ss. A T-coil or a smaller ESD cell would be needed, and neither is in this design.

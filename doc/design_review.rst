@@ -198,3 +198,38 @@ findings L1 to L6 below came from that reading, and none eased a limit.
        bench prints the supply current of every block.
      - README.
 
+Drawn front end
+---------------
+
+Drawing ``rx_term`` and ``ctle`` and simulating their extracted netlists raised the findings D1
+and D2. They came from the extracted runs made while drawing, not from a separate review, and none
+eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The schematic's estimated wire loads (3 fF on each base, 5 fF on each emitter and output)
+       were a third of the drawn wiring (about 9 fF on each base, 35 fF on each emitter, 12 fF on
+       each output). The first extracted ``ctle`` lost 1.4 dB of top-code peaking, and the crossed
+       corner ``ss_rc_bcs`` fell to 10.39 dB.
+     - margin at a crossed corner
+     - Base and output tracks narrowed and spaced apart, and the degeneration lengthened to
+       358 ohm: 11.25 dB at ``ss_rc_bcs`` (extracted, ``signoff sim benches/crossed.toml ctle``,
+       outside CI).
+     - ``ctle`` bench at ss and ss_cold on the extracted layout in CI.
+   * - D2
+     - With the drawn blocks, return loss stays under the 13 dB stretch at ss even with no
+       ``ctle`` wiring at all (12.50 dB, schematic), because the pad's ESD and metal present
+       167 fF at 8 GHz.
+     - stretch missed
+     - None in this design. The design notes list the attempts under "Drawn termination and
+       equaliser". A T-coil or a smaller ESD cell is the route to 13 dB.
+     - ``rl`` bench in both configurations, every corner, extracted layout.
+

@@ -109,6 +109,17 @@ def parse_subckts(text):
     return found
 
 
+def is_open_tie(line):
+    """An extraction's resistor that only gives a floating net a path to ground."""
+    tokens = line.split()
+    if len(tokens) != 4:
+        return False
+    try:
+        return float(tokens[3]) >= 1e12
+    except ValueError:
+        return False
+
+
 def instance_parts(line):
     """Name, nets and subcircuit of an x line."""
     tokens = [token for token in line.split() if "=" not in token]
@@ -139,6 +150,8 @@ def flatten(subckts, name, nets, path=""):
         if kind == "c":
             continue
         if kind == "d":
+            continue
+        if kind == "r" and is_open_tie(line):
             continue
         if kind != "x":
             raise OpError(f"{name}: element {line.split()[0]} is neither an instance nor a wire load")

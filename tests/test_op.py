@@ -40,6 +40,7 @@ def test_flatten_names_every_terminal():
     ("xq1 vcc a b vss npn99 Nx=1", "neither a block nor a known kit device"),
     ("xq1 vcc a b npn13G2 Nx=1", "nets for the 4 ports"),
     ("r1 a b 1k", "neither an instance nor a wire load"),
+    ("rfloat0 a 0 1e3", "neither an instance nor a wire load"),
 ])
 def test_flatten_refuses_unknown_lines(bad, message):
     text = NETLIST.replace("xq1 vcc a b vss npn13G2 Nx=1", bad)
@@ -49,6 +50,11 @@ def test_flatten_refuses_unknown_lines(bad, message):
 
 def devices_from(text):
     return op.flatten(op.parse_subckts(text), "top", ["pin", "pout", "vcc", "0"], "xt")
+
+
+def test_flatten_skips_extraction_ties():
+    text = NETLIST.replace("cw1 a vss 1f", "cw1 a vss 1.7e-16\nrfloat0 net_0_0 0 1e15")
+    assert sorted(device.name for device in devices_from(text)) == sorted(device.name for device in devices())
 
 
 def test_flatten_refuses_wrong_port_count():

@@ -32,7 +32,8 @@ On a fresh machine with the kit and tools of this project's image:
 | Main job: the lane at tt, trained by the logic on the model, its figures and eye plot | `make lane` |
 | Tests: build, lint and synthesis, known-answer tests, whole sign-off, open items | `make check` |
 
-`make check` is what CI runs (`.ci/run` installs the packages first). `make lane` leaves its run in
+`make check` is what CI runs (`.ci/run` installs the packages first). Both build the layout of the
+drawn cells into `build/layout/` first (`make layout`). `make lane` leaves its run in
 `build/signoff/suweq.sim.lane/` and the eye plot in `build/lane_eye_tt.png`. Two more targets run
 outside CI: `make model-params` rewrites the model snapshot at tt that the logic bench reads, and
 `make crossed` runs the short benches at the crossed corners.
@@ -40,10 +41,17 @@ outside CI: `make model-params` rewrites the model snapshot at tt that the logic
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits in `signoff/suweq.limits.toml`. That file and `signoff/suweq_front.limits.toml` are locked
-copies and are never edited here. The project's benches, cells, own rows and faults are in
-`signoff/suweq.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure is on the list of open items in `signoff/pending`, which `make check` prints.
+limits. It has two configurations, and each is signed off on its own last line:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/suweq.toml` (includes `signoff/suweq.limits.toml`) | models | the lane, model, logic and block benches, with `rx_term` and `ctle` as their extracted layouts and every other block as its schematic |
+| `signoff/suweq_front.toml` (includes `signoff/suweq_front.limits.toml`) | analog | the drawn `rx_term` and `ctle`: DRC, LVS, extraction and return loss at the pad on the extracted cells |
+
+The two limits files are locked copies and are never edited here. The project's benches, cells,
+own rows and faults are in the two configurations. Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`,
+which `make check` prints.
 
 ## Blocks
 
@@ -56,9 +64,9 @@ lower. Every tail is an sg13_lv nMOS mirrored from `vbn`, which the `bias` block
 | block | function | ports besides supplies |
 |---|---|---|
 | `esd_pad` | three whole kit 2 kV ESD pairs and a `dantenna` remainder (150 fF at the pad bias), 25 fF of pad metal | `pad` |
-| `rx_term` | 50 Ω rppd a side to `vtt`, ground-referenced VBE replica for `vtt`, thick-oxide calibration short | `inp inn vtt cal_short` |
-| `level_up` | 1.2 V to 2.5 V control shifter with no static current | `a y` |
-| `ctle` | RC high-pass, degenerated npn13G2 pair, folded active-inductor load, 4-bit boost bank | `inp inn outp outn b3..b0 vbn` |
+| `rx_term` (drawn) | 50 Ω rppd a side to `vtt`, ground-referenced VBE replica for `vtt`, thick-oxide calibration short | `inp inn vtt cal_short` |
+| `level_up` | 1.2 V to 2.5 V control shifter with no static current, drawn flat inside `rx_term` | `a y` |
+| `ctle` (drawn) | RC high-pass, degenerated npn13G2 pair, folded active-inductor load, 4-bit boost bank of matched units | `inp inn outp outn b3..b0 vbn` |
 | `slicer` | degenerated summer with the DAC's load nodes, then a CML latch | `inp inn clkp clkn qp qn thrp thrn vbn` |
 | `slicer_dac` | 8-bit sign-magnitude current DAC built from one unit cell, two's-complement code | `c7..c0 thrp thrn vbn` |
 | `cml_mux` | 2:1 selector of the ±h1 decisions | `ap an bp bn selp seln yp yn vbn` |
@@ -78,6 +86,34 @@ outputs on even positions, the odd half's on odd positions), and `ck2g` is the c
 clock. The error path is one 2 GHz word shorter than the data path, so `err0` carries the even
 half's error sign of serial bit 8m + 8 and `err1` the odd half's of serial bit 8m + 9. The
 `errpath` bench confirms these positions at every corner.
+
+## Layout
+
+The termination and the equaliser are drawn. `layout/rx_term.py` and `layout/ctle.py` are gdstk
+scripts that place kit devices, made by the kit's KLayout PCells (`layout/pcells.py`) or taken
+from the kit's fixed cells, and draw every wire. `layout/kit.py` holds the layer numbers, rule
+figures and the via and port steps that both use. `make layout` writes `build/layout/rx_term.gds`
+and `build/layout/ctle.gds`, and `make layout-png` redraws the pictures in `doc/img/`. The pads'
+ESD and metal and every other block stay schematic.
+
+| cell | area (µm²) | wiring capacitance (fF) | ports on |
+|---|---|---|---|
+| `rx_term` with `level_up` | 2168.8 | 35.3 | `inp inn vcc vdd cal_short` Metal2, `vss` Metal5, `vtt` TopMetal1 |
+| `ctle` | 5634.1 | 299.2 | `inp inn` TopMetal1, `outp outn vcc` Metal4, `b3..b0 vbn vss vdd` Metal2 |
+
+Both cells are drawn symmetric about one vertical axis. In `rx_term` the two 50 Ω legs meet at
+`vtt` on the axis, the calibration short straddles the axis with one finger, and the 2 pF `vtt`
+capacitor lies under the replica and the level shifter. The `ctle` input pair is split into Nx = 2
+halves placed ABBA in one guard ring, the loads are two segments a side placed n p p n, and each
+side's boost bank is 15 units of one 7 µm `cap_cmim` with its switches under the plates, the right
+array the mirror of the left. `inp` and `inn` of the `ctle` arrive on TopMetal1 at the bottom edge,
+straight onto the input capacitors' top plates. The wiring capacitance is Magic's capacitance-only
+extraction as `signoff` runs it; most of the `ctle`'s share sits on the emitter nodes, in parallel
+with the boost bank. The `ctle` schematic's `vdd` port has no device, and its layout carries it as
+a labelled strip.
+
+![rx_term layout](doc/img/layout_rx_term.png)
+![ctle layout](doc/img/layout_ctle.png)
 
 ## Logic
 
