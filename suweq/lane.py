@@ -174,6 +174,21 @@ CONVERTER_OUTPUTS = [*(f"d{k}" for k in range(8)), "err0", "err1", "ck2g", *BRAN
 
 
 def lane_deck(corner, form, codes, boost, delay, bits):
+    # The DAC nodesets that the lane's operating point needs at most corners stopped it at ss and
+    # ss_cold once the front end was extracted, where plain dynamic gmin stepping converges. A
+    # failed operating point is therefore run again without them.
+    try:
+        return lane_run(corner, form, codes, boost, delay, bits, dac_nodesets=True)
+    except SpiceError:
+        log = corner.folder / f"lane_{form}.log"
+        if not log.is_file() or "operating point could not be simulated" not in log.read_text():
+            raise
+        print(f"lane_{form}: operating point failed with the DAC nodesets; running again without them",
+              flush=True)
+        return lane_run(corner, form, codes, boost, delay, bits, dac_nodesets=False)
+
+
+def lane_run(corner, form, codes, boost, delay, bits, dac_nodesets):
     slicer_nets = {f"{half}_{slicer}": latch_input(half, slicer) for half in HALVES for slicer in LATCH_INPUTS}
     lets = [f"let {name} = {expression}" for name, expression in slicer_nets.items()]
     lets += ["let cke = v(xlane.ckep)-v(xlane.cken)", "let cko = v(xlane.ckop)-v(xlane.ckon)"]
@@ -184,7 +199,7 @@ def lane_deck(corner, form, codes, boost, delay, bits):
         channel_pair(form, "tx", "pad"),
         clock_source(0.15, delay),
         lane_instance(codes, boost),
-        nodesets(HALVES.values()),
+        nodesets(HALVES.values()) if dac_nodesets else "",
         output_loads(),
         f".tran 2p {LANE_STOP:.4e}",
         ".control",
