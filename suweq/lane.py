@@ -165,7 +165,9 @@ def trained_codes(codes):
 
 
 LANE_START = 0.2e-9
-LANE_STOP = 18.5e-9
+# The branch's reads lie between BRANCH_START + BYTE_SPAN and LANE_STOP, and 12 ns of that window
+# hold three clk250 reads at any phase of the divider (the 9 ns of an 18.5 ns run held only two at ff).
+LANE_STOP = 21.5e-9
 CAPTURE_START = 5.0e-9
 BRANCH_START = 3.5e-9    # the branch's first byte starts earlier so that three bytes fit in the run
 WORD_PERIOD = 8 * UI
