@@ -990,3 +990,15 @@ Return-loss stretch
    8 GHz, and none of the lengths reaches 13 dB at ss, so the 50 ohm legs stayed. Even an ideal
    ``ctle`` input leaves ss at 12.50 dB. The rest is the pad, whose ESD and metal present 167 fF at
    8 GHz at ss. A T-coil or a smaller ESD cell would be needed, and neither is in this design.
+
+Lane operating point with the extracted cells
+   The first CI run with both cells extracted stopped the lane's transient at ss and ss_cold with
+   "timestep too small" at the initial point, after dynamic gmin, true gmin and source stepping had
+   all failed. The same failure stayed with a 1 Tohm or 1 Gohm ``rshunt``, a gmin of 1e-10, 100
+   gmin and source steps, ``optran``, and nodesets on ``vtt`` and the replica's emitter or on every
+   front-end node from the model's operating point. The deck converged with plain dynamic gmin
+   stepping once the DAC nodesets were left out, and also with either drawn cell replaced by its
+   schematic, which only reorders the netlist. The lane deck now runs a failed operating point again
+   without the DAC nodesets. The same run hit the lane's 90-minute time-out at tt while the machine
+   was loaded with other simulations, and a lane corner takes about 31 minutes on an idle core with
+   the extracted cells (ss), so the lane, op and errpath time-outs are now 150, 60 and 60 minutes.

@@ -25,8 +25,8 @@ Findings
      - misses return_loss
      - Pad load budgeted at ss: ESD 155 fF, pad metal 25 fF, termination and short 10 fF, CTLE input
        25 fF. A T-coil is the route to the 13 dB stretch.
-     - ``rl`` bench at every corner (schematic): 11.72 dB worst, at ss. The layout is not drawn
-       yet, so no extracted figure exists.
+     - ``rl`` bench at every corner on the extracted ``rx_term`` and ``ctle`` in both
+       configurations: 12.09 dB worst, at ss. The stretch is missed at tt, ss and ss_cold (see D2).
    * - R2
      - A calibration short small enough for the pad budget (about 1 kohm) cannot short a live far
        end, so trim ends tens of mV off without a failure.

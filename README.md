@@ -251,37 +251,44 @@ and DAC, and its operating point still fails at two codes at ff. Their figures s
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice 45 with the kit's models, estimated
-wire loads and junction areas, or from the model built on such simulations. Nothing is drawn or
-extracted yet. A short run proves no low error rate: the lane compares 216 bits a corner at the
+Every figure below comes from ngspice 45 with the kit's models, or from the model built on such
+simulations. `rx_term` and `ctle` are their extracted layouts (Magic, capacitance only) in every
+bench that holds them, and every other block is its schematic with estimated wire loads and junction
+areas. A figure marked "extracted" stands on the drawn cells, "schematic" on schematics alone.
+
+A short run proves no low error rate: the lane compares 216 bits a corner at the
 converter outputs and 24 at the real 1:8 branch, and ngspice's devices are silent in transient,
 so no noise or jitter is simulated. A BER from the model is an estimate with the noise and jitter
 stated under Model.
 
 The figures come from the CI run (`.ci/run`, which runs `make check`) on a clean clone of commit
-bed840e. `signoff run` ran the four corners side by side on 8 cores, and the whole CI run took
-29.5 minutes of wall time. It ended `SIGNOFF OPEN`, with every failure on the list in
+d3aac70, on 8 cores shared with other simulations. `signoff/suweq_front.toml` ended
+`SIGNOFF PASS`. `signoff/suweq.toml` ended `SIGNOFF FAIL`, because the real 1:8 branch inside the
+lane gave only two bytes (16 bits) at ff against the row's 24: its reads must fall between 9.5 ns
+and the end of the run, and that 9 ns window holds three clk250 edges only at some phases of the
+divider. Commit 29e0d38 runs the lane to 21.5 ns, which gives three reads at any phase. That
+commit has not been through CI yet. Every other failure of that run is on the list in
 `signoff/pending`.
 
 ### Lane (transistors, trained by the logic on the model of its corner)
 
-| figure (lane bench, schematic) | limit | tt | ss | ss_cold | ff |
+| figure (lane bench, extracted front end) | limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the 8 converter outputs | 0 | 0 | 0 | 0 | 0 |
 | bits compared after settling | ≥ 127 | 216 | 216 | 216 | 216 |
-| bit errors of the real 1:8 branch (bits compared) | 0 (≥ 24) | 0 (24) | 0 (24) | 0 (24) | 0 (24) |
-| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 292.8 | 222.7 | 289.6 | 329.1 |
-| eye width at the selected latch input (UI) | ≥ 0.30 at ss, ss_cold | 0.765 | 0.695 | 0.705 | 0.823 |
-| eye centre against the sampling edge, even / odd (ps) | | −3.7 / −3.5 | −7.1 / −7.1 | −4.9 / −4.9 | −3.4 / −3.3 |
-| model eye for the same pattern and codes (mV) | | 267.4 | 210.4 | 265.1 | 296.0 |
-| model against transistors (%) | ≤ 20 | 8.70 | 5.50 | 8.48 | 10.07 |
+| bit errors of the real 1:8 branch (bits compared) | 0 (≥ 24) | 0 (24) | 0 (24) | 0 (24) | 0 (16, missed) |
+| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 265.5 | 201.8 | 262.7 | 307.2 |
+| eye width at the selected latch input (UI) | ≥ 0.30 at ss, ss_cold | 0.731 | 0.658 | 0.665 | 0.807 |
+| eye centre against the sampling edge, even / odd (ps) | | −3.9 / −3.9 | −7.8 / −8.0 | −5.4 / −5.6 | −3.4 / −3.3 |
+| model eye for the same pattern and codes (mV) | | 245.1 | 190.3 | 241.8 | 278.8 |
+| model against transistors (%) | ≤ 20 | 7.67 | 5.71 | 7.97 | 9.25 |
 | energy per bit, lane run plus ten branches (pJ) | ≤ 20 at tt | 18.09 | 16.23 | 15.95 | 20.11 |
-| lane power without branches (mW) | | 282.3 | 253.4 | 248.8 | 313.7 |
+| lane power without branches (mW) | | 282.4 | 253.5 | 248.9 | 313.7 |
 | 1:8 branch power with a tenth of the divider (µW) | | 713 | 626 | 629 | 808 |
 | training from reset (µs, model with the logic) | | 37.87 | 37.87 | 37.87 | 37.87 |
-| codes the logic found: +h1 / −h1 / dLev, both halves | | −18 / 18 / 104 | −9 / 9 / 102 | −20 / 20 / 115 | −18 / 18 / 109 |
+| codes the logic found: +h1 / −h1 / dLev, both halves | | −18 / 18 / 105 | −7 / 7 / 96 | −18 / 18 / 109 | −19 / 19 / 103 |
 | boost code the logic applied | | 15 | 15 | 15 | 15 |
-| clock source phase used (ps) | | 123.4 | 4.8 | 2.2 | 118.4 |
+| clock source phase used (ps) | | 0.3 | 6.7 | 4.2 | 120.4 |
 | capture margin on the falling 2 GHz edge (ps) | | 225.9 | 220.2 | 229.3 | 226.4 |
 
 The energy row is held at tt only, as the specification sets it; at ff the same count gives
@@ -291,20 +298,20 @@ the transistor eye. The dLev code is the one in force when training ended (dLev 
 
 ### Model (both channels, boost 15 long and 1 short)
 
-| figure (model bench) | limit | tt | ss | ss_cold | ff |
+| figure (model bench, extracted front end) | limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| peak-distortion eye, long channel (mV) | ≥ 30 at ss, ss_cold | 304.7 | 251.5 | 321.7 | 306.9 |
-| peak-distortion eye, short channel (mV) | ≥ 30 at ss, ss_cold | 451.9 | 483.5 | 496.5 | 422.3 |
-| h0 / h1 at the slicer input, long (mV) | | 249.7 / −43.5 | 250.7 / −10.6 | 285.4 / −48.0 | 228.8 / −45.5 |
-| h0 / h1 at the slicer input, short (mV) | | 247.2 / −20.6 | 261.6 / −23.7 | 268.7 / −27.0 | 232.5 / −14.1 |
-| residual ISI after h1, long (mV) | | 97.3 | 125.0 | 124.5 | 75.4 |
-| front-end noise at the slicer input, long (mV rms) | | 1.56 | 1.56 | 1.49 | 1.54 |
-| voltage budget per half eye, long (mV) | | 26.3 | 27.3 | 26.9 | 27.1 |
-| half-eye margin over the budget, long / short (mV) | | 126.1 / 204.7 | 98.5 / 219.0 | 133.9 / 226.2 | 126.3 / 189.2 |
-| bathtub width at 10⁻¹², long (UI, estimate) | | 0.633 | 0.553 | 0.585 | 0.686 |
+| peak-distortion eye, long channel (mV) | ≥ 30 at ss, ss_cold | 284.1 | 226.3 | 292.7 | 296.1 |
+| peak-distortion eye, short channel (mV) | ≥ 30 at ss, ss_cold | 447.9 | 468.9 | 485.9 | 417.7 |
+| h0 / h1 at the slicer input, long (mV) | | 241.2 / −40.3 | 241.4 / −8.8 | 275.5 / −41.4 | 222.4 / −47.9 |
+| h0 / h1 at the slicer input, short (mV) | | 241.9 / −34.5 | 255.3 / −36.1 | 264.7 / −42.8 | 228.0 / −29.2 |
+| residual ISI after h1, long (mV) | | 99.1 | 128.2 | 129.2 | 74.4 |
+| front-end noise at the slicer input, long (mV rms) | | 1.48 | 1.49 | 1.42 | 1.45 |
+| voltage budget per half eye, long (mV) | | 25.7 | 26.8 | 26.4 | 26.5 |
+| half-eye margin over the budget, long / short (mV) | | 116.3 / 202.8 | 86.4 / 211.9 | 119.9 / 221.0 | 121.5 / 187.1 |
+| bathtub width at 10⁻¹², long (UI, estimate) | | 0.603 | 0.517 | 0.547 | 0.668 |
 | DAC LSB at the slicer input (mV) | | 2.688 | 2.598 | 2.919 | 2.631 |
 | latch sensitivity (mV) | | 12 | 14 | 14 | 14 |
-| full against shortened channel form, long eye (%) | | 0.22 | 0.28 | 0.26 | 0.24 |
+| full against shortened channel form, long eye (%) | | 0.21 | 0.29 | 0.24 | 0.20 |
 | training from reset, long / short mode (µs) | ≤ 200 | 37.87 / 37.87 | 37.87 / 37.87 | 37.87 / 37.87 | 37.87 / 37.87 |
 
 The row training_time holds the long mode, which the lane runs; the short mode trains at every
@@ -313,20 +320,20 @@ corner.
 
 ### Other benches
 
-| figure (schematic) | limit | tt | ss | ss_cold | ff |
+| figure | limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| CTLE peaking at 8 GHz, code 15 (dB) | ≥ 11 at ss, ss_cold | not run | 13.05 | 15.08 | not run |
-| CTLE peaking at 8 GHz, code 0 (dB) | ≤ 3 at ss, ss_cold | not run | 1.11 | 1.11 | not run |
-| return loss at the pad, 0.1 to 8 GHz, codes 0 / 15 (dB) | ≥ 10 | 12.89 / 13.12 | 12.31 / 12.30 | 12.56 / 12.71 | 13.30 / 13.66 |
-| stretch: the same (dB) | ≥ 13, gates nothing | missed | missed | missed | missed at code 0 |
-| pad capacitance, ESD and metal, at 100 MHz / 8 GHz (fF) | | 175.1 / 162.3 | 180.4 / 167.0 | 172.9 / 160.4 | 170.0 / 157.7 |
-| DFE loop, clock edge to the other half's select (ps) | ≤ 62.5 | 19.2 | 26.7 | 20.9 | 14.6 |
-| error bits against their data bits, mismatches (bits) | 0 | 0 (32) | 0 (32) | 0 (34) | 0 (32) |
+| CTLE peaking at 8 GHz, code 15 (dB, extracted) | ≥ 11 at ss, ss_cold | not run | 13.10 | 15.18 | not run |
+| CTLE peaking at 8 GHz, code 0 (dB, extracted) | ≤ 3 at ss, ss_cold | not run | 2.23 | 2.32 | not run |
+| return loss at the pad, 0.1 to 8 GHz, codes 0 / 15 (dB, extracted) | ≥ 10 | 12.73 / 12.88 | 12.15 / 12.09 | 12.40 / 12.45 | 13.15 / 13.46 |
+| stretch: the same (dB, extracted) | ≥ 13, gates nothing | missed | missed | missed | met |
+| pad capacitance, ESD and metal, at 100 MHz / 8 GHz (fF, schematic) | | 175.1 / 162.3 | 180.4 / 167.0 | 172.9 / 160.4 | 169.9 / 157.7 |
+| DFE loop, clock edge to the other half's select (ps, schematic) | ≤ 62.5 | 19.2 | 26.7 | 20.9 | 14.6 |
+| error bits against their data bits, mismatches (bits, extracted front end) | 0 | 0 (32) | 0 (32) | 0 (34) | 0 (32) |
 | error bit positions, err0 / err1 | | 8 / 9 | 8 / 9 | 8 / 9 | 8 / 9 |
-| device rating margin at −20 / 105 °C (mV) | ≥ 0 | −218.1 / −164.1 | −269.3 / −161.5 | −269.3 / −161.5 | −247.3 / −312.9 |
+| device rating margin at −20 / 105 °C (mV, extracted front end) | ≥ 0 | −220.9 / −154.1 | −273.9 / −164.4 | −273.9 / −164.4 | −237.7 / −301.3 |
 | the same at the operating point alone (mV) | | 42.5 / 120.0 | 46.7 / 139.5 | 46.7 / 139.5 | 28.4 / 15.6 |
-| worst forward VBC at −20 / 105 °C (mV) | | 723 / 633 | 741 / 643 | 741 / 643 | 690 / 602 |
-| 1:8 branch bit errors of 80 | 0 | 0 | 0 | 0 | 0 |
+| worst forward VBC at −20 / 105 °C (mV, extracted front end) | | 715 / 622 | 735 / 634 | 735 / 634 | 679 / 589 |
+| 1:8 branch bit errors of 80 (schematic) | 0 | 0 | 0 | 0 | 0 |
 
 The `ctle` bench runs only at the corners where its rows apply. The device-rating row is missed:
 at full pad swing with boost 15 the slicer summer pair reaches a VCE of 1.76 to 1.87 V and the slicer
@@ -345,7 +352,7 @@ and 3.25 to 3.38 mV in three mismatch samples (tt seeds 2 and 3, ss seed 1), aga
 
 ### Supply current per block
 
-From the `op` bench at tt (3 ns transient at full pad swing, boost 15, schematic), mean current per
+From the `op` bench at tt (3 ns transient at full pad swing, boost 15, schematic, CI run of bed840e before the layout), mean current per
 instance after 1 ns. The lane's total is 107.4 mA from `vcc` and 10.7 mA from `vdd` at −20 °C.
 
 | block (instances) | vcc at −20 / 105 °C (mA each) | vdd at −20 / 105 °C (mA each) |
@@ -365,6 +372,6 @@ instance after 1 ns. The lane's total is 107.4 mA from `vcc` and 10.7 mA from `v
 - `doc/design_review.rst`: the design review's findings, their fixes and what covers each.
 - `doc/design_notes.rst`: design failures met while building the lane, with cause and fix, and the
   crossed-corner runs.
-- `doc/img/`: channel loss (model), the lane's eye at tt (schematic, `eye_tt.png`), the long
+- `doc/img/`: the layouts of `rx_term` and `ctle` (`make layout-png`), channel loss (model), the lane's eye at tt (schematic, CI run of bed840e, `eye_tt.png`), the long
   channel's bathtub at ss (model, `bathtub_long_ss.png`) and the training trace of the logic bench
   at tt (model with the logic, `training_tt.png`), all from the CI run named under Results.
