@@ -3,6 +3,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -40,9 +41,15 @@ def devices(tag, specs):
     out = os.path.join(BUILD, f"dev_{tag}.gds")
     todo = [{"name": n, "pcell": p, "params": q} for n, p, q in specs]
     python = os.environ.get("PYTHON_EXE", "python3")
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-    run = subprocess.run([python, os.path.join(HERE, "pcells.py"), out], input=json.dumps(todo),
-                         text=True, env=env, capture_output=True)
+    klayout = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+
+    # Load the kit's PCell library in a temporary folder of its own. While it loads it writes and
+    # deletes fixed file names in the temporary folder, so two layout builds at once would break
+    # each other.
+    with tempfile.TemporaryDirectory(prefix=f"pcells_{tag}_") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=klayout, TMPDIR=scratch)
+        run = subprocess.run([python, os.path.join(HERE, "pcells.py"), out], input=json.dumps(todo),
+                             text=True, env=env, capture_output=True)
     if run.returncode != 0 or not os.path.exists(out):
         sys.exit(f"layout: PCells for {tag} failed:\n{run.stdout}{run.stderr}")
     cells = {c.name: c for c in gdstk.read_gds(out).cells}
