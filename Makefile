@@ -3,6 +3,9 @@ PYTHON ?= python3
 PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/suweq.toml
 FRONT := signoff/suweq_front.toml
+# Reports the running step and its transient while a command runs, and passes its exit code on
+PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
+EVERY ?= 30
 
 .PHONY: all channels rtl flow flow-png layout layout-png test lane model-params modes dfe-proof results offset dac crossed signoff pending check clean
 
@@ -18,7 +21,7 @@ rtl:
 
 # Logic through the stock OpenROAD flow, figures from its reports
 flow:
-	$(PYTHON) -m suweq.flow
+	$(PROGRESS) build/flow -- $(PYTHON) -m suweq.flow
 
 # Picture of the routed logic
 flow-png:
@@ -40,56 +43,64 @@ test: all
 
 # The lane at the typical corner: figures and eye plot
 lane: all
-	signoff sim $(CONFIG) lane --corner tt
+	$(PROGRESS) build/signoff/suweq.sim.lane -- signoff sim $(CONFIG) lane --corner tt
 	cp build/signoff/suweq.sim.lane/spec/lane/tt/eye.png build/lane_eye_tt.png
 
 # Model snapshot at tt that the logic bench reads
 model-params: channels
-	signoff sim benches/model_params.toml model_export --corner tt
+	$(PROGRESS) build/signoff/model_params.sim.model_export -- \
+		signoff sim benches/model_params.toml model_export --corner tt
 
 # Boost code of each channel mode from every code at the four corners, outside CI
 MODE_CORNERS := tt ss ss_cold ff
 modes: channels
 	for corner in $(MODE_CORNERS); do \
-		signoff sim benches/modes.toml modes --corner $$corner --out build/modes/$$corner || exit 1; \
+		$(PROGRESS) build/modes/$$corner -- \
+			signoff sim benches/modes.toml modes --corner $$corner --out build/modes/$$corner || exit 1; \
 	done
 	$(PYTHON) -m suweq.modes --table $(addprefix build/modes/,$(MODE_CORNERS))
 
 # DFE proof at tt, outside CI: long channel at boost 0 on the logic's codes, then with both h1 slicers at 0
 dfe-proof: all
-	signoff sim benches/dfe_proof.toml lane_boost0 --corner tt --out build/dfe_proof/boost0
-	signoff sim benches/dfe_proof.toml lane_boost0_no_h1 --corner tt --out build/dfe_proof/boost0_no_h1
+	$(PROGRESS) build/dfe_proof/boost0 -- \
+		signoff sim benches/dfe_proof.toml lane_boost0 --corner tt --out build/dfe_proof/boost0
+	$(PROGRESS) build/dfe_proof/boost0_no_h1 -- \
+		signoff sim benches/dfe_proof.toml lane_boost0_no_h1 --corner tt --out build/dfe_proof/boost0_no_h1
 
 # Results tables of the README and the datasheet from the last `make check`, named by RUN
 results:
 	test -n "$(RUN)" || { echo "name the run: make results RUN='CI run of <commit>'"; exit 1; }
-	$(PYTHON) -m suweq.results "$(RUN)" build/signoff/suweq build/signoff/suweq_front
+	$(PYTHON) -m suweq.results "$(RUN)" build/signoff/suweq build/signoff/suweq_front --times build/ci_times.txt
 
 # Offset bench at tt, outside CI
 offset: channels
-	signoff sim benches/offset.toml offset --corner tt
+	$(PROGRESS) build/signoff/offset.sim.offset -- signoff sim benches/offset.toml offset --corner tt
 
 # Slicer DAC linearity at the four corners, outside CI
 dac:
-	for corner in tt ss ss_cold ff; do signoff sim benches/dac.toml dac_linearity --corner $$corner || exit 1; done
+	for corner in tt ss ss_cold ff; do \
+		$(PROGRESS) build/signoff/dac.sim.dac_linearity -- \
+			signoff sim benches/dac.toml dac_linearity --corner $$corner || exit 1; \
+	done
 
 # Crossed corners of each block's shortest bench, outside CI
 crossed: channels
-	$(PYTHON) -m suweq.crossed
+	$(PROGRESS) build/crossed -- $(PYTHON) -m suweq.crossed
 
 # Whole sign-off run
 signoff: all
-	signoff run $(CONFIG)
-	signoff run $(FRONT)
+	$(PROGRESS) build/signoff/suweq -- signoff run $(CONFIG)
+	$(PROGRESS) build/signoff/suweq_front -- signoff run $(FRONT)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# What CI runs
+# What CI runs, with a progress report a minute
+check: EVERY = 60
 check: test
-	signoff run $(FRONT); front=$$?; \
-	signoff run $(CONFIG); lane=$$?; \
+	$(PROGRESS) build/signoff/suweq_front -- signoff run $(FRONT); front=$$?; \
+	$(PROGRESS) build/signoff/suweq -- signoff run $(CONFIG); lane=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	test $$front -eq 0 && test $$lane -eq 0
 

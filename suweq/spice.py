@@ -1,9 +1,14 @@
 """ngspice runs for the lane and model benches"""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
+
+from suweq.progress import RECORD
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|no such command|undefined parameter|too (few|many) parameters",
@@ -11,6 +16,10 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
 INCLUDE = re.compile(r"^\.include\s+['\"]?([^'\"\s]+)", re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", re.M)
+QUIET = re.compile(r"^\s*set\s+norefvalue\s*$")
+TIMES = "times.txt"
+STARTED = time.monotonic()
+_timed = set()
 
 
 class SpiceError(RuntimeError):
@@ -38,19 +47,55 @@ class Corner:
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
         log = self.folder / f"{name}.log"
+        errors = self.folder / f"{name}.stderr"
         print(f"running {name} at {self.name}", flush=True)
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                  text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{name}: ngspice did not finish within {minutes} minutes") from None
-        text = done.stdout + done.stderr
-        log.write_text(text)
+
+        # Stream stdout to the log as it runs, and add stderr at the end, as one text would have it
+        started, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        timed_out = False
+        with open(log, "w") as out, open(errors, "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment(),
+                                       stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+            try:
+                process.wait(timeout=minutes * 60)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+                timed_out = True
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        _record(self.folder, name, cpu, time.monotonic() - started)
+        printed, said = _read(log), _read(errors)
+        with open(log, "a", newline="") as out:
+            out.write(said)
+        errors.unlink()
+        if timed_out:
+            raise SpiceError(f"{name}: ngspice did not finish within {minutes} minutes")
+
+        # Leave ngspice's progress records out of the text that callers read
+        text = _lines(RECORD.sub("", printed)) + _lines(said)
         found = ERROR.search(text)
-        if done.returncode or found:
-            where = found.group(0).strip() if found else f"exit code {done.returncode}"
+        if process.returncode or found:
+            where = found.group(0).strip() if found else f"exit code {process.returncode}"
             raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
         return text
+
+    def environment(self):
+        """ngspice's environment, with signoff's start-up file less its norefvalue line.
+
+        norefvalue stops the progress records, and a deck can't unset it again (ngspice sets it
+        once more as it clears it), so the run folder gets the file without that one line.
+        """
+        environment = dict(os.environ)
+        given = os.environ.get("SPICE_USERINIT_DIR")
+        if not given or not (Path(given) / ".spiceinit").is_file():
+            return environment
+        lines = (Path(given) / ".spiceinit").read_text().splitlines()
+        own = self.folder / "spiceinit"
+        own.mkdir(exist_ok=True)
+        (own / ".spiceinit").write_text("\n".join(line for line in lines if not QUIET.match(line)) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(own)
+        return environment
 
     def run_deck(self, path):
         """Run a bench deck with this corner's blocks in place of the leaf cells it includes."""
@@ -69,6 +114,42 @@ class Corner:
             if line.strip().lower() != ".end":
                 body.append(line)
         return self.run(path.stem, "\n".join(body))
+
+
+def _read(path):
+    with open(path, newline="", errors="replace") as stream:
+        return stream.read()
+
+
+def _lines(text):
+    return text.replace("\r\n", "\n").replace("\r", "\n")
+
+
+def _record(folder, step, cpu, wall):
+    """Add one line of CPU and wall seconds to the run folder's times, and the command's at exit."""
+    _append(folder, step, cpu, wall)
+    if not _timed:
+        atexit.register(_record_command)
+    _timed.add(Path(folder))
+
+
+def _append(folder, step, cpu, wall):
+    path = Path(folder) / TIMES
+    if not path.exists():
+        path.write_text("# step cpu_s wall_s\n")
+    with open(path, "a") as stream:
+        stream.write(f"{step} {cpu:.2f} {wall:.2f}\n")
+
+
+def _record_command():
+    """CPU of this process and all that it waited for, since signoff keeps none for a command."""
+    used = os.times()
+    cpu = used.user + used.system + used.children_user + used.children_system
+    for folder in _timed:
+        try:
+            _append(folder, "command", cpu, time.monotonic() - STARTED)
+        except OSError:
+            pass
 
 
 def values(text, *names):

@@ -1,5 +1,9 @@
 """Results tables of a sign-off run"""
 
+import os
+import shutil
+from pathlib import Path
+
 import pytest
 
 from suweq import results
@@ -80,3 +84,109 @@ def test_bench_missing_from_the_run_reads_not_run(run, tmp_path):
     assert by_title["Lane on the long channel"]["PRBS7 bit errors at the eight converter outputs"][2] == "0"
     assert by_title["Lane on the short channel"]["PRBS7 bit errors at the eight converter outputs"][2] == "not run"
     assert "not run" in results.markdown(tables, [], "made-up run", missing).splitlines()[2]
+
+
+# Run times
+
+TIMES = Path(__file__).parent / "cases" / "times"
+
+
+def tool_run(folder, log, seconds, times=None, start=1_000_000.0):
+    """A run folder whose command line file was written at start and its log seconds later."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{log}.cmd").write_text("cd here && tool\n")
+    (folder / log).write_text("done\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (start + seconds, start + seconds))
+    if times:
+        shutil.copy(TIMES / times, folder / "times.txt")
+        os.utime(folder / "times.txt", (start + seconds - 1, start + seconds - 1))
+
+
+@pytest.fixture
+def timed(tmp_path):
+    run, front = tmp_path / "suweq", tmp_path / "suweq_front"
+    tool_run(run / "spec" / "lane" / "tt", "command.log", 1530, "times.txt")
+    tool_run(run / "spec" / "lane" / "ss", "command.log", 900, "times_ended_early.txt")
+    tool_run(run / "spec" / "dfe" / "tt", "run.log", 120)
+    tool_run(run / "spec" / "dfe" / "ss", "run.log", 60)
+    tool_run(run / "spec" / "op" / "ss_cold_temp_-20", "command.log", 60, "times.txt")
+    tool_run(run / "spec" / "op" / "ss_cold_temp_105", "command.log", 90, "times.txt")
+    tool_run(run / "faults" / "lms_sign", "patch.log", 6)
+    tool_run(front / "spec" / "rl" / "tt", "run.log", 30)
+    (run / ".signoff").write_text("")
+    (front / ".signoff").write_text("")
+    return {"suweq": run, "suweq_front": front}
+
+
+def test_cpu_of_a_command_and_of_one_that_ended_early():
+    assert results.read_cpu(TIMES / "times.txt") == (1500.0, True)
+    cpu, whole = results.read_cpu(TIMES / "times_ended_early.txt")
+    assert cpu == pytest.approx(88.03) and not whole
+
+
+@pytest.mark.parametrize("name", ["times_garbled.txt", "times_short_command.txt"])
+def test_garbled_cpu_record_fails(name):
+    with pytest.raises(results.ResultsError):
+        results.read_cpu(TIMES / name)
+
+
+def test_wall_time_from_file_times(timed):
+    print("lane: 1530 s with a CPU record, 900 s with a partial one; dfe: 120 s and 60 s with none")
+    groups = results.run_times(timed["suweq"])
+    assert groups["lane"]["tt"]["wall"] == pytest.approx(1530)
+    assert groups["lane"]["ss"]["cpu"] == (pytest.approx(88.03), False)
+    assert groups["dfe"]["tt"]["cpu"] is None
+    assert set(groups) == {"lane", "dfe", "op", "fault lms_sign"}
+
+
+def test_time_table(timed, tmp_path):
+    shutil.copy(TIMES / "ci_times.txt", tmp_path / "ci_times.txt")
+    rows, corners, why = results.time_tables(timed, tmp_path / "ci_times.txt")
+    for row in rows + corners:
+        print(row)
+    by_bench = {(row[0], row[1]): row for row in rows}
+    assert rows[0][0] == "lane"
+    assert by_bench["lane", "suweq"][2:] == ["2", "≥ 26.5", "40.5", "25.5"]
+    assert by_bench["dfe", "suweq"][2:] == ["2", "–", "3.0", "2.0"]
+    assert by_bench["op", "suweq"][2:] == ["2", "50.0", "2.5", "1.5"]
+    assert by_bench["rl", "suweq_front"][3:5] == ["–", "0.5"]
+    assert rows[-1] == ["whole CI run (.ci/run)", "", "", "164.6", "30.6", ""]
+    assert why == ""
+
+    # Both temperatures of op add up at ss_cold
+    by_corner = {(row[0], row[1]): row[2:] for row in corners}
+    assert by_corner["op", "suweq"] == ["", "", "2.5", ""]
+    assert by_corner["dfe", "suweq"] == ["2.0", "1.0", "", ""]
+    assert ("fault lms_sign", "suweq") not in by_corner
+
+
+def test_longest_run_in_both_orders(timed):
+    tool_run(timed["suweq"] / "spec" / "lane" / "tt", "command.log", 900, "times.txt")
+    tool_run(timed["suweq"] / "spec" / "lane" / "ss", "command.log", 1530, "times.txt")
+    rows, _, _ = results.time_tables(timed, timed["suweq"] / "missing.txt")
+    assert {row[0]: row for row in rows}["lane"][3:] == ["50.0", "40.5", "25.5"]
+
+
+def test_whole_run_missing_stale_or_garbled(timed, tmp_path):
+    rows, _, why = results.time_tables(timed, tmp_path / "ci_times.txt")
+    print(why)
+    assert rows[-1][3:5] == ["not recorded", "not recorded"] and "missing" in why
+
+    stale = tmp_path / "ci_times.txt"
+    shutil.copy(TIMES / "ci_times.txt", stale)
+    os.utime(stale, (1_000_000, 1_000_000))
+    rows, _, why = results.time_tables(timed, stale)
+    print(why)
+    assert rows[-1][3] == "not recorded" and "older" in why
+
+    with pytest.raises(results.ResultsError, match="unparsed"):
+        results.time_tables(timed, TIMES / "ci_times_garbled.txt")
+
+
+def test_time_tables_in_the_readme_block(timed, tmp_path):
+    times = results.time_tables(timed, tmp_path / "ci_times.txt")
+    text = results.markdown([], [], "made-up run", (), times)
+    assert "#### Run time per bench" in text and "| lane | suweq | 2 | ≥ 26.5 | 40.5 | 25.5 |" in text
+    assert "not recorded: ci_times.txt is missing" in text
+    assert "Run time per bench" in results.rst([], [], "made-up run", (), times)
