@@ -1,9 +1,6 @@
 `timescale 1ns/1ps
 // Self-locking PRBS checker
 
-// The checker loads its generator from the last 31 received bits, then predicts the next word. A
-// word that matches exactly locks it, and a word with more than LOSS_LIMIT mismatches unlocks it so
-// that it loads again. Mismatches count while it is locked, from reset or the last change of pattern.
 module prbs_check #(
   parameter int LOSS_LIMIT = 32
 ) (
@@ -12,67 +9,144 @@ module prbs_check #(
   input  logic         long_pattern,
   input  logic [127:0] word,
   output logic         locked,
+  output logic         inverted,
   output logic [31:0]  errors
 );
 
-  logic [127:0] predicted;
-  logic [30:0]  tail;
-  logic         primed;
+  logic         pattern;
   logic         pattern_seen;
-  logic         load;
-  logic [7:0]   mismatches;
+  logic         changed;
+  logic         primed;
+  logic         seed_valid;
+  logic         straight;
+  logic         flipped;
+  logic [30:0]  seed;
+  logic [127:0] predicted;
+  logic [127:0] flips;
+  logic [127:0] straight_differ;
+  logic [127:0] flipped_differ;
+  logic [127:0] differ;
 
-  // Take the seed from the end of the word
-  always_comb
-    for (int age = 0; age < 31; age++)
-      tail[age] = word[127 - age];
+  logic [15:0][3:0] byte_count;
+  logic [15:0][3:0] byte_count_held;
+  logic [7:0]       word_count;
+  logic [7:0]       word_count_held;
+  logic             counted_first;
+  logic             counted_second;
+  logic             over_limit;
+  logic [32:0]      errors_sum;
 
-  // Count mismatches against the prediction
-  always_comb begin
-    mismatches = '0;
-    for (int i = 0; i < 128; i++)
-      mismatches = mismatches + {7'd0, word[i] ^ predicted[i]};
+  // Take the pattern select into this clock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pattern <= 1'b0;
+      pattern_seen <= 1'b0;
+    end else begin
+      pattern <= long_pattern;
+      pattern_seen <= pattern;
+    end
   end
 
-  assign load = !locked && (!primed || mismatches != 0);
+  assign changed = pattern != pattern_seen;
+
+  // Seed from the end of every word until locked
+  always_comb
+    for (int age = 0; age < 31; age++)
+      seed[age] = word[127 - age];
+
+  // Refuse an all-zero or all-one seed, so that an idle input never locks in either polarity
+  assign seed_valid = pattern ? (|seed && !(&seed)) : (|seed[6:0] && !(&seed[6:0]));
 
   prbs_gen generator (
     .clk          (clk),
     .rst_n        (rst_n),
-    .long_pattern (long_pattern),
-    .load         (load),
-    .seed         (tail),
-    .bits         (predicted)
+    .long_pattern (pattern),
+    .inverted     (inverted),
+    .load         (!locked),
+    .seed         (seed),
+    .bits         (predicted),
+    .flips        (flips)
   );
 
+  // Compare with the prediction in both polarities
+  // The generator predicts the plain sequence from its state, and flips turns that into the
+  // prediction of the inverted sequence from the same state. Errors count in the locked polarity.
+  assign straight_differ = word ^ predicted;
+  assign flipped_differ = straight_differ ^ flips;
+  assign straight = !(|straight_differ);
+  assign flipped = !(|flipped_differ);
+  assign differ = inverted ? flipped_differ : straight_differ;
+
+  // Lock on a word that matches either prediction from a valid seed
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       primed <= 1'b0;
       locked <= 1'b0;
-      errors <= '0;
-      pattern_seen <= 1'b0;
-    end else begin
-      pattern_seen <= long_pattern;
-      if (long_pattern != pattern_seen) begin
-        primed <= 1'b0;
-        locked <= 1'b0;
-        errors <= '0;
-      end else if (!locked) begin
-        // Refuse an all-zero seed, which no PRBS register holds, so an idle input can't lock it
-        if (load)
-          primed <= long_pattern ? |tail : |tail[6:0];
-        else
-          locked <= 1'b1;
-      end else begin
-        if (mismatches > 8'(LOSS_LIMIT)) begin
-          locked <= 1'b0;
-          primed <= 1'b0;
-        end
-        if (errors <= 32'hFFFF_FFFF - {24'd0, mismatches})
-          errors <= errors + {24'd0, mismatches};
-        else
-          errors <= 32'hFFFF_FFFF;
+      inverted <= 1'b0;
+    end else if (changed || (locked && over_limit)) begin
+      primed <= 1'b0;
+      locked <= 1'b0;
+      inverted <= 1'b0;
+    end else if (!locked) begin
+      primed <= seed_valid;
+      if (primed && (straight || flipped)) begin
+        locked <= 1'b1;
+        inverted <= !straight;
       end
+    end
+  end
+
+  // Count each byte's mismatches
+  function automatic logic [3:0] ones(input logic [7:0] bits);
+    logic [3:0][1:0] pairs;
+    logic [1:0][2:0] quads;
+    for (int i = 0; i < 4; i++)
+      pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i + 1]};
+    for (int i = 0; i < 2; i++)
+      quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i + 1]};
+    return {1'b0, quads[0]} + {1'b0, quads[1]};
+  endfunction
+
+  always_comb
+    for (int b = 0; b < 16; b++)
+      byte_count[b] = ones(differ[8*b +: 8]);
+
+  // Sum the held byte counts as a tree
+  logic [7:0][4:0] sum_pairs;
+  logic [3:0][5:0] sum_quads;
+  logic [1:0][6:0] sum_halves;
+  always_comb begin
+    for (int i = 0; i < 8; i++)
+      sum_pairs[i] = {1'b0, byte_count_held[2*i]} + {1'b0, byte_count_held[2*i + 1]};
+    for (int i = 0; i < 4; i++)
+      sum_quads[i] = {1'b0, sum_pairs[2*i]} + {1'b0, sum_pairs[2*i + 1]};
+    for (int i = 0; i < 2; i++)
+      sum_halves[i] = {1'b0, sum_quads[2*i]} + {1'b0, sum_quads[2*i + 1]};
+    word_count = {1'b0, sum_halves[0]} + {1'b0, sum_halves[1]};
+  end
+
+  // Add each locked word's count two cycles later, saturating
+  // The lock falls with the over-limit flag, so the two words that follow a lost word count too.
+  assign errors_sum = {1'b0, errors} + {25'd0, word_count_held};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      byte_count_held <= '0;
+      word_count_held <= '0;
+      counted_first <= 1'b0;
+      counted_second <= 1'b0;
+      over_limit <= 1'b0;
+      errors <= '0;
+    end else begin
+      byte_count_held <= byte_count;
+      word_count_held <= word_count;
+      counted_first <= locked && !changed;
+      counted_second <= counted_first && !changed;
+      over_limit <= counted_first && word_count > 8'(LOSS_LIMIT);
+      if (changed)
+        errors <= '0;
+      else if (counted_second)
+        errors <= errors_sum[32] ? '1 : errors_sum[31:0];
     end
   end
 

@@ -29,9 +29,15 @@ module rx_logic #(
     $error("POS0 must be an even and POS1 an odd serial position from 0 to 15");
   end
 
+  // Least settle count that trim needs: the DAC code register, the two cycles from the DAC lines to
+  // the branch data, the gearbox register, and one more where error signs arrive a cycle early
+  localparam logic [3:0] SETTLE_MIN = (POS0 >= 8 || POS1 >= 8) ? 4'd5 : 4'd4;
+
   logic [63:0] chunk;
   logic [15:0] chunk_err;
   logic        start;
+  logic        restart;
+  logic        boost_on;
   logic        prbs31;
   logic [19:0] trim_timeout;
   logic [3:0]  settle;
@@ -48,6 +54,7 @@ module rx_logic #(
   logic [15:0] dlev;
   logic [31:0] prbs_errors;
   logic        prbs_locked;
+  logic        prbs_inverted;
 
   rx_gearbox #(.POS0(POS0), .POS1(POS1)) gearbox (
     .clk250    (clk250),
@@ -67,6 +74,7 @@ module rx_logic #(
     .chunk          (chunk),
     .chunk_err      (chunk_err),
     .start          (start),
+    .restart        (restart),
     .trim_timeout   (trim_timeout),
     .settle         (settle),
     .window         (window),
@@ -78,6 +86,7 @@ module rx_logic #(
     .dac_code       (dac_code),
     .trims          (trims),
     .cal_short      (cal_short),
+    .boost_on       (boost_on),
     .status         (status),
     .fail_slicer    (fail_slicer),
     .h1             (h1),
@@ -90,10 +99,11 @@ module rx_logic #(
     .long_pattern (prbs31),
     .word         (word),
     .locked       (prbs_locked),
+    .inverted     (prbs_inverted),
     .errors       (prbs_errors)
   );
 
-  rx_regs registers (
+  rx_regs #(.SETTLE_MIN(SETTLE_MIN)) registers (
     .clk            (clk250),
     .rst_n          (rst_n),
     .address        (reg_address),
@@ -101,6 +111,7 @@ module rx_logic #(
     .write          (reg_write),
     .read_data      (reg_read_data),
     .start          (start),
+    .restart        (restart),
     .prbs31         (prbs31),
     .boost          (boost),
     .trim_timeout   (trim_timeout),
@@ -111,6 +122,7 @@ module rx_logic #(
     .mu_shift       (mu_shift),
     .mismatch_bound (mismatch_bound),
     .dlev_min       (dlev_min),
+    .boost_on       (boost_on),
     .status         (status),
     .fail_slicer    (fail_slicer),
     .cal_short      (cal_short),
@@ -119,7 +131,8 @@ module rx_logic #(
     .h1             (h1),
     .dlev           (dlev),
     .prbs_errors    (prbs_errors),
-    .prbs_locked    (prbs_locked)
+    .prbs_locked    (prbs_locked),
+    .prbs_inverted  (prbs_inverted)
   );
 
 endmodule

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 // Register block
 
-module rx_regs (
+module rx_regs #(
+  parameter logic [3:0] SETTLE_MIN = 4'd5
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  address,
@@ -12,6 +14,7 @@ module rx_regs (
   output logic [31:0] read_data,
 
   output logic        start,
+  output logic        restart,
   output logic        prbs31,
   output logic [3:0]  boost,
   output logic [19:0] trim_timeout,
@@ -23,6 +26,7 @@ module rx_regs (
   output logic [7:0]  mismatch_bound,
   output logic [7:0]  dlev_min,
 
+  input  logic        boost_on,
   input  logic [3:0]  status,
   input  logic [2:0]  fail_slicer,
   input  logic        cal_short,
@@ -31,7 +35,8 @@ module rx_regs (
   input  logic [15:0] h1,
   input  logic [15:0] dlev,
   input  logic [31:0] prbs_errors,
-  input  logic        prbs_locked
+  input  logic        prbs_locked,
+  input  logic        prbs_inverted
 );
 
   localparam logic [7:0] CONTROL = 8'h00, BOOST = 8'h01, TRIM_TIMEOUT = 8'h02, TRIM_TIMING = 8'h03,
@@ -43,12 +48,12 @@ module rx_regs (
   logic [3:0] boost_long;
   logic [3:0] boost_short;
 
-  assign boost = short_mode ? boost_short : boost_long;
-
-  // Write the settings
+  // Write the settings. Restart reads as 0 and lasts one cycle. A settle count below the least
+  // that trim needs is stored as that least.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start <= 1'b0;
+      restart <= 1'b0;
       short_mode <= 1'b0;
       prbs31 <= 1'b0;
       boost_long <= 4'd15;
@@ -61,19 +66,34 @@ module rx_regs (
       mu_shift <= 4'd4;
       mismatch_bound <= 8'd8;
       dlev_min <= 8'd16;
-    end else if (write) begin
-      case (address)
-        CONTROL: {prbs31, short_mode, start} <= write_data[2:0];
-        BOOST: {boost_short, boost_long} <= write_data[7:0];
-        TRIM_TIMEOUT: trim_timeout <= write_data[19:0];
-        TRIM_TIMING: {window, settle} <= {write_data[15:8], write_data[3:0]};
-        BOOST_WAIT: boost_wait <= write_data[15:0];
-        ADAPT_CYCLES: adapt_cycles <= write_data[19:0];
-        ADAPT_SETUP: {dlev_min, mismatch_bound, mu_shift} <= {write_data[23:8], write_data[3:0]};
-        default: ;
-      endcase
+    end else begin
+      restart <= write && address == CONTROL && write_data[3];
+      if (write) begin
+        case (address)
+          CONTROL: {prbs31, short_mode, start} <= write_data[2:0];
+          BOOST: {boost_short, boost_long} <= write_data[7:0];
+          TRIM_TIMEOUT: trim_timeout <= write_data[19:0];
+          TRIM_TIMING: begin
+            window <= write_data[15:8];
+            settle <= write_data[3:0] < SETTLE_MIN ? SETTLE_MIN : write_data[3:0];
+          end
+          BOOST_WAIT: boost_wait <= write_data[15:0];
+          ADAPT_CYCLES: adapt_cycles <= write_data[19:0];
+          ADAPT_SETUP: {dlev_min, mismatch_bound, mu_shift} <= {write_data[23:8], write_data[3:0]};
+          default: ;
+        endcase
+      end
     end
   end
+
+  // Hold the boost at the lowest code until adaptation begins
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      boost <= '0;
+    else if (!boost_on)
+      boost <= '0;
+    else
+      boost <= short_mode ? boost_short : boost_long;
 
   // Read back
   always_comb begin
@@ -92,7 +112,7 @@ module rx_regs (
       TRIMS_HIGH:   read_data = {16'd0, trims[47:32]};
       LMS:          read_data = {dlev, h1};
       PRBS_ERRORS:  read_data = prbs_errors;
-      PRBS_LOCK:    read_data = {31'd0, prbs_locked};
+      PRBS_LOCK:    read_data = {30'd0, prbs_inverted, prbs_locked};
       default:      read_data = '0;
     endcase
   end

@@ -4,6 +4,7 @@ import json
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
+from scipy import special
 
 from . import prbs
 
@@ -312,3 +313,108 @@ class Lane:
         self.last_bits = bits
         self.last_errors = {n: int(errors[n]) for n in error_keys(self.params.error_positions).values()}
         return bits, errors
+
+
+def pattern_bits(pattern, count, seed=0x7F, first=0):
+    """Bits first to first + count - 1 of a pattern after Lane.set_pattern, as 0 and 1."""
+    if pattern not in PATTERNS:
+        raise ModelError(f"unknown far-end pattern {pattern!r}")
+    if pattern == "idle":
+        return np.zeros(count, dtype=np.uint8)
+    if pattern == "1010":
+        return ((np.arange(first, first + count) + 1) % 2).astype(np.uint8)
+    return (prbs.prbs7 if pattern == "prbs7" else prbs.prbs31)(first + count, seed)[first:]
+
+
+def filtered_levels(params, boost, sign, pattern="prbs31", amplitude=1.0, count=32768, first=0):
+    """Noiseless slicer inputs (V) of the bits that the pattern filter takes for one sign of s.
+
+    The bits are `count` bits of the pattern from bit `first` on, with an idle far end before
+    the pattern's first bit. The filter takes bit n when d[n] = 1 and d[n - 1] = s, with the
+    decisions taken as the bits sent.
+    """
+    if sign not in (1, -1):
+        raise ModelError(f"the sign of s is +1 or -1, not {sign!r}")
+    if boost not in params.cursors:
+        raise ModelError(f"no cursors for boost code {boost}")
+    if count < 1 or first < 0:
+        raise ModelError(f"no bits from {first} on for a count of {count}")
+    h = np.asarray(params.cursors[boost], dtype=float)
+    main = params.main
+    reach = len(h) - 1 - main
+
+    # Take the bits that the cursors reach, idle before the pattern
+    start = first - reach
+    idle = max(-start, 0)
+    bits = np.concatenate([np.zeros(idle, dtype=np.uint8),
+                           pattern_bits(pattern, count + len(h) - 1 - idle, first=start + idle)])
+    symbols = amplitude * (2.0 * bits - 1.0)
+    symbols[:idle] = 0.0
+
+    # Sum the cursors, precursors from the bits after n
+    x = np.zeros(count)
+    for index, tap in enumerate(h):
+        lag = index - main
+        x += tap * symbols[reach - lag:reach - lag + count]
+    taken = (bits[reach:reach + count] == 1) & (bits[reach - 1:reach - 1 + count] == (1 if sign > 0 else 0))
+    if not taken.any():
+        raise ModelError(f"the {pattern} pattern gives no bit for the filter at s = {sign:+d}")
+    return x[taken]
+
+
+def error_probability(levels, threshold, noise_rms, sensitivity):
+    """P(e = 1) of an error slicer at `threshold` (V), averaged over noiseless inputs `levels` (V).
+
+    As in Lane.step_serial, a margin within half the sensitivity is decided by a coin flip.
+    """
+    margin = np.asarray(levels, dtype=float) - threshold
+    half = sensitivity / 2
+    if noise_rms > 0:
+        above = special.ndtr((margin - half) / noise_rms)
+        below = special.ndtr((-margin - half) / noise_rms)
+    else:
+        above = (margin > half).astype(float)
+        below = (margin < -half).astype(float)
+    return float(np.mean(above + 0.5 * (1.0 - above - below)))
+
+
+def balance_point(params, boost, trims, planted=None, pattern="prbs31", amplitude=1.0, count=32768, first=0):
+    """The model's filtered balance of sign-sign LMS, in DAC codes.
+
+    trims are the six trimmed codes. The error slicer of half k decides at code
+    trims[dl_k] + dLev + s h1, and LMS settles where P(e = 1), over both halves' filtered bits,
+    is 1/2 for each sign of s. Returns dLev, h1, and for each sign the threshold T = dLev + s h1
+    and the slope -dP/dT per code there.
+    """
+    if len(trims) != len(SLICERS):
+        raise ModelError(f"{len(trims)} trims for {len(SLICERS)} slicers")
+    offsets = np.array(params.offsets, dtype=float)
+    for name, volts in (planted or {}).items():
+        offsets[SLICERS.index(name)] += volts
+    halves = [(int(trims[SLICERS.index(f"{half}_dl")]), offsets[SLICERS.index(f"{half}_dl")])
+              for half in ("even", "odd")]
+
+    def probability(levels, threshold):
+        return np.mean([error_probability(levels, (trim + threshold) * params.lsb - offset,
+                                          params.noise_rms, params.sensitivity)
+                        for trim, offset in halves])
+
+    found = {}
+    for sign in (1, -1):
+        levels = filtered_levels(params, boost, sign, pattern, amplitude, count, first)
+
+        # Halve the bracket until P crosses 1/2
+        low, high = -2 * abs(DAC_MIN) - 64.0, 2 * DAC_MAX + 64.0
+        if not probability(levels, low) > 0.5 > probability(levels, high):
+            raise ModelError(f"no balance point for s = {sign:+d} within the bracket")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if probability(levels, middle) > 0.5:
+                low = middle
+            else:
+                high = middle
+        threshold = (low + high) / 2
+        slope = probability(levels, threshold - 0.5) - probability(levels, threshold + 0.5)
+        found[sign] = {"threshold": threshold, "slope": slope}
+    return {"dlev": (found[1]["threshold"] + found[-1]["threshold"]) / 2,
+            "h1": (found[1]["threshold"] - found[-1]["threshold"]) / 2, "signs": found}

@@ -3,6 +3,9 @@
 import argparse
 import dataclasses
 import json
+import math
+import os
+import re
 import shutil
 import sys
 import time
@@ -14,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rx_gearbox.sv", "prbs_gen.sv", "prbs_check.sv", "rx_train.sv", "rx_regs.sv", "rx_logic.sv"]
 BENCH_DIR = ROOT / "tests" / "logic"
 SNAPSHOT = ROOT / "tests" / "cases" / "model_tt.json"
-FOLDER = Path("build") / "logic"
+# Build and run in the run folder under signoff, so that two runs never share a build
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "build")) / "logic"
 
 REGISTER = {"CONTROL": 0x00, "BOOST": 0x01, "TRIM_TIMEOUT": 0x02, "TRIM_TIMING": 0x03, "BOOST_WAIT": 0x04,
             "ADAPT_CYCLES": 0x05, "ADAPT_SETUP": 0x06, "STATUS": 0x08, "CODES_LOW": 0x09,
@@ -25,12 +29,21 @@ STATUS_NAMES = {0: "trimming", 1: "ready for data", 2: "adapting", 3: "trained",
                 12: "level out of range"}
 BOOST = {"long": 15, "short": 1}
 
-# Tolerances against the model's best, in DAC codes
+# Trims against the model's offsets, in DAC codes
 TRIM_TOLERANCE = 1.5
-H1_TOLERANCE = 2.0
-DLEV_TOLERANCE = 3.0
 TRAINING_LIMIT_US = 200.0
 TRIM_TIMEOUT_CYCLES = 10000     # reset value of the trim time-out register
+
+# LMS against the model's filtered balance: the register is averaged over the last cycles of
+# adaptation, a whole number of periods of s, and held to SPREADS standard deviations of that
+# average, from mu and the model's slope
+AVERAGE_CYCLES = 2048
+SPREADS = 3.0
+PERIOD = 16                     # cycles of one sign of s
+ERROR_SAMPLES = 16              # error signs a cycle
+RESET = {"settle": 6, "mu_shift": 4}
+SETTLE_MIN = 5                  # least settle count at the error positions (8, 9)
+PENDING = ROOT / "signoff" / "pending"
 
 # Offsets planted on top of the model's own in the training cases, of the size of the untrimmed
 # mismatch (about 4 mV sigma), so that the trims have something to find
@@ -132,10 +145,18 @@ def bench_cases(seed):
         train_case("strong_far_end", "long", seed=seed + 9, amplitude=1.6),
         train_case("train_long_positions_0_1", "long", seed=seed + 10, capture=True, after_cycles=48,
                    planted=MISMATCH, error_positions=[0, 1]),
+        train_case("restart_after_training", "long", seed=seed + 11, planted=MISMATCH, data_pattern="prbs31",
+                   prbs31_checker=True, restart=True, max_cycles=80000, registers={"BOOST_WAIT": 300}),
+        train_case("settle_below_minimum", "short", seed=seed + 12, planted=MISMATCH,
+                   registers={"TRIM_TIMING": 32 << 8 | 2}),
         {"name": "prbs7_checker", "kind": "prbs", "pattern": "prbs7", "checker": "prbs7",
          "plant_from": 24, "errors": [[0, 5], [2, 0], [2, 63], [5, 31], [6, 7], [6, 40]]},
         {"name": "prbs31_checker", "kind": "prbs", "pattern": "prbs31", "checker": "prbs31",
          "plant_from": 24, "errors": [[1, 17], [3, 2], [3, 3], [8, 62]]},
+        {"name": "inverted_prbs7", "kind": "prbs", "pattern": "prbs7", "checker": "prbs7", "inverted": True,
+         "plant_from": 24, "errors": [[1, 9], [4, 33], [4, 34]]},
+        {"name": "inverted_prbs31", "kind": "prbs", "pattern": "prbs31", "checker": "prbs31", "inverted": True,
+         "plant_from": 24, "errors": [[0, 60], [5, 1]]},
         {"name": "prbs7_into_prbs31_checker", "kind": "prbs", "pattern": "prbs7", "checker": "prbs31",
          "plant_from": 24, "errors": []},
         {"name": "idle_into_prbs7_checker", "kind": "prbs", "pattern": "idle", "checker": "prbs7",
@@ -225,71 +246,180 @@ def train(params, folder, channel_mode="long", seed=1, latency=2):
             "training_us": result["trained_us"], "trace": result["trace"]}
 
 
-def expected(params, planted=None):
-    """The model's best trims, h1 and data level in DAC codes."""
-    h = params.cursors[BOOST[params.channel]]
+def expected_trims(params, planted=None):
+    """The model's offsets of the six slicers in DAC codes, planted ones included."""
     offsets = [offset + (planted or {}).get(name, 0.0) for name, offset in zip(decisions.SLICERS, params.offsets)]
-    return {"trims": [offset / params.lsb for offset in offsets],
-            "h1": h[params.main + 1] / params.lsb, "dlev": h[params.main] / params.lsb}
+    return [offset / params.lsb for offset in offsets]
+
+
+def lms_spread(mu, slope, samples, periods):
+    """Standard deviation in codes of one LMS threshold averaged over `periods` periods of its sign.
+
+    Every filtered sample of a period moves the threshold T = dLev + s h1 by 2 mu, up when the
+    error slicer decides 1. The logic's loop delay is longer than the cycles it counts in a
+    period, so a period's samples all see one code, and P(e = 1) falls by `slope` for every code
+    that T stands above its balance. T then follows a first-order process from period to period,
+    with the factor r = 1 - 4 mu n slope and a variance of 4 mu^2 n a step (n samples a period).
+    """
+    if mu <= 0 or slope <= 0 or samples <= 0 or periods < 1:
+        raise LogicError(f"no spread for mu {mu}, slope {slope}, {samples} samples and {periods} periods")
+    factor = 1.0 - 4.0 * mu * samples * slope
+    if not -1.0 < factor < 1.0:
+        raise LogicError(f"the loop does not settle: mu {mu}, {samples} samples a period, slope {slope:.4f}")
+    variance = 4.0 * mu ** 2 * samples / (1.0 - factor ** 2)
+    memory = (1.0 + factor) / (1.0 - factor) \
+        - 2.0 * factor * (1.0 - factor ** periods) / (periods * (1.0 - factor) ** 2)
+    return math.sqrt(variance * memory / periods)
+
+
+def lms_expectation(params, case, run):
+    """The model's filtered balance of one training run, and the tolerance of its average.
+
+    The balance is taken over the bits sent while the register was averaged, at the trims that
+    the run found.
+    """
+    registers = case.get("registers", {})
+    settle = max(registers.get("TRIM_TIMING", RESET["settle"]) & 0xF, SETTLE_MIN)
+    mu_shift = min(registers.get("ADAPT_SETUP", RESET["mu_shift"]) & 0xF, 8)
+    mu = 2.0 ** -mu_shift
+    boost = BOOST[case["channel"]]
+    best = decisions.balance_point(params, boost, run["trims"], case.get("planted"), case["data_pattern"],
+                                   case.get("amplitude", 1.0), run["window_bits"], run["window_first_bit"])
+
+    # Samples of one sign in a period: the cycles counted after the settle times the share of
+    # error samples that the filter takes for that sign
+    periods = max(round(run["window_bits"] / decisions.CHUNK / (2 * PERIOD)), 1)
+    spreads = {}
+    for sign, found in best["signs"].items():
+        levels = decisions.filtered_levels(params, boost, sign, case["data_pattern"], case.get("amplitude", 1.0),
+                                           run["window_bits"], run["window_first_bit"])
+        share = len(levels) / run["window_bits"]
+        samples = (PERIOD - settle) * ERROR_SAMPLES * share
+        spreads[sign] = lms_spread(mu, found["slope"], samples, periods)
+    spread = math.sqrt(spreads[1] ** 2 + spreads[-1] ** 2) / 2
+    return {"dlev": best["dlev"], "h1": best["h1"], "tolerance": SPREADS * spread, "spread": spread,
+            "mu": mu, "slopes": {sign: found["slope"] for sign, found in best["signs"].items()},
+            "periods": periods}
+
+
+def listed_misses(path=PENDING):
+    """The bench's rows on the pending list, 'logic:CHECK reason', as {CHECK: reason}; CHECK may hold *."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    rows = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith("logic:"):
+            if len(reason.split()) < 3:
+                raise LogicError(f"{path}: {key} needs its reason, in three words or more")
+            rows[key[len("logic:"):]] = reason.strip()
+    return rows
+
+
+def covers(pattern, name):
+    """Whether a row's check, where only * is special, covers a check's name."""
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
 
 
 class Checks:
-    def __init__(self):
+    """Checks of the bench. A failing check listed on the pending list is a listed miss, and a
+    listed row that covers no failing check fails, so that it gets removed."""
+
+    def __init__(self, listed=None):
         self.count = 0
         self.failed = []
+        self.missed = []
+        self.listed = dict(listed or {})
 
     def check(self, name, passed, detail):
         self.count += 1
-        print(f"  {'ok  ' if passed else 'MISS'} {name}: {detail}", flush=True)
-        if not passed:
+        row = next((row for row in self.listed if covers(row, name)), None)
+        if passed:
+            mark = "ok  "
+        elif row is not None:
+            mark = "LIST"
+            self.missed.append(name)
+        else:
+            mark = "MISS"
             self.failed.append(name)
+        print(f"  {mark} {name}: {detail}", flush=True)
+
+    def close(self):
+        """Fail every listed row that covers no listed miss."""
+        for row, reason in self.listed.items():
+            if not any(covers(row, name) for name in self.missed):
+                self.check(f"pending.logic:{row}", False, f"nothing fails under the listed row ({reason})")
 
 
-def judge(results, params_by_channel, cases):
+def judge_training(checks, name, case, run, params):
+    """Status, trims, LMS average, boost and time of one training run."""
+    checks.check(f"{name}.status", run["status_name"] == "trained", run["status_name"])
+    trims = expected_trims(params, case.get("planted"))
+    worst = max(abs(t - e) for t, e in zip(run["trims"], trims))
+    checks.check(f"{name}.trims", worst <= TRIM_TOLERANCE,
+                 f"{run['trims']} against {[round(e, 2) for e in trims]}, "
+                 f"worst {worst:.2f} codes (at most {TRIM_TOLERANCE})")
+    if run.get("lms_samples"):
+        best = lms_expectation(params, case, run)
+        print(f"  {name}: LMS averaged over {run['lms_samples']} reads in the last {AVERAGE_CYCLES} cycles "
+              f"({best['periods']} periods of each sign); mu {best['mu']:g} code, model slope "
+              f"{best['slopes'][1]:.4f} (s = +1) and {best['slopes'][-1]:.4f} (s = -1) per code; spread "
+              f"{best['spread']:.3f} codes, tolerance {SPREADS:g} spreads = {best['tolerance']:.2f} codes",
+              flush=True)
+        for quantity in ("h1", "dlev"):
+            got = run[f"{quantity}_average"]
+            checks.check(f"{name}.{quantity}", abs(got - best[quantity]) <= best["tolerance"],
+                         f"{got:.2f} against the model's filtered balance {best[quantity]:.2f} codes "
+                         f"(within {best['tolerance']:.2f})")
+    else:
+        checks.check(f"{name}.lms", False, "no LMS reads to average, the run did not train")
+    mode = BOOST[case["channel"]]
+    before = sorted(set(run["boost_before_start"]))
+    after = sorted(set(run["boost_after_start"]))
+    checks.check(f"{name}.boost_before_start", before == [0],
+                 f"boost codes {before} from trim to start (0 required)")
+    checks.check(f"{name}.boost_after_start", after == [mode] and run["boost"] == mode,
+                 f"boost codes {after} after start, STATUS shows {run['boost']} (mode register {mode})")
+    took = run["trained_us"]
+    checks.check(f"{name}.time", took is not None and took <= TRAINING_LIMIT_US,
+                 f"{'no' if took is None else f'{took:.2f}'} us from the start of its trim "
+                 f"(at most {TRAINING_LIMIT_US:g})")
+
+
+def judge(results, params_by_channel, cases, listed=None):
     """Hold each result to its case's expectation; returns the checks and the reset test's count."""
-    checks = Checks()
+    checks = Checks(listed)
     by_name = {r["name"]: r for r in results}
     cases = {case["name"]: case for case in cases}
     unknown = by_name["reset"]["total"]
-    listed = {key: count for key, count in by_name["reset"]["unknown"].items() if count}
-    print(f"  reset: {unknown} unknown output bits {listed if listed else ''}", flush=True)
-    checks.check("reset test sees unknown outputs before the first reset", by_name["reset"]["before"] > 0,
+    shown = {key: count for key, count in by_name["reset"]["unknown"].items() if count}
+    print(f"  reset: {unknown} unknown output bits {shown if shown else ''}", flush=True)
+    checks.check("reset.unknown_before_reset", by_name["reset"]["before"] > 0,
                  f"{by_name['reset']['before']} unknown bits before reset")
 
-    for channel in ("long", "short"):
-        result = by_name[f"train_{channel}"]
-        best = expected(params_by_channel[channel], MISMATCH)
-        name = f"train_{channel}"
-        checks.check(f"{name} status", result["status_name"] == "trained", result["status_name"])
-        worst = max(abs(t - e) for t, e in zip(result["trims"], best["trims"]))
-        checks.check(f"{name} trims", worst <= TRIM_TOLERANCE,
-                     f"{result['trims']} against {[round(e, 2) for e in best['trims']]}, "
-                     f"worst {worst:.2f} codes (at most {TRIM_TOLERANCE})")
-        checks.check(f"{name} h1", abs(result["h1"] - best["h1"]) <= H1_TOLERANCE,
-                     f"{result['h1']:.2f} against {best['h1']:.2f} codes (within {H1_TOLERANCE})")
-        checks.check(f"{name} dLev", abs(result["dlev"] - best["dlev"]) <= DLEV_TOLERANCE,
-                     f"{result['dlev']:.2f} against {best['dlev']:.2f} codes (within {DLEV_TOLERANCE})")
-        checks.check(f"{name} boost", result["boost"] == BOOST[channel],
-                     f"{result['boost']} (mode register {BOOST[channel]})")
-        took = result["trained_us"]
-        checks.check(f"{name} time", took is not None and took <= TRAINING_LIMIT_US,
-                     f"{took} us from reset (at most {TRAINING_LIMIT_US:g})")
+    for name in ("train_long", "train_short"):
+        case = cases[name]
+        judge_training(checks, name, case, by_name[name], params_by_channel[case["channel"]])
 
     for name in ("train_long", "train_long_positions_0_1"):
         result = by_name[name]
         positions = case_positions(cases[name])
         if name != "train_long":
-            checks.check(f"{name} status", result["status_name"] == "trained", result["status_name"])
+            checks.check(f"{name}.status", result["status_name"] == "trained", result["status_name"])
         fresh = result["prbs_errors"] - result.get("prbs_errors_at_final", 0)
-        checks.check(f"{name} prbs7 on the trained lane", result["prbs_locked"] == 1 and fresh == 0,
-                     f"locked {result['prbs_locked']}, {fresh} errors after training")
+        checks.check(f"{name}.prbs7", result["prbs_locked"] == 1 and fresh == 0,
+                     f"PRBS7 checker on the trained lane: locked {result['prbs_locked']}, "
+                     f"{fresh} errors after training")
         try:
             compared, data_errors, error_errors = compare_words(result["record"], positions)
             passed, detail = data_errors == 0 and error_errors == 0, \
                 f"{compared} words, {data_errors} data and {error_errors} error bits differ"
         except (LogicError, KeyError, ValueError) as error:
             passed, detail = False, f"comparison could not run: {error}"
-        checks.check(f"{name} word against the model at error positions {positions}", passed, detail)
+        checks.check(f"{name}.word", passed, f"word against the model at error positions {positions}: {detail}")
 
     for name, status, slicer in (("live_prbs_during_trim", "input not quiet", None),
                                  ("1010_during_trim", "input not quiet", 7),
@@ -314,17 +444,50 @@ def judge(results, params_by_channel, cases):
     checks.check("idle_after_trim_waits", waiting,
                  f"{result['status_name']}, cal_short {result['cal_short']}, h1 {result['h1']}, "
                  f"dLev {result['dlev']}, codes equal trims {result['codes'] == result['trims']}")
+    boosts = sorted(set(result["boost_before_start"]))
+    checks.check("idle_after_trim_waits.boost", boosts == [0] and result["boost"] == 0,
+                 f"boost codes {boosts} while waiting for start, STATUS shows {result['boost']} (0 required)")
 
-    for name in ("prbs7_checker", "prbs31_checker"):
+    # Restart a trained lane: trim again with the short and the lowest boost, keep the registers
+    name = "restart_after_training"
+    case, result = cases[name], by_name[name]
+    params = params_by_channel[case["channel"]]
+    judge_training(checks, f"{name}.first", case, result, params)
+    again = result.get("after_restart")
+    if again is None:
+        checks.check(f"{name}.rerun", False, "no run after the restart")
+    else:
+        statuses = [STATUS_NAMES.get(code, str(code)) for code in again["statuses"]]
+        checks.check(f"{name}.rerun", again["statuses"][:4] == [0, 1, 2, 3],
+                     f"statuses after the restart: {', '.join(statuses)}")
+        checks.check(f"{name}.short_in_trim", set(again["cal_short_in_trim"]) == {1},
+                     f"cal_short {sorted(set(again['cal_short_in_trim']))} while trimming again")
+        checks.check(f"{name}.registers_kept", again["settings"] == result["settings"],
+                     f"{again['settings']} after the restart, {result['settings']} before")
+        judge_training(checks, f"{name}.second", case, again, params)
+
+    # Settle count below the least that trim needs
+    name = "settle_below_minimum"
+    case, result = cases[name], by_name[name]
+    settle = result["settings"]["TRIM_TIMING"] & 0xF
+    checks.check(f"{name}.clamped", settle == SETTLE_MIN,
+                 f"settle count written 2, reads {settle} (least {SETTLE_MIN})")
+    judge_training(checks, name, case, result, params_by_channel[case["channel"]])
+
+    for name in ("prbs7_checker", "prbs31_checker", "inverted_prbs7", "inverted_prbs31"):
         result = by_name[name]
-        checks.check(f"{name} clean", result["locked_clean"] == 1 and result["errors_clean"] == 0,
+        inverted = int(bool(cases[name].get("inverted")))
+        checks.check(f"{name}.clean", result["locked_clean"] == 1 and result["errors_clean"] == 0,
                      f"locked {result['locked_clean']}, {result['errors_clean']} errors")
-        checks.check(f"{name} planted", result["locked"] == 1 and result["errors"] == result["planted"]
+        checks.check(f"{name}.polarity", result["inverted_clean"] == inverted and result["inverted"] == inverted,
+                     f"polarity bit {result['inverted_clean']} then {result['inverted']} ({inverted} required)")
+        checks.check(f"{name}.planted", result["locked"] == 1 and result["errors"] == result["planted"]
                      and result["planted"] > 0,
                      f"{result['errors']} errors counted, {result['planted']} planted")
     for name in ("prbs7_into_prbs31_checker", "idle_into_prbs7_checker"):
         result = by_name[name]
         checks.check(name, result["locked"] == 0 and result["locked_clean"] == 0, f"locked {result['locked']}")
+    checks.close()
     return checks, unknown
 
 
@@ -334,6 +497,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--trace", default=str(FOLDER / "training_trace_long.png"))
+    parser.add_argument("--pending", default=str(PENDING), help="open items; rows 'logic:CHECK' are listed misses")
     args = parser.parse_args(argv)
 
     began = time.time()
@@ -343,10 +507,13 @@ def main(argv=None):
     if given != [decisions.ERROR_POSITIONS]:
         print(f"logic: the parameter file holds error positions {given}, the bench takes the lane's "
               f"{decisions.ERROR_POSITIONS} unless a case names others", flush=True)
+    listed = listed_misses(args.pending)
+    if listed:
+        print(f"logic: {len(listed)} listed misses from {args.pending}: {', '.join(listed)}", flush=True)
     cases = bench_cases(args.seed)
     results = run_bench(cases, params, args.folder)
     print(f"logic: cases ran in {time.time() - began:.1f} s of wall time", flush=True)
-    checks, unknown = judge(results, params, cases)
+    checks, unknown = judge(results, params, cases, listed)
 
     from . import plots
     train_long = next(r for r in results if r["name"] == "train_long")
@@ -357,9 +524,12 @@ def main(argv=None):
         print(f"training_long_us = {train_long['trained_us']:.2f}")
     print(f"checks = {checks.count}")
     print(f"failures = {len(checks.failed)}")
+    print(f"listed_misses = {len(checks.missed)}")
     print(f"unknown_outputs = {unknown}")
     for name in checks.failed:
-        print(f"failed case: {name}")
+        print(f"failed check: {name}")
+    for name in checks.missed:
+        print(f"listed miss: {name} ({next(r for row, r in checks.listed.items() if covers(row, name))})")
     return 0
 
 

@@ -358,3 +358,109 @@ def test_count_unknown():
     assert count_unknown("xzUW-10") == 5
     with pytest.raises(LogicError):
         count_unknown("")
+
+
+def test_error_probability_known_answers():
+    print("decisions: P(e = 1) is 1/2 at the level, Q(1) one noise sigma above it, and a coin flip near it")
+    assert decisions.error_probability([0.01], 0.0, 0.0, 0.0) == 1.0
+    assert decisions.error_probability([0.01], 0.02, 0.0, 0.0) == 0.0
+    assert decisions.error_probability([0.01], 0.01, 0.002, 0.0) == pytest.approx(0.5)
+    assert decisions.error_probability([0.01], 0.008, 0.002, 0.0) == pytest.approx(0.8413, abs=1e-4)
+    assert decisions.error_probability([0.01], 0.012, 0.002, 0.0) == pytest.approx(0.1587, abs=1e-4)
+    assert decisions.error_probability([0.01, 0.03], 0.02, 0.0, 0.0) == 0.5
+    assert decisions.error_probability([0.01], 0.0085, 0.0, 0.004) == 0.5
+    assert decisions.error_probability([0.01], 0.007, 0.0, 0.004) == 1.0
+
+
+def test_filtered_levels_take_the_sign_of_s():
+    print("decisions: with h0 0.25 and h1 -0.045 the filter gives 0.205 V for s = +1 and 0.295 V for s = -1")
+    params = quiet_params()
+    plus = decisions.filtered_levels(params, 15, 1, "prbs7", count=1270)
+    minus = decisions.filtered_levels(params, 15, -1, "prbs7", count=1270)
+    assert np.allclose(plus, 0.205) and np.allclose(minus, 0.295)
+    assert 250 < len(plus) < 380 and 250 < len(minus) < 380
+    params = quiet_params(cursors={15: [0.01, 0.25, -0.045, 0.0]})
+    plus = decisions.filtered_levels(params, 15, 1, "prbs31", count=4096, first=1000)
+    assert np.allclose(sorted(set(np.round(plus, 6))), [0.195, 0.215])
+    with pytest.raises(ModelError):
+        decisions.filtered_levels(params, 15, 0, "prbs7")
+    with pytest.raises(ModelError):
+        decisions.filtered_levels(params, 14, 1, "prbs7")
+    with pytest.raises(ModelError):
+        decisions.filtered_levels(params, 15, 1, "prbs9")
+
+
+def test_balance_point_known_answers():
+    print("decisions: balance at h0 and h1 in codes, moved by half an offset planted on one error slicer")
+    params = quiet_params(noise_rms=0.0064)
+    found = decisions.balance_point(params, 15, [0] * 6, pattern="prbs7", count=1270)
+    assert found["dlev"] == pytest.approx(0.25 / LSB, abs=0.01)
+    assert found["h1"] == pytest.approx(-0.045 / LSB, abs=0.01)
+    assert found["signs"][1]["threshold"] == pytest.approx(0.205 / LSB, abs=0.01)
+    assert found["signs"][1]["slope"] == pytest.approx(0.1974, abs=0.002)
+    planted = {"even_dl": 3 * LSB, "odd_dl": 3 * LSB}
+    found = decisions.balance_point(params, 15, [0, 0, 3, 0, 0, 3], planted=planted, pattern="prbs7", count=1270)
+    assert found["dlev"] == pytest.approx(0.25 / LSB, abs=0.01)
+    found = decisions.balance_point(params, 15, [0] * 6, planted={"even_dl": 2 * LSB}, pattern="prbs7", count=1270)
+    assert found["dlev"] == pytest.approx(0.25 / LSB + 1.0, abs=0.02)
+    assert found["h1"] == pytest.approx(-0.045 / LSB, abs=0.01)
+    with pytest.raises(ModelError):
+        decisions.balance_point(params, 15, [0] * 5)
+
+
+def test_lms_spread_known_answers():
+    print("logic: one period gives the stationary spread, many periods the spread of a first-order mean")
+    from suweq.logic import lms_spread
+    mu, samples, slope = 1 / 16, 40, 0.01
+    factor = 1 - 4 * mu * samples * slope
+    stationary = np.sqrt(4 * mu ** 2 * samples / (1 - factor ** 2))
+    assert lms_spread(mu, slope, samples, 1) == pytest.approx(stationary)
+    assert stationary == pytest.approx(1.8136, abs=1e-3)
+    assert lms_spread(mu, slope, samples, 100000) == pytest.approx(
+        stationary * np.sqrt((1 + factor) / (1 - factor) / 100000), rel=1e-3)
+    assert lms_spread(mu / 4, slope, samples, 64) < lms_spread(mu, slope, samples, 64)
+
+    # Against the average of a simulated first-order process
+    random = np.random.default_rng(31)
+    steps = random.normal(0.0, 2 * mu * np.sqrt(samples), (4000, 64 + 200))
+    threshold = np.zeros(4000)
+    means = np.zeros(4000)
+    for period in range(64 + 200):
+        threshold = factor * threshold + steps[:, period]
+        if period >= 200:
+            means += threshold / 64
+    assert np.std(means) == pytest.approx(lms_spread(mu, slope, samples, 64), rel=0.05)
+    for wrong in ((0.0, slope, samples, 64), (mu, 0.0, samples, 64), (mu, slope, 0, 64), (1.0, 0.2, 40, 64)):
+        with pytest.raises(LogicError):
+            lms_spread(*wrong)
+
+
+def test_listed_misses_from_the_pending_list(tmp_path):
+    print("logic: rows 'logic:CHECK reason' of the pending list are the bench's listed misses")
+    from suweq.logic import covers, listed_misses
+    path = tmp_path / "pending"
+    path.write_text("# open items\nsuweq:spec:flow_setup_slack  a row of another check\n"
+                    "logic:inverted_*  the checker does not lock on inverted data yet\n\n"
+                    "logic:train_long.h1 average outside its tolerance on this snapshot\n")
+    rows = listed_misses(path)
+    assert sorted(rows) == ["inverted_*", "train_long.h1"]
+    assert covers("inverted_*", "inverted_prbs7.polarity") and not covers("inverted_*", "train_long.h1")
+    assert covers("train_long.h1", "train_long.h1") and not covers("train_long.h1", "train_long.h10")
+    assert listed_misses(tmp_path / "none") == {}
+    path.write_text("logic:train_long.h1 too short\n")
+    with pytest.raises(LogicError):
+        listed_misses(path)
+
+
+def test_checks_count_listed_misses_apart():
+    print("logic: a listed miss does not fail, an unlisted one does, and a row with nothing under it fails")
+    from suweq.logic import Checks
+    checks = Checks({"inverted_*": "the checker does not lock on inverted data yet",
+                     "restart.*": "restart is not built yet"})
+    checks.check("train_long.h1", True, "passes")
+    checks.check("inverted_prbs7.polarity", False, "listed")
+    checks.check("train_short.status", False, "not listed")
+    checks.close()
+    assert checks.missed == ["inverted_prbs7.polarity"]
+    assert checks.failed == ["train_short.status", "pending.logic:restart.*"]
+    assert checks.count == 4

@@ -10,9 +10,10 @@ from cocotb.triggers import FallingEdge
 
 from suweq import prbs
 from suweq.decisions import CHUNK, LOOKAHEAD, Lane, pack_data, pack_errors, params_from_dict
-from suweq.logic import REGISTER, STATUS_NAMES, count_unknown, split_codes
+from suweq.logic import AVERAGE_CYCLES, REGISTER, STATUS_NAMES, count_unknown, split_codes
 
 TRACE_EVERY = 8
+RESTART = 0x8
 
 
 def value(handle):
@@ -107,62 +108,122 @@ class Bench:
         return result
 
 
-async def train_case(bench, case, params):
-    """Trim, wait for start, adapt; returns what the registers and outputs show."""
-    lane = Lane(params, seed=case["seed"], pattern=case["trim_pattern"], planted=case.get("planted"),
-                prbs_seed=case.get("prbs_seed", 0x7F))
-    await bench.reset()
-    bench.lane = lane
-    mode = 2 if case["channel"] == "short" else 0
-    await bench.write("CONTROL", mode)
-    for name, data in case.get("registers", {}).items():
-        await bench.write(name, data)
+async def train_run(bench, case, lane, mode, started_at):
+    """Trim, wait for start and adapt, once; returns what the outputs and registers show.
 
-    result = {"name": case["name"], "trace": [], "ready_us": None, "trained_us": None}
-    final_at = None
+    The status is read every cycle, and every other cycle while the lane adapts, when the LMS
+    register is read in between. A run ends only after the trim has been seen, and the outputs are
+    judged from the cycle after that, since they follow the status by a cycle.
+    """
+    dut = bench.dut
+    run = {"trace": [], "ready_us": None, "trained_us": None, "statuses": [], "cal_short_in_trim": [],
+           "boost_before_start": [], "boost_after_start": [], "lms": []}
+    final_at = start_cycle = pattern_cycle = trim_seen = None
+    status = None
+    address = "STATUS"
     while bench.cycle < case["max_cycles"]:
-        status = (await bench.step()) & 0xF
+        dut.reg_address.value = REGISTER[address]
+        read = await bench.step()
+        boost = value(dut.boost)
+        if trim_seen is not None and bench.cycle > trim_seen + 1:
+            if start_cycle is None:
+                run["boost_before_start"].append(boost)
+            elif bench.cycle > start_cycle + 4:
+                run["boost_after_start"].append(boost)
         if bench.cycle % TRACE_EVERY == 0:
-            result["trace"].append([get_sim_time("us") - bench.reset_time,
-                                    split_codes(value(bench.dut.dac_code))])
-        if status == 1 and result["ready_us"] is None:
-            result["ready_us"] = get_sim_time("us") - bench.reset_time
+            run["trace"].append([get_sim_time("us") - started_at, split_codes(value(dut.dac_code))])
+
+        # Take the status, or an LMS sample while the lane adapts
+        if address == "LMS":
+            run["lms"].append([bench.cycle, signed16(read & 0xFFFF) / 256, signed16(read >> 16) / 256])
+            address = "STATUS"
+            continue
+        status = read & 0xF
+        if not run["statuses"] or run["statuses"][-1] != status:
+            run["statuses"].append(status)
+        if status == 0 and trim_seen is None:
+            trim_seen = bench.cycle
+        if status == 0 and bench.cycle > trim_seen + 1:
+            run["cal_short_in_trim"].append(value(dut.cal_short))
+        address = "LMS" if status == 2 else "STATUS"
+
+        if status == 1 and run["ready_us"] is None:
+            run["ready_us"] = get_sim_time("us") - started_at
             lane.set_pattern(case["data_pattern"], case.get("amplitude", 1.0))
+            pattern_cycle = bench.cycle
             if case["start"]:
                 await bench.write("CONTROL", mode | 1)
-        if status == 3 and result["trained_us"] is None:
-            result["trained_us"] = get_sim_time("us") - bench.reset_time
+                start_cycle = bench.cycle
+        if status == 3 and run["trained_us"] is None:
+            run["trained_us"] = get_sim_time("us") - started_at
+            run["trained_cycle"] = bench.cycle
 
         # Hold on for a while after the final status
-        finished = status >= 8 or status == 3 or (status == 1 and not case["start"])
+        finished = trim_seen is not None and (status >= 8 or status == 3 or (status == 1 and not case["start"]))
         if finished and final_at is None:
             final_at = bench.cycle
-            result["final_cycle"] = final_at
-            result["prbs_errors_at_final"] = await bench.read("PRBS_ERRORS")
+            run["final_cycle"] = final_at
+            run["prbs_errors_at_final"] = await bench.read("PRBS_ERRORS")
             if case.get("capture"):
                 bench.record = []
         if final_at is not None and bench.cycle - final_at >= case.get("after_cycles", 0):
             break
-    result["record"] = bench.record or []
+    run["record"] = bench.record or []
     bench.record = None
 
+    # Average the LMS register over the last cycles of adaptation
+    if run.get("trained_cycle") is not None and pattern_cycle is not None:
+        window = [sample for sample in run["lms"]
+                  if run["trained_cycle"] - AVERAGE_CYCLES <= sample[0] < run["trained_cycle"]]
+        if window:
+            run["lms_samples"] = len(window)
+            run["h1_average"] = float(np.mean([sample[1] for sample in window]))
+            run["dlev_average"] = float(np.mean([sample[2] for sample in window]))
+            run["window_first_bit"] = CHUNK * (window[0][0] - pattern_cycle)
+            run["window_bits"] = CHUNK * (window[-1][0] + 1 - window[0][0])
+    del run["lms"]
+
     # Read back the final state
-    result["status"] = (await bench.read("STATUS")) & 0xF
-    result["status_name"] = STATUS_NAMES.get(result["status"], "unknown")
+    run["status"] = (await bench.read("STATUS")) & 0xF
+    run["status_name"] = STATUS_NAMES.get(run["status"], "unknown")
     status_word = await bench.read("STATUS")
-    result["fail_slicer"] = (status_word >> 4) & 0x7
-    result["cal_short"] = (status_word >> 8) & 1
-    result["boost"] = (status_word >> 12) & 0xF
+    run["fail_slicer"] = (status_word >> 4) & 0x7
+    run["cal_short"] = (status_word >> 8) & 1
+    run["boost"] = (status_word >> 12) & 0xF
     low, high = await bench.read("CODES_LOW"), await bench.read("CODES_HIGH")
-    result["codes"] = split_codes(low | (high << 32))
+    run["codes"] = split_codes(low | (high << 32))
     low, high = await bench.read("TRIMS_LOW"), await bench.read("TRIMS_HIGH")
-    result["trims"] = split_codes(low | (high << 32))
+    run["trims"] = split_codes(low | (high << 32))
     lms = await bench.read("LMS")
-    result["h1"] = signed16(lms & 0xFFFF) / 256
-    result["dlev"] = signed16(lms >> 16) / 256
-    result["prbs_locked"] = await bench.read("PRBS_LOCK")
-    result["prbs_errors"] = await bench.read("PRBS_ERRORS")
-    result["cycles"] = bench.cycle
+    run["h1"] = signed16(lms & 0xFFFF) / 256
+    run["dlev"] = signed16(lms >> 16) / 256
+    run["prbs_locked"] = (await bench.read("PRBS_LOCK")) & 1
+    run["prbs_errors"] = await bench.read("PRBS_ERRORS")
+    run["cycles"] = bench.cycle
+    return run
+
+
+async def train_case(bench, case, params):
+    """Train from reset, and again after a restart if the case asks for one."""
+    lane = Lane(params, seed=case["seed"], pattern=case["trim_pattern"], planted=case.get("planted"),
+                prbs_seed=case.get("prbs_seed", 0x7F))
+    await bench.reset()
+    bench.lane = lane
+    mode = (2 if case["channel"] == "short" else 0) | (4 if case.get("prbs31_checker") else 0)
+    await bench.write("CONTROL", mode)
+    for name, data in case.get("registers", {}).items():
+        await bench.write(name, data)
+    settings = {name: await bench.read(name) for name in case.get("registers", {})}
+
+    result = await train_run(bench, case, lane, mode, bench.reset_time)
+    result.update({"name": case["name"], "settings": settings})
+
+    # Quiet the far end and rerun training from the trim, with the start bit cleared
+    if case.get("restart"):
+        lane.set_pattern(case["trim_pattern"])
+        await bench.write("CONTROL", mode | RESTART)
+        result["after_restart"] = await train_run(bench, case, lane, mode, get_sim_time("us"))
+        result["after_restart"]["settings"] = {name: await bench.read(name) for name in case.get("registers", {})}
     bench.lane = None
     return result
 
@@ -189,6 +250,8 @@ async def prbs_case(bench, case):
                 bits[position] ^= 1
                 flips.append((chunk, position))
         source["chunk"] += 1
+        if case.get("inverted"):
+            bits = bits ^ 1
         return bits, {}
 
     await bench.write("CONTROL", 4 if case["checker"] == "prbs31" else 0, drive)
@@ -198,10 +261,11 @@ async def prbs_case(bench, case):
     errors_clean = await bench.read("PRBS_ERRORS", drive)
     while source["chunk"] < case["plant_from"] + max([c for c, _ in planted], default=0) + 8:
         await bench.step(drive)
+    lock_word = await bench.read("PRBS_LOCK", drive)
     return {
-        "name": case["name"], "locked_clean": locked_clean, "errors_clean": errors_clean,
-        "locked": await bench.read("PRBS_LOCK", drive), "errors": await bench.read("PRBS_ERRORS", drive),
-        "planted": len(flips),
+        "name": case["name"], "locked_clean": locked_clean & 1, "inverted_clean": (locked_clean >> 1) & 1,
+        "errors_clean": errors_clean, "locked": lock_word & 1, "inverted": (lock_word >> 1) & 1,
+        "errors": await bench.read("PRBS_ERRORS", drive), "planted": len(flips),
     }
 
 
