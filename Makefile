@@ -47,7 +47,7 @@ lane: all
 	cp build/signoff/suweq.sim.lane/spec/lane/tt/eye.png build/lane_eye_tt.png
 
 # Model snapshot at tt that the logic bench reads
-model-params: channels
+model-params: channels layout
 	$(PROGRESS) build/signoff/model_params.sim.model_export -- \
 		signoff sim benches/model_params.toml model_export --corner tt
 

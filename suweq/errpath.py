@@ -22,7 +22,9 @@ SEARCH = range(-24, 32)
 BOOST = 2
 CODES = {half: {"hp": 0, "hn": 0, "dl": 0} for half in ("even", "odd")}
 TX_START = 0.2e-9
-CAPTURE_START = lane.CAPTURE_START
+# Capture from 3 ns, 2 ns later than the first clean word at tt, because the bench has no channel
+# to settle and its whole run is 16 words
+CAPTURE_START = 3.0e-9
 STOP = CAPTURE_START + 16.5 * lane.WORD_PERIOD
 CLOCK_DELAY = 50e-12
 OUTPUTS = [*(f"d{k}" for k in range(8)), "err0", "err1", "ck2g"]
@@ -73,23 +75,36 @@ def stream_margin(data, name, times, vdd):
     return float(np.min(np.abs(offset)))
 
 
-def deck(bits):
-    saved = " ".join(f"v({net})" for net in OUTPUTS)
+def deck(bits, step=lane.TIME_STEP, solver=lane.SOLVERS[0]):
+    saved = [f"v({net})" for net in OUTPUTS]
     return "\n".join([
         *lane.pad_drive(bits, TX_START, CODES, BOOST, CLOCK_DELAY),
         # The lane's operating point fails its gmin and source stepping at some corners (errpath at
         # ss_cold, op at ff and 105 C). 1 Tohm from every node to ground lets it converge and
         # draws at most a few pA.
         ".option rshunt=1e12",
+        *lane.transient(STOP, saved, step, solver),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"tran 2p {STOP:.4e}",
-        f"wrdata errpath.txt {saved}",
+        "run",
+        f"wrdata errpath.txt {' '.join(saved)}",
         "quit",
         ".endc",
     ])
+
+
+def run(corner, bits, step):
+    """The errpath deck with KLU, and with Sparse 1.3 where its operating point fails."""
+    for solver in lane.SOLVERS:
+        try:
+            return corner.run("errpath", deck(bits, step, solver), minutes=30)
+        except SpiceError:
+            if not lane.op_failed(corner.folder, "errpath"):
+                raise
+            print(f"errpath: operating point failed under {solver}", flush=True)
+    raise SpiceError("errpath: the operating point failed with both solvers")
 
 
 def main(argv=None):
@@ -103,13 +118,13 @@ def main(argv=None):
     # Run the lane with every threshold at zero
     sent = prbs.prbs7(127)
     bits = np.resize(sent, int(STOP / lane.UI) + 1)
-    corner.run("errpath", deck(bits), minutes=30)
+    lane.stepped(lambda step: run(corner, bits, step))
     names = [f"v({net})" for net in OUTPUTS]
     data = measure.read_wrdata(folder / "errpath.txt", names)
     late = {key: values[data["time"] >= CAPTURE_START] for key, values in data.items()}
 
     # Capture the data outputs and their lag to the bits sent
-    times, edge, margin = lane.capture_times(late, vdd)
+    times, edge, margin = lane.capture_times(late, vdd, CAPTURE_START)
     times = times[times < data["time"][-1] - 10e-12]
     streams = [(np.interp(times, data["time"], data[f"v(d{k})"]) > vdd / 2).astype(np.uint8) for k in range(8)]
     result = measure.compare_serial(streams, sent, lane.SERIAL_ORDER)

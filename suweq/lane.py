@@ -2,15 +2,17 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import channel, logic, measure, model, pda, plots, prbs
 from .decisions import SLICERS
-from .spice import Corner, SpiceError, values
+from .spice import Corner, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -33,15 +35,26 @@ def transmitter(name, bits, start, rest=0.0, edge=TX_EDGE, swing=TX_SWING):
         if level != volts[-1]:
             times += [edge_at, edge_at + edge]
             volts += [volts[-1], level]
-    points = lambda sign: " ".join(f"{t:.4e} {sign * v:.4f}" for t, v in zip(times, volts))
     return "\n".join([
-        f"v{name}p {name}sp 0 pwl({points(1)})",
-        f"v{name}n {name}sn 0 pwl({points(-1)})",
+        pwl_source(f"b{name}p", f"{name}sp", times, volts),
+        pwl_source(f"b{name}n", f"{name}sn", times, [-v for v in volts]),
         f"r{name}p {name}sp {name}p 50",
         f"r{name}n {name}sn {name}n 50",
         f"c{name}p {name}p 0 150f",
         f"c{name}n {name}n 0 150f",
     ])
+
+
+def pwl_source(name, node, times, volts):
+    """Behavioural PWL source from node to ground.
+
+    A V source with pulse or pwl sets a breakpoint at every corner, and ngspice restarts at a tenth
+    of its step after each one. The transmitter and the clock have three corners a UI, which cost
+    the lane a fifth of its time points at a 2 ps step and two fifths at 4 ps, and a B source with
+    the same points sets no breakpoint.
+    """
+    points = ", ".join(f"{t:.6e}, {v:.4f}" for t, v in zip(times, volts))
+    return f"{name} {node} 0 v = pwl(time, {points})"
 
 
 def channel_pair(form, tx, pad):
@@ -78,12 +91,19 @@ def supplies():
     ])
 
 
-def clock_source(amplitude, delay):
+def clock_source(amplitude, delay, stop):
     """8 GHz differential clock, 50 ohm a side, 15 ps edges, AC-coupled into the clock buffer."""
-    width = CLOCK_PERIOD / 2 - 15e-12
+    edge = 15e-12
+    times, volts = [0.0], [-amplitude]
+    for rise in np.arange(delay, stop + CLOCK_PERIOD, CLOCK_PERIOD):
+        fall = rise + CLOCK_PERIOD / 2
+        times += [rise, rise + edge, fall, fall + edge]
+        volts += [-amplitude, amplitude, amplitude, -amplitude]
+    if times[1] <= 0:
+        times, volts = times[1:], volts[1:]
     return "\n".join([
-        f"vckp cksp 0 pulse({-amplitude} {amplitude} {delay:.4e} 15p 15p {width:.4e} {CLOCK_PERIOD:.4e})",
-        f"vckn cksn 0 pulse({amplitude} {-amplitude} {delay:.4e} 15p 15p {width:.4e} {CLOCK_PERIOD:.4e})",
+        pwl_source("bckp", "cksp", times, volts),
+        pwl_source("bckn", "cksn", times, [-v for v in volts]),
         "rckp cksp ckap 50",
         "rckn cksn ckan 50",
         "cckp ckap clkinp 10p",
@@ -107,13 +127,14 @@ BRANCH_OUTPUTS = [f"q{j}" for j in range(8)]
 
 
 def output_loads():
-    """The real 1:8 branch and shared divider on their own supply, the other branches as load."""
+    """The real 1:8 branch and the shared divider on supplies of their own, the other branches as load."""
     others = [*(f"d{k}" for k in range(8) if k != BRANCH_INPUT), "err0", "err1"]
     return "\n".join([
         *(f"cl{net} {net} 0 25f" for net in others),
         "vddb vddb 0 {vdd}",
+        "vddd vddd 0 {vdd}",
         f"vrst rst_n 0 pwl(0 0 {BRANCH_RESET:.4e} 0 {BRANCH_RESET + 0.1e-9:.4e} {{vdd}})",
-        "xdiv ck2g rst_n ld clk250 clk125 vddb vss cmos_div8",
+        "xdiv ck2g rst_n ld clk250 clk125 vddd vss cmos_div8",
         f"xbranch d{BRANCH_INPUT} ck2g ld {' '.join(reversed(BRANCH_OUTPUTS))} vddb vss cmos_1to8",
         "* nine more branches on clk2g and ld, and the routes across ten",
         "clck2g ck2g 0 86f",
@@ -131,7 +152,7 @@ def pad_drive(bits, start, codes, boost, clock_delay):
         transmitter("tx", bits, start),
         "cacp txp padp 100n",
         "cacn txn padn 100n",
-        clock_source(0.15, clock_delay),
+        clock_source(0.15, clock_delay, start + len(bits) * UI),
         lane_instance(codes, boost),
         nodesets(HALVES.values()),
         *(f"cl{net} {net} 0 25f" for net in [*(f"d{k}" for k in range(8)), "err0", "err1"]),
@@ -184,58 +205,104 @@ BYTE_SPAN = 12 * WORD_PERIOD   # a byte read at a rising clk250 edge holds bits 
 CONVERTER_OUTPUTS = [*(f"d{k}" for k in range(8)), "err0", "err1", "ck2g", *BRANCH_OUTPUTS, "clk250"]
 
 
+# Transient settings of every lane deck
+# The time step is limited to 3 ps, five points on each 15 ps clock edge; at 4 ps the latch
+# inputs moved by 1 mV. KLU factors the lane's 11000 equations three times as fast as Sparse 1.3,
+# but its operating point fails at ss_cold, where the run is repeated with Sparse 1.3.
+TIME_STEP = 3e-12
+SOLVERS = ("klu", "sparse")
+
+# Longer steps can drive an npn13G2's self-heating node to NaN, after which every step fails and
+# ngspice stops with "timestep too small" (a 3 ps op bench at 105 C, 5 ps lanes at tt). Such a run
+# is repeated at 2 ps, the step of the earlier lane, errpath and op benches at every corner.
+FALLBACK_STEP = 2e-12
+
+
+def transient(stop, saved, step=TIME_STEP, solver=SOLVERS[0]):
+    """Solver option, saved vectors and the .tran line."""
+    if solver not in SOLVERS:
+        raise ValueError(f"no solver {solver}")
+    saves = [".save " + " ".join(saved[k:k + 8]) for k in range(0, len(saved), 8)]
+    return [f".option {solver}", *saves, f".tran {step:.4g} {stop:.4e}"]
+
+
+def op_failed(folder, name):
+    """Whether the log of run `name` shows a failed operating point."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "operating point could not be simulated" in log.read_text()
+
+
+def stepped(run):
+    """run(step) at TIME_STEP, and once more at FALLBACK_STEP where ngspice found the step too small."""
+    try:
+        return run(TIME_STEP)
+    except SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{error}; running again with a {FALLBACK_STEP * 1e12:g} ps step", flush=True)
+        return run(FALLBACK_STEP)
+
+
 def lane_deck(corner, form, codes, boost, delay, bits):
     # The DAC nodesets that the lane's operating point needs at most corners stopped it at ss and
     # ss_cold once the front end was extracted, where plain dynamic gmin stepping converges. A
-    # failed operating point is therefore run again without them.
-    try:
-        return lane_run(corner, form, codes, boost, delay, bits, dac_nodesets=True)
-    except SpiceError:
-        log = corner.folder / f"lane_{form}.log"
-        if not log.is_file() or "operating point could not be simulated" not in log.read_text():
-            raise
-        print(f"lane_{form}: operating point failed with the DAC nodesets; running again without them",
-              flush=True)
-        return lane_run(corner, form, codes, boost, delay, bits, dac_nodesets=False)
+    # failed operating point is therefore run again without them, then with the other solver.
+    name = f"lane_{form}"
+
+    def run(step):
+        for solver in SOLVERS:
+            for dac_nodesets in (True, False):
+                try:
+                    return lane_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver)
+                except SpiceError:
+                    if not op_failed(corner.folder, name):
+                        raise
+                print(f"{name}: operating point failed under {solver} "
+                      f"{'with' if dac_nodesets else 'without'} the DAC nodesets", flush=True)
+        raise SpiceError(f"{name}: the operating point failed with both solvers")
+
+    return stepped(run)
 
 
-def lane_run(corner, form, codes, boost, delay, bits, dac_nodesets):
+def lane_run(corner, form, codes, boost, delay, bits, dac_nodesets, step=TIME_STEP,
+             solver=SOLVERS[0]):
     probes = {f"{half}_{slicer}": latch_input(half, slicer) for half in HALVES for slicer in LATCH_INPUTS}
     probes.update({f"{half}_{kind}": decision_output(half, kind) for half in HALVES for kind in DECISIONS})
     probes.update({f"{half}_sel": f"v({net}p)-v({net}n)" for half, net in SELECT_LINES.items()})
-    lets = [f"let {name} = {expression}" for name, expression in probes.items()]
-    lets += ["let cke = v(xlane.ckep)-v(xlane.cken)", "let cko = v(xlane.ckop)-v(xlane.ckon)"]
-    saved = " ".join(f"v({net})" for net in CONVERTER_OUTPUTS)
+    probes.update({"cke": "v(xlane.ckep)-v(xlane.cken)", "cko": "v(xlane.ckop)-v(xlane.ckon)"})
+    currents = {"icc": "vcc", "idd": "vdd", "iddb": "vddb", "iddd": "vddd"}
+    saved = [f"v({net})" for net in CONVERTER_OUTPUTS]
+    saved += [node for expression in probes.values() for node in re.findall(r"v\([^)]+\)", expression)]
+    saved += [f"i({source})" for source in currents.values()]
     body = "\n".join([
         supplies(),
         transmitter("tx", bits, LANE_START),
         channel_pair(form, "tx", "pad"),
-        clock_source(0.15, delay),
+        clock_source(0.15, delay, LANE_STOP),
         lane_instance(codes, boost),
         nodesets(HALVES.values()) if dac_nodesets else "",
         output_loads(),
-        f".tran 2p {LANE_STOP:.4e}",
+        *transient(LANE_STOP, saved, step, solver),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "run",
-        *lets,
-        "let icc = -i(vcc)",
-        "let idd = -i(vdd)",
-        f"wrdata lane.txt {saved} {' '.join(probes)} cke cko icc idd",
+        *(f"let {name} = {expression}" for name, expression in probes.items()),
+        *(f"let {name} = -i({source})" for name, source in currents.items()),
+        f"wrdata lane.txt {' '.join(saved[:len(CONVERTER_OUTPUTS)])} {' '.join(probes)} {' '.join(currents)}",
         "quit",
         ".endc",
     ])
     corner.run(f"lane_{form}", body, minutes=120)
-    names = [*(f"v({net})" for net in CONVERTER_OUTPUTS), *probes, "cke", "cko", "icc", "idd"]
+    names = [*(f"v({net})" for net in CONVERTER_OUTPUTS), *probes, *currents]
     return measure.read_wrdata(corner.folder / "lane.txt", names)
 
 
-def capture_times(data, vdd):
-    """Edges of the converted 2 GHz clock that lie farthest from every data transition."""
+def capture_times(data, vdd, start=CAPTURE_START):
+    """Edges of the converted 2 GHz clock after start that lie farthest from every data transition."""
     t = data["time"]
-    late = t >= CAPTURE_START
+    late = t >= start
     transitions = []
     for k in range(8):
         stream = measure.digitize_stream(t[late], data[f"v(d{k})"][late], WORD_PERIOD, vdd / 2)
@@ -302,6 +369,24 @@ def compare_branch(stream, sent, position=BRANCH_INPUT):
     return best
 
 
+def resampled(t, wave, start, stop, step=0.25e-12):
+    """A waveform between start and stop on a uniform grid, through a cubic spline of its points.
+
+    Straight lines between time points 4 ps apart read the peaks of the latch inputs about 1 mV
+    low, which is a third of a per cent of the eye. The spline reads them within 0.1 mV.
+    """
+    t, wave = np.asarray(t, dtype=float), np.asarray(wave, dtype=float)
+    if t.ndim != 1 or t.shape != wave.shape or t.size < 4:
+        raise measure.MeasureError("resample: time and waveform must be 1-D, of one length, 4 points or more")
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(wave)):
+        raise measure.MeasureError("resample: time must rise strictly and the waveform be finite")
+    keep = (t >= start - 20e-12) & (t <= stop + 20e-12)
+    if np.count_nonzero(keep) < 4:
+        raise measure.MeasureError("resample: fewer than 4 points in the window")
+    grid = np.arange(max(start, t[0]), min(stop, t[-1]), step)
+    return grid, CubicSpline(t[keep], wave[keep])(grid)
+
+
 def half_windows(data, half, sent, start):
     """Selected latch input of one half around each sampling edge, with the bit sent at each."""
     t = data["time"]
@@ -309,8 +394,12 @@ def half_windows(data, half, sent, start):
     closing = measure._crossings(t, clock, 0.0)
     rising = closing[np.interp(closing + 5e-12, t, clock) > 0]
     times = rising[(rising > start) & (rising < t[-1] - UI)]
-    plus = measure.sample_windows(t, data[f"{half}_hp"], times, UI)
-    minus = measure.sample_windows(t, data[f"{half}_hn"], times, UI)
+    if times.size == 0:
+        raise measure.MeasureError(f"the {half} half has no sampling edge after {start * 1e9:.1f} ns")
+    fine, plus = resampled(t, data[f"{half}_hp"], times[0] - UI, times[-1] + UI)
+    _, minus = resampled(t, data[f"{half}_hn"], times[0] - UI, times[-1] + UI)
+    plus = measure.sample_windows(fine, plus, times, UI)
+    minus = measure.sample_windows(fine, minus, times, UI)
     middle = plus.shape[1] // 2
 
     # Line the samples up with the bits sent: bit n at sample j, n = 2j + lag
@@ -412,6 +501,16 @@ def lane_power(data, vcc, vdd):
     late = t >= CAPTURE_START
     power = vcc * data["icc"][late] + vdd * data["idd"][late]
     return float(np.trapezoid(power, t[late]) / (t[late][-1] - t[late][0])) + vcc * 250e-6
+
+
+def branch_power(data, vdd, periods=4):
+    """One 1:8 branch with a tenth of the shared divider, over whole clk250 periods that end the run."""
+    t = data["time"]
+    late = t >= t[-1] - periods * 8 * WORD_PERIOD
+    if np.count_nonzero(late) < 2 or t[0] > t[-1] - periods * 8 * WORD_PERIOD:
+        raise measure.MeasureError(f"the run is shorter than {periods} clk250 periods")
+    watts = vdd * (data["iddb"][late] + data["iddd"][late] / 10)
+    return float(np.trapezoid(watts, t[late]) / (t[late][-1] - t[late][0]))
 
 
 def energy_per_bit(lane_watts, branch_watts, branches=10):
@@ -538,7 +637,7 @@ def main(argv=None):
     print(f"model_agreement_pct = {100 * abs(predicted - worst.height) / abs(worst.height):.2f}")
 
     # Power with ten branches
-    branch = values(corner.run_deck(ROOT / "benches/branch.sp"), "branch_power_uw")["branch_power_uw"] * 1e-6
+    branch = branch_power(lane, vdd)
     watts = lane_power(lane, vcc, vdd)
     print(f"lane_power_mw = {watts * 1e3:.1f}")
     print(f"branch_power_uw = {branch * 1e6:.1f}")

@@ -41,6 +41,7 @@ CODES = {"even": {"hp": 0, "hn": 0, "dl": 0}, "odd": {"hp": 127, "hn": -127, "dl
 BOOST = 15
 TX_START = 0.2e-9
 STOP = 3.0e-9
+STEP = 2e-12    # a 3 ps limit ended in "timestep too small" at 105 C
 AVERAGE_FROM = 1.0e-9
 CLOCK_DELAY = 50e-12
 INSTANCE = "xlane"
@@ -316,7 +317,7 @@ def stimulus_bits():
     return np.resize(bits[start:start + 127], int((STOP - TX_START) / lane.UI) + 2)
 
 
-def op_deck(devices, meters):
+def op_deck(devices, meters, solver="klu"):
     nets = sorted({net for device in devices for net in device.nets.values() if net != "0"})
     saves = [f"v({net})" for net in nets]
     saves += [f"i(v.{INSTANCE}.{meter})" for supplies in meters.values() for meter in supplies.values()]
@@ -329,9 +330,10 @@ def op_deck(devices, meters):
         # ss_cold, op at ff and 105 C). 1 Tohm from every node to ground lets it converge and
         # draws at most a few pA.
         ".option rshunt=1e12",
+        f".option {solver}",
         ".control",
         "set filetype=binary",
-        f"tran 2p {STOP:.4e}",
+        f"tran {STEP:.4g} {STOP:.4e}",
         "write op_tran.raw",
         "quit",
         ".endc",
@@ -366,7 +368,12 @@ def main(argv=None):
     print("devices: " + ", ".join(f"{count} {model}" for model, count in sorted(counts.items())))
 
     # Operating point and transient
-    corner.run("op_tran", op_deck(devices, meters), minutes=30)
+    # Run with KLU, which an operating point with HBTs can fail, and with Sparse 1.3 where it does
+    try:
+        corner.run("op_tran", op_deck(devices, meters), minutes=30)
+    except SpiceError as error:
+        print(f"{error}; running op_tran again with Sparse 1.3", flush=True)
+        corner.run("op_tran", op_deck(devices, meters, solver="sparse"), minutes=30)
     waves = read_raw(folder / "op_tran.raw")
     t = waves["time"]
     if t[-1] < 0.99 * STOP:

@@ -160,15 +160,59 @@ def test_clock_delay_lines_up_with_the_crossing():
     assert np.mod(later - delay, lane.CLOCK_PERIOD) == pytest.approx(20e-12, abs=1e-15)
 
 
+def pwl_points(text, name):
+    """Times and values of one behavioural PWL source in a deck."""
+    found = re.search(rf"^{name} \S+ 0 v = pwl\(time, ([^)]*)\)$", text, re.M)
+    assert found, f"no source {name}"
+    points = [float(word) for word in found[1].split(",")]
+    return np.array(points[0::2]), np.array(points[1::2])
+
+
 def test_transmitter_rests_at_the_midpoint():
     text = lane.transmitter("tx", [1, 1, 0, 1], start=0.2e-9)
-    points = [float(word) for word in re.search(r"vtxp txsp 0 pwl\(([^)]*)\)", text)[1].split()]
-    times, volts = points[0::2], points[1::2]
+    times, volts = pwl_points(text, "btxp")
     assert volts[0] == 0.0
     assert max(volts) == pytest.approx(0.4) and min(volts) == pytest.approx(-0.4)
     assert times[1] == pytest.approx(0.2e-9) and times[2] == pytest.approx(0.2e-9 + lane.TX_EDGE)
-    negative = [float(word) for word in re.search(r"vtxn txsn 0 pwl\(([^)]*)\)", text)[1].split()]
-    assert negative[1::2] == [-v for v in volts]
+    _, negative = pwl_points(text, "btxn")
+    assert list(negative) == [-v for v in volts]
+
+
+def test_transmitter_edges_follow_the_bits():
+    times, volts = pwl_points(lane.transmitter("tx", [1, 1, 0, 1], start=0.2e-9), "btxp")
+    assert np.all(np.diff(times) > 0)
+    assert times[3] == pytest.approx(0.2e-9 + 2 * UI) and volts[4] == pytest.approx(-0.4)
+    assert times[5] == pytest.approx(0.2e-9 + 3 * UI) and volts[6] == pytest.approx(0.4)
+
+
+def test_clock_source_matches_the_pulse():
+    delay = 30e-12
+    times, volts = pwl_points(lane.clock_source(0.15, delay, 1e-9), "bckp")
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] >= 1e-9
+    t = np.linspace(0, 1e-9, 4001)
+    wave = np.interp(t, times, volts)
+    where = np.mod(t - delay, lane.CLOCK_PERIOD)
+    rise = np.clip(where / 15e-12, 0, 1)
+    fall = np.clip((where - lane.CLOCK_PERIOD / 2) / 15e-12, 0, 1)
+    expected = np.where(t < delay, -0.15, -0.15 + 0.3 * (rise - fall))
+    assert np.max(np.abs(wave - expected)) < 1e-6
+    _, negative = pwl_points(lane.clock_source(0.15, delay, 1e-9), "bckn")
+    assert np.array_equal(negative, -volts)
+
+
+def test_clock_source_from_time_zero():
+    times, volts = pwl_points(lane.clock_source(0.15, 0.0, 0.5e-9), "bckp")
+    assert times[0] == 0.0 and volts[0] == -0.15
+    assert np.all(np.diff(times) > 0)
+    assert times[1] == pytest.approx(15e-12) and volts[1] == pytest.approx(0.15)
+
+
+def test_transient_saves_every_vector_named():
+    lines = lane.transient(2e-9, [f"v(n{k})" for k in range(11)] + ["i(vcc)"])
+    saved = " ".join(line[len(".save "):] for line in lines if line.startswith(".save "))
+    assert saved.split() == [f"v(n{k})" for k in range(11)] + ["i(vcc)"]
+    assert lines[-1].startswith(".tran ") and lines[-1].endswith("2.0000e-09")
 
 
 def test_energy_counts_ten_branches():
@@ -182,6 +226,21 @@ def test_lane_power_averages_after_capture_start():
     data = {"time": t, "icc": icc, "idd": np.full_like(t, 0.01)}
     watts = lane.lane_power(data, 2.5, 1.2)
     assert watts == pytest.approx(2.5 * 0.1 + 1.2 * 0.01 + 2.5 * 250e-6, rel=1e-3)
+
+
+def test_branch_power_takes_a_tenth_of_the_divider():
+    t = np.linspace(0, 20e-9, 20001)
+    data = {"time": t, "iddb": np.where(t < 3e-9, 1.0, 500e-6), "iddd": np.full_like(t, 2e-3)}
+    assert lane.branch_power(data, 1.2) == pytest.approx(1.2 * (500e-6 + 2e-4), rel=1e-3)
+    swapped = {"time": t, "iddb": data["iddd"], "iddd": data["iddb"]}
+    assert lane.branch_power(swapped, 1.2) > 2 * lane.branch_power(data, 1.2)
+
+
+def test_branch_power_needs_whole_periods():
+    t = np.linspace(0, 10e-9, 1001)
+    data = {"time": t, "iddb": np.ones_like(t), "iddd": np.ones_like(t)}
+    with pytest.raises(measure.MeasureError):
+        lane.branch_power(data, 1.2)
 
 
 def branch_outputs(sent, position, lag, reads=4, vdd=1.2, phase=0.3e-9):
@@ -338,3 +397,86 @@ def test_no_h1_keeps_the_data_level():
     codes = lane.without_h1(lane.trained_codes([-14, 15, 63, -12, 13, 60]))
     assert codes["even"] == {"hp": 0, "hn": 0, "dl": 63}
     assert codes["odd"] == {"hp": 0, "hn": 0, "dl": 60}
+
+
+def test_resampled_reads_a_peak_between_time_points():
+    t = np.arange(0, 1e-9, 4e-12) + 1.3e-12
+    wave = 0.3 * np.cos(2 * np.pi * 8e9 * t)
+    grid, fine = lane.resampled(t, wave, 0.2e-9, 0.8e-9)
+    peaks = 0.2e-9 < np.arange(0, 1e-9, 125e-12)
+    assert np.max(np.abs(fine - 0.3 * np.cos(2 * np.pi * 8e9 * grid))) < 0.3e-3
+    at_peaks = np.interp(np.arange(0, 1e-9, 125e-12)[peaks][:-1], grid, fine)
+    assert np.all(at_peaks == pytest.approx(0.3, abs=0.3e-3))
+    straight = np.interp(np.arange(0, 1e-9, 125e-12)[peaks][:-1], t, wave)
+    assert np.min(straight) < 0.3 - 1e-3
+
+
+def test_resampled_refuses_a_garbled_waveform():
+    t = np.arange(0, 1e-9, 4e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.resampled(t[::-1], np.zeros_like(t), 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        lane.resampled(t, np.full_like(t, np.nan), 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        lane.resampled(t, np.zeros(5), 0, 1e-9)
+
+
+def test_stepped_runs_again_at_the_fallback_step():
+    steps = []
+
+    def run(step):
+        steps.append(step)
+        if len(steps) == 1:
+            raise lane.SpiceError("lane_long_tran: ngspice failed (Timestep too small); see lane.log")
+        return "done"
+
+    assert lane.stepped(run) == "done"
+    assert steps == [lane.TIME_STEP, lane.FALLBACK_STEP]
+
+
+def test_stepped_passes_other_failures_and_a_second_one():
+    def other(step):
+        raise lane.SpiceError("lane_long_tran: ngspice failed (exit code 1)")
+
+    with pytest.raises(lane.SpiceError, match="exit code"):
+        lane.stepped(other)
+
+    def always(step):
+        raise lane.SpiceError(f"ngspice failed (Timestep too small) at {step}")
+
+    with pytest.raises(lane.SpiceError, match=f"{lane.FALLBACK_STEP}"):
+        lane.stepped(always)
+
+
+def test_lane_deck_tries_both_solvers_after_a_failed_operating_point(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver):
+        tried.append((solver, dac_nodesets, step))
+        log = tmp_path / f"lane_{form}.log"
+        if len(tried) < 4:
+            log.write_text("Error: The operating point could not be simulated successfully.\n")
+            raise lane.SpiceError(f"lane_{form}: ngspice failed (Error)")
+        log.write_text("done\n")
+        return "data"
+
+    class Folder:
+        folder = tmp_path
+
+    monkeypatch.setattr(lane, "lane_run", fake_run)
+    assert lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, []) == "data"
+    assert tried == [("klu", True, lane.TIME_STEP), ("klu", False, lane.TIME_STEP),
+                     ("sparse", True, lane.TIME_STEP), ("sparse", False, lane.TIME_STEP)]
+
+
+def test_lane_deck_passes_a_failure_after_the_operating_point(tmp_path, monkeypatch):
+    def fake_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver):
+        (tmp_path / f"lane_{form}.log").write_text("doAnalyses: TRAN: stopped\n")
+        raise lane.SpiceError(f"lane_{form}: ngspice failed (exit code 1)")
+
+    class Folder:
+        folder = tmp_path
+
+    monkeypatch.setattr(lane, "lane_run", fake_run)
+    with pytest.raises(lane.SpiceError, match="exit code"):
+        lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, [])

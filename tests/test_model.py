@@ -295,3 +295,35 @@ def test_threshold_codes_round_and_clip():
     assert model.threshold_codes(0.0448, 3.2e-3) == (14, -14)
     assert model.threshold_codes(1.0, 3.2e-3) == (127, -127)
     assert model.threshold_codes(-1.0, 3.2e-3) == (-128, 127)
+
+
+class FakeCorner:
+    """Records the decks it is given; fails those that hold a given line."""
+
+    def __init__(self, failing=None):
+        self.bodies, self.failing = [], failing
+
+    def run(self, name, body, minutes=60):
+        self.bodies.append(body)
+        if self.failing and self.failing in body:
+            raise model.SpiceError(f"{name}: ngspice failed (Error)")
+        return f"{name} done"
+
+
+def test_run_with_klu_uses_klu_first():
+    corner = FakeCorner()
+    assert model.run_with_klu(corner, "front_ac", "body") == "front_ac done"
+    assert corner.bodies == [".option klu\nbody"]
+
+
+def test_run_with_klu_falls_back_to_sparse():
+    corner = FakeCorner(failing=".option klu")
+    assert model.run_with_klu(corner, "front_ac", "body") == "front_ac done"
+    assert corner.bodies == [".option klu\nbody", "body"]
+
+
+def test_run_with_klu_passes_a_second_failure():
+    corner = FakeCorner(failing="body")
+    with pytest.raises(model.SpiceError):
+        model.run_with_klu(corner, "front_ac", "body")
+    assert len(corner.bodies) == 2

@@ -213,3 +213,14 @@ def test_read_raw_refuses_nan(tmp_path):
     path.write_bytes(raw_bytes(["time", "v(a)"], values))
     with pytest.raises(op.OpError, match="non-finite"):
         op.read_raw(path)
+
+
+def test_op_deck_names_its_solver_and_step():
+    devices = [op.Device("xlane.xq1", "npn13g2", {"c": "xlane.c", "b": "xlane.b", "e": "0", "sub": "0"})]
+    meters = {"xq1": {"vcc": "vi_xq1_vcc"}}
+    for solver in ("klu", "sparse"):
+        text = op.op_deck(devices, meters, solver=solver)
+        assert f".option {solver}" in text.splitlines()
+        assert f"tran {op.STEP:.4g} {op.STOP:.4e}" in text
+        assert ".save v(xlane.b) v(xlane.c) i(v.xlane.vi_xq1_vcc) i(vcc) i(vdd)" in text
+        assert "bckp cksp 0 v = pwl(time, " in text
