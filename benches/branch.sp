@@ -114,7 +114,7 @@ cw125 clk125 0 50f
 run
 
 * sample on a uniform 5 ps grid
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) vdd#branch vddb#branch
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) vdd#branch vddb#branch v(clk250) v(clk125)
 let step = 5p
 
 * branch power, plus a tenth of the divider, over whole words
@@ -164,8 +164,55 @@ while w < 10
   let w = w + 1
 end
 
+* skew between the rising clk250 and clk125 edges at the divider outputs, from the second clk125
+* edge on, each against the clk250 edge nearest to it
+let half = 0.5*v(vdd)[i1]
+let clock_skew_ps = 0
+let edge = 2
+while edge <= 5
+  meas tran t125 when v(clk125)=$&half rise=$&edge
+  let from = t125 - 1n
+  meas tran t250 when v(clk250)=$&half rise=1 td=$&from
+  let gap = abs(t250 - t125)*1e12
+  if gap > clock_skew_ps
+    let clock_skew_ps = gap
+  end
+  let edge = edge + 1
+end
+
+* branch outputs against the falling clk250 edge of their load, earliest and latest
+* Only the outputs that change across an edge are timed, so the count of timed edges is printed too.
+let q_late_ps = -1e6
+let q_early_ps = 1e6
+let q_edges_timed = 0
+let edge = 1
+while edge <= 9
+  meas tran tfall when v(clk250)=$&half fall=$&edge
+  let before = floor((tfall - 1n)/step + 0.5)
+  let after = floor((tfall + 1n)/step + 0.5)
+  let from = tfall - 1n
+  foreach node q0 q1 q2 q3 q4 q5 q6 q7
+    if (v($node)[before] - half)*(v($node)[after] - half) < 0
+      meas tran tq when v($node)=$&half cross=1 td=$&from
+      let delay = (tq - tfall)*1e12
+      if delay > q_late_ps
+        let q_late_ps = delay
+      end
+      if delay < q_early_ps
+        let q_early_ps = delay
+      end
+      let q_edges_timed = q_edges_timed + 1
+    end
+  end
+  let edge = edge + 1
+end
+
 print bits_compared
 print bit_errors
 print branch_power_uw
+print clock_skew_ps
+print q_late_ps
+print q_early_ps
+print q_edges_timed
 .endc
 .end

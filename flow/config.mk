@@ -18,9 +18,11 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 
 # Clock tree, within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
@@ -32,10 +34,11 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export RX_LOGIC_SDC = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.05
 
-# Setup repair stops after the worst 5 % of failing endpoints. The misses come from the depth of
-# the logic, and a full repair about doubled the time of the floorplan, clock tree and global route
-# steps without improving the worst slack.
-export TNS_END_PERCENT = 5
+# Repair setup to a small margin only, which the detailed route's parasitics may take back in part.
+# Leave out the buffering move, which on this block left chains of twenty and more buffers in series
+# inside adders, each placed beside the last.
+export SETUP_SLACK_MARGIN = 0.05
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # Plain fillers, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
