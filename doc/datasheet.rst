@@ -36,7 +36,7 @@ Key figures
    * - Energy
      - 18.09 pJ/bit at tt, lane and ten 1:8 branches (transistors), logic not included
    * - Training
-     - 37.9 µs from reset at every corner (model with the logic)
+     - 41.8 µs from reset at every corner (model with the logic, RTL pipelined for the flow)
    * - Drawn area
      - ``rx_term`` 2168.8 µm², ``ctle`` 5634.1 µm² (extracted layout)
 
@@ -110,12 +110,16 @@ serial bit 8m + 8, and ``err1`` the odd half's of bit 8m + 9.
 Bring-up
 --------
 
-After ``rst_n`` is released the logic asserts ``cal_short`` and trims the six slicers one at a
-time. When STATUS reads 1 ("ready for data") the far end can start sending, and you set the start
-bit in CONTROL with the mode bit for the channel. The logic then releases ``cal_short``, applies
-the mode's boost code, waits BOOST_WAIT cycles and adapts h1 and dLev. STATUS reads 3 ("trained")
+After ``rst_n`` is released the logic asserts ``cal_short``, holds the boost code at 0 and trims
+the six slicers one at a time. The far end must be idle during the trim. When STATUS reads 1
+("ready for data") the far end can start sending, and you set the start bit in CONTROL with the
+mode bit for the channel. Only then does the logic release ``cal_short`` and apply the mode's boost
+code, so that no far end drives the equaliser at a code its channel does not need. It waits
+BOOST_WAIT cycles and adapts h1 and dLev. STATUS reads 3 ("trained")
 when adaptation ends. Select the PRBS pattern in CONTROL and read PRBS_LOCK and PRBS_ERRORS to
-check the link. Every phase has a time-out, and a failure leaves its code in STATUS with the
+check the link. The checker also locks on inverted data, as after a swap of P and N on the board,
+and then sets PRBS_LOCK [1]. Write CONTROL with the restart bit set to train again from the trim
+without a reset; the other registers keep their values. Every phase has a time-out, and a failure leaves its code in STATUS with the
 failing slicer.
 
 Modes
@@ -171,7 +175,7 @@ Registers
      - Fields (reset value)
    * - 0x00
      - CONTROL
-     - [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0)
+     - [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0), [3] restart (reads 0)
    * - 0x01
      - BOOST
      - [3:0] long-mode code (LONG_CODE), [7:4] short-mode code (SHORT_CODE)
@@ -180,7 +184,7 @@ Registers
      - [19:0] ``clk250`` cycles from reset (10000)
    * - 0x03
      - TRIM_TIMING
-     - [3:0] settle cycles (6), [15:8] cycles a window (32)
+     - [3:0] settle cycles, at least 5, a smaller value stored as 5 (6), [15:8] cycles a window (32)
    * - 0x04
      - BOOST_WAIT
      - [15:0] cycles after ``cal_short`` is released (250)
@@ -209,7 +213,7 @@ Registers
      - saturating error count
    * - 0x0F
      - PRBS_LOCK (read)
-     - [0] locked
+     - [0] locked, [1] locked on inverted data
 
 .. list-table::
    :header-rows: 1
@@ -330,10 +334,6 @@ and these are the ones a user of the IP should know:
    * - Residual offset after trim (specification row)
      - Not measured in CI. The offset bench stops in some runs, and the ten mismatch samples have not
        been run with the unit-cell DAC. Earlier completed runs gave 1.1 to 3.4 mV against 8 mV.
-   * - Setup slack of the logic (specification row)
-     - Missed by 8.43 ns at the slow corner through the stock OpenROAD flow. The RTL needs
-       pipelining of the PRBS error count and the LMS sum before the logic can be hardened at
-       125 and 250 MHz.
    * - Return loss, 13 dB stretch
      - Met only at ff (12.09 dB worst at ss). The pad's ESD and metal limit it.
    * - Forward VBC of the slicer summer
@@ -341,9 +341,6 @@ and these are the ones a user of the IP should know:
    * - Error rate
      - Each transistor run compares a few hundred bits. A low BER is shown only by the model's
        estimate, under its stated noise and jitter.
-   * - Logic bench snapshot
-     - The logic bench still reads a tt model made before the equaliser was drawn (see
-       ``logic_snapshot``).
 
 The design notes (``doc/design_notes.rst``) and the design review (``doc/design_review.rst``) give
 the cause of each and what was tried.

@@ -1115,3 +1115,395 @@ Offset bench with the unit-cell DAC
    both halves of each warm-up step and lengthen the warm-up by about 6 ns. Ten samples at tt take
    about 183 CPU-minutes, so the bench stays outside CI (``make offset``). The smaller hysteresis
    suggests that the decision memory on the pending list was also a settling effect of the DAC.
+
+Timing closure, bring-up and CI time
+------------------------------------
+
+The notes below come from pipelining the logic for the flow's slow corner, the bring-up changes,
+the adaptation check, and the cuts to the CI run's time. Figures name their runs (logic bench in
+Icarus on the tt snapshot, flow through OpenROAD, lanes on the extracted front end).
+
+Two layout builds at once
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A CI run of 711a2ed ended SIGNOFF FAIL when the build of the fault ``boost_unit_area`` stopped with
+FileNotFoundError. Two fault builds ran ``make layout`` side by side, and the kit's PCell library
+writes ``via_stack_code_pre.py`` into the temporary folder while it loads and deletes it after, so
+one build deleted the other's file. ``layout/kit.py`` now runs the PCell script with ``TMPDIR``
+set to a temporary folder of its own. ``tests/test_layout.py`` runs two ``ctle`` builds at once in
+three rounds on one shared temporary folder, and a build beside a folder that already holds
+``via_stack_code_pre.py`` (there as a directory, so that the old script fails every time: it
+stopped with UnboundLocalError, while the new one builds).
+
+Training logic pipelined for the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The serial LMS sum, the trim-end checks and the combinational ``dac_code`` left ``rx_train`` far
+from its 4 ns period at the slow corner. ``rx_train`` now registers the filtered error bits, counts
+the updates with +1 and with -1 as two population counts, registers them with s and the update
+flag, and adds their difference, scaled by µ, a cycle later. The accumulators are kept in
+carry-save form, so no carry runs through the loop, and are resolved low half first over the next
+two cycles. The error slicer's code is rounded from dLev + s·h1 as a whole, and the codes, their
+range check and the dLev minimum are registered, one step a stage. A window's ones are counted in
+three register stages and judged from registered limits, the even and odd balance takes four
+register stages, and ``dac_code`` and ``boost`` are registers. A trim window now waits six cycles
+for its counts and four for its verdict, so training from reset takes 41.78 us instead of
+37.87 us (logic bench, model snapshot at tt).
+
+The pipelined revision that had been left uncommitted counted straight from the data ports through
+a second output of the gearbox and kept ``dac_code`` combinational behind the sign of s. Its
+registered counts and code stages were kept in spirit; the port tap was removed and the gearbox is
+back to one registered output.
+
+The modules were timed with Yosys (Kogge-Stone adders, the flow's ABC speed script) and OpenSTA
+against ``sg13g2_stdcell_slow_1p08V_125C.lib`` with a 5 % late derate and no wires, after
+``repair_design`` and ``repair_timing`` in OpenROAD (scripts under ``build/h1/sta``, not part of
+the project). The worst ``clk250`` path in ``rx_train`` is 3.25 ns (the population count of the
+filtered error bits), then 3.12 ns (the phase counter) and 3.03 ns (dLev - h1 for the rounding).
+Without the repair, with no buffering of wide fanouts, the worst is 4.76 ns, 2.7 ns of it on the
+restart pulse (fanout 194). These are estimates. The flow's own figures are in its notes.
+
+A first form of the rounding took the top byte of each accumulator as unsigned, so a negative h1
+became a large positive one. The hp and hn codes sat at full scale, the data decisions went wrong
+and dLev stalled at 15 codes in 24000 cycles. Found with a per-cycle log of the loop (Icarus, model
+snapshot at tt). The byte is now sign-extended. Icarus also refused an enumerated stage assigned
+from a conditional expression ("This assignment requires an explicit cast"), and an if statement
+replaced it.
+
+No offset in the LMS loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With PRBS31 and µ = 1/64 on the long channel, h1 had been read 1 to 2 codes from the model's
+balance point. Every filtered error sample of a run was logged (Icarus, model snapshot at tt, 24000
+cycles of adaptation, committed RTL and the pipelined one): the sign of s that the filter used, the
+code that the error slicer decided with, the sign it gave, and the model's P(e = 1) for that bit,
+from its noiseless input, the noise and the latch's coin-flip band. The sums that the logic added
+each cycle equal those of an independent filter over the same log (14093 of 14097 cycles, the other
+four at the end of the log), no sample saw the other sign's code at the settle count of 6, and the
+observed share of e = 1 agrees with the model's within two standard errors in every subset: each
+sign of s, the first octet (whose signs arrive a cycle early) and the others, each half, and each
+cycle of the period. So the filter alignment, the s in force and the rounding to codes add no
+offset that these runs can see.
+
+The distance comes from sign-sign LMS on a flat response. Near its balance, P(e = 1) on the long
+channel changes by about 1 % a code with PRBS31, and by 0.2 % a code for s = +1 with PRBS7, so the
+thresholds wander with a standard deviation of sqrt(µ / 2p') (p' the slope a code), 1.7 codes at µ =
+1/16, and one reading of the register can stand 2 codes off. At µ = 1/64 the default 5000 cycles of
+adaptation end before the loop has settled. In the committed RTL h1 averaged -12.4 codes over cycles
+2000 to 5000 and -14.9 over 5000 to 10000 (model balance -15.0). Averaged over the last 12000
+cycles, the committed and the pipelined RTL stand 0.31 and 0.27 code below the model's balance for
+that stretch of data, and a floating-point loop on the same model stands 0.28 to 0.32 code below the
+balance of its own stretch, so that residue belongs to the algorithm and the data.
+
+The logic bench now reads the LMS register every other cycle and averages it over the last 2048
+cycles of adaptation (64 periods of s). The model's filtered balance is taken over the bits sent in
+that stretch, at the trims that the run found (``decisions.balance_point``), and the tolerance is
+three standard deviations of that average. Each threshold follows a first-order process from
+period to period, with the factor 1 - 4µnp' and a step variance of 4µ²n (n samples of its sign a
+period), because the loop's delay of 14 cycles is longer than the 10 cycles counted in a period.
+For µ = 1/16 the tolerance comes to 1.79 codes on the long channel with PRBS31, 4.83 codes with
+PRBS7 and 0.22 code on the short channel. The bench run through signoff in ``build/h1/logic4``
+gave h1 -12.93 against -12.84 and dLev 90.04 against 90.01 on the short channel, and h1 -13.69 and
+-14.07 against -14.74 in the two trainings of the restart case (long channel, PRBS31).
+
+The least settle count
+~~~~~~~~~~~~~~~~~~~~~~
+
+A new code reaches the DAC lines a cycle after the sequencer sets it, the branch data two cycles
+later in the logic bench, and the chunk register a cycle after that, while the error signs at
+positions 8 and 9 are decided a cycle before their data. The first chunk that is wholly decided with
+the new code is therefore the fifth, and a settle count of 4 would count the first octet's error
+signs from the old code, in the trim of an error slicer and after every turn of s. TRIM_TIMING
+stores 5 for any smaller count (4 at error positions below 8). The bench writes 2, reads back 5 and
+trains within tolerance (``build/h1/logic4``).
+
+The calibration short does not isolate the slicers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model snapshot's cursors with ``cal_short`` asserted (86.3 codes of h0 on the long channel)
+are within 4 % of those without it (89.7). The short in ``rx_term`` is a 1.1 to 1.5 kohm switch
+across two 50 ohm terminations, so it removes only about 8 % of a far end's signal. Trim therefore
+needs an idle far end, as the bench's case with live PRBS7 during trim shows ("input not quiet"),
+and the restart case quiets the far end before it restarts. Not changed here.
+
+PRBS checker in the word clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The checker's pattern select came from a ``clk250`` register straight into the ``clk125`` logic,
+and a 128-step serial mismatch count fed both the lock decision and a 32-bit saturating add in one
+cycle (11.9 ns at the slow corner against 4 ns). The checker now runs on ``clk125`` alone:
+
+- The select enters through a register of its own, and a second one detects a change of pattern.
+- Until it locks, the generator loads its state from the last 31 bits of every word. The lock
+  comes from the OR-reduction of the word against the prediction from the previous word's tail,
+  so no count and no load decision sits on the path from the generator state back to itself.
+- Each byte's mismatches are counted into registers, a registered adder tree sums them a cycle
+  later, and the saturating add takes that sum one more cycle later. The loss of lock (more than
+  ``LOSS_LIMIT`` mismatches in a word) is registered from the same sum, so the two words after a
+  lost word are still counted.
+
+A P/N swap inverts the data. Because both taps of PRBS7 and PRBS31 invert, inverted data follow
+the recurrence with a 1 added at every step, and from a seed of inverted bits each predicted bit
+differs from the plain prediction by a constant (``flips`` from ``prbs_gen``). The checker compares
+every word with both predictions and locks on the one that matches. The new output ``inverted`` is
+1 while it is locked on inverted data, and the generator then continues the inverted sequence, so
+errors are counted in the locked polarity. An inverted sequence fails the plain recurrence at its
+first new bit, so it can't lock in the wrong polarity. All-zero and all-one seeds are refused, so
+an idle line of either level never locks it.
+
+A scratch testbench in Icarus (``build/h2/unit``, not committed) locks within two words on PRBS7
+and three on PRBS31 in both polarities, counts planted errors exactly after 500 words, and stays
+unlocked on idle zeros, idle ones and on PRBS31 into the PRBS7 checker. The logic bench with this
+checker and the final training logic (``build/h2/logic2``) gives 68 checks, 0 failures and 0
+listed misses, the inverted PRBS7 and PRBS31 cases included.
+
+An earlier revision of the checker alternated the polarity on every load, with the polarity in
+the generator's stream. In flow 2 the polarity register drove about 80 loads through a chain of
+six single-drive buffers (2.7 ns), and its loop through the prediction back to itself kept only
+0.35 ns of slack after global routing. Keeping the polarity out of the prediction removed that
+loop (1.09 ns after global routing in flow 3, and the checker's worst path at 1.56 ns in the final
+report).
+
+Divider skew and branch timing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The constraints had no skew between ``clk250`` and ``clk125``, and they budgeted the branch inputs
+against the rising ``clk250`` edge, although every 1:8 branch loads on the ``clk2g`` edge on which
+``clk250`` falls. The ``branch`` bench now measures both on the schematic of ``cmos_div8`` and
+``cmos_1to8``: the skew between the rising ``clk250`` and ``clk125`` edges at the divider outputs
+(clk125 edges 2 to 5), and the time of every branch output change against the falling ``clk250``
+edge of its load (edges 1 to 9, 43 output changes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew (ps)
+     - Branch outputs after the ``clk250`` fall (ps)
+     - Run
+   * - tt
+     - 2.37
+     - -30.09 to -18.29
+     - ``build/h2/branch_tt``
+   * - ss
+     - 4.50
+     - -49.25 to -32.35
+     - ``build/h2/branch_ss``
+   * - ss_cold
+     - 2.64
+     - -44.09 to -26.75
+     - ``build/h2/branch_ss_cold``
+   * - ff
+     - 1.14
+     - -20.43 to -13.13
+     - ``build/h2/branch_ff``
+
+Each run took about 6 minutes of one core. The SDC adds the worst skew, rounded up to 5 ps, to the
+uncertainty between the two clocks, and times ``data`` and ``err`` from the falling ``clk250``
+edge at the port, with -0.013 ns plus 0.2 ns of wiring as the late bound and -0.049 ns as the
+early bound. In flow 2 the branch inputs then had 2.43 ns of setup slack at the slow corner and
+1.44 ns of hold slack at the fast corner, and the chunk-to-word hold check between the clocks
+0.11 ns at the fast corner.
+
+Flow closure and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run below took ``rx_logic`` through the stock flow at the slow and fast corners with the 5 %
+derate and 3 threads (``signoff sim signoff/suweq.toml flow``, run folders ``build/h2/flowN``).
+The slack is the worst over both corners, setup at the slow corner and hold at the fast one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run and change
+     - Violations
+     - Setup / hold slack (ns)
+     - Wall time, CPU time (min)
+   * - 1: first pipelined training logic, setup repair to a 0.3 ns margin
+     - not read
+     - not read, stopped in detailed routing
+     - 11 before the stop
+   * - 2: an earlier checker with the polarity in the generator's stream
+     - 0
+     - +0.10 / +0.03
+     - 26.3, 64.2
+   * - 3: the final checker and training logic
+     - 0
+     - +0.14 / +0.03
+     - 28.4, 68.5
+   * - 4: setup repair to a 0.05 ns margin, no buffering move
+     - 0
+     - +0.11 / +0.02
+     - 26.4, 63.5
+   * - 5: antenna repair with a 15 % margin before detailed routing (the committed flow)
+     - 0
+     - +0.11 / +0.02
+     - 24.6, 59.7
+
+The block closes with little slack to spare, and the detailed route takes about 17 of the
+25 minutes. Its first pass leaves about 2200 violations that six more passes clear, so the flow
+costs about 60 CPU-minutes of a CI run, the largest single share. A sparser floorplan or fewer
+routing passes would be the next step, and it has not been tried.
+
+Lane bench run time
+~~~~~~~~~~~~~~~~~~~
+
+The long-channel lane at tt spent about 2400 CPU seconds in ngspice (run ``build/h3/base_tt``,
+Sparse 1.3, ``.tran 2p 21.5n``, every vector kept), 7 s for each of the 344 bits simulated. The
+whole bench took 2969 CPU seconds with the model and the ``branch`` deck that it ran for the
+branch power. A 3 ns profile with ``.option acct`` gave 3.7 Newton iterations a time point and
+46 ms an iteration (31 ms device load, 9 ms factor, 4 ms solve) for the lane's 11214 equations.
+Two thirds of the time points sat at the 2 ps limit that the print step sets, and most of the
+rest followed a breakpoint. The transmitter's PWL and the clock's pulse put about three corners
+in every UI, and after each one ngspice restarts at a tenth of its last step and doubles back.
+
+Every attempt below ran the deck of ``base_tt`` with its model and codes, and the figures were
+read from the run's ``lane.txt`` by the lane bench's own code (tt, extracted front end).
+
+========================= ======== ======= ========== ======= ======= ========= ======
+settings                  CPU (s)  points  iterations eye     width   agreement energy
+                                                      (mV)    (UI)    (%)       (pJ)
+========================= ======== ======= ========== ======= ======= ========= ======
+as committed              ~2400    13773              263.87  0.731   7.10      18.09
+KLU, 4 ps step            1095     8770    36834
+KLU, 4 ps, ``.save``      1082     8770    36834      263.34  0.728   6.91      18.09
+KLU, 4 ps, B sources      704      5401    26282      262.06  0.727   6.46      18.09
+the same, abstol 1e-9     689      5397    25684      262.06  0.727   6.46      18.09
+KLU, 3 ps, B sources      884      7196    32648      263.28  0.729   6.89      18.09
+KLU, 2 ps, B sources      1154     10769   43114      264.35  0.731   7.27      18.09
+========================= ======== ======= ========== ======= ======= ========= ======
+
+Every error and count row was unchanged in each of them (0 errors in 264 bits, 0 of 24 at the
+branch, 263 mux decisions with 0 wrong and 0 split, 0 select-line errors). ``.save`` of the 62
+vectors that the bench reads cut the memory from 800 to 168 MB and the time by 1 %. The B
+sources are behavioural ``pwl(time, ...)`` sources with the same points, which set no
+breakpoints. abstol 1e-9 saved 2 % and was dropped. Neither ``.option interp`` nor a larger
+trtol was tried, since the step limit and the breakpoints, not the truncation error, set the
+steps.
+
+The bench now runs KLU, B sources and a 3 ps limit, keeps only the vectors it reads, and reads
+the branch power from its own run. In ``signoff sim`` at tt (run ``build/h3/final_tt``) the lane
+deck took 15.5 minutes of wall time and the whole bench 1148 CPU seconds, against 2969. That is
+about 2.6 CPU seconds a simulated bit, not the 1 s that the kit notes give for a lane of this
+size: the 1:8 branch and divider hold 638 of the lane's 1250 MOSFETs, and every time point
+still takes 4.5 iterations of 27 ms.
+
+Longer steps stop on an HBT's self-heating node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 5 ps step limit stopped the tt lane at 0.52 ns with "timestep too small" under Sparse 1.3 and
+under KLU, an 8 ps limit at 0.09 ns, and both named ``xterm.xqr``. The op bench with a 3 ps limit
+stopped the same way at 105 °C (``build/h3/op_klu3p``, ``xdiv4.xqip``) with either solver. The
+step had been cut eight times a failure down to 1e-23 s, which Newton iteration only fails at when
+a device holds NaN. ngspice's self-heating limiter repairs a NaN temperature only the first time,
+and every deck prints that message once during its operating point. Gear integration passed
+5 ps to 1.5 ns but took 6.4 iterations a point. The lane and errpath benches now repeat a run
+that stops this way with a 2 ps limit, and the op bench stays at 2 ps, where it takes no longer
+than at 3 ps.
+
+KLU fails the lane's operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under KLU the lane's operating point at ss_cold failed with and without the DAC nodesets (dynamic
+and true gmin stepping, source stepping and the transient operating point, trouble at
+``xterm.xqr``), and ``.option rshunt=1e12`` did not help (run ``build/h3/final_ss_cold``). The
+lane and errpath benches now try KLU with and without the nodesets and then Sparse 1.3, and the
+op bench falls back to Sparse 1.3. At ss_cold the two failed KLU attempts cost about two minutes.
+
+Straight lines between time points read the eye low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The eye is read at 101 phases between the simulated points. With straight lines, the committed
+2 ps run read 264.16 mV as 263.87 mV, every second point of it read 262.96 mV, and the 4 ps run
+262.06 mV. The lane bench now reads the latch inputs through a cubic spline on a 0.25 ps grid,
+which gives 264.16 and 264.19 mV for the same two records and 264.03 mV for the 3 ps run.
+
+Eye height moves by millivolts with the step sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed deck printed the transmitter's edge times with five digits, so after 10 ns they
+were up to 0.05 ps off the bit grid. The final deck prints them exactly. With everything else
+equal, the 3 ps lane at tt read 264.03 mV with the rounded times and 266.81 mV with the exact ones
+(runs ``exp/F_b3`` and ``build/h3/final_tt``, both read through the spline), and the latch inputs
+differed by up to 4.8 mV after 11 ns, while up to 10 ns they agreed within 0.002 mV. A 0.05 ps
+move of an input edge cannot change the signal by that much, so this is the numerical error of the
+3 ps run, which the step sequence carries. Model agreement moved from 7.10 % to 8.12 % with it.
+
+Branch power from the lane's own branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane bench ran the whole ``branch`` deck (45.6 ns, 5 ps step) after the lane only to read
+one branch's power, about 340 CPU seconds at tt. The lane deck already holds a real 1:8 branch and
+the shared divider on their own supply, so the divider now has a supply of its own and the bench
+takes the branch with a tenth of the divider over the last four clk250 periods of the lane run.
+That gave 716.4 µW against the branch deck's 713.1 µW at tt and 625.1 against 625.5 µW at ss, and
+the energy per bit stayed at 18.09 and 16.23 pJ.
+
+Error-path bench
+~~~~~~~~~~~~~~~~
+
+The errpath bench (no channel) shares the lane's settings and now captures from 3 ns instead of
+5 ns, which shortens the run from 13.25 to 11.25 ns with the same 16.5 words. Read from the
+committed 5 ns record (run ``build/h3/errpath_base``, tt), every capture start from 1 ns to 5 ns
+gave 0 mismatches at positions 8 and 9 and 0 data errors in 128 bits. The new bench took 306 CPU
+seconds against 876 (run ``build/h3/errpath_new``, 34 error bits, 0 mismatches, margins 234.7 and
+119.6 ps against 234.5 and 119.2 ps).
+
+Model bench
+~~~~~~~~~~~
+
+The AC run of the front end and the slicer timing bench now use KLU, with Sparse 1.3 as a
+fallback. The AC responses agreed with Sparse 1.3 to 3e-9 (18 files) in 24 instead of 41 CPU
+seconds, and the timing bench gave the same sensitivity, aperture and decision offset in 47
+instead of 60 s. The timing bench's 0.5 ps step was kept: at 2 ps the sensitivity moved from 12 to
+14 mV, and 1 ps gave the same figures at tt in 33 s but was not run at the other corners. The
+noise run stays on Sparse 1.3 because KLU breaks ``.noise``. At tt the model bench took 230 CPU
+seconds against 263 (runs ``build/h3/model_base`` and ``build/h3/model_new``), with every printed
+figure the same. Of the rest, the logic is built twice (about 30 s each) and the DAC and clock
+decks, which the model bench does not own, take 45 s.
+
+Op bench
+~~~~~~~~
+
+The op bench now uses KLU and the B sources and keeps its 2 ps step. Both temperatures at tt took
+356 CPU seconds against 509 (runs ``build/h3/op_base`` and ``build/h3/op_klu2p``). The rating
+margins read -221.3 and -154.0 mV against -220.9 and -154.1 mV, the margins at the operating
+point were the same (42.5 and 120.0 mV), and the worst forward VBC 714.8 and 622.4 mV against
+714.7 and 622.2 mV. With a 3 ps step the -20 °C run took 113 instead of 170 s of wall time and
+read -221.8 mV, but the 105 °C run stopped under both solvers (see above), so every such corner
+would pay for a failed run before the 2 ps one.
+
+No progress records under signoff's start-up file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A follower of the run folder was to read how far a transient had got from ngspice's
+``Reference value`` records. No log of a signoff run held one: the start-up file that signoff
+writes for every ngspice run (``spice/.spiceinit`` in the run folder) sets ``norefvalue``. An
+``unset norefvalue`` in the deck's control section did not bring them back, because ngspice sets
+the flag once more while it clears the variable (tried on an RC transient, ngspice 45, with and
+without ``-r``). The decks of the command benches therefore run with a start-up file of their own,
+which ``suweq/spice.py`` writes into the run folder from signoff's with that one line left out.
+Every other line (threads, OSDI models, the source path) stays as signoff wrote it. ngspice prints
+the records on stdout, so ``Corner.run`` writes stdout to the log as it runs, adds stderr at the
+end and removes the records from the text that it returns. The decks that signoff runs itself
+(ctle, rl, dfe, branch) still print no records, and their progress lines name only the step and
+its time. A run of the errpath bench at tt (``build/h4/errpath``, 0 mismatches in 32 bits) showed
+the records as it ran, and its ``times.txt`` holds 1002 s of CPU for the deck in 1019 s.
+
+CPU time against wall time
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff keeps no CPU time of a bench run, and ngspice prints none when a deck ends in a control
+section with ``quit``, even with ``.option acct``. Under load the wall time of a run folder is far
+from its CPU time. In the lane bench at tt of the sign-off run stopped below (eight corners and
+three other workers on 8 cores), ``front_op`` took 28 s of CPU in 94 s and ``front_ac`` 58 s
+in 126 s. ``suweq/spice.py`` therefore records the CPU time of each ngspice run from the kernel's
+accounting of its children, and at exit that of the whole command, in ``times.txt``. The wall time
+of every run comes from its file times.
+
+``make -n check`` runs the sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The recipe of ``check`` holds ``$(MAKE)``, so make runs the whole recipe even under ``-n``,
+including both ``signoff run`` lines. A dry run to read the recipes started a full sign-off that
+had to be stopped. Read a recipe with ``make -p __none__`` or in the Makefile instead.

@@ -274,8 +274,8 @@ M5. They came from those runs, not from a separate review, and none eased a limi
        18-bit saturating add.
      - misses flow_setup_slack
      - Three flow settings were tried (design notes, "Logic through OpenROAD"). The fix is in the RTL:
-       adder trees with a register stage and the checker in one clock domain. It is not finished.
-     - ``flow`` bench in CI; flow_setup_slack is on the pending list with its figure.
+       adder trees with a register stage and the checker in one clock domain (see G1 and G2).
+     - ``flow`` bench in CI: setup and hold slack positive at both corners.
    * - M4
      - The short mode gains margin up to code 4 (forward VBC 265 mV at ss_cold), but from code 2 on
        dLev + \|h1\| passes the DAC's top code less the trim's room.
@@ -288,7 +288,88 @@ M5. They came from those runs, not from a separate review, and none eased a limi
        from the extracted equaliser, it leaves the trained h1 at -17.94 codes against the cursor's
        -14.98, one code outside the bench's tolerance of 2.
      - logic bench on an old model
-     - Open. Sign-sign LMS settles where the error signs balance, which the residual ISI moves away
-       from the cursor. The snapshot is kept until the training logic is changed.
-     - ``logic_snapshot`` on the pending list. The ``model`` and ``lane`` benches train the logic
-       on the model of their own corner in every CI run.
+     - Sign-sign LMS settles where the error signs balance, which the residual ISI moves away
+       from the cursor, and one reading wanders about that balance (see G4). The bench now compares
+       averages with the model's filtered balance, and the snapshot is made again from the
+       extracted equaliser.
+     - Logic bench on the new snapshot. The ``model`` and ``lane`` benches train the logic on the
+       model of their own corner in every CI run.
+
+Lane with its logic
+-------------------
+
+After the logic, the drawn cells, the flow and the mode table landed, the RTL with its bench and
+flow, the netlists, the tt lane waveforms and the channel models were read again, and the CI run was
+repeated on a clean clone. The findings K1 and G1 to G6 below are closed with the logic, the flow
+and CI time. A1 to A5, O1 and O2 of the same reading (device ratings, headroom, energy and the link
+budget) are still open, and none eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Two fault builds ran ``make layout`` side by side, and the kit's PCell library writes and
+       deletes one fixed file in the temporary folder while it loads. A clean-clone CI run ended
+       SIGNOFF FAIL when the build of ``boost_unit_area`` stopped with FileNotFoundError.
+     - CI fails at random
+     - Each layout process loads the PCell library with ``TMPDIR`` set to a folder of its own.
+     - ``tests/test_layout.py``: two ``ctle`` builds at once on one shared temporary folder, three
+       rounds, and a build beside a folder that already holds the kit's file name. CI.
+   * - G1
+     - The PRBS checker's pattern select came from a ``clk250`` flop into the ``clk125`` checker,
+       and a 128-step mismatch sum fed a 32-bit saturating add in the same cycle (-8.39 ns at the
+       slow corner).
+     - misses flow_setup_slack
+     - The select enters ``clk125`` through its own flop, load and lock come from an OR-reduction
+       of the mismatch, the count is a tree of registered partial counts, and the saturating add
+       takes the registered sum a cycle later. The checker also locks on inverted data.
+     - ``flow`` bench in CI (0 violations, setup +0.11 ns at the slow corner, hold +0.02 ns at the fast corner in the last flow run); logic bench PRBS cases, inverted PRBS7 and PRBS31 included.
+   * - G2
+     - The LMS sum of a period ran through a 16-step serial sum and an 18-bit saturating add in one
+       cycle (-8.15 ns slow), and the trim-end checks reached the status in -2.94 ns.
+     - misses flow_setup_slack
+     - The +1 and -1 updates are two registered population counts, accumulated a cycle later in
+       carry-save form. The trim-end and balance checks are registered before they set the status.
+     - ``flow`` bench in CI; logic bench (68 checks).
+   * - G3
+     - ``dac_code`` was combinational from s, the phase and the clipped sums, so the 48 DAC lines
+       glitched at every update.
+     - glitches on the DAC lines
+     - ``dac_code`` and ``boost`` are registers. The settle count covers the added cycle, and
+       TRIM_TIMING stores 5, the least count, for any smaller value.
+     - ``flow`` bench; logic bench case with a settle count of 2 written.
+   * - G4
+     - The LMS left h1 1.1 to 1.8 codes from the model's balance point, and the bench read it once
+       against h0 ± h1.
+     - wrong h1, a bench that hid it
+     - A log of every filtered error sample against the model's P(e = 1 | s) showed no offset in
+       the loop beyond 0.3 code, which a floating-point loop on the same data shares. The distance
+       was the wander of sign-sign LMS on a flat response and, at µ = 1/64, a loop not yet settled
+       in 5000 cycles. The error slicer's code is now rounded from dLev + s·h1 as a whole. The bench
+       averages h1 and dLev over the last 64 periods of s and compares them with the model's
+       filtered balance for the bits sent, within three standard deviations derived from µ and the
+       model's slope.
+     - Logic bench on the tt snapshot made again from the extracted front end: h1 -15.01 against
+       -14.59 (tolerance 4.83) with PRBS7 on the long channel, -12.93 against -12.84 (0.22) on the
+       short channel.
+   * - G5
+     - No skew between ``clk250`` and ``clk125`` was constrained, and the inputs were timed against
+       the rising ``clk250`` edge though the branches load on the falling one.
+     - scrambles the word on silicon
+     - The divider's measured output skew (4.5 ps worst, at ss, from the ``branch`` bench) is added, rounded up to 5 ps, to the uncertainty between the two clocks, and ``data`` and ``err`` are timed from the falling ``clk250`` edge with the branch outputs' measured times (49 to 13 ps ahead of it).
+     - ``flow`` bench in CI; ``branch`` bench prints the skew at every corner.
+   * - G6
+     - ``boost`` followed the mode from reset (code 15 in the long mode), there was no restart short
+       of a reset, the checker never locked on inverted data, and a settle count below 4 broke trim.
+     - overstress and bring-up faults
+     - ``boost`` is 0 until the start bit, CONTROL [3] restarts training from the trim, the checker
+       locks on either polarity and shows it in PRBS_LOCK [1], and the settle count is held at its
+       minimum of 5.
+     - Logic bench cases: inverted PRBS7 and PRBS31, restart after a trained lane, settle count 2,
+       boost before and after the start bit.

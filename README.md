@@ -32,10 +32,20 @@ On a fresh machine with the kit and tools of this project's image:
 | Main job: the lane at tt, trained by the logic on the model, its figures and eye plot | `make lane` |
 | Tests: build, lint and synthesis, known-answer tests, whole sign-off, open items | `make check` |
 
-`make check` is what CI runs (`.ci/run` installs the packages first). Both build the layout of the
-drawn cells into `build/layout/` first (`make layout`). `make lane` leaves its run in
-`build/signoff/suweq.sim.lane/` and the eye plot in `build/lane_eye_tt.png`. These targets run
-outside CI:
+`make check` is what CI runs (`.ci/run` installs the packages first, and at the end prints the
+run's wall time and CPU time and writes them to `build/ci_times.txt`). Both build the layout of the
+drawn cells into `build/layout/` first (`make layout`). signoff prints a bench's figures only when
+it ends, so while it runs you see a progress line every 30 s (every 60 s in `make check`, and
+`make lane EVERY=10` sets another interval). Each line names the step that is running and how far
+the transient of its deck has got, from the `Reference value` records in the deck's log. The decks
+that signoff runs itself print no such records, so for them only the step and its time are shown.
+A line from a run of the errpath bench at tt (`signoff sim signoff/suweq.toml errpath --corner tt`)
+reads:
+
+    progress after 11 min 01 s: errpath tt: errpath, transient at 58 % (7.813 ns of 13.25 ns), 10 min 55 s in this deck
+
+`make lane` leaves its run in `build/signoff/suweq.sim.lane/` and the eye plot in
+`build/lane_eye_tt.png`. These targets run outside CI, with the same progress lines:
 
 | target | what it does |
 |---|---|
@@ -126,7 +136,7 @@ a labelled strip.
 ## Logic
 
 The logic in `rtl/` is synthesisable SystemVerilog. `make rtl` lints it with
-`verilator --lint-only -Wall` and synthesises it with Yosys (read_slang), which gives about 7000
+`verilator --lint-only -Wall` and synthesises it with Yosys (read_slang), which gives about 8400
 generic cells. `rx_logic` is the top, with `rx_gearbox`, `prbs_gen`, `prbs_check`, `rx_train` and
 `rx_regs` below it. It runs on `clk250` and `clk125` from the CMOS divider, whose rising edges are
 aligned.
@@ -141,8 +151,8 @@ aligned.
 | `reg_read_data` | out | 32 | register read, combinational |
 | `word` | out | 128 | serial order at 125 MHz, `word[0]` oldest |
 | `word_err` | out | 32 | `word_err[2m + h]` is the error sign of `word[8m + POS[h] % 8]` |
-| `dac_code` | out | 48 | six 8-bit two's-complement codes: even +h1, even −h1, even dLev, odd +h1, odd −h1, odd dLev from bit 0 |
-| `boost` | out | 4 | CTLE boost code of the selected mode |
+| `dac_code` | out | 48 | six 8-bit two's-complement codes: even +h1, even −h1, even dLev, odd +h1, odd −h1, odd dLev from bit 0, from a register |
+| `boost` | out | 4 | CTLE boost code, 0 until adaptation starts, then the selected mode's code, from a register |
 | `cal_short` | out | 1 | calibration short across the pads |
 
 The gearbox puts the chunk that arrives on the `clk250` edge aligned with a `clk125` edge in
@@ -150,40 +160,62 @@ The gearbox puts the chunk that arrives on the `clk250` edge aligned with a `clk
 bit, holding the signs that belong to the next chunk for one cycle. The PRBS checker takes PRBS7
 (x⁷ + x⁶ + 1) or PRBS31 (x³¹ + x²⁸ + 1), 128 bits a cycle, loads its state from the received word,
 locks when its prediction holds and counts bit errors from reset or the last change of pattern. It
-refuses an all-zero state, so an idle input never locks it.
+locks on inverted data too, as after a swap of P and N on the board, and then shows 1 in PRBS_LOCK
+[1]. It refuses an all-zero state, so an idle input never locks it.
 
 ### Training
 
-After reset the sequencer asserts `cal_short` and trims the six slicers one at a time. A slicer's
-trim is the mean of two binary searches, one for the code where the ones density falls through
-3/4 and one for 1/4, because the latch's limited sensitivity leaves a flat 50 % region. To trim an
-even data slicer, both odd data slicers are driven to full scale, so the odd decisions and the even
-mux select stay constant; the error slicers are read on `err`. After each search the density must
-be at most 5 % four codes above the trim and at least 95 % four codes below, and the mean even and
-odd trims must agree within the mismatch bound, or trim ends "input not quiet". A trim that reaches
-the end of the DAC range ends "trim at range end". The sequencer then waits in "ready for data"
-until you set the start bit. It releases `cal_short`, applies the boost code of the selected mode
-and adapts h1 and the data level dLev by sign-sign LMS with a pattern filter. The error slicer's
-threshold is dLev + s·h1 with s alternating, and only error samples with d[n] = 1 and d[n−1] = s
-update dLev ← dLev + µe and h1 ← h1 + µse. The data slicers run at trim ± h1. Adaptation fails
-when dLev stays below its minimum ("data level low") or when a code would leave the DAC range
-("level out of range"). Every phase has a time-out.
+After reset the sequencer asserts `cal_short`, holds `boost` at 0 and trims the six slicers one at
+a time. A slicer's trim is the mean of two binary searches, one for the code where the ones density
+falls through 3/4 and one for 1/4, because the latch's limited sensitivity leaves a flat 50 %
+region. To trim an even data slicer, both odd data slicers are driven to full scale, so the odd
+decisions and the even mux select stay constant; the error slicers are read on `err`. After each
+search the density must be at most 5 % four codes above the trim and at least 95 % four codes
+below, and the mean even and odd trims must agree within the mismatch bound, or trim ends "input
+not quiet". A trim that reaches the end of the DAC range ends "trim at range end". Each window of
+the search begins after the settle count, which must cover the cycles from a new code to the first
+chunk decided with it. These are one for the code register, two from the DAC lines to the branch
+data (as the logic bench models the DAC and the branches), one for the gearbox register, and one
+more because the error signs at positions 8 and 9 arrive a cycle ahead of their data. The least
+settle count is therefore 5, and TRIM_TIMING stores 5 for any smaller value. The far end must be
+idle during the trim, because `cal_short` passes most of a live far end's signal.
+
+The sequencer then waits in "ready for data" until you set the start bit. Only then does it release
+`cal_short` and apply the boost code of the selected mode, so that no far end drives the equaliser
+at a boost code that its channel does not need. It then adapts h1 and the data level dLev by
+sign-sign LMS with a pattern filter. The error slicer's code is its trim plus dLev + s·h1, rounded
+as a whole, with s alternating every 16 cycles, and only error samples with d[n] = 1 and
+d[n−1] = s update dLev ← dLev + µe and h1 ← h1 + µse. The first settle cycles after each turn of s
+are not counted, because their error samples saw the other sign's code. The data slicers run at
+trim ± h1. Adaptation fails when dLev stays below its minimum ("data level low") or when a code
+would leave the DAC range ("level out of range"). Every phase has a time-out.
+
+Sign-sign LMS does not stop at a code. h1 and dLev keep moving about their balance, by a spread that
+grows with µ and with the flatness of the error slicer's response. On the long channel of the
+model's tt snapshot (`tests/cases/model_tt.json`), P(e = 1) changes by about 1 % a code near the
+balance with PRBS31, so a single reading of the LMS register at µ = 1/16 can stand 2 codes from
+the balance. Average several readings when you need h1 to better than that.
+
+To train again, write CONTROL with the restart bit set. The sequencer starts over from the trim with
+`cal_short` asserted and `boost` at 0, and the other registers keep their values. With the start bit
+cleared in the same write, it stops in "ready for data" after the trim; with the start bit set,
+adaptation follows the trim at once.
 
 | address | register | fields (reset value) |
 |---|---|---|
-| 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0) |
+| 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0), [3] restart (reads 0) |
 | 0x01 | BOOST | [3:0] long-mode code (15), [7:4] short-mode code (1) |
-| 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles from reset (10000) |
-| 0x03 | TRIM_TIMING | [3:0] settle cycles (6), [15:8] cycles a window (32) |
+| 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles from reset or restart (10000) |
+| 0x03 | TRIM_TIMING | [3:0] settle cycles, at least 5 (6), [15:8] cycles a window (32) |
 | 0x04 | BOOST_WAIT | [15:0] cycles after `cal_short` is released (250) |
 | 0x05 | ADAPT_CYCLES | [19:0] adaptation length and time-out (5000) |
-| 0x06 | ADAPT_SETUP | [3:0] µ shift (4, µ = 1/16 code), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
-| 0x08 | STATUS (read) | [3:0] status, [6:4] failing slicer (7 for the even and odd balance), [8] `cal_short`, [15:12] boost |
+| 0x06 | ADAPT_SETUP | [3:0] µ shift, 0 to 8, a larger value acting as 8 (4, µ = 1/16 code), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
+| 0x08 | STATUS (read) | [3:0] status, [6:4] failing slicer (7 for the even and odd balance), [8] `cal_short`, [15:12] `boost` |
 | 0x09, 0x0A | CODES (read) | slicer i in bits 8i + 7 to 8i of the 48-bit pair |
 | 0x0B, 0x0C | TRIMS (read) | as CODES |
 | 0x0D | LMS (read) | [15:0] h1, [31:16] dLev, signed, codes × 256 |
 | 0x0E | PRBS_ERRORS (read) | saturating error count |
-| 0x0F | PRBS_LOCK (read) | [0] locked |
+| 0x0F | PRBS_LOCK (read) | [0] locked, [1] locked on inverted data |
 
 | status | meaning |
 |---|---|
@@ -249,8 +281,8 @@ through their own source impedances. After 5 ns the eight converter outputs are 
 edge of the converted 2 GHz clock that lies farthest from every data transition, interleaved in
 serial order and compared with the bits sent at the best single lag. A real `cmos_1to8` with the
 shared `cmos_div8` takes `d0` on its own supply, and its bytes from 3.5 ns on are compared with
-every eighth bit sent. The lane's power excludes that branch and adds ten branches from the
-`branch` bench.
+every eighth bit sent. The divider has a supply of its own, and the lane's power counts ten times
+that branch with a tenth of the divider, taken over the last four `clk250` periods of the run.
 
 Two benches run outside CI. The offset bench `benches/offset.sp` (six slicers with their DACs
 behind the shorted termination, trim search and residual in one run, `make offset`) is not in the
@@ -272,47 +304,54 @@ so no noise or jitter is simulated. A BER from the model is an estimate with the
 stated under Model.
 
 The figures come from the CI run (`.ci/run`, which runs `make check`) on a clean clone of commit
-4191da9, on 8 cores shared with other simulations. `signoff/suweq_front.toml` ended
-`SIGNOFF PASS` (DRC 0 errors and an LVS match on both cells, return loss 12.09 dB worst at ss,
-fault `bank_unit` caught). The run of `signoff/suweq.toml` had not ended when the tables below were
-made from its run folders, so its verdict and the faults' results are not part of them, and a bench
-that had not finished reads "not run" or "no figure" (`lane_short` and `flow`). The previous whole run, on 7264b46, passed CI when it landed.
+0a971ad, on 8 cores shared with other simulations for its first 15 minutes. It took 70.1 minutes
+of wall time and 298.9 CPU-minutes, against an aim of 30 minutes and 150 CPU-minutes.
+`signoff/suweq_front.toml` ended `SIGNOFF PASS` (DRC 0 errors and an LVS match on both cells,
+return loss 12.09 dB worst at ss, fault `bank_unit` caught). `signoff/suweq.toml` ended
+`SIGNOFF FAIL`, so that run failed CI. The lane at ss_cold stopped before its transient, because
+the operating point of the whole lane failed under KLU and Sparse 1.3, with and without the DAC
+nodesets, at the codes that the logic trained at that corner (even +h1 −18, −h1 18, dLev 107, odd
++h1 −18, −h1 19, dLev 107). The ss_cold column of the lane therefore reads "no figure". Every
+other row was met or is on the pending list, and the faults `lms_sign`, `boost_order` and
+`boost_unit_area` were caught. The same lane deck at ss_cold converged in a run outside CI
+with the codes of the logic before it was pipelined (odd −h1 18, dLev 109), with 0 errors in 264
+bits and an eye of 262.2 mV.
 
 <!-- results: generated by python3 -m suweq.results, do not edit -->
 
-From the CI run of 4191da9 (partial, see above). Each row says what it comes from.
+From the CI run of 0a971ad. Each row says what it comes from.
 
 #### Lane on the long channel
 
 | figure | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at the eight converter outputs | 0 | 0 | 0 | 0 | 0 | transistors, extracted front end |
-| bits compared | ≥ 127 | 264 | 264 | 264 | 264 | transistors, extracted front end |
-| bit errors of the real 1:8 branch | 0 | 0 | 0 | 0 | 0 | transistors, extracted front end |
-| bits compared at the 1:8 branch | ≥ 24 | 24 | 24 | 24 | 24 | transistors, extracted front end |
-| mux outputs against the slicer the last bit selects | 0 | 0 | 0 | 0 | 0 | transistors, extracted front end |
-| decisions with the ±h1 slicers split |  | 0 | 0 | 0 | 0 | transistors, extracted front end |
-| select lines against the last bit sent | 0 | 0 | 0 | 0 | 0 | transistors, extracted front end |
-| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 263.9 | 201.6 | 261.8 | 305.9 | transistors, extracted front end |
-| eye width at the selected latch input (UI) | ≥ 0.3 at ss, ss_cold | 0.731 | 0.658 | 0.665 | 0.805 | transistors, extracted front end |
-| model eye for the same pattern and codes (mV) |  | 245.1 | 190.3 | 241.8 | 278.8 | model, extracted front end |
-| model against transistors (%) | ≤ 20 | 7.1 | 5.59 | 7.64 | 8.87 | transistors, extracted front end |
-| energy per bit, lane and ten branches (pJ) | ≤ 20 at tt | 18.09 | 16.23 | 15.95 | 20.11 | transistors, extracted front end |
-| lane power without the branches (mW) |  | 282.4 | 253.4 | 248.8 | 313.7 | transistors, extracted front end |
-| one 1:8 branch with a tenth of the divider (µW) |  | 713.1 | 625.5 | 628.6 | 808.1 | schematic |
+| PRBS7 bit errors at the eight converter outputs | 0 | 0 | 0 | no figure | 0 | transistors, extracted front end |
+| bits compared | ≥ 127 | 264 | 264 | no figure | 264 | transistors, extracted front end |
+| bit errors of the real 1:8 branch | 0 | 0 | 0 | no figure | 0 | transistors, extracted front end |
+| bits compared at the 1:8 branch | ≥ 24 | 24 | 24 | no figure | 24 | transistors, extracted front end |
+| mux outputs against the slicer the last bit selects | 0 | 0 | 0 | no figure | 0 | transistors, extracted front end |
+| decisions with the ±h1 slicers split |  | 0 | 0 | no figure | 0 | transistors, extracted front end |
+| select lines against the last bit sent | 0 | 0 | 0 | no figure | 0 | transistors, extracted front end |
+| eye height at the selected latch input (mV) | ≥ 50 at ss, ss_cold | 272.3 | 200.9 | no figure | 309.3 | transistors, extracted front end |
+| eye width at the selected latch input (UI) | ≥ 0.3 at ss, ss_cold | 0.728 | 0.657 | no figure | 0.808 | transistors, extracted front end |
+| model eye for the same pattern and codes (mV) |  | 254.4 | 190.3 | no figure | 283.5 | model, extracted front end |
+| model against transistors (%) | ≤ 20 | 6.57 | 5.27 | no figure | 8.36 | transistors, extracted front end |
+| energy per bit, lane and ten branches (pJ) | ≤ 20 at tt | 18.09 | 16.23 | no figure | 20.12 | transistors, extracted front end |
+| lane power without the branches (mW) |  | 282.3 | 253.4 | no figure | 313.7 | transistors, extracted front end |
+| one 1:8 branch with a tenth of the divider (µW) |  | 716.4 | 625.1 | no figure | 821.3 | schematic |
 | boost code the logic applied |  | 15 | 15 | 15 | 15 | transistors, extracted front end |
-| capture margin on the 2 GHz edge (ps) |  | 225.7 | 220.1 | 229.4 | 226 | transistors, extracted front end |
+| capture margin on the 2 GHz edge (ps) |  | 225.8 | 220.1 | no figure | 226 | transistors, extracted front end |
 
 #### Lane on the short channel
 
 | figure | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at the eight converter outputs | 0 at tt | no figure | not run | not run | not run | transistors, extracted front end |
-| bits compared | ≥ 127 at tt | no figure | not run | not run | not run | transistors, extracted front end |
-| mux outputs against the slicer the last bit selects | 0 at tt | no figure | not run | not run | not run | transistors, extracted front end |
-| eye height at the selected latch input (mV) |  | no figure | not run | not run | not run | transistors, extracted front end |
-| eye width at the selected latch input (UI) |  | no figure | not run | not run | not run | transistors, extracted front end |
-| model against transistors (%) |  | no figure | not run | not run | not run | transistors, extracted front end |
+| PRBS7 bit errors at the eight converter outputs | 0 at tt | 0 | not run | not run | not run | transistors, extracted front end |
+| bits compared | ≥ 127 at tt | 264 | not run | not run | not run | transistors, extracted front end |
+| mux outputs against the slicer the last bit selects | 0 at tt | 0 | not run | not run | not run | transistors, extracted front end |
+| eye height at the selected latch input (mV) |  | 361.7 | not run | not run | not run | transistors, extracted front end |
+| eye width at the selected latch input (UI) |  | 0.875 | not run | not run | not run | transistors, extracted front end |
+| model against transistors (%) |  | 9.18 | not run | not run | not run | transistors, extracted front end |
 | boost code the logic applied |  | 1 | not run | not run | not run | transistors, extracted front end |
 
 #### Model
@@ -334,8 +373,8 @@ From the CI run of 4191da9 (partial, see above). Each row says what it comes fro
 | bathtub width at 1e-12, short (UI, estimate) |  | 0.792 | 0.79 | 0.786 | 0.792 | model, extracted front end |
 | DAC step at the slicer input (mV) |  | 2.688 | 2.598 | 2.919 | 2.631 | schematic |
 | latch sensitivity (mV) |  | 12 | 14 | 14 | 14 | schematic |
-| training from reset, long mode (µs) | ≤ 200 | 37.87 | 37.87 | 37.87 | 37.87 | model, extracted front end |
-| training from reset, short mode (µs) |  | 37.87 | 37.87 | 37.87 | 37.87 | model, extracted front end |
+| training from reset, long mode (µs) | ≤ 200 | 41.78 | 41.78 | 41.78 | 41.78 | model, extracted front end |
+| training from reset, short mode (µs) |  | 41.78 | 41.78 | 41.78 | 41.78 | model, extracted front end |
 
 #### Drawn front end
 
@@ -354,10 +393,10 @@ From the CI run of 4191da9 (partial, see above). Each row says what it comes fro
 |---|---|---|---|---|---|---|
 | DFE loop, clock edge to the other half's select (ps) | ≤ 62.5 | 19.19 | 26.68 | 20.9 | 14.64 | schematic |
 | error bits against their data bits | 0 | 0 | 0 | 0 | 0 | transistors, extracted front end |
-| error bits compared | ≥ 32 | 32 | 32 | 34 | 32 | transistors, extracted front end |
-| device rating margin, -20 / 105 °C (mV) | ≥ 0 | -220.9 / -154.1 | -273.9 / -164.4 | -273.9 / -164.4 | -237.7 / -301.3 | transistors, extracted front end |
+| error bits compared | ≥ 32 | 34 | 32 | 34 | 32 | transistors, extracted front end |
+| device rating margin, -20 / 105 °C (mV) | ≥ 0 | -221.3 / -154 | -273.8 / -164.4 | -273.8 / -164.4 | -237.6 / -301.2 | transistors, extracted front end |
 | the same at the operating point alone (mV) |  | 42.5 / 120 | 46.7 / 139.5 | 46.7 / 139.5 | 28.4 / 15.6 | transistors, extracted front end |
-| worst forward VBC, -20 / 105 °C (mV) |  | 714.7 / 622.2 | 735.2 / 634.3 | 735.2 / 634.3 | 678.9 / 589.3 | transistors, extracted front end |
+| worst forward VBC, -20 / 105 °C (mV) |  | 714.8 / 622.4 | 735.4 / 634.4 | 735.4 / 634.4 | 678.9 / 589.4 | transistors, extracted front end |
 | 1:8 branch bench, bit errors | 0 | 0 | 0 | 0 | 0 | schematic |
 | 1:8 branch bench, bits compared | ≥ 64 | 80 | 80 | 80 | 80 | schematic |
 
@@ -379,6 +418,49 @@ Mean over the op bench's clocked transient at tt, -20 / 105 °C, transistors, ex
 | clock converter | 1.33 / 1.37 | 1.84 / 1.92 | 5.5 / 5.7 |
 | lane in all | 107.36 / 108.00 | 10.72 / 11.78 | 281.3 / 284.1 |
 
+#### Run time per bench
+
+CPU and wall time of each bench in minutes, summed over its runs (corners, temperatures and samples). signoff keeps no CPU time of the decks that it runs itself, nor of the logic and flow benches, so theirs reads "–". "≥" marks a command that ended before it recorded all of it.
+
+| bench | configuration | runs | CPU (min) | wall (min) | longest run (min) |
+|---|---|---|---|---|---|
+| lane | suweq | 4 | 82.1 | 120.0 | 41.3 |
+| op | suweq | 8 | 23.9 | 51.6 | 7.4 |
+| fault lms_sign | suweq | 2 | – | 32.4 | 16.2 |
+| model | suweq | 4 | 25.9 | 26.2 | 7.6 |
+| flow | suweq | 1 | – | 25.9 | 25.9 |
+| fault boost_unit_area | suweq | 5 | ≥ 15.1 | 24.9 | 8.5 |
+| errpath | suweq | 4 | 21.3 | 23.2 | 7.8 |
+| lane_short | suweq | 1 | 19.1 | 19.8 | 19.8 |
+| dfe | suweq | 4 | – | 14.3 | 3.8 |
+| branch | suweq | 4 | – | 14.3 | 3.7 |
+| logic | suweq | 1 | – | 13.9 | 13.9 |
+| fault boost_order | suweq | 7 | – | 0.8 | 0.4 |
+| ctle | suweq | 4 | – | 0.7 | 0.3 |
+| rl | suweq_front | 4 | – | 0.4 | 0.1 |
+| rl | suweq | 4 | – | 0.4 | 0.1 |
+| other signoff steps | suweq_front | 3 | – | 0.3 | 0.3 |
+| fault bank_unit | suweq_front | 3 | – | 0.1 | 0.1 |
+| other signoff steps | suweq | 2 | – | 0.0 | 0.0 |
+| whole CI run (.ci/run) |  |  | 298.9 | 70.1 |  |
+
+#### Wall time per corner (min)
+
+| bench | configuration | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| branch | suweq | 3.7 | 3.4 | 3.5 | 3.7 |
+| ctle | suweq | 0.1 | 0.3 | 0.2 | 0.1 |
+| dfe | suweq | 3.5 | 3.8 | 3.6 | 3.5 |
+| errpath | suweq | 4.5 | 7.8 | 6.0 | 4.9 |
+| flow | suweq | 25.9 |  |  |  |
+| lane | suweq | 26.0 | 41.3 | 21.3 | 31.4 |
+| lane_short | suweq | 19.8 |  |  |  |
+| logic | suweq | 13.9 |  |  |  |
+| model | suweq | 5.6 | 6.5 | 6.4 | 7.6 |
+| op | suweq | 11.3 | 11.6 | 14.2 | 14.6 |
+| rl | suweq | 0.1 | 0.1 | 0.1 | 0.1 |
+| rl | suweq_front | 0.1 | 0.1 | 0.1 | 0.1 |
+
 <!-- end of results -->
 
 The DFE is shown to work at the long channel's code 0, the only code that leaves h1 at a third of
@@ -391,11 +473,12 @@ an eye of 45.75 mV and 0.485 UI (model 45.01 mV). With both h1 slicers at code 0
 trained, it made 7 errors in 264 bits and the eye closed (-2.70 mV, model -3.65 mV).
 
 The `flow` bench takes `rx_logic` through the kit's stock OpenROAD flow (`flow/config.mk`) at the
-slow and fast corners with a 5 % derate. In the run through `signoff` outside CI, with the same RTL
-and settings, routing was clean (0 detailed-route and antenna violations) and hold had 0.05 ns of
-slack, but setup missed by 8.43 ns at the slow corner and 1.04 ns at the fast one. The cause is
-the RTL's depth, and the design notes list the three flow attempts. The flow_setup_slack row is on
-the pending list.
+slow and fast corners with a 5 % derate. The constraints add the divider's measured skew between
+`clk250` and `clk125` (4.5 ps worst, from the `branch` bench) to the uncertainty between the two
+clocks, and time `data` and `err` from the falling `clk250` edge on which the branches load. In the
+CI run of 0a971ad the routed block had 0 detailed-route and antenna violations, 0.11 ns of setup
+slack at the slow corner and 0.02 ns of hold slack at the fast corner.
+The design notes list every flow run with its slack and run time.
 
 ![rx_logic after the flow](doc/img/flow_rx_logic.png)
 
@@ -406,6 +489,18 @@ failed their operating point, so that run is void. The offset bench (`make offse
 extracted `rx_term` and `ctle`) completed all ten mismatch samples at tt with a worst residual
 offset of 5.00 mV (1.38 to 5.00 mV a sample) against 15.6 to 44.6 mV untrimmed, and ss seed 1 gave
 7.13 mV. The slow corners' ten samples have not been run.
+
+### Run times
+
+The last tables of the generated block give the time of each bench in the run, and the whole run's
+wall time and CPU time that `.ci/run` measured (the user and system time of every process that it
+started, from bash's `times`). A bench's wall time is read from its run folders: from the command
+line file that signoff writes as it starts the run (`run.log.cmd`, `command.log.cmd`) to the last
+file written in that folder. The benches that run ngspice through `suweq/spice.py` (lane, model,
+op, errpath) write `times.txt` in their run folders, with the CPU and wall time of every deck and of
+the whole command. signoff keeps no CPU time of the decks that it runs itself (ctle, rl, dfe, branch)
+or of the logic and flow benches, so their CPU time reads "–". Note that the corners of a bench run
+side by side, so its wall time summed over the corners is more than the time that it adds to the run.
 
 ## Documents
 
