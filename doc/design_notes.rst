@@ -1507,18 +1507,3 @@ of every run comes from its file times.
 The recipe of ``check`` holds ``$(MAKE)``, so make runs the whole recipe even under ``-n``,
 including both ``signoff run`` lines. A dry run to read the recipes started a full sign-off that
 had to be stopped. Read a recipe with ``make -p __none__`` or in the Makefile instead.
-
-Lane operating point at ss_cold on the pipelined logic's codes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the CI run of 0a971ad the lane at ss_cold failed its operating point under KLU and Sparse 1.3,
-with and without the DAC nodesets, so the corner gave no figure. The pipelined logic had trained
-codes one step away from the earlier logic's (odd -h1 19 and dLev 107 against 18 and 109), and the
-same deck had converged at those earlier codes (0 errors in 264 bits, eye 262.2 mV, outside CI).
-Operating-point runs of the failed deck (``op`` alone, Sparse 1.3) showed how narrow the
-convergence is: with the earlier codes it converged, with the trained codes it did not, and neither
-``rshunt``, a smaller ``gmin``, more gmin and source steps nor the earlier DAC nodesets helped. With
-``optran`` allowed and every vector kept it converged by dynamic gmin stepping, and the same form
-ran the first 0.4 ns of the transient. The same deck with only the measured vectors saved did not
-converge. The lane bench now ends its list of attempts with that form. It was checked on the
-failed ss_cold deck (operating point and 0.4 ns), not yet in a whole lane run.

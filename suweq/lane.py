@@ -212,12 +212,6 @@ CONVERTER_OUTPUTS = [*(f"d{k}" for k in range(8)), "err0", "err1", "ck2g", *BRAN
 TIME_STEP = 3e-12
 SOLVERS = ("klu", "sparse")
 
-# Last resort for the operating point: Sparse 1.3 with the transient operating point allowed, every
-# vector kept and no DAC nodesets. At ss_cold the codes that the logic trained (odd -h1 19 where an
-# earlier logic gave 18) failed every solver and nodeset, and only this form converged there, where
-# the same deck with the measured vectors alone saved did not.
-OPTIONS = {"klu": "klu", "sparse": "sparse", "rescue": "sparse optran 0 0 0 10p 2n 0"}
-
 # Longer steps can drive an npn13G2's self-heating node to NaN, after which every step fails and
 # ngspice stops with "timestep too small" (a 3 ps op bench at 105 C, 5 ps lanes at tt). Such a run
 # is repeated at 2 ps, the step of the earlier lane, errpath and op benches at every corner.
@@ -226,12 +220,10 @@ FALLBACK_STEP = 2e-12
 
 def transient(stop, saved, step=TIME_STEP, solver=SOLVERS[0]):
     """Solver option, saved vectors and the .tran line."""
-    if solver not in OPTIONS:
+    if solver not in SOLVERS:
         raise ValueError(f"no solver {solver}")
-    if solver == "rescue":
-        saved = []
     saves = [".save " + " ".join(saved[k:k + 8]) for k in range(0, len(saved), 8)]
-    return [f".option {OPTIONS[solver]}", *saves, f".tran {step:.4g} {stop:.4e}"]
+    return [f".option {solver}", *saves, f".tran {step:.4g} {stop:.4e}"]
 
 
 def op_failed(folder, name):
@@ -267,12 +259,7 @@ def lane_deck(corner, form, codes, boost, delay, bits):
                         raise
                 print(f"{name}: operating point failed under {solver} "
                       f"{'with' if dac_nodesets else 'without'} the DAC nodesets", flush=True)
-        try:
-            return lane_run(corner, form, codes, boost, delay, bits, False, step, "rescue")
-        except SpiceError:
-            if not op_failed(corner.folder, name):
-                raise
-        raise SpiceError(f"{name}: the operating point failed with both solvers and the transient operating point")
+        raise SpiceError(f"{name}: the operating point failed with both solvers")
 
     return stepped(run)
 

@@ -469,29 +469,6 @@ def test_lane_deck_tries_both_solvers_after_a_failed_operating_point(tmp_path, m
                      ("sparse", True, lane.TIME_STEP), ("sparse", False, lane.TIME_STEP)]
 
 
-def test_lane_deck_ends_with_the_rescue_form(tmp_path, monkeypatch):
-    tried = []
-
-    def fake_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver):
-        tried.append((solver, dac_nodesets))
-        log = tmp_path / f"lane_{form}.log"
-        if solver != "rescue":
-            log.write_text("Error: The operating point could not be simulated successfully.\n")
-            raise lane.SpiceError(f"lane_{form}: ngspice failed (Error)")
-        log.write_text("done\n")
-        return "data"
-
-    class Folder:
-        folder = tmp_path
-
-    monkeypatch.setattr(lane, "lane_run", fake_run)
-    assert lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, []) == "data"
-    assert tried[-1] == ("rescue", False) and len(tried) == 5
-    rescue = lane.transient(1e-9, ["v(a)"], solver="rescue")
-    assert "optran" in rescue[0] and not any(line.startswith(".save") for line in rescue)
-    assert lane.transient(1e-9, ["v(a)"], solver="sparse")[1] == ".save v(a)"
-
-
 def test_lane_deck_passes_a_failure_after_the_operating_point(tmp_path, monkeypatch):
     def fake_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver):
         (tmp_path / f"lane_{form}.log").write_text("doAnalyses: TRAN: stopped\n")

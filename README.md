@@ -161,7 +161,7 @@ bit, holding the signs that belong to the next chunk for one cycle. The PRBS che
 (x⁷ + x⁶ + 1) or PRBS31 (x³¹ + x²⁸ + 1), 128 bits a cycle, loads its state from the received word,
 locks when its prediction holds and counts bit errors from reset or the last change of pattern. It
 locks on inverted data too, as after a swap of P and N on the board, and then shows 1 in PRBS_LOCK
-[1]. It refuses an all-zero and an all-one state, so an idle line at either level never locks it.
+[1]. It refuses an all-zero state, so an idle input never locks it.
 
 ### Training
 
