@@ -1507,3 +1507,20 @@ of every run comes from its file times.
 The recipe of ``check`` holds ``$(MAKE)``, so make runs the whole recipe even under ``-n``,
 including both ``signoff run`` lines. A dry run to read the recipes started a full sign-off that
 had to be stopped. Read a recipe with ``make -p __none__`` or in the Makefile instead.
+
+Lane operating point at ss_cold on the pipelined logic's codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of 0a971ad the lane at ss_cold failed its operating point under KLU and Sparse 1.3,
+with and without the DAC nodesets, so the corner gave no figure. The pipelined logic had trained
+codes one step away from the earlier logic's (odd -h1 19 and dLev 107 against 18 and 109), and the
+same deck had converged at those earlier codes (0 errors in 264 bits, eye 262.2 mV, outside CI).
+Operating-point runs of the failed deck showed that the convergence hangs on details that do not
+change the circuit's DC state. With the earlier codes Sparse 1.3 converged and with the trained
+codes it did not. ``rshunt``, a smaller ``gmin``, more gmin and source steps and the earlier DAC
+nodesets did not help. With ``optran`` allowed and every vector kept, one cut-down copy of the
+deck converged and ran 0.4 ns, but the whole deck in the same form, which differs only by a 50 fF
+load on ``clk125``, failed again in its transient operating point at the ``vtt`` replica
+(``xterm.xqr``). The order of the matrix, not a bias point, decides the outcome. This is open. A
+fix has to give the search a start it does not lose, for example nodesets for every node from an
+operating point that converged at nearby codes, or a gentler start of the ``vtt`` replica.
