@@ -237,7 +237,7 @@ Results
 -------
 
 Every figure comes from ngspice 45 with the kit's models, from the model built on such
-simulations, or from the logic in Icarus. ``rx_term`` and ``ctle`` are their extracted layouts
+simulations, or from the logic in Verilator and Icarus. ``rx_term`` and ``ctle`` are their extracted layouts
 (Magic, capacitance only) in every bench that holds them, and every other block is its schematic
 with estimated wire loads and junction areas. A short run proves no low error rate: each lane run
 compares a few hundred bits, and ngspice's devices are silent in transient, so no noise or jitter

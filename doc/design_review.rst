@@ -182,7 +182,7 @@ findings L1 to L6 below came from that reading, and none eased a limit.
    * - L4
      - The lane's DAC codes came from a rounding of h0 and h1 in Python, not from the logic.
      - prbs rows not on real codes
-     - The lane command trains the RTL in Icarus against the model of its corner and ties the six
+     - The lane command trains the RTL in Verilator against the model of its corner and ties the six
        codes and the boost code that the logic settled on.
      - ``lane`` bench at every corner, which prints the codes and the training time.
    * - L5

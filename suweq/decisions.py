@@ -39,6 +39,11 @@ LOOKAHEAD = 8                   # bits of the next chunk that an error position 
 DAC_MIN = -128
 DAC_MAX = 127
 PATTERNS = ("idle", "prbs7", "prbs31", "1010")
+PATTERN_BLOCK = 127 * 32        # PRBS bits made at a time, whole periods of PRBS7
+
+# Word bit 8k + j of data carries serial bit 8j + k
+_DATA_ORDER = np.array([8 * (w % 8) + w // 8 for w in range(CHUNK)])
+_ERROR_ORDERS = {}
 
 
 class ModelError(ValueError):
@@ -119,14 +124,14 @@ def load_params(path):
     return params_from_json(text)
 
 
+def _pack_bits(bits):
+    """An integer from bits of 0 and 1, bit 0 first."""
+    return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
+
+
 def pack_data(bits):
     """64 serial bits (oldest first) to the data word: data[8k + j] = serial bit 8j + k."""
-    bits = _chunk(bits)
-    word = 0
-    for k in range(8):
-        for j in range(8):
-            word |= int(bits[8 * j + k]) << (8 * k + j)
-    return word
+    return _pack_bits(_chunk(bits)[_DATA_ORDER])
 
 
 def unpack_data(word):
@@ -146,12 +151,28 @@ def error_keys(positions=ERROR_POSITIONS):
     return {(h, j): 8 * j + positions[h] for h in range(2) for j in range(8)}
 
 
+def _error_order(positions):
+    """Serial bits of err[0] to err[15], as an index array."""
+    positions = check_positions(positions)
+    if positions not in _ERROR_ORDERS:
+        keys = error_keys(positions)
+        _ERROR_ORDERS[positions] = np.array([keys[(h, j)] for h in range(2) for j in range(8)])
+    return _ERROR_ORDERS[positions]
+
+
 def pack_errors(error_bits, positions=ERROR_POSITIONS):
     """Error signs by serial bit to err[15:0]: err[8h + j] is the sign of bit 8j + positions[h].
 
     error_bits is indexed by serial bit from the chunk's first and reaches into the next chunk
     for positions of 8 and above. A sign that is missing or not 0 or 1 raises.
     """
+    # Take a whole array of 0 and 1 in one go, anything else sign by sign
+    if isinstance(error_bits, np.ndarray) and error_bits.ndim == 1:
+        order = _error_order(positions)
+        if len(error_bits) > order.max():
+            signs = error_bits[order]
+            if ((signs == 0) | (signs == 1)).all():
+                return _pack_bits(signs.astype(np.uint8))
     word = 0
     for (h, j), n in error_keys(positions).items():
         try:
@@ -173,7 +194,7 @@ def unpack_errors(word, positions=ERROR_POSITIONS):
 
 def _chunk(bits):
     bits = np.asarray(bits)
-    if bits.shape != (CHUNK,) or not np.isin(bits, (0, 1)).all():
+    if bits.shape != (CHUNK,) or not ((bits == 0) | (bits == 1)).all():
         raise ModelError(f"a chunk is 64 bits of 0 or 1, got shape {bits.shape}")
     return bits.astype(np.uint8)
 
@@ -202,6 +223,17 @@ class Lane:
         self.last_x = self.last_bits = self.last_sent = None
         self.last_errors = {}
 
+        # Keep the tables that stay fixed from cycle to cycle
+        span = CHUNK + LOOKAHEAD
+        self._thresholds = np.zeros(len(SLICERS))
+        self._block = None
+        self._taps = {}
+        self._windows = {}
+        odd = np.arange(span) % 2
+        self._halves = (np.arange(3)[:, None] + 3 * odd) * span + np.arange(span)
+        self._keys = list(error_keys(params.error_positions).values())
+        self._error_order = _error_order(params.error_positions)
+
     def set_pattern(self, pattern, amplitude=None):
         """Change the far end from the next symbol not yet drawn."""
         if pattern not in PATTERNS:
@@ -211,6 +243,7 @@ class Lane:
             self.amplitude = float(amplitude)
         self.register = self.prbs_seed
         self.drawn = 0
+        self._made = np.zeros(0, dtype=np.uint8)
 
     def set_codes(self, codes):
         if len(codes) != len(SLICERS):
@@ -227,6 +260,13 @@ class Lane:
             raise ModelError(f"no cursors for boost code {self.boost}")
         return np.array(self.params.cursors[self.boost], dtype=float)
 
+    def _cursor_column(self):
+        """The cursors in force as a column, kept for each boost code."""
+        key = "short" if self.cal_short else self.boost
+        if key not in self._taps:
+            self._taps[key] = self.cursors()[:, None]
+        return self._taps[key]
+
     def _draw(self, count):
         """The far end's next bits and symbols."""
         if self.pattern == "idle":
@@ -235,18 +275,25 @@ class Lane:
         if self.pattern == "1010":
             bits = ((np.arange(count) + self.drawn + 1) % 2).astype(np.uint8)
         else:
-            degree = 7 if self.pattern == "prbs7" else 31
-            make = prbs.prbs7 if degree == 7 else prbs.prbs31
-            bits = make(count, self.register)
-            history = [(self.register >> age) & 1 for age in range(degree)][::-1] + bits.tolist()
-            self.register = sum(int(history[-1 - age]) << age for age in range(degree))
+            # Make PRBS bits a block at a time, register at the block's end. PRBS7 comes back to
+            # its register after every whole number of periods, so its block is made only once.
+            if len(self._made) < count:
+                degree = 7 if self.pattern == "prbs7" else 31
+                key = (self.pattern, self.register, count)
+                if self._block is None or self._block[0] != key:
+                    make = prbs.prbs7 if degree == 7 else prbs.prbs31
+                    block = make(max(count, PATTERN_BLOCK), self.register)
+                    self._block = key, block, sum(int(block[-1 - age]) << age for age in range(degree))
+                _, block, self.register = self._block
+                self._made = np.concatenate([self._made, block])
+            bits, self._made = self._made[:count], self._made[count:]
         self.drawn += count
         return bits, self.amplitude * (2.0 * bits - 1.0)
 
     def step(self):
         """One clk250 cycle: (data, err) packed as rx_logic takes them."""
         bits, errors = self.step_serial()
-        return pack_data(bits), pack_errors(errors, self.params.error_positions)
+        return _pack_bits(bits[_DATA_ORDER]), _pack_bits(errors[self._error_order])
 
     def step_serial(self):
         """One clk250 cycle: 64 serial decisions and 72 error-slicer decisions.
@@ -254,7 +301,7 @@ class Lane:
         The error decisions reach LOOKAHEAD bits into the next chunk, decided with the codes in
         force now, for error positions of 8 and above.
         """
-        h = self.cursors()
+        h = self._cursor_column()
         main = self.params.main
         span = CHUNK + LOOKAHEAD
 
@@ -267,11 +314,13 @@ class Lane:
         stream = np.concatenate([self.past, self.ahead])
         start = len(self.past)
 
-        # Sum the cursors and the noise
-        x = np.zeros(span)
-        for index, tap in enumerate(h):
-            lag = index - main
-            x += tap * stream[start - lag:start - lag + span]
+        # Sum the cursors and the noise. The products are added row by row in tap order, because a
+        # matrix product would round differently and move decisions at the edge of a slicer.
+        windows = self._windows.get(len(h))
+        if windows is None:
+            windows = start + main - np.arange(len(h))[:, None] + np.arange(span)[None, :]
+            self._windows[len(h)] = windows
+        x = np.add.reduce(h * stream[windows], axis=0)
 
         # Keep the noise of the bits past the chunk, so that their data decisions in the next cycle
         # see the same input as the error slicer saw now
@@ -287,31 +336,33 @@ class Lane:
         self.ahead = self.ahead[CHUNK:]
         self.ahead_bits = self.ahead_bits[CHUNK:]
 
-        # Decide in every slicer of its own half
-        parity = np.arange(span) % 2
-        decided = {}
-        for index, name in enumerate(SLICERS):
-            margin = x + self.offsets[index] - self.codes[index] * self.params.lsb
-            decision = margin > 0
-            unsure = np.abs(margin) < self.params.sensitivity / 2
-            if unsure.any():
-                decision = np.where(unsure, self.random.random(span) < 0.5, decision)
-            decided[name] = decision & (parity == (0 if name.startswith("even") else 1))
+        # Decide in every slicer. A slicer with a margin inside the sensitivity takes a coin flip
+        # for each of its bits, drawn in slicer order in one call.
+        self._thresholds[:] = self.codes
+        margin = (x + self.offsets[:, None]) - (self._thresholds * self.params.lsb)[:, None]
+        decision = (margin > 0).view(np.uint8)
+        unsure = np.abs(margin) < self.params.sensitivity / 2
+        if unsure.any():
+            rows = np.flatnonzero(unsure.any(axis=1))
+            flips = self.random.random((len(rows), span)) < 0.5
+            decision[rows] = np.where(unsure[rows], flips, decision[rows])
+
+        # Take each slicer in its own half: +h1, -h1 and error
+        plus, minus, errors = decision.ravel()[self._halves]
 
         # Select the +h1 or -h1 slicer by the previous decision
-        plus = decided["even_hp"] | decided["odd_hp"]
-        minus = decided["even_hn"] | decided["odd_hn"]
-        bits = np.zeros(CHUNK, dtype=np.uint8)
+        chosen = []
         previous = self.previous
-        for n in range(CHUNK):
-            previous = int(plus[n] if previous else minus[n])
-            bits[n] = previous
+        for taken_plus, taken_minus in zip(plus[:CHUNK].tolist(), minus[:CHUNK].tolist()):
+            previous = taken_plus if previous else taken_minus
+            chosen.append(previous)
         self.previous = previous
-        errors = (decided["even_dl"] | decided["odd_dl"]).astype(np.uint8)
+        bits = np.array(chosen, dtype=np.uint8)
 
         self.last_x = x[:CHUNK]
         self.last_bits = bits
-        self.last_errors = {n: int(errors[n]) for n in error_keys(self.params.error_positions).values()}
+        signs = errors.tolist()
+        self.last_errors = {n: signs[n] for n in self._keys}
         return bits, errors
 
 

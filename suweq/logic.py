@@ -1,4 +1,4 @@
-"""Logic bench: rx_logic in Icarus, closed around the latch-decision model"""
+"""Logic bench: rx_logic in Verilator and Icarus, closed around the latch-decision model"""
 
 import argparse
 import dataclasses
@@ -7,6 +7,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -28,6 +29,10 @@ STATUS_NAMES = {0: "trimming", 1: "ready for data", 2: "adapting", 3: "trained",
                 9: "trim at range end", 10: "trim time-out", 11: "data level low",
                 12: "level out of range"}
 BOOST = {"long": 15, "short": 1}
+
+# Icarus runs the reset test in four-state logic, and Verilator every other case, because Icarus
+# spends about 10 ms a cycle in the PRBS generator's loops
+BUILD_ARGS = {"icarus": ["-g2012"], "verilator": ["--timing"]}
 
 # Trims against the model's offsets, in DAC codes
 TRIM_TOLERANCE = 1.5
@@ -165,13 +170,16 @@ def bench_cases(seed):
     return cases
 
 
-def run_cases(cases, params_by_channel, folder, latency=2):
+def run_cases(cases, params_by_channel, folder, latency=2, simulator="verilator"):
     """Build rx_logic with its testbench in `folder`, run the cases, return their results."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
+    if simulator not in BUILD_ARGS:
+        raise LogicError(f"no build of rx_logic for the simulator {simulator!r}")
+    tools = ("iverilog", "vvp") if simulator == "icarus" else ("verilator", "make", "g++")
+    for tool in tools:
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not installed")
     results_path = folder / "results.json"
@@ -187,12 +195,16 @@ def run_cases(cases, params_by_channel, folder, latency=2):
     setup_path = folder / "cases.json"
     setup_path.write_text(json.dumps(setup))
 
-    runner = get_runner("icarus")
-    print(f"logic: building rx_logic in {folder} with error positions {first} and {second}", flush=True)
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "tb_rx_logic.sv"],
-                 hdl_toplevel="tb_rx_logic", build_dir=folder, build_args=["-g2012"], always=True,
-                 parameters={"POS0": first, "POS1": second}, log_file=folder / "build.log")
-    print(f"logic: running {len(cases)} cases", flush=True)
+    runner = get_runner(simulator)
+    print(f"logic: building rx_logic for {simulator} in {folder} with error positions {first} and {second}",
+          flush=True)
+    try:
+        runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "tb_rx_logic.sv"],
+                     hdl_toplevel="tb_rx_logic", build_dir=folder, build_args=BUILD_ARGS[simulator], always=True,
+                     parameters={"POS0": first, "POS1": second}, log_file=folder / "build.log")
+    except (SystemExit, subprocess.CalledProcessError) as error:
+        raise LogicError(f"the {simulator} build failed ({error}); see {folder / 'build.log'}") from None
+    print(f"logic: running {len(cases)} cases in {simulator}", flush=True)
     # The simulator's Python finds its modules through this process's path
     added = [str(ROOT), str(BENCH_DIR)]
     sys.path[:0] = added
@@ -217,10 +229,11 @@ def case_positions(case):
 
 
 def run_bench(cases, params_by_channel, folder, latency=2):
-    """Run the cases with one build of rx_logic for each set of error positions they name.
+    """Run the cases in Verilator with one build of rx_logic for each set of error positions.
 
     Every case runs at the lane's positions unless it names others, whatever positions the
-    parameter file holds. Results come back in the order of the cases.
+    parameter file holds. The reset test's result comes from a run of its own in Icarus. Results
+    come back in the order of the cases.
     """
     folder = Path(folder)
     groups = {}
@@ -232,8 +245,15 @@ def run_bench(cases, params_by_channel, folder, latency=2):
                   for name, p in params_by_channel.items()}
         place = folder if positions == decisions.ERROR_POSITIONS else \
             folder / f"positions_{positions[0]}_{positions[1]}"
-        for result in run_cases(group, params, place, latency):
+        for result in run_cases(group, params, place, latency, "verilator"):
             results[result["name"]] = result
+
+        # Count unknown bits in Icarus. Verilator still runs the reset test in its place, so that
+        # every later case starts at the same simulated time and clk125 phase.
+        reset = [case for case in group if case["kind"] == "reset"]
+        if reset:
+            for result in run_cases(reset, params, place / "icarus", latency, "icarus"):
+                results[result["name"]] = result
     return [results[case["name"]] for case in cases]
 
 

@@ -209,6 +209,48 @@ def test_dfe_decisions_follow_the_far_end():
         assert np.array_equal(bits, lane.last_sent)
 
 
+def sent_bits(lane, cycles):
+    sent = []
+    for _ in range(cycles):
+        lane.step_serial()
+        sent.append(lane.last_sent)
+    return np.concatenate(sent)
+
+
+@pytest.mark.parametrize("pattern", ["prbs7", "prbs31", "1010"])
+def test_far_end_bits_across_blocks_and_a_restart(pattern):
+    print(f"decisions: {pattern} over 150 cycles equals the pattern from its seed, also after a restart")
+    lane = Lane(quiet_params(), seed=9, pattern=pattern, prbs_seed=0x55)
+    first = sent_bits(lane, 150)
+    assert np.array_equal(first, decisions.pattern_bits(pattern, len(first), seed=0x55))
+
+    # The symbols drawn ahead of the restart come first, the precursor and the lookahead
+    lane.set_pattern("idle")
+    assert not sent_bits(lane, 3)[decisions.LOOKAHEAD + 1:].any()
+    lane.set_pattern(pattern)
+    again = sent_bits(lane, 150)[decisions.LOOKAHEAD + 1:]
+    assert np.array_equal(again, decisions.pattern_bits(pattern, len(again), seed=0x55))
+
+
+def test_packing_an_array_equals_packing_a_list():
+    print("decisions: data and error words from arrays equal those built bit by bit")
+    random = np.random.default_rng(24)
+    for positions in ((8, 9), (0, 1), (6, 15)):
+        for _ in range(20):
+            bits = random.integers(0, 2, 64).astype(np.uint8)
+            expected = sum(int(bits[8 * j + k]) << (8 * k + j) for k in range(8) for j in range(8))
+            assert pack_data(bits) == expected
+            errors = random.integers(0, 2, 72).astype(np.uint8)
+            assert pack_errors(errors, positions) == pack_errors(errors.tolist(), positions)
+            assert pack_errors(errors.astype(bool), positions) == pack_errors(errors.tolist(), positions)
+    with pytest.raises(ModelError):
+        pack_errors(np.zeros(64, dtype=np.uint8))
+    garbled = np.zeros(72, dtype=np.uint8)
+    garbled[65] = 2
+    with pytest.raises(ModelError):
+        pack_errors(garbled)
+
+
 def test_amplitude_scales_the_far_end():
     lane = Lane(quiet_params(noise_rms=0.0), seed=10, pattern="1010", amplitude=0.5)
     lane.cal_short = False
@@ -464,3 +506,26 @@ def test_checks_count_listed_misses_apart():
     assert checks.missed == ["inverted_prbs7.polarity"]
     assert checks.failed == ["train_short.status", "pending.logic:restart.*"]
     assert checks.count == 4
+
+
+def test_bench_runs_every_case_in_verilator_and_the_reset_test_in_icarus(tmp_path, monkeypatch):
+    print("logic: each build runs all of its cases in order, and the reset test's result comes from Icarus")
+    from suweq import logic
+    build = logic.run_cases
+    runs = []
+
+    def run_cases(cases, params, folder, latency, simulator):
+        runs.append((simulator, [case["name"] for case in cases], folder.relative_to(tmp_path).as_posix()))
+        return [{"name": case["name"], "simulator": simulator} for case in cases]
+
+    monkeypatch.setattr(logic, "run_cases", run_cases)
+    params = {"long": quiet_params()}
+    cases = [{"name": "reset", "kind": "reset"}, logic.train_case("a", "long"),
+             logic.train_case("b", "long", error_positions=[0, 1]), logic.train_case("c", "long")]
+    results = logic.run_bench(cases, params, tmp_path)
+    assert runs == [("verilator", ["reset", "a", "c"], "."), ("icarus", ["reset"], "icarus"),
+                    ("verilator", ["b"], "positions_0_1")]
+    assert [(r["name"], r["simulator"]) for r in results] == [
+        ("reset", "icarus"), ("a", "verilator"), ("b", "verilator"), ("c", "verilator")]
+    with pytest.raises(LogicError):
+        build([logic.train_case("a", "long")], params, tmp_path / "none", simulator="nosim")

@@ -39,6 +39,21 @@ class Bench:
         self.lane = None
         self.pipe = []
         self.record = None
+        self.controls = None
+        self.started = False
+
+    async def falling_edge(self):
+        """Wait for the next falling edge of clk250.
+
+        Icarus starts clk250 at X and reports its step to 0 at time 0 as a falling edge, while
+        Verilator starts it at 0 and reports none. Time 0 is taken as the first edge in both, so
+        that every case starts at the same simulated time and clk125 phase.
+        """
+        if not self.started:
+            self.started = True
+            if str(self.dut.clk250.value) == "0":
+                return
+        await FallingEdge(self.dut.clk250)
 
     async def reset(self):
         dut = self.dut
@@ -49,7 +64,7 @@ class Bench:
         dut.reg_write_data.value = 0
         dut.reg_write.value = 0
         for _ in range(4):
-            await FallingEdge(dut.clk250)
+            await self.falling_edge()
         dut.rst_n.value = 1
         self.reset_time = get_sim_time("us")
         self.cycle = 0
@@ -58,12 +73,15 @@ class Bench:
     async def step(self, drive=None):
         """One clk250 cycle: read the outputs at the falling edge, then drive the next chunk."""
         dut = self.dut
-        await FallingEdge(dut.clk250)
+        await self.falling_edge()
         self.cycle += 1
         read = value(dut.reg_read_data)
         if self.lane is not None:
+            # Read the lane's controls once a cycle
+            self.controls = (split_codes(value(dut.dac_code)), value(dut.cal_short), value(dut.boost))
+
             # Apply the codes read latency cycles ago, standing in for the DAC and branch delay
-            self.pipe.append((split_codes(value(dut.dac_code)), value(dut.cal_short), value(dut.boost)))
+            self.pipe.append(self.controls)
             if len(self.pipe) > self.latency + 1:
                 self.pipe.pop(0)
             codes, cal_short, boost = self.pipe[0]
@@ -124,14 +142,14 @@ async def train_run(bench, case, lane, mode, started_at):
     while bench.cycle < case["max_cycles"]:
         dut.reg_address.value = REGISTER[address]
         read = await bench.step()
-        boost = value(dut.boost)
+        codes, cal_short, boost = bench.controls
         if trim_seen is not None and bench.cycle > trim_seen + 1:
             if start_cycle is None:
                 run["boost_before_start"].append(boost)
             elif bench.cycle > start_cycle + 4:
                 run["boost_after_start"].append(boost)
         if bench.cycle % TRACE_EVERY == 0:
-            run["trace"].append([get_sim_time("us") - started_at, split_codes(value(dut.dac_code))])
+            run["trace"].append([get_sim_time("us") - started_at, codes])
 
         # Take the status, or an LMS sample while the lane adapts
         if address == "LMS":
@@ -144,7 +162,7 @@ async def train_run(bench, case, lane, mode, started_at):
         if status == 0 and trim_seen is None:
             trim_seen = bench.cycle
         if status == 0 and bench.cycle > trim_seen + 1:
-            run["cal_short_in_trim"].append(value(dut.cal_short))
+            run["cal_short_in_trim"].append(cal_short)
         address = "LMS" if status == 2 else "STATUS"
 
         if status == 1 and run["ready_us"] is None:
@@ -276,19 +294,19 @@ async def reset_case(bench, case):
     outputs = [dut.word, dut.word_err, dut.dac_code, dut.boost, dut.cal_short]
 
     # Count before the first reset too, where the flip-flops are still unknown
-    await FallingEdge(dut.clk250)
+    await bench.falling_edge()
     before = sum(unknown_bits(handle) for handle in outputs)
     await bench.reset()
     unknown = {}
     for moment in range(3):
-        await FallingEdge(dut.clk250)
+        await bench.falling_edge()
         dut.data.value = int(random.integers(0, 1 << 63)) * 2 + 1
         dut.err.value = int(random.integers(0, 1 << 16))
         for handle in outputs:
             unknown[f"{handle._name}@{moment}"] = unknown_bits(handle)
     for address in range(256):
         dut.reg_address.value = address
-        await FallingEdge(dut.clk250)
+        await bench.falling_edge()
         unknown[f"reg_read_data[{address:#04x}]"] = unknown_bits(dut.reg_read_data)
     dut.reg_address.value = REGISTER["STATUS"]
     return {"name": case["name"], "unknown": unknown, "total": sum(unknown.values()), "before": before}

@@ -252,7 +252,7 @@ included, and a BER from the model is an estimate under these assumptions only.
 The same data give the latch-decision model in `suweq/decisions.py`, which steps the lane one
 `clk250` cycle at a time for the logic: every slicer decides x + offset > code × LSB, with the
 cursors of the boost code in force (or of the calibration short while `cal_short` is asserted) and
-seeded Gaussian noise. The `model` and `lane` benches train the RTL in Icarus against this model of
+seeded Gaussian noise. The `model` and `lane` benches train the RTL in Verilator against this model of
 their own corner. The `logic` bench reads a snapshot of the tt model, `tests/cases/model_tt.json`,
 which `make model-params` generates.
 
@@ -263,7 +263,7 @@ which `make model-params` generates.
 | `lane` | command `python3 -m suweq.lane` | the model of the corner, training of the RTL on it, then the whole transistor lane with PRBS7 over the long channel on the logic's codes, one real 1:8 branch inside, and each mux output checked against the slicer that the previous bit sent selects |
 | `lane_short` | command `python3 -m suweq.lane --channel short` | the same over the short channel in the short mode, at tt |
 | `model` | command `python3 -m suweq.model` | the model of the corner, both channels, and training of the RTL on each mode |
-| `logic` | command `python3 -m suweq.logic`, no corners | cocotb bench of `rx_logic` in Icarus closed around the tt model, and the reset test |
+| `logic` | command `python3 -m suweq.logic`, no corners | cocotb bench of `rx_logic` in Verilator closed around the tt model, and the reset test in Icarus, which counts unknown bits |
 | `ctle` | AC deck, post `suweq.measure peaking` and `boost` | gain from the pads to the CTLE output at all 16 codes, peaking of codes 15 and 0, and whether the peaking rises with every code step |
 | `rl` | AC deck, post `suweq.measure rl` | differential input impedance and pad capacitance at the pads, codes 0 and 15 |
 | `dfe` | transient deck | both DFE halves, clock edge to the other half's settled select at 25 mV of overdrive |
