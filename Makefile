@@ -7,7 +7,7 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane model-params modes dfe-proof results offset dac crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset dac crossed signoff pending check clean
 
 all: channels rtl layout
 
@@ -66,6 +66,18 @@ dfe-proof: all
 		signoff sim benches/dfe_proof.toml lane_boost0 --corner tt --out build/dfe_proof/boost0
 	$(PROGRESS) build/dfe_proof/boost0_no_h1 -- \
 		signoff sim benches/dfe_proof.toml lane_boost0_no_h1 --corner tt --out build/dfe_proof/boost0_no_h1
+
+# Stored start of the lane's operating-point search, outside CI. tt goes first, because the other
+# corners search from its column where theirs fails, and a corner whose point needs Sparse 1.3
+# stores none.
+START_CORNERS := tt ss ss_cold ff
+lane-start: all
+	for corner in $(START_CORNERS); do \
+		$(PROGRESS) build/lane_start/$$corner -- \
+			signoff sim benches/lane_start.toml lane_start --corner $$corner --out build/lane_start/$$corner || exit 1; \
+		table=build/lane_start/$$corner/spec/lane_start/$$corner/lane_start.txt; \
+		if [ -f $$table ]; then $(PYTHON) -m suweq.lane --merge-start $$table || exit 1; fi; \
+	done
 
 # Results tables of the README and the datasheet from the last `make check`, named by RUN
 results:

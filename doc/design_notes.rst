@@ -1514,13 +1514,85 @@ Lane operating point at ss_cold on the pipelined logic's codes
 In the CI run of 0a971ad the lane at ss_cold failed its operating point under KLU and Sparse 1.3,
 with and without the DAC nodesets, so the corner gave no figure. The pipelined logic had trained
 codes one step away from the earlier logic's (odd -h1 19 and dLev 107 against 18 and 109), and the
-same deck had converged at those earlier codes (0 errors in 264 bits, eye 262.2 mV, outside CI).
-Operating-point runs of the failed deck showed that the convergence hangs on details that do not
-change the circuit's DC state. With the earlier codes Sparse 1.3 converged and with the trained
-codes it did not. ``rshunt``, a smaller ``gmin``, more gmin and source steps and the earlier DAC
-nodesets did not help. With ``optran`` allowed and every vector kept, one cut-down copy of the
-deck converged and ran 0.4 ns, but the whole deck in the same form, which differs only by a 50 fF
-load on ``clk125``, failed again in its transient operating point at the ``vtt`` replica
-(``xterm.xqr``). The order of the matrix, not a bias point, decides the outcome. This is open. A
-fix has to give the search a start it does not lose, for example nodesets for every node from an
-operating point that converged at nearby codes, or a gentler start of the ``vtt`` replica.
+same deck had converged at those earlier codes. ``rshunt``, a smaller ``gmin``, more gmin and
+source steps, the earlier DAC nodesets and the transient operating point (with and without a
+supply ramp) did not help.
+
+The failed deck of that run was then solved with ``op`` in place of the transient, one change at
+a time, under KLU:
+
+* From no start the search found the point at 2 of 10 code sets one to three codes away (every
+  code moved by -2 to +2, or dLev alone by -3 to +3). The point of a deck full of latches and
+  flip-flops with a static clock has many solutions, and dynamic gmin stepping reaches one or
+  fails by chance.
+* Nodesets for every node from a point found at other codes still failed, as long as they held
+  the outputs of the DAC's code-bit inverters (``cb0`` to ``cb7``). Those follow the tied codes,
+  and a nodeset that contradicts them stops plain Newton iteration.
+* Without those nodes, plain Newton iteration converged in 14 to 22 s from points found at codes
+  one to three steps away, at the earlier codes (whose latches held other states), and at tt.
+  The HBTs' thermal nodes and the channel's ladders can be left out as well (1650 nodes of
+  2568). From the ff point the search went on to gmin stepping.
+* At ss (105 °C) plain Newton iteration under KLU did not converge even from the point that
+  Sparse 1.3 had found, with every node given to six digits as nodesets or as initial conditions.
+
+``benches/lane_start.txt`` now stores the lane deck's operating point at tt, ss_cold and ff
+(1650 nodes, three significant digits), and the lane bench first tries KLU from its corner's
+column, then the four earlier attempts. ``make lane-start`` writes the table: at each corner it
+searches from the stored column, then from tt's, then by the four attempts, and it stores only a
+point that KLU found. It found tt from the DAC nodesets, ss_cold and ff from tt's column (19 s of
+CPU at ss_cold), and ss from tt's column by true gmin stepping after 272 s (runs
+``build/lane_start/CORNER``). Each lane then found its point from its own column at the first
+try. At ss_cold (run ``build/c1/lane_ss_cold``) it made 0 errors in 264 bits with an eye of
+260.06 mV and 0.664 UI, and the deck took 887 CPU seconds. At ss (run ``build/c1/lane_ss``) the
+transient ran under KLU in 1026 CPU seconds, where the CI run of 0a971ad spent 330 on three failed
+attempts and 1214 on the Sparse 1.3 transient, and the eye read 200.85 against 200.89 mV with
+every other figure the same. Because the start tolerates codes a few steps away, the table needs
+a new run only when a block changes its nets, and the bench prints how many stored nodes the deck
+lacks.
+
+Icarus spends 11 ms a cycle in the PRBS generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench took about 17 CPU minutes (1027 s in ``build/h5/ref2``, model snapshot at tt,
+no corner), and almost all of it was Icarus, not the Python model or cocotb. A plain SystemVerilog
+testbench that drives random data into ``rx_logic`` for 10000 cycles ran 112 s in ``vvp``, and
+``prbs_gen`` alone took 15 ms a cycle (``build/h5/prof/pure``). Its ``always_comb`` loops over 159
+stream bits, each a 31-bit slice of a 4929-bit constant, and Icarus warns that the process is
+sensitive to all of ``stream``, so it runs again after its own update. Verilator runs the same
+10000 cycles in 9 ms.
+
+The bench now runs every case in Verilator (``--timing``, no other options) and the reset test
+in Icarus as well, because only a four-state simulator can count unknown bits. Every case's
+results in ``results.json``, the printed checks and the training plot are identical to those of
+the Icarus bench (``build/h5/new3`` against ``build/h5/ref2``). The bench takes 127 s of CPU time,
+of which the two Verilator builds take 35 to 38 s each.
+
+Verilator sees no falling edge at time 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first Verilator run put every case one clk250 cycle later than Icarus, so the record of
+``train_long`` held ``word`` one chunk late with clk125 inverted, and the trace times differed in
+their last digits (``build/h5/prof/run3``, tt). Icarus starts ``clk250`` at X and reports the step
+to 0 at time 0 as a falling edge, while Verilator starts it at 0. The bench now takes time 0 as the
+first edge when ``clk250`` already reads 0, and Verilator also runs the reset test ahead of the
+other cases, so that every case starts at the same simulated time and clk125 phase in both
+simulators.
+
+Verilator's C++ at -O0 costs more than it saves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Compiling the Verilator model with ``-CFLAGS -O0`` cut a build from about 38 s to 28 s of CPU
+time but made the cocotb run 0.4 ms a cycle slower (``build/h5/prof/ab_o0`` against
+``build/h5/prof/ab_os``, 10521 cycles of ``train_long``, tt), which is about 40 s over the
+bench's 102000 cycles. ``-O1`` saved nothing in the build. The build keeps Verilator's default ``-Os``.
+
+A 4 ps step saves a tenth of the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane at tt with a 4 ps step limit in place of 3 ps (run ``build/c1/lane4_tt``) took 657
+instead of 730 CPU seconds for its deck (the CI run of 0a971ad), because the edges of the clock
+and the data still set most steps. The eye read 270.86 mV and 0.725 UI against 272.30 mV and
+0.728 UI, and every other figure was the same. The step stays at 3 ps: a deck that stops on an
+HBT's self-heating node runs once more at 2 ps, and that rerun at one corner would cost more than
+the 4 ps step saves at all five.
+

@@ -243,29 +243,123 @@ def stepped(run):
         return run(FALLBACK_STEP)
 
 
-def lane_deck(corner, form, codes, boost, delay, bits):
-    # The DAC nodesets that the lane's operating point needs at most corners stopped it at ss and
-    # ss_cold once the front end was extracted, where plain dynamic gmin stepping converges. A
-    # failed operating point is therefore run again without them, then with the other solver.
-    name = f"lane_{form}"
+# Stored operating points of the lane deck at each corner, the first start of its search
+START_TABLE = ROOT / "benches" / "lane_start.txt"
+START_DIGITS = 3
+# The stored start leaves out the code-bit inverters, whose outputs follow the tied codes and
+# stop the search where a code differs, and the HBTs' thermal nodes and the channel's ladders,
+# which the search finds from the rest.
+START_SKIP = re.compile(r"\.cb\d+\)$|\.t\)$|^v\(xch[pn]\.")
+START_MISSING = "Nodeset on non-existent node"
+
+
+def read_table(path):
+    """Node voltages of a start table, {corner: {node: volts}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no start table {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][0] != "node" or len(rows[0]) < 2:
+        raise SpiceError(f"{path}: no header line 'node CORNER ...'")
+    corners = rows[0][1:]
+    table = {corner: {} for corner in corners}
+    for row in rows[1:]:
+        if len(row) != len(corners) + 1 or not re.fullmatch(r"v\([^)\s]+\)", row[0]):
+            raise SpiceError(f"{path}: unreadable line '{' '.join(row)}'")
+        for corner, text in zip(corners, row[1:]):
+            if text != "-":
+                try:
+                    table[corner][row[0]] = float(text)
+                except ValueError:
+                    raise SpiceError(f"{path}: no voltage in '{' '.join(row)}'") from None
+    return table
+
+
+def write_table(path, table, header):
+    """Start table with the corners as columns, "-" where a corner lacks a node."""
+    corners = list(table)
+    nodes = sorted(set().union(*(set(found) for found in table.values())))
+    lines = [*(f"# {line}" for line in header), "node " + " ".join(corners)]
+    for node in nodes:
+        lines.append(node + " " + " ".join(f"{table[corner][node] + 0.0:.{START_DIGITS}g}" if node in table[corner]
+                                           else "-" for corner in corners))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_operating_point(path):
+    """Node voltages that ngspice's wrnodev wrote, less the nodes that the start leaves out."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith(".ic"):
+            continue
+        node, _, text = line[3:].partition("=")
+        node, volts = node.strip(), float(text)
+        if not np.isfinite(volts):
+            raise SpiceError(f"{path}: {node} is {text.strip()}")
+        if not START_SKIP.search(node):
+            found[node] = volts
+    if not found:
+        raise SpiceError(f"{path}: no node voltages")
+    return found
+
+
+def stored_starts(corner_name, table=None, typical=False):
+    """The stored start of this corner, and then that of tt where asked, as far as the table holds them."""
+    table = Path(table or START_TABLE)
+    if not table.is_file():
+        return []
+    found = read_table(table)
+    names = [corner_name, "tt"] if typical else [corner_name]
+    return [(name, found[name]) for name in dict.fromkeys(names) if found.get(name)]
+
+
+def start_nodesets(start):
+    return "\n".join(f".nodeset {node}={volts:.{START_DIGITS}g}" for node, volts in start.items())
+
+
+def attempts(corner_name, typical=False):
+    """Solver and start of every try at the lane's operating point, in order.
+
+    A stored start lets KLU converge by plain Newton iteration in about 20 s, where gmin and
+    source stepping fail on some code sets at ss and ss_cold. The DAC nodesets that most corners
+    once needed stopped the search at ss and ss_cold once the front end was extracted, so each
+    solver is tried with them and without.
+    """
+    tries = [(SOLVERS[0], f"the stored start of {name}", start)
+             for name, start in stored_starts(corner_name, typical=typical)]
+    for solver in SOLVERS:
+        tries += [(solver, "the DAC nodesets", None), (solver, "no nodesets", {})]
+    return tries
+
+
+def lane_deck(corner, form, codes, boost, delay, bits, analysis="tran"):
+    """The lane's figures, or for analysis "op" its operating point and the solver that found it."""
+    name = f"lane_{form}" if analysis == "tran" else f"lane_{form}_op"
 
     def run(step):
-        for solver in SOLVERS:
-            for dac_nodesets in (True, False):
-                try:
-                    return lane_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver)
-                except SpiceError:
-                    if not op_failed(corner.folder, name):
-                        raise
-                print(f"{name}: operating point failed under {solver} "
-                      f"{'with' if dac_nodesets else 'without'} the DAC nodesets", flush=True)
-        raise SpiceError(f"{name}: the operating point failed with both solvers")
+        for solver, label, start in attempts(corner.name, typical=analysis == "op"):
+            try:
+                found = lane_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis)
+            except SpiceError:
+                if not op_failed(corner.folder, name):
+                    raise
+                print(f"{name}: operating point failed under {solver} from {label}", flush=True)
+                continue
+            log = (corner.folder / f"{name}.log").read_text()
+            missing = log.count(START_MISSING)
+            print(f"{name}: operating point found under {solver} from {label}", flush=True)
+            if missing:
+                print(f"{name}: {missing} nodes of the stored start are not in the deck; "
+                      "run make lane-start", flush=True)
+            return (found, solver) if analysis == "op" else found
+        raise SpiceError(f"{name}: the operating point failed with every start and solver")
 
-    return stepped(run)
+    return run(TIME_STEP) if analysis == "op" else stepped(run)
 
 
-def lane_run(corner, form, codes, boost, delay, bits, dac_nodesets, step=TIME_STEP,
-             solver=SOLVERS[0]):
+def lane_run(corner, form, codes, boost, delay, bits, start=None, step=TIME_STEP,
+             solver=SOLVERS[0], analysis="tran"):
+    """One lane deck from `start` (None for the DAC nodesets), its figures or its operating point."""
     probes = {f"{half}_{slicer}": latch_input(half, slicer) for half in HALVES for slicer in LATCH_INPUTS}
     probes.update({f"{half}_{kind}": decision_output(half, kind) for half in HALVES for kind in DECISIONS})
     probes.update({f"{half}_sel": f"v({net}p)-v({net}n)" for half, net in SELECT_LINES.items()})
@@ -274,14 +368,22 @@ def lane_run(corner, form, codes, boost, delay, bits, dac_nodesets, step=TIME_ST
     saved = [f"v({net})" for net in CONVERTER_OUTPUTS]
     saved += [node for expression in probes.values() for node in re.findall(r"v\([^)]+\)", expression)]
     saved += [f"i({source})" for source in currents.values()]
-    body = "\n".join([
+    circuit = [
         supplies(),
         transmitter("tx", bits, LANE_START),
         channel_pair(form, "tx", "pad"),
         clock_source(0.15, delay, LANE_STOP),
         lane_instance(codes, boost),
-        nodesets(HALVES.values()) if dac_nodesets else "",
+        nodesets(HALVES.values()) if start is None else start_nodesets(start),
         output_loads(),
+    ]
+    if analysis == "op":
+        body = "\n".join([*circuit, f".option {solver}", ".control", "op", "wrnodev lane_op.txt", "quit", ".endc"])
+        corner.run(f"lane_{form}_op", body, minutes=30)
+        return read_operating_point(corner.folder / "lane_op.txt")
+
+    body = "\n".join([
+        *circuit,
         *transient(LANE_STOP, saved, step, solver),
         ".control",
         "set wr_singlescale",
@@ -557,11 +659,37 @@ def arguments(argv):
                         help="tie the +h1 and -h1 codes of both halves to 0, data level as trained")
     parser.add_argument("--boost", type=int, choices=range(16), metavar="0..15",
                         help="boost code that the logic trains at and the lane runs at, in place of the mode's")
+    parser.add_argument("--start", action="store_true",
+                        help="find the deck's operating point only and write it as this corner's start")
+    parser.add_argument("--merge-start", nargs="+", metavar="TABLE",
+                        help=f"copy the corners of these start tables into {START_TABLE.relative_to(ROOT)}")
     return parser.parse_args(argv)
+
+
+START_HEADER = [
+    "Operating points of the lane deck, the stored start of its operating-point search",
+    "Generated by `make lane-start` (python3 -m suweq.lane --start at each corner, then --merge-start)",
+]
+
+
+def merge_starts(paths, table=None):
+    """Put the corners of the start tables at `paths` into the stored table, keeping its others."""
+    table = Path(table or START_TABLE)
+    merged = read_table(table) if Path(table).is_file() else {}
+    for path in paths:
+        for corner, found in read_table(path).items():
+            merged[corner] = found
+            print(f"start of {corner}: {len(found)} nodes from {path}")
+    order = ["tt", "ss", "ss_cold", "ff"]
+    ranked = sorted(merged, key=lambda corner: (order.index(corner) if corner in order else len(order), corner))
+    write_table(table, {corner: merged[corner] for corner in ranked}, START_HEADER)
 
 
 def main(argv=None):
     options = arguments(argv)
+    if options.merge_start:
+        merge_starts(options.merge_start)
+        return 0
     name = options.channel
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     channel.write_netlists(folder)
@@ -597,6 +725,15 @@ def main(argv=None):
     # Transistor lane on the logic's codes
     sent = prbs.prbs7(127)
     bits = np.resize(sent, int(LANE_STOP / UI) + 1)
+    if options.start:
+        # Store only what KLU converges from, since the lane tries the stored start under KLU alone
+        found, solver = lane_deck(corner, f"{name}_tran", codes, boost, delay, bits, analysis="op")
+        if solver != SOLVERS[0]:
+            print(f"the operating point at {corner.name} needed {solver}, so no start is stored")
+            return 0
+        write_table(folder / "lane_start.txt", {corner.name: found}, START_HEADER[:1])
+        print(f"start_nodes = {len(found)}")
+        return 0
     lane = lane_deck(corner, f"{name}_tran", codes, boost, delay, bits)
     result, edge, margin = compare_bits(lane, sent, vdd)
     print(f"capture edge of the 2 GHz clock: {edge}")

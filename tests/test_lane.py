@@ -451,8 +451,8 @@ def test_stepped_passes_other_failures_and_a_second_one():
 def test_lane_deck_tries_both_solvers_after_a_failed_operating_point(tmp_path, monkeypatch):
     tried = []
 
-    def fake_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver):
-        tried.append((solver, dac_nodesets, step))
+    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
+        tried.append((solver, start, step))
         log = tmp_path / f"lane_{form}.log"
         if len(tried) < 4:
             log.write_text("Error: The operating point could not be simulated successfully.\n")
@@ -462,21 +462,104 @@ def test_lane_deck_tries_both_solvers_after_a_failed_operating_point(tmp_path, m
 
     class Folder:
         folder = tmp_path
+        name = "tt"
 
     monkeypatch.setattr(lane, "lane_run", fake_run)
+    monkeypatch.setattr(lane, "START_TABLE", tmp_path / "none.txt")
     assert lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, []) == "data"
-    assert tried == [("klu", True, lane.TIME_STEP), ("klu", False, lane.TIME_STEP),
-                     ("sparse", True, lane.TIME_STEP), ("sparse", False, lane.TIME_STEP)]
+    assert tried == [("klu", None, lane.TIME_STEP), ("klu", {}, lane.TIME_STEP),
+                     ("sparse", None, lane.TIME_STEP), ("sparse", {}, lane.TIME_STEP)]
+
+
+def test_lane_deck_tries_the_stored_starts_first(tmp_path, monkeypatch):
+    table = tmp_path / "start.txt"
+    lane.write_table(table, {"tt": {"v(a)": 1.0}, "ss_cold": {"v(a)": 1.5, "v(b)": 0.25}}, ["test table"])
+    tried = []
+
+    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
+        tried.append((solver, start, analysis))
+        log = tmp_path / f"lane_{form}_op.log"
+        if len(tried) < 3:
+            log.write_text("Error: The operating point could not be simulated successfully.\n")
+            raise lane.SpiceError(f"lane_{form}_op: ngspice failed (Error)")
+        log.write_text("Warning : Nodeset on non-existent node - b, ignored\n")
+        return {"v(a)": 1.5}
+
+    class Folder:
+        folder = tmp_path
+        name = "ss_cold"
+
+    monkeypatch.setattr(lane, "lane_run", fake_run)
+    monkeypatch.setattr(lane, "START_TABLE", table)
+    assert lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, [], analysis="op") == ({"v(a)": 1.5}, "klu")
+    assert tried == [("klu", {"v(a)": 1.5, "v(b)": 0.25}, "op"), ("klu", {"v(a)": 1.0}, "op"),
+                     ("klu", None, "op")]
 
 
 def test_lane_deck_passes_a_failure_after_the_operating_point(tmp_path, monkeypatch):
-    def fake_run(corner, form, codes, boost, delay, bits, dac_nodesets, step, solver):
+    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
         (tmp_path / f"lane_{form}.log").write_text("doAnalyses: TRAN: stopped\n")
         raise lane.SpiceError(f"lane_{form}: ngspice failed (exit code 1)")
 
     class Folder:
         folder = tmp_path
+        name = "tt"
 
     monkeypatch.setattr(lane, "lane_run", fake_run)
+    monkeypatch.setattr(lane, "START_TABLE", tmp_path / "none.txt")
     with pytest.raises(lane.SpiceError, match="exit code"):
         lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, [])
+
+
+def test_start_table_round_trip_rounds_to_three_digits(tmp_path):
+    table = tmp_path / "start.txt"
+    lane.write_table(table, {"tt": {"v(x.a)": 1.23456, "v(x.b)": -0.0}, "ff": {"v(x.a)": 0.98765}}, ["test"])
+    text = table.read_text()
+    assert "v(x.a) 1.23 0.988" in text and "v(x.b) 0 -" in text
+    assert lane.read_table(table) == {"tt": {"v(x.a)": 1.23, "v(x.b)": 0.0}, "ff": {"v(x.a)": 0.988}}
+
+
+@pytest.mark.parametrize("text", ["", "node\n", "corner tt\nv(a) 1\n", "node tt ff\nv(a) 1\n",
+                                  "node tt\nv(a) one\n", "node tt\na 1\n"])
+def test_garbled_start_table_fails(tmp_path, text):
+    table = tmp_path / "start.txt"
+    table.write_text(text)
+    with pytest.raises(lane.SpiceError):
+        lane.read_table(table)
+
+
+def test_missing_start_table_fails_but_gives_no_stored_start(tmp_path):
+    with pytest.raises(lane.SpiceError):
+        lane.read_table(tmp_path / "none.txt")
+    assert lane.stored_starts("tt", tmp_path / "none.txt") == []
+
+
+def test_typical_start_only_where_asked(tmp_path):
+    table = tmp_path / "start.txt"
+    lane.write_table(table, {"tt": {"v(a)": 1.0}}, ["test table"])
+    assert lane.stored_starts("ff", table) == []
+    assert lane.stored_starts("ff", table, typical=True) == [("tt", {"v(a)": 1.0})]
+    assert lane.stored_starts("tt", table, typical=True) == [("tt", {"v(a)": 1.0})]
+
+
+def test_operating_point_leaves_out_code_bits_thermal_and_channel_nodes(tmp_path):
+    nodes = tmp_path / "op.txt"
+    nodes.write_text("* Intermediate Transient Solution\n"
+                     ".ic v(xlane.vtt) = 1.5\n"
+                     ".ic v(xlane.xeven.xdp.cb0) = 1.14\n"
+                     ".ic v(xlane.xeven.xdp.cb10x) = 0.5\n"
+                     ".ic v(xlane.xterm.xqr.t) = 2.2\n"
+                     ".ic v(xchp.n3) = 0\n"
+                     ".ic v(xlane.xck.tail) = 0.4\n")
+    assert lane.read_operating_point(nodes) == {"v(xlane.vtt)": 1.5, "v(xlane.xeven.xdp.cb10x)": 0.5,
+                                                "v(xlane.xck.tail)": 0.4}
+
+
+def test_operating_point_with_nan_or_nothing_fails(tmp_path):
+    nodes = tmp_path / "op.txt"
+    nodes.write_text(".ic v(a) = 1\n.ic v(b) = nan\n")
+    with pytest.raises(lane.SpiceError, match="v\\(b\\)"):
+        lane.read_operating_point(nodes)
+    nodes.write_text("* nothing\n")
+    with pytest.raises(lane.SpiceError):
+        lane.read_operating_point(nodes)

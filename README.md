@@ -53,6 +53,7 @@ reads:
 | `make modes` | the model at every boost code and corner, then `doc/modes.rst` with the codes of both modes |
 | `make dfe-proof` | the transistor lane at tt at the DFE proof's boost code, on the logic's codes and with both h1 slicers at 0 |
 | `make flow`, `make flow-png` | `rx_logic` through the OpenROAD flow alone, and the picture of the routed block |
+| `make lane-start` | the lane deck's operating point at each corner, stored in `benches/lane_start.txt` as the first start of the lane bench's search (run it when a block changes its nets) |
 | `make results RUN=...` | the results tables of this README and the datasheet from the run folders of a `make check` |
 | `make crossed`, `make offset`, `make dac` | the short benches at the crossed corners, the offset bench and the DAC linearity deck |
 
