@@ -206,6 +206,9 @@ while edge <= 9
   end
   let edge = edge + 1
 end
+if q_edges_timed eq 0
+  echo Error: no branch output changed across a clk250 fall
+end
 
 print bits_compared
 print bit_errors

@@ -1342,8 +1342,8 @@ The slack is the worst over both corners, setup at the slow corner and hold at t
 
 The block closes with little slack to spare, and the detailed route takes about 17 of the
 25 minutes. Its first pass leaves about 2200 violations that six more passes clear, so the flow
-costs about 60 CPU-minutes of a CI run, the largest single share. A sparser floorplan or fewer
-routing passes would be the next step, and it has not been tried.
+costs about 60 CPU-minutes of a CI run, the largest single share. The runs under "Flow run time"
+below cut it to 33.
 
 Lane bench run time
 ~~~~~~~~~~~~~~~~~~~
@@ -1596,3 +1596,77 @@ and the data still set most steps. The eye read 270.86 mV and 0.725 UI against 2
 HBT's self-heating node runs once more at 2 ps, and that rerun at one corner would cost more than
 the 4 ps step saves at all five.
 
+Flow run time
+~~~~~~~~~~~~~
+
+Each run below took ``rx_logic`` through the flow bench as sign-off runs it
+(``signoff sim signoff/suweq.toml flow --out build/h6/flowN``), one run at a time on 8 cores shared
+with other simulations. ORFS works in ``build/flow``, so the logs and reports of each run were
+copied to ``build/h6/flowN/orfs``. The slack is the worst over both corners, setup at the slow
+corner and hold at the fast one, read by the flow bench from the final report. Wall and CPU time
+are those of the whole ``signoff sim`` command (``/usr/bin/time``, user plus system). The first row
+is the flow that the runs started from, which is the committed flow without the antenna repair
+margin (``build/h2/flow7``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run and change
+     - Violations, first pass and final
+     - Setup / hold slack (ns)
+     - Wall time, CPU time (min)
+   * - ``build/h2/flow7``: the starting flow, 3 threads
+     - 2190, 0 after four more passes, then 6 antenna diodes on two nets and a second routing
+     - +0.11 / +0.02
+     - 26.3, 62.4
+   * - ``build/h6/flow1``: every cell padded by one site in detailed placement, and nets longer
+       than 200 µm buffered after the clock tree
+     - 2177, 0 after four more passes, no antenna violation
+     - +0.11 / +0.02
+     - 17.7, 39.1
+   * - ``build/h6/flow2``: as ``flow1``, with the global routing adjustment raised from 0.6 to 0.7
+       on Metal2 and from 0.5 to 0.6 on Metal3 (the committed flow)
+     - 2007, 0 after four more passes, no antenna violation
+     - +0.06 / +0.03
+     - 15.4, 32.6
+   * - ``build/h6/flow3``: as ``flow2``, with 2 threads in place of 3
+     - 2007, 0, the same final database as ``flow2``
+     - +0.06 / +0.03
+     - 18.6, 32.3
+
+Every run met the three rows (0 violations, setup and hold slack at least 0).
+
+In ``build/h2/flow7`` the detailed route took 46 of the 62 CPU-minutes and global routing 9. The
+routers' pin access alone cost about 6 CPU-minutes (2 minutes of wall time on three threads) each
+of the three times it ran, once in global routing and twice in detailed routing. With the cells
+abutting, the pin access chooses the access points of neighbouring cells together, in 5995 groups
+of about two cells. A padding of one site on each side (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``)
+leaves every cell in a group of its own (10981 groups) and brought each pin access down to 30 to
+42 CPU-seconds (11 to 16 s of wall time). The first routing pass still left 2177 violations
+against 2190, so those violations do not come from crowded pins of neighbouring cells.
+
+The second detailed routing cost 12 CPU-minutes. After the first routing, the nets
+``chunk_err[4]`` and ``chunk_err[7]`` broke the antenna rule and took six diodes. Both run from
+the gearbox's ``chunk_err`` registers near the input pins (x of about 200 µm) to its ``word_err``
+registers near the output pins (x of about 550 µm), and the global-route check had not flagged
+them, even with a 50 % ratio margin (``build/h2/flow5``). ``flow/post_cts.tcl`` now buffers every
+net longer than 200 µm before the timing repair (336 buffers in 273 nets, 2.3 % more cell area),
+and no detailed route in the three runs since has broken the antenna rule. In the same runs the
+reset recovery slack at the slow corner fell from 0.98 to 0.48 ns (0.43 ns in ``flow2``).
+
+Raising the global routing adjustment on Metal2 and Metal3 moved about 6600 units of demand to
+Metal4 and Metal5 (usage 14 % and 9 % of their supply, against 11 % and 5 %). The first pass left
+2007 violations and the later passes cleared them faster, so the detailed route fell from 29.8 to
+21.0 CPU-minutes, while global routing rose from 2.5 to 4.0. The worst setup path, the register
+read from ``reg_address`` to ``reg_read_data``, lost 0.05 ns in this run and now has 0.06 ns of
+slack at the slow corner, so little margin remains for a change in the logic.
+
+The thread count does not change the CPU time. With 2 threads the flow wrote the same final
+database as with 3 (same SHA-1) in 32.3 against 32.6 CPU-minutes, and took 3.2 minutes longer.
+The flow therefore keeps 3 threads.
+
+Of the 32.6 CPU-minutes, the detailed route takes 21 and global routing 4. The first three
+routing passes take about 18 CPU-minutes. The violations of the first pass are mostly spacing and
+shorts on Metal2, and they were not traced further. A sparser floorplan (lower
+``CORE_UTILIZATION``) and a larger adjustment on Metal2 and Metal3 have not been tried. The
+setup slack of the register read would limit both.

@@ -19,10 +19,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.50
+# Pad every cell by one site on each side. With the cells abutting, each pin access of the
+# global and detailed routers took about two minutes on three threads, against about 15 s with
+# the padding.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 
 # Clock tree, within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
@@ -34,9 +37,10 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export RX_LOGIC_SDC = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.05
 
-# Repair setup to a small margin only, which the detailed route's parasitics may take back in part.
-# Leave out the buffering move, which on this block left chains of twenty and more buffers in series
-# inside adders, each placed beside the last.
+# Repair setup to a small margin only. The worst slack after detailed routing and extraction has
+# come out above the global-route estimate, so a larger margin would only add repair time. Leave
+# out the buffering move, which on an earlier revision of this block left chains of twenty and
+# more buffers in series inside adders, each placed beside the last.
 export SETUP_SLACK_MARGIN = 0.05
 export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 

@@ -1,6 +1,8 @@
-"""Flow figures: known-answer tests of the report reading."""
+"""Flow figures: known-answer tests of the report reading and of the branch timing that the constraints take."""
 
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -137,3 +139,99 @@ def test_main_fails_without_a_report(tmp_path, capsys, missing):
     captured = capsys.readouterr()
     assert " = " not in captured.out
     assert missing in captured.err
+
+
+# Branch timing for the constraints
+# The deck's own measurement lines run on ideal ramps whose crossings are known.
+
+VDD = 1.2
+RAMP = 20e-12
+
+
+def measurement_block():
+    deck = (ROOT / "benches" / "branch.sp").read_text()
+    start = deck.index("* skew between the rising clk250")
+    return deck[start:deck.index("\nprint bits_compared", start)]
+
+
+def ramp_source(name, start_level, crossings, stop=45.6e-9):
+    """PWL source that starts at a level and toggles with each 50 % crossing in the list."""
+    points, level = [(0.0, start_level)], start_level
+    for time in sorted(crossings):
+        points += [(time - RAMP / 2, level), (time + RAMP / 2, 1 - level)]
+        level = 1 - level
+    points.append((stop, level))
+    pairs = " ".join(f"{time * 1e12:.3f}p {value * VDD:g}" for time, value in points)
+    return f"v{name} {name} 0 pwl({pairs})"
+
+
+def clock_edges(period, first_rise, offsets=None, stop=45.6e-9):
+    """Rising and falling crossings of a clock; offsets move rising edges from number 1 on."""
+    edges, index, rise = [], 1, first_rise
+    while rise < stop:
+        moved = rise + (offsets or {}).get(index, 0.0)
+        edges += [moved, rise + period / 2]
+        index, rise = index + 1, rise + period
+    return [edge for edge in edges if edge < stop - RAMP]
+
+
+def run_branch_timing(tmp_path, skews, q_moves):
+    """Run the deck's measurement on ideal clocks; skews by clk125 edge (None: no clk125 edges at
+    all), q_moves by (output, fall)."""
+    falls = [3e-9 + 4e-9 * k for k in range(11)]
+    sources = [f"vdd vdd 0 {VDD}",
+               ramp_source("clk250", 0, clock_edges(4e-9, 1e-9)),
+               ramp_source("clk125", 0, [] if skews is None else clock_edges(8e-9, 1e-9, skews))]
+    for output in range(8):
+        toggles = [falls[fall - 1] + shift for (bit, fall), shift in q_moves.items() if bit == output]
+        sources.append(ramp_source(f"q{output}", 0, toggles))
+    vectors = " ".join(f"v(q{output})" for output in range(8))
+    deck = "\n".join(["* branch timing on ideal ramps", *sources, ".tran 5p 45600p", ".control", "run",
+                      f"linearize {vectors} v(vdd) v(clk250) v(clk125)", "let step = 5p",
+                      "let i1 = floor(7000p/step)", measurement_block(),
+                      "print clock_skew_ps q_late_ps q_early_ps q_edges_timed", ".endc", ".end", ""])
+    (tmp_path / "timing.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print("branch timing: running ngspice on ideal ramps")
+    done = subprocess.run(["ngspice", "-b", "timing.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def printed(output, name):
+    found = re.findall(rf"^{name} = (\S+)$", output, re.M)
+    assert len(found) == 1, output[-2000:]
+    return float(found[0])
+
+
+@pytest.mark.parametrize("skews, worst", [
+    ({2: 3e-12, 3: -7e-12, 4: 5e-12, 5: 2e-12}, 7.0),
+    ({2: -6e-12, 3: 2e-12, 4: 4e-12, 5: 9e-12}, 9.0),
+])
+def test_branch_clock_skew_known_answer(tmp_path, skews, worst):
+    output = run_branch_timing(tmp_path, skews, {(0, 2): -30e-12})
+    print(f"branch timing: skew {printed(output, 'clock_skew_ps')} ps against {worst}")
+    assert printed(output, "clock_skew_ps") == pytest.approx(worst, abs=0.5)
+
+
+@pytest.mark.parametrize("moves, late, early", [
+    ({(0, 2): -30e-12, (0, 5): -45e-12, (3, 4): 60e-12, (7, 9): 10e-12}, 60.0, -45.0),
+    ({(5, 1): 80e-12, (2, 3): -20e-12, (2, 6): 15e-12, (6, 8): -90e-12}, 80.0, -90.0),
+])
+def test_branch_output_timing_known_answer(tmp_path, moves, late, early):
+    output = run_branch_timing(tmp_path, {}, moves)
+    print(f"branch timing: outputs {printed(output, 'q_early_ps')} to {printed(output, 'q_late_ps')} ps")
+    assert printed(output, "q_late_ps") == pytest.approx(late, abs=0.5)
+    assert printed(output, "q_early_ps") == pytest.approx(early, abs=0.5)
+    assert printed(output, "q_edges_timed") == len(moves)
+
+
+def test_branch_timing_without_output_changes_fails(tmp_path):
+    output = run_branch_timing(tmp_path, {}, {})
+    print("branch timing: no output change must print an error")
+    assert re.search(r"^Error: no branch output changed", output, re.M)
+
+
+def test_branch_timing_without_clk125_fails(tmp_path):
+    output = run_branch_timing(tmp_path, None, {(0, 2): -30e-12})
+    print("branch timing: a clk125 without edges must fail its measure")
+    assert re.search(r"^Error: measure\s+t125", output, re.M)
