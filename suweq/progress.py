@@ -15,6 +15,7 @@ from typing import NamedTuple
 RECORD = re.compile(r" *Reference value[ \t]*:[ \t]*([^\r\n]*?)[ \t]*\r")
 ENDED = re.compile(r"^No\. of Data Rows", re.M)
 TRAN = re.compile(r"^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)", re.I | re.M)
+DC = re.compile(r"^[ \t]*\.?dc[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)", re.I | re.M)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
          "t": 1e12, "mil": 25.4e-6}
@@ -69,8 +70,42 @@ def stop_times(deck):
     return [spice_number(stop) for _, stop in TRAN.findall(lines)]
 
 
+def sweep(deck):
+    """Source, start and stop of a deck's first DC sweep, where it has no transient; else None."""
+    lines = "\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*"))
+    if TRAN.search(lines):
+        return None
+    found = DC.search(lines)
+    if not found:
+        return None
+    return found[1], spice_number(found[2]), spice_number(found[3])
+
+
+def sweep_reading(log, source, start, stop):
+    """How far a DC sweep has got, from the log's last progress record, which holds the swept value."""
+    records = RECORD.findall(log)
+    if not records:
+        return Reading(None, "no progress record in the log yet")
+    try:
+        last = float(records[-1])
+    except ValueError:
+        return Reading(None, f"garbled progress record {records[-1]!r}")
+    if start is None or stop is None or start == stop:
+        return Reading(None, f"DC sweep of {source} at {last:g}, range not read from the deck")
+    fraction = (last - start) / (stop - start)
+    if not math.isfinite(fraction) or not -1e-6 <= fraction <= 1 + 1e-6:
+        return Reading(None, f"sweep value {last:g} lies outside {start:g} to {stop:g}")
+    if ENDED.search(log):
+        return Reading(1.0, f"DC sweep of {source} done")
+    percent = min(99, math.floor(100 * fraction))
+    return Reading(fraction, f"DC sweep of {source} at {percent} % ({last:g} from {start:g} to {stop:g})")
+
+
 def reading(log, deck):
     """How far the transient in progress has got, from the log's last progress record."""
+    swept = sweep(deck) if deck is not None else None
+    if swept:
+        return sweep_reading(log, *swept)
     values, started, end = [], 1, 0
     for record in RECORD.finditer(log):
         try:

@@ -80,6 +80,33 @@ def test_bad_input_is_reported_never_100(log, deck, words):
     assert words in found.text and "100 %" not in found.text
 
 
+def test_dc_sweep_reads_the_swept_value():
+    deck = "* slicer DAC\nvid in 0 0\n.dc vid -0.8 0.8 2m\n"
+    quarter = progress.reading(" Reference value :  -4.00000e-01\r", deck)
+    print(quarter.text)
+    assert quarter.fraction == pytest.approx(0.25) and "25 %" in quarter.text
+    down = progress.reading(" Reference value :  4.00000e-01\r", "vid in 0 0\ndc vid 0.8 -0.8 -2m\n")
+    assert down.fraction == pytest.approx(0.25)
+    done = progress.reading(" Reference value :  8.00000e-01\r\nNo. of Data Rows : 801\n", deck)
+    assert done.fraction == 1.0 and "done" in done.text
+
+
+@pytest.mark.parametrize("log, words", [
+    (" Reference value :  1.20000e+00\r", "outside"),
+    (" Reference value :  x1\r", "garbled"),
+    ("Circuit: * slicer DAC\n", "no progress record"),
+])
+def test_dc_sweep_bad_record_is_reported(log, words):
+    found = progress.reading(log, ".dc vid -0.8 0.8 2m\n")
+    assert found.fraction is None and words in found.text
+
+
+def test_transient_deck_with_a_dc_line_reads_time():
+    deck = ".dc vid -0.8 0.8 2m\n.tran 1p 4n\n"
+    found = progress.reading(" Reference value :  1.00000e-09\r", deck)
+    assert found.fraction == pytest.approx(0.25)
+
+
 def test_log_without_records():
     found = progress.reading("Circuit: * dfe\n", "tran 0.5p 1.6n\n")
     assert found.fraction is None and "no progress record" in found.text
