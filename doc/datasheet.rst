@@ -147,7 +147,7 @@ describes with the figures of every code.
      - 86.4 at ss
      - 226.3 at ss
      - 0.517 at ss
-     - 201.6, 0.658 at ss (CI run of 4191da9)
+     - 200.8, 0.657 at ss (CI run of 832434a)
    * - short (1)
      - 1
      - -42.8 to -29.2
@@ -248,8 +248,7 @@ The corners are tt (27 °C, nominal supplies), ss (slow devices, supplies 5 % lo
 (slow devices, supplies 5 % low, -20 °C) and ff (fast devices, supplies 5 % high, -20 °C). Rows
 held only at the slow corners or at tt say so in the limit column.
 
-The tables below were made from the run folders of the CI run of 4191da9 before that run had
-ended, so the short-channel lane and the flow read "not run" or "no figure" there.
+The tables below come from the run folders of the CI run of 832434a.
 
 .. include:: results.rst
 

@@ -300,9 +300,9 @@ Lane with its logic
 
 After the logic, the drawn cells, the flow and the mode table landed, the RTL with its bench and
 flow, the netlists, the tt lane waveforms and the channel models were read again, and the CI run was
-repeated on a clean clone. The findings K1 and G1 to G6 below are closed with the logic, the flow
-and CI time. A1 to A5, O1 and O2 of the same reading (device ratings, headroom, energy and the link
-budget) are still open, and none eased a limit.
+repeated on a clean clone. The findings K1 and G1 to G6 below are closed with the logic and the
+flow, and each is covered by the CI run of 832434a. A1 to A5, O1 and O2 of the same reading (device
+ratings, headroom, energy and the link budget) are still open, and none eased a limit.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +329,7 @@ budget) are still open, and none eased a limit.
      - The select enters ``clk125`` through its own flop, load and lock come from an OR-reduction
        of the mismatch, the count is a tree of registered partial counts, and the saturating add
        takes the registered sum a cycle later. The checker also locks on inverted data.
-     - ``flow`` bench in CI (0 violations, setup +0.11 ns at the slow corner, hold +0.02 ns at the fast corner in the last flow run); logic bench PRBS cases, inverted PRBS7 and PRBS31 included.
+     - ``flow`` bench in CI (0 violations, setup +0.06 ns at the slow corner, hold +0.03 ns at the fast corner in the CI run of 832434a); logic bench PRBS cases, inverted PRBS7 and PRBS31 included.
    * - G2
      - The LMS sum of a period ran through a 16-step serial sum and an 18-bit saturating add in one
        cycle (-8.15 ns slow), and the trim-end checks reached the status in -2.94 ns.
@@ -373,3 +373,12 @@ budget) are still open, and none eased a limit.
        minimum of 5.
      - Logic bench cases: inverted PRBS7 and PRBS31, restart after a trained lane, settle count 2,
        boost before and after the start bit.
+
+The same reading asked for CI within 30 minutes and 150 CPU-minutes on 8 cores. The CI run of
+832434a took 50.4 minutes and 260.2 CPU-minutes, against 70.1 and 298.9 in the CI run of 0a971ad,
+which had also failed its lane operating point at ss_cold. The lane decks now start their
+operating-point search from a stored point of each corner, the logic bench runs in Verilator, and
+the flow pads its cells and buffers long nets (design notes, "Lane operating point at ss_cold on
+the pipelined logic's codes", the logic bench notes and "Flow run time"). The five lane runs, the
+flow, errpath, model and op benches alone take about 205 CPU-minutes, so the aim stays on the
+pending list as ``ci_time`` with these figures.
