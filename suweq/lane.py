@@ -675,7 +675,7 @@ START_HEADER = [
 def merge_starts(paths, table=None):
     """Put the corners of the start tables at `paths` into the stored table, keeping its others."""
     table = Path(table or START_TABLE)
-    merged = read_table(table) if Path(table).is_file() else {}
+    merged = read_table(table) if table.is_file() else {}
     for path in paths:
         for corner, found in read_table(path).items():
             merged[corner] = found

@@ -64,15 +64,20 @@ def duration(seconds):
 
 # One deck's transient
 
+def uncommented(deck):
+    """A deck's text without its comment lines."""
+    return "\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*"))
+
+
 def stop_times(deck):
     """Stop time of every tran line of a deck, in order; None where it is not a plain number."""
-    lines = "\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*"))
+    lines = uncommented(deck)
     return [spice_number(stop) for _, stop in TRAN.findall(lines)]
 
 
 def sweep(deck):
     """Source, start and stop of a deck's first DC sweep, where it has no transient; else None."""
-    lines = "\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*"))
+    lines = uncommented(deck)
     if TRAN.search(lines):
         return None
     found = DC.search(lines)

@@ -1,6 +1,7 @@
 """Known-answer tests of the lane bench's measurements"""
 
 import re
+import types
 
 import numpy as np
 import pytest
@@ -448,52 +449,48 @@ def test_stepped_passes_other_failures_and_a_second_one():
         lane.stepped(always)
 
 
-def test_lane_deck_tries_both_solvers_after_a_failed_operating_point(tmp_path, monkeypatch):
+def corner_in(folder, name):
+    """A stand-in for the sign-off corner: its run folder and name."""
+    return types.SimpleNamespace(folder=folder, name=name)
+
+
+def op_failures(folder, failures, result, log_text="done\n"):
+    """A stand-in for lane_run whose first `failures` tries fail their operating point, and its tries."""
     tried = []
 
-    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
-        tried.append((solver, start, step))
-        log = tmp_path / f"lane_{form}.log"
-        if len(tried) < 4:
+    def run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
+        tried.append((solver, start, step, analysis))
+        name = f"lane_{form}" if analysis == "tran" else f"lane_{form}_op"
+        log = folder / f"{name}.log"
+        if len(tried) <= failures:
             log.write_text("Error: The operating point could not be simulated successfully.\n")
-            raise lane.SpiceError(f"lane_{form}: ngspice failed (Error)")
-        log.write_text("done\n")
-        return "data"
+            raise lane.SpiceError(f"{name}: ngspice failed (Error)")
+        log.write_text(log_text)
+        return result
 
-    class Folder:
-        folder = tmp_path
-        name = "tt"
+    return run, tried
 
+
+def test_lane_deck_tries_both_solvers_after_a_failed_operating_point(tmp_path, monkeypatch):
+    fake_run, tried = op_failures(tmp_path, 3, "data")
     monkeypatch.setattr(lane, "lane_run", fake_run)
     monkeypatch.setattr(lane, "START_TABLE", tmp_path / "none.txt")
-    assert lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, []) == "data"
-    assert tried == [("klu", None, lane.TIME_STEP), ("klu", {}, lane.TIME_STEP),
-                     ("sparse", None, lane.TIME_STEP), ("sparse", {}, lane.TIME_STEP)]
+    assert lane.lane_deck(corner_in(tmp_path, "tt"), "long_tran", {}, 15, 0.0, []) == "data"
+    assert tried == [("klu", None, lane.TIME_STEP, "tran"), ("klu", {}, lane.TIME_STEP, "tran"),
+                     ("sparse", None, lane.TIME_STEP, "tran"), ("sparse", {}, lane.TIME_STEP, "tran")]
 
 
 def test_lane_deck_tries_the_stored_starts_first(tmp_path, monkeypatch):
     table = tmp_path / "start.txt"
     lane.write_table(table, {"tt": {"v(a)": 1.0}, "ss_cold": {"v(a)": 1.5, "v(b)": 0.25}}, ["test table"])
-    tried = []
-
-    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
-        tried.append((solver, start, analysis))
-        log = tmp_path / f"lane_{form}_op.log"
-        if len(tried) < 3:
-            log.write_text("Error: The operating point could not be simulated successfully.\n")
-            raise lane.SpiceError(f"lane_{form}_op: ngspice failed (Error)")
-        log.write_text("Warning : Nodeset on non-existent node - b, ignored\n")
-        return {"v(a)": 1.5}
-
-    class Folder:
-        folder = tmp_path
-        name = "ss_cold"
-
+    fake_run, tried = op_failures(tmp_path, 2, {"v(a)": 1.5},
+                                  "Warning : Nodeset on non-existent node - b, ignored\n")
     monkeypatch.setattr(lane, "lane_run", fake_run)
     monkeypatch.setattr(lane, "START_TABLE", table)
-    assert lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, [], analysis="op") == ({"v(a)": 1.5}, "klu")
-    assert tried == [("klu", {"v(a)": 1.5, "v(b)": 0.25}, "op"), ("klu", {"v(a)": 1.0}, "op"),
-                     ("klu", None, "op")]
+    found = lane.lane_deck(corner_in(tmp_path, "ss_cold"), "long_tran", {}, 15, 0.0, [], analysis="op")
+    assert found == ({"v(a)": 1.5}, "klu")
+    assert tried == [("klu", {"v(a)": 1.5, "v(b)": 0.25}, lane.TIME_STEP, "op"),
+                     ("klu", {"v(a)": 1.0}, lane.TIME_STEP, "op"), ("klu", None, lane.TIME_STEP, "op")]
 
 
 def test_lane_deck_passes_a_failure_after_the_operating_point(tmp_path, monkeypatch):
@@ -501,14 +498,10 @@ def test_lane_deck_passes_a_failure_after_the_operating_point(tmp_path, monkeypa
         (tmp_path / f"lane_{form}.log").write_text("doAnalyses: TRAN: stopped\n")
         raise lane.SpiceError(f"lane_{form}: ngspice failed (exit code 1)")
 
-    class Folder:
-        folder = tmp_path
-        name = "tt"
-
     monkeypatch.setattr(lane, "lane_run", fake_run)
     monkeypatch.setattr(lane, "START_TABLE", tmp_path / "none.txt")
     with pytest.raises(lane.SpiceError, match="exit code"):
-        lane.lane_deck(Folder(), "long_tran", {}, 15, 0.0, [])
+        lane.lane_deck(corner_in(tmp_path, "tt"), "long_tran", {}, 15, 0.0, [])
 
 
 def test_start_table_round_trip_rounds_to_three_digits(tmp_path):
