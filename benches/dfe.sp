@@ -13,17 +13,21 @@ vdd vdd 0 {vdd}
 ir vcc iref 250u
 xb iref vbn 0 bias
 
-* 8 GHz clock, 50 ohm a side, 15 ps edges, D-level
-vsp srcp 0 pulse({vcc-0.3} {vcc} 100p 15p 15p 47.5p 125p)
-vsn srcn 0 pulse({vcc} {vcc-0.3} 100p 15p 15p 47.5p 125p)
+* 8 GHz clock, 50 ohm a side, 15 ps edges, D-level with the swing of clk_buf at wcs
+* The clock starts at 96.5 ps, so that behind 1.25 mA followers and Nx=2 clock pairs its edges
+* reach the latch pins where the bits are centred.
+vsp srcp 0 pulse({vcc-0.25} {vcc} 96.5p 15p 15p 47.5p 125p)
+vsn srcn 0 pulse({vcc} {vcc-0.25} 96.5p 15p 15p 47.5p 125p)
 rsp srcp ckbp 50
 rsn srcn ckbn 50
 
 * clock followers down to C-level
+* They draw the 1.25 mA of the clk_buf followers, so the clock levels and the latch tails are those
+* of the lane.
 xqfp vcc ckbp clkp 0 npn13G2 Nx=1
 xqfn vcc ckbn clkn 0 npn13G2 Nx=1
-xmfp clkp vbn 0 0 sg13_lv_nmos w=4u l=0.5u m=8
-xmfn clkn vbn 0 0 sg13_lv_nmos w=4u l=0.5u m=8
+xmfp clkp vbn 0 0 sg13_lv_nmos w=4u l=0.5u m=5
+xmfn clkn vbn 0 0 sg13_lv_nmos w=4u l=0.5u m=5
 cwclkp clkp 0 20f  $ clock route to both halves
 cwclkn clkn 0 20f
 
@@ -143,6 +147,43 @@ meas tran odd_9 trig ck_odd val=0 rise=1 td=1245p targ sel_even val=$&even_fall 
 let loop_delay_ps = 1e12*max(vecmax(even_3),max(vecmax(even_4),max(vecmax(even_8),max(vecmax(even_9),max(vecmax(odd_3),max(vecmax(odd_4),max(vecmax(odd_8),vecmax(odd_9))))))))
 let shortest_ps = 1e12*min(vecmin(even_3),min(vecmin(even_4),min(vecmin(even_8),min(vecmin(even_9),min(vecmin(odd_3),min(vecmin(odd_4),min(vecmin(odd_8),vecmin(odd_9))))))))
 print shortest_ps
+
+* tails at the crossings of the measured decisions
+* A slicer decides where its clock rises and its hold latch where that clock falls next. The mux
+* tail is taken where its select crosses, when the select pair shares the current.
+let slicer_even = min(v(xeven.xsp.xl.ec), min(v(xeven.xsn.xl.ec), v(xeven.xsl.xl.ec)))
+let slicer_odd = min(v(xodd.xsp.xl.ec), min(v(xodd.xsn.xl.ec), v(xodd.xsl.xl.ec)))
+let hold_even = min(v(xeven.xhd.ec), v(xeven.xhe.ec))
+let hold_odd = min(v(xodd.xhd.ec), v(xodd.xhe.ec))
+let tail_slicer = 10
+let tail_hold = 10
+let tail_mux = 10
+foreach edge 435p 560p 1060p 1185p
+  meas tran slice_at when ck_even=0 rise=1 td=$edge
+  meas tran hold_at when ck_even=0 fall=1 td=$edge
+  meas tran select_at when sel_odd=0 cross=1 td=$edge
+  meas tran slicer_tail find slicer_even at=$&slice_at
+  meas tran hold_tail find hold_even at=$&hold_at
+  meas tran mux_tail find v(xodd.xmx.es) at=$&select_at
+  let tail_slicer = min(tail_slicer, slicer_tail)
+  let tail_hold = min(tail_hold, hold_tail)
+  let tail_mux = min(tail_mux, mux_tail)
+end
+foreach edge 495p 620p 1120p 1245p
+  meas tran slice_at when ck_odd=0 rise=1 td=$edge
+  meas tran hold_at when ck_odd=0 fall=1 td=$edge
+  meas tran select_at when sel_even=0 cross=1 td=$edge
+  meas tran slicer_tail find slicer_odd at=$&slice_at
+  meas tran hold_tail find hold_odd at=$&hold_at
+  meas tran mux_tail find v(xeven.xmx.es) at=$&select_at
+  let tail_slicer = min(tail_slicer, slicer_tail)
+  let tail_hold = min(tail_hold, hold_tail)
+  let tail_mux = min(tail_mux, mux_tail)
+end
+let tail_slicer_mv = 1000*tail_slicer
+let tail_hold_mv = 1000*tail_hold
+let tail_mux_mv = 1000*tail_mux
+print tail_slicer_mv tail_hold_mv tail_mux_mv
 
 * supply currents
 meas tran icc avg i(vcc) from=0.3n to=1.6n

@@ -11,8 +11,10 @@ xrcd vcm vss vss rppd w=1u l=29.1u b=0  $ 7.6 kohm
 xccm vcm vss cap_cmim w=20u l=20u
 
 * input pair
-xrlp vcc ap vss rppd w=2u l=1.1u b=0  $ 175 ohm, 0.35 V at 2 mA
-xrln vcc an vss rppd w=2u l=1.1u b=0
+* The swing is 0.25 V (125 ohm at 2 mA, wcs), so the latch tails keep 0.39 V at the clock crossing
+* at ss_cold, where 0.35 V had left them 0.32 V. The latches' Nx=2 clock pairs still switch on it.
+xrlp vcc ap vss rppd w=2u l=0.75u b=0
+xrln vcc an vss rppd w=2u l=0.75u b=0
 xq1 an clkinp et vss npn13G2 Nx=1  $ 2 mA near peak fT
 xq2 ap clkinn et vss npn13G2 Nx=1
 xmt et vbn vss vss sg13_lv_nmos w=4u l=0.5u m=8
@@ -20,24 +22,27 @@ xmt et vbn vss vss sg13_lv_nmos w=4u l=0.5u m=8
 * followers to the even half, in phase
 xqep vcc ap ckep vss npn13G2 Nx=1
 xqen vcc an cken vss npn13G2 Nx=1
-xrep ckep sep vss rppd w=1u l=1.14u b=0  $ 360 ohm keeps the sink VDS under 1.32 V at ff
-xren cken sen vss rppd w=1u l=1.14u b=0
+* Each series rppd is sized at ff and 105 C, where VBE is smallest and the follower sits highest.
+* This one drops 0.62 V there at 1.45 mA, which holds the sink to 1.19 V, and 0.69 V at ss_cold,
+* where the sink keeps at least 0.49 V.
+xrep ckep sep vss rppd w=1u l=1.7u b=0
+xren cken sen vss rppd w=1u l=1.7u b=0
 xmep sep vbn vss vss sg13_lv_nmos w=4u l=0.5u m=5  $ 1.25 mA slews five latch clock bases
 xmen sen vbn vss vss sg13_lv_nmos w=4u l=0.5u m=5
 
 * followers to the odd half, inverted
 xqop vcc an ckop vss npn13G2 Nx=1
 xqon vcc ap ckon vss npn13G2 Nx=1
-xrop ckop sop vss rppd w=1u l=1.14u b=0
-xron ckon son vss rppd w=1u l=1.14u b=0
+xrop ckop sop vss rppd w=1u l=1.7u b=0
+xron ckon son vss rppd w=1u l=1.7u b=0
 xmop sop vbn vss vss sg13_lv_nmos w=4u l=0.5u m=5
 xmon son vbn vss vss sg13_lv_nmos w=4u l=0.5u m=5
 
 * followers to the divider
 xqdp vcc ap ckdp vss npn13G2 Nx=1
 xqdn vcc an ckdn vss npn13G2 Nx=1
-xrdp ckdp sdp vss rppd w=1u l=7.6u b=0  $ 2.2 kohm
-xrdn ckdn sdn vss rppd w=1u l=7.6u b=0
+xrdp ckdp sdp vss rppd w=1u l=10.8u b=0  $ 0.70 V at ff and 105 C (sink 1.20 V), 0.78 V at ss_cold (0.49 V)
+xrdn ckdn sdn vss rppd w=1u l=10.8u b=0
 xmdp sdp vbn vss vss sg13_lv_nmos w=4u l=0.5u m=1  $ 250 uA for one clock base
 xmdn sdn vbn vss vss sg13_lv_nmos w=4u l=0.5u m=1
 

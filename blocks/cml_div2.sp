@@ -12,11 +12,13 @@ xqqp vcc sp qp vss npn13G2 Nx=1
 xqqn vcc sn qn vss npn13G2 Nx=1
 
 * follower sinks
-* The series rppd drops about 0.5 V so the sink VDS stays under 1.32 V at ff.
-xrip ip sip vss rppd w=1u l={(0.5/(fu*250u)-35)/285*1u} b=0
-xrin in sin vss rppd w=1u l={(0.5/(fu*250u)-35)/285*1u} b=0
-xrqp qp sqp vss rppd w=1u l={(0.5/(fu*250u)-35)/285*1u} b=0
-xrqn qn sqn vss rppd w=1u l={(0.5/(fu*250u)-35)/285*1u} b=0
+* Each series rppd is sized at ff and 105 C, where VBE is smallest and the sink draws about 280 uA
+* a unit on 237 ohm/sq. It drops 0.65 V there, which holds the sink to 1.19 V, and 0.72 V at
+* ss_cold, where the sink keeps at least 0.44 V.
+xrip ip sip vss rppd w=1u l={(0.66/(fu*280u)-32)/237*1u} b=0
+xrin in sin vss rppd w=1u l={(0.66/(fu*280u)-32)/237*1u} b=0
+xrqp qp sqp vss rppd w=1u l={(0.66/(fu*280u)-32)/237*1u} b=0
+xrqn qn sqn vss rppd w=1u l={(0.66/(fu*280u)-32)/237*1u} b=0
 xmip sip vbn vss vss sg13_lv_nmos w=4u l=0.5u m={fu}  $ fu x 250 uA by fan-out
 xmin sin vbn vss vss sg13_lv_nmos w=4u l=0.5u m={fu}
 xmqp sqp vbn vss vss sg13_lv_nmos w=4u l=0.5u m={fu}

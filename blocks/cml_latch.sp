@@ -13,8 +13,11 @@ xq3 qn qp eh vss npn13G2 Nx=1
 xq4 qp qn eh vss npn13G2 Nx=1
 
 * clock pair, C-level bases
-xq5 et clkp ec vss npn13G2 Nx=1
-xq6 eh clkn ec vss npn13G2 Nx=1
+* At the crossing of a 2 mA latch an Nx=2 device has 34 mV less VBE than Nx=1 at ss_cold, which the
+* tail needs, and half the emitter resistance, so it switches fully on the 0.25 V clock. Latches of
+* 1 mA and less keep Nx=1.
+xq5 et clkp ec vss npn13G2 Nx={units>=8?2:1}
+xq6 eh clkn ec vss npn13G2 Nx={units>=8?2:1}
 
 * tail
 xmt ec vbn vss vss sg13_lv_nmos w=4u l=0.5u m={units}  $ units x 250 uA mirror of vbn

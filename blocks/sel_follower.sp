@@ -7,7 +7,8 @@ xm2 sn vbn vss vss sg13_lv_nmos w=4u l=0.5u m=3
 
 * sink drop
 * The follower output sits 1.6 to 1.85 V above ground at ff, over the sg13_lv rating, so a series
-* rppd takes 0.6 V (bcs) to 0.73 V (wcs) and leaves the sinks at least 0.55 V at ss_cold.
+* rppd takes 0.6 V (bcs) to 0.73 V (wcs). The sink then sees at most 1.17 V at ff and 105 C and
+* at least 0.41 V at ss_cold.
 xrp qp sp vss rppd w=1u l=3.3u b=0
 xrn qn sn vss rppd w=1u l=3.3u b=0
 
