@@ -15,7 +15,7 @@ xq1a outn bp e1 vss npn13G2 Nx=2  $ Nx=4 a side, 2.5x the gm of Nx=1 at 3.5 mA, 
 xq1b outn bp e1 vss npn13G2 Nx=2
 xq2a outp bn e2 vss npn13G2 Nx=2
 xq2b outp bn e2 vss npn13G2 Nx=2
-xre e1 e2 vss rppd w=2u l=2.5u b=0  $ 358 ohm keeps 11 dB of top-code boost at ss_rc_bcs once drawn (320 ohm gave 10.4)
+xre e1 e2 vss rppd w=2u l=2.1u b=0  $ 307 ohm holds code-0 peaking under 3 dB at ss once drawn (358 ohm gave 3.27 dB)
 xt1 e1 vbn vss vss sg13_lv_nmos w=4u l=0.5u m=14  $ 3.5 mA
 xt2 e2 vbn vss vss sg13_lv_nmos w=4u l=0.5u m=14
 
@@ -58,10 +58,12 @@ xh3n d3n vss vss rhigh w=0.5u l=10u b=0
 
 * loads
 * Each load is two 1 um segments, drawn n p p n across the axis.
-xrlpa vcc outp vss rppd w=1u l=1.25u b=0  $ 196 ohm a pair, output common mode near vcc - 0.73 V
-xrlpb vcc outp vss rppd w=1u l=1.25u b=0
-xrlna vcc outn vss rppd w=1u l=1.25u b=0
-xrlnb vcc outn vss rppd w=1u l=1.25u b=0
+* The 0.42 V drop at 3.75 mA leaves the summer pairs under 1.6 V of VCE at full pad swing, and
+* the full-steered swing of 0.4 V a side keeps this pair there with vtt at 0.38 vcc + 0.62 VBE.
+xrlpa vcc outp vss rppd w=1u l=0.6u b=0  $ 113 ohm a pair
+xrlpb vcc outp vss rppd w=1u l=0.6u b=0
+xrlna vcc outn vss rppd w=1u l=0.6u b=0
+xrlnb vcc outn vss rppd w=1u l=0.6u b=0
 
 * folded active inductor
 * The inductor devices hang from the outputs into their own tail, so the outputs sit at the
@@ -70,8 +72,10 @@ xqfp outp gp fp vss npn13G2 Nx=1
 xqfn outn gn fn vss npn13G2 Nx=1
 xrfp outp gp vss rhigh w=0.5u l=2u b=0  $ 6.8 kohm, inductive rise near 8 GHz
 xrfn outn gn vss rhigh w=0.5u l=2u b=0
-xrep fp ft vss rppd w=1u l=2u b=0  $ 590 ohm keeps the inductor pair linear to 0.35 V of output
-xren fn ft vss rppd w=1u l=2u b=0
-xtf ft vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2  $ 0.25 mA a side keeps the fixed peaking near 1 dB
+* 1.8 kohm drops 0.45 V, which keeps the inductor tail under 1.32 V at ff and 105 C. It also
+* weakens the inductive rise, which took 1.1 dB off the code-0 peaking with the lower load.
+xrep fp ft vss rppd w=1u l=6.7u b=0  $ 1.8 kohm, linear past 0.35 V of output
+xren fn ft vss rppd w=1u l=6.7u b=0
+xtf ft vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2  $ 0.25 mA a side
 
 .ends ctle

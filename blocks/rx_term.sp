@@ -7,12 +7,12 @@ xrp inp vtt vss rppd w=5u l=0.695u b=0  $ 50 ohm at tt, l on the 5 nm grid
 xrn inn vtt vss rppd w=5u l=0.695u b=0
 
 * vtt replica
-* vtt is one replica VBE plus 0.64 to 0.74 V above ground, which is what the CTLE tails and
-* input swing need. A level of vcc - VBE - 0.2 V would leave the tails under 0.3 V of VDS
-* at full swing at ss_cold.
-xr1 vcc vtt vss rppd w=1u l=13u b=0  $ 0.3 mA replica
+* vtt sits at 0.38 vcc + 0.62 VBE (1.76 V at ss_cold, 1.93 V at ff and -20 C). The CTLE
+* collectors follow vcc, so vtt must rise with it to keep the input pair's VCE under 1.6 V at
+* full pad swing, while the emitters stay low enough for the sg13_lv tails at ff.
+xr1 vcc vtt vss rppd w=1u l=5.75u b=0  $ 1.55 kohm, 0.4 mA replica at ss_cold
 xqr vtt vtt er vss npn13G2 Nx=1
-xr2 er vss vss rppd w=1u l=9.4u b=0  $ ratio sets vtt 1.48 V at ss_cold
+xr2 er vss vss rppd w=1u l=9.4u b=0  $ 2.5 kohm, 1.6 x xr1 sets the vcc share
 xcd vtt vss cap_cmim w=36u l=36u  $ 2 pF sets the common-mode corner near 50 MHz
 
 * calibration short

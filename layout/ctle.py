@@ -9,7 +9,10 @@ from kit import CONT, GATPOLY, METAL, rect, stack, vias
 # Size the devices
 SWITCH_FINGERS = {0: 2, 1: 4, 2: 8, 3: 16}
 TAIL_FINGERS = 14
-RE_L = 2.5
+RE_L = 2.1
+LOAD_L = 0.6
+REM_L = 6.7
+RF_L = 2.0
 
 # Size the guard rings and tap strips
 RING_W = 0.8
@@ -31,9 +34,9 @@ dev = kit.devices("ctle", [
     ("rs", "rppd", {"w": "1u", "l": "4u", "b": "0"}),
     ("rd", "rppd", {"w": "1u", "l": "16u", "b": "0"}),
     ("re", "rppd", {"w": "2u", "l": f"{RE_L}u", "b": "0"}),
-    ("rl", "rppd", {"w": "1u", "l": "1.25u", "b": "0"}),
-    ("rem", "rppd", {"w": "1u", "l": "2u", "b": "0"}),
-    ("rf", "rhigh", {"w": "0.5u", "l": "2u", "b": "0"}),
+    ("rl", "rppd", {"w": "1u", "l": f"{LOAD_L}u", "b": "0"}),
+    ("rem", "rppd", {"w": "1u", "l": f"{REM_L}u", "b": "0"}),
+    ("rf", "rhigh", {"w": "0.5u", "l": f"{RF_L}u", "b": "0"}),
     ("rh", "rhigh", {"w": "0.5u", "l": "10u", "b": "0"}),
     ("cs", "cmim", {"w": "6u", "l": "6u"}),
     ("cn", "cmim", {"w": "3u", "l": "3u"}),
@@ -297,8 +300,8 @@ both_stack(1, 3, LOAD_X[1] + 0.02, Y_LOAD - 0.43, LOAD_X[1] + 0.98, Y_LOAD - 0.1
 both(METAL[3], LOAD_X[1] + 0.02, Y_OP[0], LOAD_X[1] + 0.98, Y_LOAD - 0.13)
 
 # Join the load tops
-rect(top, METAL[1], LOAD_X[0] + 0.02, Y_LOAD + 1.38, -LOAD_X[0] - 0.02, Y_LOAD + 1.68)
-stack(top, 1, 3, -0.5, Y_LOAD + 1.38, 0.5, Y_LOAD + 1.68)
+rect(top, METAL[1], LOAD_X[0] + 0.02, Y_LOAD + LOAD_L + 0.13, -LOAD_X[0] - 0.02, Y_LOAD + LOAD_L + 0.43)
+stack(top, 1, 3, -0.5, Y_LOAD + LOAD_L + 0.13, 0.5, Y_LOAD + LOAD_L + 0.43)
 
 # Flip the inductor npn, collector down
 X_FOLD, Y_FOLD = -11.0, 27.0
@@ -329,8 +332,8 @@ for side in (LEFT, RIGHT):
 both_stack(1, 2, -5.58, 24.09, -5.12, 24.35)
 both(METAL[2], X_FOLD - 0.5, 24.0, -5.12, 24.4)
 vias(top, 2, -X_FOLD - 0.5, 24.0, -X_FOLD + 0.5, 24.4)
-both_stack(1, 2, -5.58, 26.65, -5.12, 26.91)
-both(METAL[2], -5.6, 26.65, -5.1, 28.75)
+both_stack(1, 2, -5.58, 24.5 + RF_L + 0.15, -5.12, 24.5 + RF_L + 0.41)
+both(METAL[2], -5.6, 24.5 + RF_L + 0.15, -5.1, 28.75)
 both(METAL[2], X_FOLD - 0.5, 28.25, -5.1, 28.75)
 both_stack(1, 2, X_FOLD - 0.5, 28.02, X_FOLD + 0.5, 28.75)
 
@@ -343,7 +346,8 @@ for side in (LEFT, RIGHT):
 
 # Join both resistors at the shared tail
 both_stack(1, 3, -3.25, 32.87, -2.75, 33.17)
-both_stack(1, 2, -3.48, 35.43, -2.52, 35.73)
+both_stack(1, 2, -3.48, 33.3 + REM_L + 0.13, -2.52, 33.3 + REM_L + 0.43)
+both(METAL[2], -3.48, 35.43, -2.52, 33.3 + REM_L + 0.43)
 both(METAL[2], -3.48, 35.43, -0.15, 35.73)
 
 # Place the shared tail and its tap
@@ -358,8 +362,8 @@ Y_TOP = 51.5
 stack(top, 2, 4, X_FOLD - 0.5, 23.0, X_FOLD + 0.5, 24.0)
 stack(top, 3, 4, -X_FOLD - 0.5, 23.0, -X_FOLD + 0.5, 24.0)
 both(METAL[4], X_FOLD - 0.5, 23.0, X_FOLD + 0.5, Y_TOP)
-stack(top, 3, 4, -0.5, Y_LOAD + 1.38, 0.5, Y_LOAD + 1.68)
-rect(top, METAL[4], -0.5, Y_LOAD + 1.38, 0.5, Y_TOP)
+stack(top, 3, 4, -0.5, Y_LOAD + LOAD_L + 0.13, 0.5, Y_LOAD + LOAD_L + 0.43)
+rect(top, METAL[4], -0.5, Y_LOAD + LOAD_L + 0.13, 0.5, Y_TOP)
 
 # Set the bank grid, one unit cell
 PITCH = 8.9

@@ -24,6 +24,7 @@ DRAIN_WIDTH = 0.2
 # Replica and level shifter
 NPN = (8.4, 41.8)
 RTOP_X, RBOTTOM_X, REPLICA_Y = 0.8, 2.8, 39.3
+RTOP_L = 5.75
 SHIFTER = (14.5, 38.6)
 LV_PITCH = 1.6
 HV_COLUMN = 5.4
@@ -66,7 +67,7 @@ def both(draw, x0, y0, x1, y1):
 
 dev = kit.devices("rx_term", [
     ("rterm", "rppd", {"w": "5u", "l": "0.695u", "b": "0"}),
-    ("rtop", "rppd", {"w": "1u", "l": "13u", "b": "0"}),
+    ("rtop", "rppd", {"w": "1u", "l": f"{RTOP_L}u", "b": "0"}),
     ("rbottom", "rppd", {"w": "1u", "l": "9.4u", "b": "0"}),
     ("cdec", "cmim", {"w": "36u", "l": "36u"}),
     ("short", "pmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
@@ -243,8 +244,8 @@ wire(top, 2, [(hv[1] + 1.06, sy + 2.56), (hv[1] + 2.5, sy + 2.56), (hv[1] + 2.5,
 vcc_y = pmos_y + 2.1
 vias(top, 1, hv[0] + 0.4, vcc_y - 0.45, hv[1] + 0.9, vcc_y + 0.45)
 wire(top, 2, [(hv[0] + 1.0, vcc_y), (hv[0] + 1.0, ROW + 0.1), (RTOP_X + 0.5, ROW + 0.1)], 0.4)
-vias(top, 1, RTOP_X + 0.02, REPLICA_Y + 13.13, RTOP_X + 0.98, REPLICA_Y + 13.43)
-rect(top, METAL[2], RTOP_X + 0.02, REPLICA_Y + 13.13, RTOP_X + 0.98, ROW + 0.3)
+vias(top, 1, RTOP_X + 0.02, REPLICA_Y + RTOP_L + 0.13, RTOP_X + 0.98, REPLICA_Y + RTOP_L + 0.43)
+rect(top, METAL[2], RTOP_X + 0.02, REPLICA_Y + RTOP_L + 0.13, RTOP_X + 0.98, ROW + 0.3)
 kit.port(top, "vcc", 2, hv[0] + 0.4, vcc_y - 0.45, hv[1] + 0.9, vcc_y + 0.45)
 
 kit.write(top, "rx_term")

@@ -224,3 +224,63 @@ def test_op_deck_names_its_solver_and_step():
         assert f"tran {op.STEP:.4g} {op.STOP:.4e}" in text
         assert ".save v(xlane.b) v(xlane.c) i(v.xlane.vi_xq1_vcc) i(vcc) i(vdd)" in text
         assert "bckp cksp 0 v = pwl(time, " in text
+
+
+def test_states_drive_their_own_channel_and_code():
+    devices = [op.Device("xlane.xq1", "npn13g2", {"c": "xlane.c", "b": "xlane.b", "e": "0", "sub": "0"})]
+    meters = {"xq1": {"vcc": "vi_xq1_vcc"}}
+    pads = op.op_deck(devices, meters, state=op.STATES["pads"], raw="op_pads.raw").splitlines()
+    assert "cacp txp padp 100n" in pads and "cacn txn padn 100n" in pads
+    assert not any(line.startswith("xchp") for line in pads)
+    assert "write op_pads.raw" in pads
+    long = op.op_deck(devices, meters, state=op.STATES["long"], raw="op_long.raw")
+    assert "xchp txp chp 0 chan_long" in long and "xchn txn chn 0 chan_long" in long
+    assert "cacp chp padp 100n" in long and "cacn chn padn 100n" in long
+    assert "cacp txp padp" not in long and "cacn txn padn" not in long
+    assert f"tran {op.STEP:.4g} {op.CHANNEL_STOP:.4e}" in long
+    short = op.op_deck(devices, meters, state=op.STATES["short"], raw="op_short.raw")
+    assert "chan_short" in short and "chan_long" not in short
+    # The boost code is tied in the lane instance: code 15 ties all four bits to vdd
+    lane_line = next(line for line in short.splitlines() if line.startswith("xlane "))
+    assert " vdd vdd vdd vdd " in lane_line
+
+
+def test_lane_devices_follow_the_boost_code(monkeypatch):
+    text = """
+.subckt lane padp padn clkinp clkinn iref cal b3 b2 b1 b0 vss2
+xs b0 padp vss2 vss2 sg13_lv_nmos w=1u l=0.13u
+.ends lane
+"""
+    subckts = op.parse_subckts(text)
+
+    def instance(codes, boost, cal_short=0):
+        bits = op.lane.tied("b", boost, 4)
+        return f"xlane padp padn clkinp clkinn iref vss {bits} vss lane"
+
+    monkeypatch.setattr(op.lane, "lane_instance", instance)
+    on = op.lane_devices(subckts, 1)[0]
+    off = op.lane_devices(subckts, 2)[0]
+    assert on.nets["d"] == "vdd" and off.nets["d"] == "vss"
+
+
+def sweep_log(swings, ends):
+    lines = [f"swing_c{code:02d}           =  {volts:.6e} at=  4.1e-09" for code, volts in enumerate(swings)]
+    lines += [f"end_c{code:02d} = {end:.6e}" for code, end in enumerate(ends)]
+    return "\n".join(lines)
+
+
+def test_widest_code_picks_the_largest_swing_in_both_orders():
+    rising = [0.5 + 0.01 * code for code in range(16)]
+    widest, swings = op.widest_from_log(sweep_log(rising, [4e-9] * 16), 4e-9)
+    assert widest == 15 and swings[3] == pytest.approx(0.53)
+    widest, _ = op.widest_from_log(sweep_log(rising[::-1], [4e-9] * 16), 4e-9)
+    assert widest == 0
+
+
+def test_widest_code_refuses_a_short_or_missing_run():
+    ends = [4e-9] * 16
+    ends[2] = 7e-11
+    with pytest.raises(op.OpError, match="stopped early at end_c02"):
+        op.widest_from_log(sweep_log([1.0] * 16, ends), 4e-9)
+    with pytest.raises(op.SpiceError, match="swing_c15"):
+        op.widest_from_log(sweep_log([1.0] * 15, [4e-9] * 16), 4e-9)

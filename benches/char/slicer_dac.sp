@@ -10,15 +10,15 @@ vdd vdd 0 {vdd}
 ir vcc iref 250u
 xb iref vbn 0 bias
 
-* input at the middle of the accepted common-mode range
-.param vcm={vcc-0.65}
+* input at the equaliser's output level
+.param vcm={vcc-0.42}
 vid vid 0 0
 ep inp 0 vol='vcm + v(vid)/2'
 en inn 0 vol='vcm - v(vid)/2'
 
 * clock held, latches in hold
 vckp clkp 0 {vcc-0.75}
-vckn clkn 0 {vcc-1.1}
+vckn clkn 0 {vcc-1.0}
 
 * code logic levels
 vone one 0 {vdd}
