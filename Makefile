@@ -7,7 +7,7 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset dac crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp dac op-sweep crossed signoff pending check clean
 
 all: channels rtl layout
 
@@ -84,16 +84,25 @@ results:
 	test -n "$(RUN)" || { echo "name the run: make results RUN='CI run of <commit>'"; exit 1; }
 	$(PYTHON) -m suweq.results "$(RUN)" build/signoff/suweq build/signoff/suweq_front --times build/ci_times.txt
 
-# Offset bench at tt, outside CI
+# Long offset search at tt, outside CI
 offset: channels
-	$(PROGRESS) build/signoff/offset.sim.offset -- signoff sim benches/offset.toml offset --corner tt
+	$(PROGRESS) build/signoff/offset.sim.offset_search -- signoff sim benches/offset.toml offset_search --corner tt
 
-# Slicer DAC linearity at the four corners, outside CI
+# Two-way ramp offset bench, ten samples at tt, outside CI
+offset-ramp: channels layout
+	$(PROGRESS) build/signoff/offset.sim.offset_ramp -- \
+		signoff sim benches/offset.toml offset_ramp --corner tt --samples 10 --out build/signoff/offset.sim.offset_ramp
+
+# Slicer DAC linearity at the four corners, as CI runs it
 dac:
 	for corner in tt ss ss_cold ff; do \
 		$(PROGRESS) build/signoff/dac.sim.dac_linearity -- \
-			signoff sim benches/dac.toml dac_linearity --corner $$corner || exit 1; \
+			signoff sim $(CONFIG) dac_linearity --corner $$corner --out build/signoff/dac.sim.dac_linearity || exit 1; \
 	done
+
+# Boost code of largest output swing behind the short channel, the op bench's short state, outside CI
+op-sweep: channels layout
+	$(PROGRESS) build/signoff/op_sweep.sim.op_sweep -- signoff sim benches/op_sweep.toml op_sweep --corner tt
 
 # Crossed corners of each block's shortest bench, outside CI
 crossed: channels

@@ -16,9 +16,11 @@ vid vid 0 0
 ep inp 0 vol='vcm + v(vid)/2'
 en inn 0 vol='vcm - v(vid)/2'
 
-* clock held, latches in hold
-vckp clkp 0 {vcc-0.75}
-vckn clkn 0 {vcc-1.0}
+* latches off
+* Both clock bases sit at ground, so the latches draw nothing and load the summers as in hold. A
+* held latch is bistable, and with it the operating point failed at ff.
+vckp clkp 0 0
+vckn clkn 0 0
 
 * code logic levels
 vone one 0 {vdd}
