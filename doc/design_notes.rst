@@ -11,7 +11,9 @@ An npn13G2 tail under a two-level CML latch has no room at ss_cold. With vcc at 
 0.95 V at 1.5 mA and -20 C, the clock pair's emitters sit at about 0.5 V, while a degenerated HBT
 source needs a base above 0.95 V, a forward VBC near 0.5 V. Every CML tail is therefore an sg13_lv
 nMOS (w = 4 um, l = 0.5 um per 250 uA) mirrored from the ``bias`` block. A latch test at ss_cold
-showed 0.50 V across the tail, against the 0.35 V the mirror needs.
+showed 0.50 V across the tail, against the 0.35 V the mirror needs. In the lane the slicer and
+hold-latch tails later read 0.32 V at the clock crossing, which the 0.25 V clock and the Nx = 2
+clock pairs raised to 0.40 V (see `Latch tails at the clock crossing`_).
 
 Termination level ``vtt``
 -------------------------
@@ -19,7 +21,9 @@ Termination level ``vtt``
 The level ``vtt`` = vcc - VBE - 0.2 V is about 1.3 V at ss_cold, which leaves the CTLE tails under
 0.3 V at full input swing. ``vtt`` now comes from a diode-connected npn13G2 between two rppd,
 referenced to ground: one VBE plus 0.64 to 0.74 V, so 1.39 to 1.60 V over the corners, and it
-tracks the input pair's VBE with temperature. The tails keep at least 0.42 V at full swing.
+tracks the input pair's VBE with temperature. The tails keep at least 0.42 V at full swing. The
+replica now also takes a share of vcc, 0.38 vcc + 0.62 VBE, so that the input pair's VCE holds at
+full pad swing (see `Why the equaliser and the summer share one budget`_).
 
 CTLE input devices and boost bank
 ---------------------------------
@@ -65,7 +69,8 @@ half carried bit k, which breaks the serial order. The odd 4 GHz stage takes the
 and both halves' 2 GHz stages take q, so both halves change on the same 2 GHz edge. Every 2 GHz
 edge falls at the same point of the 8 GHz cycle, so a master-slave pair at 2 GHz sampled the odd
 error decision where it changes. The odd error is first held by a latch on the odd 4 GHz phase.
-The follower sinks had 1.33 V across them at ff, and a series rppd now drops about 0.5 V.
+The follower sinks had 1.33 V across them at ff, and a series rppd drops about 0.65 V at ff and
+105 C (see `Follower sinks above the sg13_lv rating at 105 C`_).
 
 CML-to-CMOS converter
 ---------------------
@@ -347,6 +352,8 @@ Operating point of the linearity deck fails at some codes (schematic, ss_cold)
    the deck, those nodesets made every code at ff fall back to a transient operating point, and the
    run passed its 20-minute limit. The summer-load nodesets are gone, and ``.option rshunt=1e12``
    (1 Tohm from every node to ground) lets ss_cold converge without them.
+   The deck has since been replaced by one sweep over all codes with the latch off (see
+   `DAC linearity deck in one sweep`_).
 
 Results of the unit-cell DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -400,7 +407,7 @@ one VBE below a D-level high. Its VDS was 1.61 V at tt and -20 C, 1.71 V at tt a
 device of the op bench at tt and ff, already at the operating point
 (``op_rating_margin_mv`` -275 to -513 mV). The fix is the one ``clk_buf`` and ``cml_div2`` already
 use: a series rppd between each emitter and its sink drain. It is 3.3 um long and 1 um wide, which
-drops 0.6 V at bcs and 0.73 V at wcs at 0.75 mA and leaves the sinks at least 0.55 V at ss_cold. The
+drops 0.6 V at bcs and 0.73 V at wcs at 0.75 mA and leaves the sinks 0.41 V at ss_cold in the op bench. The
 sink current, the select swing and the select timing are unchanged, since the output stays on the
 emitter.
 
@@ -1670,3 +1677,376 @@ routing passes take about 18 CPU-minutes. The violations of the first pass are m
 shorts on Metal2, and they were not traced further. A sparser floorplan (lower
 ``CORE_UTILIZATION``) and a larger adjustment on Metal2 and Metal3 have not been tried. The
 setup slack of the register read would limit both.
+
+
+Device ratings in every state
+-----------------------------
+
+The notes below come from the redesign of the equaliser's output level, the slicer summer, the
+``vtt`` replica and the clock path for the device-ratings row, and from the benches that check
+them. Figures from the ``op`` bench come from the whole lane with the extracted ``rx_term`` and
+``ctle``. Figures marked "front-end deck" come from a scratch deck outside the project of the pads,
+termination, equaliser and both DFE halves with their clocks held and every DAC code at 0 (the
+schematic blocks), driven from the 800 mVppd transmitter at boost code 15.
+
+Why the equaliser and the summer share one budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 800 mVppd straight into the pads at boost code 15, the equaliser steers its tails fully, and
+its collectors swing between about vcc - 1.1 V and vcc - 0.1 V. The equaliser pair's VCE then
+peaks at the high collector over its own lowest emitter, and the summer pair's at the idle summer
+collector (near vcc) over the emitter of its off side, which sits one VBE below the low equaliser
+output less the drop of the summer's degeneration (0.6 V at full steering). Lowering the
+equaliser's load drop helps the summer and hurts the equaliser pair by the same amount, so the
+sum of the two peaks is fixed by vcc, one VBE, the summer's degeneration and the equaliser's
+emitter level. With the old sizes that sum was 3.41 V at ss_cold (front-end deck), against
+3.2 V for two devices at 1.6 V. The equaliser's emitter level, set by ``vtt``, is the free term,
+and ``vtt`` must rise with vcc because the collectors do. The lv tails under both pairs then need
+their own drop, because their drains follow the emitters.
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (cumulative)
+     - Where and what it gave
+   * - Equaliser load 196 to 138 ohm (rppd l 1.25 to 0.8 um), 700 ohm between each summer emitter
+       and its tail
+     - ``op`` bench: the long channel's own state met at ss_cold (+44.2 and +132.9 mV) and at ff
+       and -20 C (+20.1 mV). With the pads straight from the transmitter the equaliser pair reached
+       1.768 V at ss_cold and 1.875 V at ff and -20 C, and the summer pair 1.646 V at ss_cold
+   * - ``vtt`` at 0.42 vcc + 0.58 VBE (replica ratio 1.45)
+     - front-end deck: equaliser pair 1.600 V at ff and -20 C, summer pair 1.636 V at ss_cold,
+       summer tail 1.356 V at ff and 105 C
+   * - Equaliser load 113 ohm (l 0.6 um), ``vtt`` ratio 1.6, summer emitter resistors 1.1 kohm
+     - front-end deck: equaliser pair 1.572, 1.499 and 1.520 V (ff -20 C, ff 105 C, ss_cold), summer
+       pair at most 1.533 V, tails at most 1.204 V. ``op`` bench: the active inductor's tail at
+       1.434 V at ff and 105 C, and the equaliser's code-0 peaking 3.74 dB at ss
+   * - Inductor emitter resistors 590 ohm to 1.8 kohm (rppd l 2 to 6.7 um)
+     - ``op`` bench with the pads straight from the transmitter: +20.0 mV at ff and -20 C (converter
+       output stage, unchanged), +43.9 mV at ss_cold and -20 C (DAC dump cascode), +132.9 mV at
+       ss_cold and 105 C; code-0 peaking 2.65 dB at ss (schematic)
+
+The design now holds all four changes. The load of 113 ohm lowers the equaliser's gain to 0.58 of
+the old one at every frequency, and it moves the output pole from about 5.4 to 9.4 GHz, which
+raised the peaking at every code. The longer emitter resistors of the active inductor weaken its
+rise, which brings the code-0 peaking back under 3 dB. The ``vtt`` replica now takes 1.55 kohm from
+vcc (rppd l 13 to 5.75 um) with the same 2.5 kohm below its diode, which puts ``vtt`` at 1.76 V at
+ss_cold and 1.93 V at ff and -20 C.
+
+False operating point of the op bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new replica, the ``op`` bench's deck at ss_cold and -20 C failed gmin stepping, and
+source stepping ended on a point with ``vtt`` at 0.39 V, the replica off and the pads at 0.36 V.
+The transient then ran from there and read a VCE of 2.35 V on the equaliser pair. The same deck at
+105 C found ``vtt`` at 1.73 V. The deck now sets a nodeset of 1.8 V on ``vtt``, which is within
+0.1 V of its level at every corner.
+
+Code-0 peaking with the lower load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 113 ohm load moves the equaliser's output pole from about 5.4 to 9.4 GHz, so the peaking at
+8 GHz rose at every code: with the old inductor emitter resistors the code-0 peaking read 3.74 dB
+at ss (``ctle`` bench, extracted), against the 3 dB limit. The 1.8 kohm emitter resistors of the
+active inductor took 1.1 dB off in the schematic (2.65 dB), but the extracted cell still read
+3.27 dB at ss and 3.18 dB at ss_cold. Shorter inductor gate resistors (rhigh l 2 to 1 and 0.6 um)
+moved it only to 3.23 and 3.20 dB. A smaller emitter degeneration raises the low-frequency gain more
+than the gain at 8 GHz, and it brought the extracted cell to 2.69 dB (320 ohm) and 2.29 dB
+(294 ohm) at ss, with 13.49 and 12.90 dB at code 15. The design takes 307 ohm (rppd l 2.1 um),
+which gives 2.49 dB and 13.20 dB at ss and 2.43 dB and 14.65 dB at ss_cold (extracted). The return
+loss at ss is 11.98 dB (12.30 dB before).
+
+States of the op bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ``op`` bench runs three states at both temperature ends of every corner, each with the even
+half at DAC code 0 and the odd half at full scale: the pads straight from the 800 mVppd transmitter
+at boost code 15, the long channel at its mode's code (15), and the short channel at code 15. The
+short channel's code is the one of largest peak output at the equaliser over all 16 codes, from
+``make op-sweep`` (short channel, termination and equaliser with the slicer bases as a 50 fF load,
+schematic, tt): the peak differential output rises with every code, from 712.3 mV at code 0 to
+994.3 mV at code 15. The sweep first ran with both DFE halves on the equaliser, which took about
+six minutes a code on the shared machine, so it now loads the outputs with the slicer bases alone.
+The bench prints the worst device of each state, and the row takes the least of the three.
+
+Slicer DAC bench at ff
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the new summer and the 0.25 V clock levels, ``make lane-start`` stopped at ff in the model's
+slicer DAC bench (``benches/char/slicer_dac.sp``): gmin and source stepping failed with a singular
+matrix in a held latch. As in the DAC linearity deck, the held latch is bistable, so the bench now
+holds both clock bases at ground and reads the summer outputs with the latches off. The failed
+deck then gave an LSB of 2.640 mV and a summer gain of 0.886 at ff.
+
+Follower sinks above the sg13_lv rating at 105 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The op bench at ff (schematic, run ``build/s15clk/op_ff_base``) put the follower sinks of
+``clk_buf`` and ``cml_div2`` over the 1.32 V sg13_lv rating at 105 C: ``xck.xmdp`` 1.384 V,
+``xck.xmep`` 1.358 V, ``xdiv2.xmip`` 1.366 V and ``xdiv4.xmqp`` 1.362 V, all about 0.1 V higher
+than at -20 C. Their series rppd had been sized at -20 C, but a follower emitter sits highest at
+105 C, where VBE is smallest. The sinks also draw 10 to 20 % more than their nominal mirror
+current at that VDS (1.45 mA for the 1.25 mA sinks of ``clk_buf``, 0.84 mA for the 0.75 mA sinks of
+the dividers). Every series rppd is now sized at ff and 105 C from those currents:
+
+============================  ===========  ==========  ====================  ====================
+Sink                          Old rppd     New rppd    Max VDS, ff, 105 C    Min VDS, ss_cold
+============================  ===========  ==========  ====================  ====================
+``clk_buf`` half clocks       1u x 1.14u   1u x 1.7u   1.358 -> 1.189 V      0.556 -> 0.488 V
+``clk_buf`` divider clock     1u x 7.6u    1u x 10.8u  1.384 -> 1.195 V      0.577 -> 0.492 V
+``cml_div2`` (fu = 3)         1u x 2.22u   1u x 3.18u  1.366 -> 1.193 V      0.603 -> 0.443 V
+============================  ===========  ==========  ====================  ====================
+
+The maximum is the largest VDS over the op bench's transient at ff and 105 C (runs
+``build/s15clk/op_ff_base`` and ``build/s15clk/op_ff_2``), and the minimum the least VDS over its
+transient at ss_cold and -20 C (runs ``build/s15clk/op_sscold_base`` and
+``build/s15clk/op_sscold_2``, at -20 C only), against the 0.35 V that the w = 4 um, l = 0.5 um
+mirror needs. Both were read from the waveforms that the op bench saves. Part of the low end came
+back from the smaller clock swing below. The select follower (1.171 V and 0.409 V) and the converter
+pull-downs of ``cml2cmos`` (1.142 V and 0.597 V) already had room at both ends and are unchanged.
+Drops alone cover both ends, so no VBE replica was built.
+
+Latch tails at the clock crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the clock crossing both transistors of a latch's clock pair carry half the tail current, and
+the tail sits half the clock swing and one VBE below the clock's high level. With the 0.35 V clock
+of ``clk_buf`` (175 ohm at 2 mA) and Nx = 1 clock pairs, the slicer and hold-latch tails fell to
+0.322 V at ss_cold in the op bench (run ``build/s15clk/op_sscold_base``), and to 0.316 V at the
+crossings of the measured decisions in the ``dfe`` bench with its old 0.3 V clock from 2 mA
+followers (schematic, direct ngspice run of the bench deck). Both are under the 0.35 V that the
+mirror needs.
+
+The ``clk_buf`` loads are now 125 ohm at wcs (rppd 2u x 0.75u), a 0.25 V swing at 2 mA, which
+raises the crossing by 50 mV. The clock pair of every latch with ``units`` = 8 (slicer, hold
+latch, divider) is now Nx = 2, which has 34 mV less VBE at 1 mA and half the emitter resistance,
+so it still switches fully on the smaller swing. The latches of 1 mA and below keep Nx = 1. The
+``dfe`` bench now prints the tails at the crossings of its measured decisions, and its clock has
+the 0.25 V swing and the 1.25 mA followers of ``clk_buf``. Its source starts 3.5 ps earlier, so
+that the latch inputs still lead the clock crossing at the pins by 26.3 ps at ss_cold (26.4 ps
+before):
+
+=========  ===============  ==============  =============  ==================
+Corner     Slicer tail      Hold tail       Mux tail       Loop delay
+=========  ===============  ==============  =============  ==================
+tt         629.0 mV         629.2 mV        617.4 mV       17.49 ps (19.19)
+ss         604.0 mV         604.6 mV        569.2 mV       24.76 ps (26.68)
+ss_cold    403.4 mV         403.6 mV        396.3 mV       19.78 ps (20.90)
+ff         703.6 mV         703.8 mV        713.8 mV       13.72 ps (14.64)
+=========  ===============  ==============  =============  ==================
+
+The figures come from runs ``build/s15clk/dfe_tt_2``, ``dfe_ss_2``, ``dfe_ss_cold_2`` and
+``dfe_ff_2`` (schematic), where every measured decision was right. The loop delays in parentheses
+are those of the old blocks and bench in the results table, and at ss_cold also of run
+``build/s15clk/dfe_sscold_base``, where the tails were 316.0, 316.2 and 398.4 mV. In the lane's op
+bench at ss_cold the slicer and hold tails are 0.401 V at the operating point and at least 0.390 V
+over the transient (run ``build/s15clk/op_sscold_2``).
+
+The dividers were run on their own behind ``clk_buf``, with the demultiplexers and the clock
+converter on their outputs and the lane's clock source (direct ngspice runs, final sizes). They
+divide at ss, ss_cold and ff, with periods of 250 and 500 ps after start-up. The lane at ss_cold
+(run ``build/s15clk/lane_sscold``, schematic) found its operating point under KLU from the stored
+start and made 0 errors in 264 bits, with 263 mux decisions checked and none wrong, an eye of
+256.4 mV and 0.668 UI (260.06 mV and 0.664 UI before) and 15.95 pJ/bit. Its transient took
+902 CPU seconds.
+
+Slicer setup with the new clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The isolated-bit case of `Slicer setup at the eye limit`_ was run again at ss: the ``dfe`` bench
+with the serial pattern 000100001000100001000100, codes -19 and +13 on the h1 slicers (thresholds
+-49.9 and +34.1 mV), 25 mV of overdrive and the bits centred on the clock edge, shifted earlier or
+later. The critical decision is the zero after an isolated one, whose large swing crosses the
+-50 mV threshold late. The lead is that crossing's time before the clock crossing at the pins,
+and the first checked edge is left out of the old blocks' count, where it failed at every shift
+from the bench's start-up:
+
+==========================  ==================================  ===============
+Blocks and bench clock      Lead of the critical crossing       Wrong decisions
+==========================  ==================================  ===============
+old, 0.3 V from 2 mA        13.6 ps (centred)                   7
+old, 0.3 V from 2 mA        17.6 ps                             0
+old, 0.3 V from 2 mA        21.5 ps                             0
+new, 0.25 V from 1.25 mA    14.4 ps (centred)                   0
+new, 0.25 V from 1.25 mA    10.3 ps                             0
+new, 0.25 V from 1.25 mA    6.1 ps                              14
+==========================  ==================================  ===============
+
+These are schematic runs of variants of the bench deck outside ``signoff`` (folders
+``build/s15clk/ex/setup_*``). The old blocks needed between 13.6 and 17.6 ps of settled input,
+in line with the 16 to 20 ps noted before. With the Nx = 2 clock pair on the 0.25 V clock the
+latch resolves the centred isolated bit and needs between 6.1 and 10.3 ps. At ss_cold the same
+codes give thresholds of -56.2 and +38.4 mV, and the centred case was decided right with the old
+and the new blocks (leads 13.1 and 12.9 ps). The eye rows of the lane remain the test of the
+sampling phase.
+
+DAC linearity deck in one sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The linearity deck now steps all 256 codes in one DC sweep of a code index instead of one fresh
+operating point a code. B-sources set the eight code bits from the index and ramp each bit
+linearly to its next value between two whole indices, so every sweep point starts from its
+neighbour. The sweep runs in sixteen steps a code, and only the whole indices are kept. A second
+sweep of the input at code 0 gives the summer gain. ``suweq/dac.py`` decodes the bit levels of
+every kept point back to its code, refers the summer output to the input with that gain, and
+prints the endpoint LSB, the worst DNL and monotonicity. The thresholds of every code go to
+``dac_thresholds.csv`` in the run folder. Every figure below is a schematic run of
+``signoff sim benches/dac.toml dac_linearity`` with ngspice 45, the crossed corners through a
+configuration that adds the corners of ``benches/crossed.toml``.
+
+Operating point fails at ff (schematic)
+   In the per-code deck at ff (run ``build/s15dac/orig_ff``) every operating point, the first one
+   too, failed plain Newton and both gmin steppings and needed source stepping. Code -76 needed the
+   transient operating point and code -74 failed it ("timestep too small" in ``xs.xq1``), with every
+   node at NaN. The run took 11.8 CPU-minutes. Two causes were found. The held latch is
+   bistable and symmetric, because its track pair is off and no code reaches it, so source
+   stepping follows its metastable branch (qp equal to qn in every converged point) across the
+   point where the hold loop gain passes 1. Without the latch (diagnostic copy of the cells), the
+   summer and the DAC at ff converged by plain Newton in 0.4 s at codes 0 and -74, given the
+   nodesets on the DAC cascode emitters. Without those nodesets the operating point failed with
+   or without the latch. The deck now holds both clock bases of the latch at ground, so the latch
+   carries no current and has one solution, while its track pair stays off as in hold. At ff the
+   summer outputs of the held latch and of the latch turned off differed by at most 1.8 uV over all
+   codes, and the sweep took 19 s instead of 122 s.
+
+Sweep points that fail from their neighbour (schematic, every corner)
+   A sweep point where a code bit falls often fails Newton from its neighbour, and ngspice then
+   solves that point afresh (gmin stepping from zero). This happened at 5 (tt), 12 (ff), 13
+   (ff_rc_wcs), 40 (ff_hot), 76 (ss_rc_bcs), 91 (ss) and 133 (ss_cold) of the 4081 points of the
+   final sweep. At ff_rc_wcs both gmin steppings fail at such a point and source stepping solves
+   it, about 10 s each, so that corner takes 3.2 CPU-minutes. It did not depend on
+   the step in a simple way (at tt, 129 fresh points with eight steps a code, 5 with sixteen and 33
+   with thirty-two), and ``itl2=500``, ``rshunt``, ``gmin``, ``reltol``, ``pivrel`` and
+   ``nodedamping`` left it unchanged. KLU failed with singular matrices. At tt, ideal tail currents
+   in place of the summer's mirror transistors, or HBTs without self-heating, removed the fresh
+   points of one falling bit, but at ss_cold neither did, and a sweep of 1/256 of a code a step
+   over a smooth path still had two. The cause is not isolated. The fresh points converge at
+   every corner that ran, and ``.option noopiter`` sends them straight to gmin stepping, because
+   their plain Newton start failed in every run without it. Without gmin stepping
+   (``gminsteps=0``) a range of eight codes at ff_rc_wcs took 2.1 s instead of 9.2 s, but the
+   whole sweep at ss_cold passed 10 minutes and was stopped, so the option stays at its default.
+
+Schematic runs of the final deck, one corner at a time (runs ``build/s15dac/v3_<corner>`` and
+``build/s15dac/x3_<corner>``). CPU time is that of the whole ``signoff sim`` command.
+
+==========  =========  ==========  =========  ==================  =========
+corner      LSB (mV)   worst DNL   monotonic  full scale (mV)     CPU (s)
+            endpoint   (LSB)                  (-128 / +127)
+==========  =========  ==========  =========  ==================  =========
+tt          2.678      0.0107      yes        -342.8 / +340.1     26
+ss          2.586      0.0553      yes        -331.1 / +328.4     83
+ss_cold     2.907      0.0283      yes        -372.1 / +369.2     86
+ff          2.621      0.0074      yes        -335.6 / +332.9     56
+ff_hot      2.378      0.0142      yes        -304.4 / +301.9     54
+ff_rc_wcs   3.077      0.0073      yes        -393.9 / +390.8     190
+ss_rc_bcs   2.225      0.0551      yes        -284.8 / +282.5     88
+==========  =========  ==========  =========  ==================  =========
+
+The worst step is the one from code -1 to code 0 at every corner. The tt and ff runs were repeated
+with the later ``cml_latch`` (Nx = 2 clock pair) and gave the same figures (runs
+``build/s15dac/m4_tt`` and ``build/s15dac/m4_ff``), as the deck keeps the latch off.
+
+Slicer offset ramp bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/offset_ramp.sp`` holds the circuit of the long offset search (calibration short on,
+``ctle``, ``clk_buf``, six slicers with ``slicer_dac``) and finds each flip with two interleaved
+ramps of the slicer's own test input, one rising from below and one falling from above, a step
+each every second decision. The rising ramp ends at its first 1, which follows a 1, and the
+falling ramp at its first 0, which follows a 0, so their mean cancels the latch's memory of its
+last decision and the ones density stays at one half. A DC sweep gives each summer's gain, static
+null and DAC step (code 0 and +16). The first pass runs at code 0 from the static null with 2 mV
+steps, later passes run at the code that the trim rule of ``rtl/rx_train.sv`` picks (the highest
+code whose flip lies below the zero input) with 0.5 mV steps, each from its own operating point.
+Every run below is a schematic simulation in ngspice 45 (extracted ``rx_term`` and ``ctle``) of
+the blocks before the equaliser, summer and clock changes of this section, in a copy of the tree
+(run folders ``build/s15off/<run>`` of that copy).
+
+Run time
+   A plain transient of this circuit took 28 s per simulated ns with the PWL clock of the long
+   search (run ``build/s15off/speed1``). The PWL's corners are breakpoints, 16 a period. A clock
+   written as a function of time with the same sine-arc edges cut it to about 10 s per ns at a
+   3 to 5 ps step limit. A step limit of 8 ps or more stopped the solver (timestep too small in a
+   ``ctle`` or ``rx_term`` HBT), and so did 5 ps with ``reltol=2e-3``. Each stop and resume costs
+   about 0.3 s, each operating point 4.6 s, and a DC sweep point with a new DAC code about 5 s
+   (6 points took 31 s), so the DAC steps come from one sweep with one code change.
+
+   The bench does not meet its aim of 1 CPU-minute a sample. The ten tt samples took 60.4
+   CPU-minutes (run ``build/s15off/tt10e``, 3.2 to 8.7 minutes a sample, 3 runs at a time). A pass
+   needs 23 to 46 periods instead of the 10 to 15 that were planned, because the flips lie 5 to
+   20 mV from where the static null and the DAC steps put them, and most samples need four
+   transients, each with its own operating point.
+
+Results of the ramp bench
+   Six of the ten tt samples completed (run ``build/s15off/tt10e``), with a worst residual of
+   1.80 to 5.22 mV a sample (5.22 mV worst), an untrimmed offset of 21.9 to 39.8 mV and a
+   hysteresis of 2 to 4 mV at code 0 (2 mV steps) and 1.0 to 2.5 mV at the trim code (0.5 mV
+   steps). Sample 3 found no settled code in four passes, samples 7 and 8 failed the operating
+   point of a later pass, and sample 4 stopped at the start of a pass (timestep too small at
+   ``vsn``). At ss both samples completed with 2.67 and 5.40 mV (run ``build/s15off/ss2``), at
+   ss_cold sample 2 gave 2.18 mV and sample 1 ended a pass without a flip after 48 periods (run
+   ``build/s15off/ss_cold2``), and at ff sample 2 stopped with timestep too small in ``xterm.xqr``
+   at 4.4 ns and sample 1 reached the bench's 10-minute time-out in its fourth pass after an
+   operating point with too many iterations (run ``build/s15off/ff2``). Residuals above one DAC
+   step (about 2.7 mV) come from codes measured in different passes, whose flips differ by the
+   thermal start described below, so these figures are not trusted as the residual of the trim.
+
+Operating point failures
+   In ``tt`` sample 1 (run ``build/s15off/tt10b``) the operating point of a later pass failed with
+   every DAC node at NaN (timestep too small at the initial time point in ``xterm.xqr``) at the
+   codes of that pass, the same kind of failure as the per-code operating points of the DAC
+   linearity bench. The bench fails such a sample (the transient stopped before its end). In
+   ``tt`` samples 2 and 4 (run ``build/s15off/tt10``, 4 ps step limit) a transient stopped with
+   timestep too small in ``xterm.xqr`` at 1.9 and 3.4 ns. A 3 ps limit did not remove these
+   stops (tt sample 4 of run ``build/s15off/tt10e``, ff sample 2 of run ``build/s15off/ff2``).
+
+Slicer decision memory is latch self-heating
+   The memory comes from self-heating of the latch HBTs (``cml_latch``, Nx=1, rth 11 kK/W and
+   cth 0.43 pF, a time constant of 4.7 ns). With no mismatch at tt and a coarse-then-fine ramp,
+   two passes at code 0 read their flip at -4.0 mV and +4.0 mV (hysteresis 1 to 2 mV within each
+   pass), set by whether the first few decisions of the pass were ones or zeros (run
+   ``build/s15off/dbg7``). The same deck with ``selft=1e-3`` on the six HBTs of every latch read
+   +0.5 and -0.5 mV for the two flips (trip 0.0 mV, hysteresis 1 mV) in both passes, against a
+   static null of the summer of -0.004 mV (run ``build/s15off/selft``, a copy of the kit's cells). The operating point with the clock at its mean leaves each latch decided, and one
+   transistor of the hold pair 7.8 K hotter than the other (7.94 K against 0.11 K, tt, no
+   mismatch). Equal nodesets on both latch outputs give a balanced operating point at tt without
+   mismatch (4.63 K on both), but in mismatch samples the operating point then failed gmin and
+   source stepping and ran for minutes in its transient start (tt samples 1 and 2, run
+   ``build/s15off/tt10d``), so the bench does not use them. Its passes therefore start with the
+   imprint of the decided operating point, which decays with the 4.7 ns time constant and is
+   larger than a pass (about 2 to 4 ns). A fix in the bench needs a balanced start that converges
+   in every sample, or a warm-up of several time constants with alternating decisions, which the
+   long search does in part (6 ns). In the circuit, the same memory lets a latch that sits near its
+   flip at one code hold whichever decision it started with, so the trim can land anywhere in a
+   band as wide as the thermal hysteresis.
+
+Offset bench for CI
+~~~~~~~~~~~~~~~~~~~
+
+The row needs ten mismatch samples at every corner in CI, at most 10 CPU-minutes a corner. Three
+benches were tried, and none is in CI yet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Outcome
+   * - Two-way ramps of each slicer's input in one transient a pass, codes by the trim rule of
+       ``rtl/rx_train.sv`` (``benches/offset_ramp.sp``, ``make offset-ramp``)
+     - 3 to 9 CPU-minutes a sample, 6 of 10 tt samples complete, 2 of 2 at ss, 1 of 2 at ss_cold,
+       0 of 2 at ff (see `Slicer offset ramp bench`_)
+   * - Static trip point with the latches tracking: one DC sweep of the input at code 0 and one of
+       the code at 1 mV either side of zero input, the clocks rising from ground over the first
+       points of the same sweep
+     - The operating point of tt seed 1 failed gmin and source stepping, with the latches tracking
+       and with the clocks, input and code set by B sources from one swept source. The same
+       circuit converged without mismatch, and with mismatch when the latches were off and every
+       source a plain voltage source.
+   * - Static trip point with the latches off (summer output), sweeps starting at code 0
+     - The input sweep at code 0 converged in tt seed 1, and the next sweep's first operating
+       point at 1 mV of input failed. The deck also leaves out the latch's own offset.
+
+The row therefore stays on the pending list, with the long search's tt figure of 5.00 mV.

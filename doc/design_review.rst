@@ -301,8 +301,10 @@ Lane with its logic
 After the logic, the drawn cells, the flow and the mode table landed, the RTL with its bench and
 flow, the netlists, the tt lane waveforms and the channel models were read again, and the CI run was
 repeated on a clean clone. The findings K1 and G1 to G6 below are closed with the logic and the
-flow, and each is covered by the CI run of 832434a. A1 to A5, O1 and O2 of the same reading (device
-ratings, headroom, energy and the link budget) are still open, and none eased a limit.
+flow, and each is covered by the CI run of 832434a. A1 to A3 (device ratings and headroom) are
+closed with the equaliser, summer, termination and clock changes and covered by the CI run of
+8ae3e24. A4, A5, O1 and O2 of the same reading (energy and the link budget) are still open, and
+none eased a limit.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +375,37 @@ ratings, headroom, energy and the link budget) are still open, and none eased a 
        minimum of 5.
      - Logic bench cases: inverted PRBS7 and PRBS31, restart after a trained lane, settle count 2,
        boost before and after the start bit.
+   * - A1
+     - The summer's DC VCE is the equaliser's load drop less the summer's plus one VBE (1.385 V at
+       ss_cold), and the signal adds about 1.65 times the single-ended swing. On the long channel at
+       code 15 the summer pair reached 1.747 V at ss_cold, and the slicer tails 1.30 V at ff and
+       105 C. With the pads straight from the transmitter the equaliser pair itself reached 1.77 V
+       at ss_cold and 1.88 V at ff once the summer was fixed.
+     - misses device_ratings
+     - Equaliser load 196 to 113 ohm (drop 0.42 V), degeneration 358 to 307 ohm and inductor emitter
+       resistors 590 ohm to 1.8 kohm to hold the peaking rows, ``vtt`` at 0.38 vcc + 0.62 VBE from
+       the replica, and 1.1 kohm between each summer emitter and its tail. The ``op`` bench runs the
+       pads, the long channel at code 15 and the short channel at code 15 (its widest, from
+       ``make op-sweep``), and prints the worst device of each.
+     - ``op`` bench in CI at every corner and both temperature ends; ``ctle`` and ``rl`` benches and
+       ``suweq_front`` on the redrawn cells; design notes, "Device ratings in every state".
+   * - A2
+     - The follower sinks of ``clk_buf`` and ``cml_div2`` passed the sg13_lv rating at ff and
+       105 C (1.35 to 1.38 V), because their series rppd were sized at -20 C.
+     - misses device_ratings
+     - Every follower-sink drop sized at ff and 105 C (at most 1.195 V there) and checked at
+       ss_cold and -20 C (at least 0.443 V).
+     - ``op`` bench in CI; design notes, "Follower sinks above the sg13_lv rating at 105 C".
+   * - A3
+     - The slicer and hold-latch tails fell to 0.326 V and the mux tail to 0.378 V at the clock
+       crossing at ss_cold, under the 0.35 V that the mirror needs.
+     - costs margin
+     - A 0.25 V clock from 125 ohm loads and Nx = 2 clock pairs in the 2 mA latches. The tails sit
+       at 0.403, 0.404 and 0.396 V at ss_cold in the ``dfe`` bench, which now prints them. The
+       slicer setup case (isolated bit, 25 mV of overdrive, ss) is decided right with the bits
+       centred on the clock edge, so ``slicer_setup`` is closed.
+     - ``dfe`` bench in CI at every corner; design notes, "Latch tails at the clock crossing" and
+       "Slicer setup with the new clock".
 
 The same reading asked for CI within 30 minutes and 150 CPU-minutes on 8 cores. The CI run of
 832434a took 50.4 minutes and 260.2 CPU-minutes, against 70.1 and 298.9 in the CI run of 0a971ad,

@@ -398,6 +398,9 @@ def run_state(corner, devices, meters, name, state):
     try:
         corner.run(deck, op_deck(devices, meters, state=state, raw=raw), minutes=30)
     except SpiceError as error:
+        # Only a failed operating point is worth a second solver, not a run that ran out of time
+        if not lane.op_failed(corner.folder, deck):
+            raise
         print(f"{error}; running {deck} again with Sparse 1.3", flush=True)
         corner.run(deck, op_deck(devices, meters, solver="sparse", state=state, raw=raw), minutes=30)
     waves = read_raw(corner.folder / raw)

@@ -82,6 +82,12 @@ TABLES = [
     ]),
     ("Other benches", [
         ("suweq", "dfe", "loop_delay_ps", "DFE loop, clock edge to the other half's select (ps)", "≤ 62.5", SCHEMATIC),
+        ("suweq", "dfe", "tail_slicer_mv", "slicer latch tail at the clock crossing (mV)", "", SCHEMATIC),
+        ("suweq", "dfe", "tail_hold_mv", "hold latch tail at the clock crossing (mV)", "", SCHEMATIC),
+        ("suweq", "dfe", "tail_mux_mv", "mux tail at its select crossing (mV)", "", SCHEMATIC),
+        ("suweq", "dac_linearity", "dac_lsb_endpoint_mv", "DAC endpoint step at the slicer input (mV)", "", SCHEMATIC),
+        ("suweq", "dac_linearity", "dac_dnl_lsb", "DAC worst differential non-linearity (LSB)", "≤ 0.5", SCHEMATIC),
+        ("suweq", "dac_linearity", "dac_monotonic", "DAC monotonic over all 256 codes (1 = yes)", "1", SCHEMATIC),
         ("suweq", "errpath", "mismatches", "error bits against their data bits", "0", LANE),
         ("suweq", "errpath", "bits", "error bits compared", "≥ 32", LANE),
         ("suweq", "op", "rating_margin_mv", "device rating margin, -20 / 105 °C (mV)", "≥ 0", LANE),

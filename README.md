@@ -55,7 +55,7 @@ reads:
 | `make flow`, `make flow-png` | `rx_logic` through the OpenROAD flow alone, and the picture of the routed block |
 | `make lane-start` | the lane deck's operating point at each corner, stored in `benches/lane_start.txt` as the first start of the lane bench's search (run it when a block changes its nets) |
 | `make results RUN=...` | the results tables of this README and the datasheet from the run folders of a `make check` |
-| `make crossed`, `make offset`, `make dac` | the short benches at the crossed corners, the offset bench and the DAC linearity deck |
+| `make crossed`, `make offset`, `make offset-ramp`, `make dac`, `make op-sweep` | the short benches at the crossed corners, the long offset search, the two-way ramp offset bench, the DAC linearity deck at the four corners, and the short channel's boost code of widest output swing |
 
 ## Sign-off
 
@@ -83,7 +83,7 @@ lower. Every tail is an sg13_lv nMOS mirrored from `vbn`, which the `bias` block
 | block | function | ports besides supplies |
 |---|---|---|
 | `esd_pad` | three whole kit 2 kV ESD pairs and a `dantenna` remainder (150 fF at the pad bias), 25 fF of pad metal | `pad` |
-| `rx_term` (drawn) | 50 Ω rppd a side to `vtt`, ground-referenced VBE replica for `vtt`, thick-oxide calibration short | `inp inn vtt cal_short` |
+| `rx_term` (drawn) | 50 Ω rppd a side to `vtt`, VBE replica that sets `vtt` at 0.38 vcc + 0.62 VBE, thick-oxide calibration short | `inp inn vtt cal_short` |
 | `level_up` | 1.2 V to 2.5 V control shifter with no static current, drawn flat inside `rx_term` | `a y` |
 | `ctle` (drawn) | RC high-pass, degenerated npn13G2 pair, folded active-inductor load, 4-bit boost bank of matched units | `inp inn outp outn b3..b0 vbn` |
 | `slicer` | degenerated summer with the DAC's load nodes, then a CML latch | `inp inn clkp clkn qp qn thrp thrn vbn` |
@@ -267,8 +267,9 @@ which `make model-params` generates.
 | `logic` | command `python3 -m suweq.logic`, no corners | cocotb bench of `rx_logic` in Verilator closed around the tt model, and the reset test in Icarus, which counts unknown bits |
 | `ctle` | AC deck, post `suweq.measure peaking` and `boost` | gain from the pads to the CTLE output at all 16 codes, peaking of codes 15 and 0, and whether the peaking rises with every code step |
 | `rl` | AC deck, post `suweq.measure rl` | differential input impedance and pad capacitance at the pads, codes 0 and 15 |
-| `dfe` | transient deck | both DFE halves, clock edge to the other half's settled select at 25 mV of overdrive |
-| `op` | command `python3 -m suweq.op` | operating point and a 3 ns clocked transient of the lane at full pad swing, every device against its rating, supply current per block |
+| `dfe` | transient deck | both DFE halves, clock edge to the other half's settled select at 25 mV of overdrive, latch tails at the clock crossing |
+| `op` | command `python3 -m suweq.op` | operating point and a clocked transient of the lane in three states (pads straight from the transmitter at code 15, long channel at code 15, short channel at code 15), every device against its rating, supply current per block |
+| `dac_linearity` | DC deck, post `suweq.dac` | one slicer and DAC over all 256 codes in one sweep: endpoint LSB, worst DNL and monotonicity |
 | `errpath` | command `python3 -m suweq.errpath` | the lane with every threshold at zero, each converted error bit against its data bit |
 | `branch` | transient deck | one 1:8 branch and the shared divider with PRBS7 at 2 Gb/s, nine more branches as their input capacitance |
 | `flow` | command `python3 -m suweq.flow`, no corners | `rx_logic` through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate; route violations and setup and hold slack from the flow's own reports |
@@ -285,12 +286,14 @@ shared `cmos_div8` takes `d0` on its own supply, and its bytes from 3.5 ns on ar
 every eighth bit sent. The divider has a supply of its own, and the lane's power counts ten times
 that branch with a tenth of the divider, taken over the last four `clk250` periods of the run.
 
-Two benches run outside CI. The offset bench `benches/offset.sp` (six slicers with their DACs
-behind the shorted termination, trim search and residual in one run, `make offset`) is not in the
-CI configuration, because its ten mismatch samples at tt take about 183 CPU-minutes. The
-DAC linearity deck `benches/char/dac_linearity.sp` (`make dac`) steps all 256 codes of one slicer
-and DAC, and its operating point still fails at two codes at ff. Their figures so far are in
-`signoff/pending` and below.
+The offset benches run outside CI. The long search `benches/offset.sp` (six slicers with their DACs
+behind the shorted termination, trim search and residual in one run, `make offset`) takes about
+18 CPU-minutes a mismatch sample, and the two-way ramp bench `benches/offset_ramp.sp`
+(`make offset-ramp`) 3 to 9 and does not yet complete every sample. The `op` bench runs three
+states: the pads straight from the transmitter at boost code 15, the long channel at its mode's
+code and the short channel at code 15, the code of widest output swing from `make op-sweep`. The
+DAC linearity deck `benches/char/dac_linearity.sp` steps all 256 codes of one slicer and DAC in
+one sweep at every corner in CI.
 
 ## Results
 
