@@ -248,7 +248,7 @@ The corners are tt (27 °C, nominal supplies), ss (slow devices, supplies 5 % lo
 (slow devices, supplies 5 % low, -20 °C) and ff (fast devices, supplies 5 % high, -20 °C). Rows
 held only at the slow corners or at tt say so in the limit column.
 
-The tables below come from the run folders of the CI run of 832434a.
+The tables below come from the run folders of the CI run of a70f1b4.
 
 .. include:: results.rst
 
@@ -326,17 +326,19 @@ and these are the ones a user of the IP should know:
    * - Item
      - State
    * - Device ratings (specification row)
-     - Missed. At full pad swing straight into the pads with boost code 15, the slicer summer pair
-       reaches a VCE of 1.76 to 1.87 V (rating 1.6 V) and the slicer tails a VDS of 1.48 to 1.63 V
-       (rating 1.32 V). The least margin is -301.3 mV at ff and 105 °C. The operating point alone
-       holds. Keep the boost code of the mode that matches the channel.
+     - Met wherever the ``op`` bench ran, in all three states (the pads straight from the
+       transmitter at boost code 15, the long channel at code 15, the short channel at code 15):
+       least margin +14.4 mV at ff and 105 °C. The bench's operating point fails at ss and ss_cold
+       at -20 °C, so the row is not yet shown there.
    * - Residual offset after trim (specification row)
-     - Not measured in CI. The offset bench stops in some runs, and the ten mismatch samples have not
-       been run with the unit-cell DAC. Earlier completed runs gave 1.1 to 3.4 mV against 8 mV.
+     - Not measured in CI. The long search (``make offset``) gave a worst residual of 5.00 mV over
+       ten tt samples against 8 mV, on the blocks before the present equaliser, summer and clock.
+       The latches' self-heating leaves 2 to 6 mV of decision memory at code 0.
    * - Return loss, 13 dB stretch
      - Met only at ff (12.09 dB worst at ss). The pad's ESD and metal limit it.
    * - Forward VBC of the slicer summer
-     - Up to 735 mV at full pad swing and full-scale DAC codes. No row gates it.
+     - 0.73 to 0.78 V at full pad swing and full-scale DAC codes, 0.37 to 0.44 V on the long
+       channel. No row gates it.
    * - Error rate
      - Each transistor run compares a few hundred bits. A low BER is shown only by the model's
        estimate, under its stated noise and jitter.

@@ -2050,3 +2050,20 @@ benches were tried, and none is in CI yet:
        point at 1 mV of input failed. The deck also leaves out the latch's own offset.
 
 The row therefore stays on the pending list, with the long search's tt figure of 5.00 mV.
+
+Op bench in the first CI run with three states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of 8ae3e24, stopped after 45 minutes, the ``op`` bench's operating point failed at
+ss and ss_cold at -20 C under KLU and then Sparse 1.3 (gmin and source stepping, then the
+transient operating point, timestep too small in the ``vtt`` replica ``xterm.xqr``), while the
+lanes at the same corners found theirs from the stored start. The same deck had converged at
+ss_cold and -20 C in a copy of the tree with the old clock path and the 358 ohm degeneration
+(+43.9 mV in all three states). Where the bench ran, every state met the row: +20.0 mV at ff
+and -20 C (the converter output stage), +39.7 and +85.0 mV at tt (-20 and 105 C, the DAC dump
+cascode and the converter output stage), +132.9 mV at ss_cold and 105 C, and +14.4 mV at ff and
+105 C with the pads and the long channel (a DAC keeper). The short state takes 560 to 760
+CPU-seconds a run against about 200 for the pads, and at ff and 105 C it stood at 5 % after
+12 minutes. The row is back on the pending list until the bench starts from the stored lane
+point, as the lane does. A failed transient of a state no longer runs again under Sparse 1.3
+unless its operating point failed, so a run that runs out of time ends there.

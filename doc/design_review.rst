@@ -301,10 +301,11 @@ Lane with its logic
 After the logic, the drawn cells, the flow and the mode table landed, the RTL with its bench and
 flow, the netlists, the tt lane waveforms and the channel models were read again, and the CI run was
 repeated on a clean clone. The findings K1 and G1 to G6 below are closed with the logic and the
-flow, and each is covered by the CI run of 832434a. A1 to A3 (device ratings and headroom) are
-closed with the equaliser, summer, termination and clock changes and covered by the CI run of
-8ae3e24. A4, A5, O1 and O2 of the same reading (energy and the link budget) are still open, and
-none eased a limit.
+flow, and each is covered by the CI run of 832434a. A2 and A3 (follower sinks and latch headroom)
+are closed with the clock-path changes and covered by the CI run of a70f1b4. A1 is fixed in the
+circuit, but the ``op`` bench loses its operating point at ss and ss_cold at -20 C, so
+device_ratings stays on the pending list. A4, A5, O1 and O2 of the same reading (energy and the
+link budget) are still open, and none eased a limit.
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +388,10 @@ none eased a limit.
        the replica, and 1.1 kohm between each summer emitter and its tail. The ``op`` bench runs the
        pads, the long channel at code 15 and the short channel at code 15 (its widest, from
        ``make op-sweep``), and prints the worst device of each.
-     - ``op`` bench in CI at every corner and both temperature ends; ``ctle`` and ``rl`` benches and
-       ``suweq_front`` on the redrawn cells; design notes, "Device ratings in every state".
+     - ``op`` bench in CI at every corner and both temperature ends, met wherever it ran; its
+       operating point fails at ss and ss_cold at -20 C, so device_ratings is on the pending list.
+       ``ctle`` and ``rl`` benches and ``suweq_front`` on the redrawn cells; design notes, "Device
+       ratings in every state".
    * - A2
      - The follower sinks of ``clk_buf`` and ``cml_div2`` passed the sg13_lv rating at ff and
        105 C (1.35 to 1.38 V), because their series rppd were sized at -20 C.
@@ -408,10 +411,10 @@ none eased a limit.
        "Slicer setup with the new clock".
 
 The same reading asked for CI within 30 minutes and 150 CPU-minutes on 8 cores. The CI run of
-832434a took 50.4 minutes and 260.2 CPU-minutes, against 70.1 and 298.9 in the CI run of 0a971ad,
-which had also failed its lane operating point at ss_cold. The lane decks now start their
-operating-point search from a stored point of each corner, the logic bench runs in Verilator, and
-the flow pads its cells and buffers long nets (design notes, "Lane operating point at ss_cold on
-the pipelined logic's codes", the logic bench notes and "Flow run time"). The five lane runs, the
-flow, errpath, model and op benches alone take about 205 CPU-minutes, so the aim stays on the
-pending list as ``ci_time`` with these figures.
+832434a took 50.4 minutes and 260.2 CPU-minutes, against 70.1 and 298.9 in the CI run of 0a971ad.
+The lane decks start their operating-point search from a stored point of each corner, the logic
+bench runs in Verilator, and the flow pads its cells and buffers long nets (design notes, "Lane
+operating point at ss_cold on the pipelined logic's codes", the logic bench notes and "Flow run
+time"). The CI run of a70f1b4 took 59.7 minutes and 350.4 CPU-minutes, because the ``op`` bench
+now runs three states (the short state alone takes 560 to 760 CPU-seconds a run) and the DAC
+linearity deck runs at every corner, so the aim stays on the pending list as ``ci_time``.

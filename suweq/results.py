@@ -225,8 +225,12 @@ def supply_table(run, corner="tt"):
 # Run times: wall from the files of each tool run, CPU where the command recorded it
 
 def read_cpu(path):
-    """CPU seconds in a run folder's times file, and whether they cover the whole command."""
-    steps, command = 0.0, None
+    """CPU seconds in a run folder's times file, and whether they cover the whole command.
+
+    A command that ran again in the same folder appends its decks and its own command line, so
+    each command line closes the decks written since the one before.
+    """
+    steps, total, commands = 0.0, 0.0, 0
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -238,14 +242,16 @@ def read_cpu(path):
         if len(words) != 3 or not (math.isfinite(cpu) and math.isfinite(wall)) or min(cpu, wall) < 0:
             raise ResultsError(f"{path}:{number}: unparsed line {line!r}")
         if words[0] == "command":
-            command = cpu
+            if cpu < 0.99 * steps:
+                raise ResultsError(f"{path}: the command's {cpu:.1f} s of CPU are less than its decks' {steps:.1f} s")
+            total += cpu
+            commands += 1
+            steps = 0.0
         else:
             steps += cpu
-    if command is None:
+    if commands == 0:
         return steps, False
-    if command < 0.99 * steps:
-        raise ResultsError(f"{path}: the command's {command:.1f} s of CPU are less than its decks' {steps:.1f} s")
-    return command, True
+    return total + steps, steps == 0.0
 
 
 def folder_time(folder):

@@ -125,7 +125,11 @@ def test_cpu_of_a_command_and_of_one_that_ended_early():
     assert cpu == pytest.approx(88.03) and not whole
 
 
-@pytest.mark.parametrize("name", ["times_garbled.txt", "times_short_command.txt"])
+def test_cpu_of_a_command_that_ran_twice_in_one_folder():
+    assert results.read_cpu(TIMES / "times_run_twice.txt") == (4300.0, True)
+
+
+@pytest.mark.parametrize("name", ["times_garbled.txt", "times_short_command.txt", "times_run_twice_short.txt"])
 def test_garbled_cpu_record_fails(name):
     with pytest.raises(results.ResultsError):
         results.read_cpu(TIMES / name)
