@@ -1826,7 +1826,7 @@ latch, divider) is now Nx = 2, which has 34 mV less VBE at 1 mA and half the emi
 so it still switches fully on the smaller swing. The latches of 1 mA and below keep Nx = 1. The
 ``dfe`` bench now prints the tails at the crossings of its measured decisions, and its clock has
 the 0.25 V swing and the 1.25 mA followers of ``clk_buf``. Its source starts 3.5 ps earlier, so
-that the latch inputs still lead the clock crossing at the pins by 26.3 ps at ss_cold (26.4 ps
+that the latch inputs still come 26.3 ps ahead of the clock crossing at the pins at ss_cold (26.4 ps
 before):
 
 =========  ===============  ==============  =============  ==================
@@ -1860,12 +1860,12 @@ The isolated-bit case of `Slicer setup at the eye limit`_ was run again at ss: t
 with the serial pattern 000100001000100001000100, codes -19 and +13 on the h1 slicers (thresholds
 -49.9 and +34.1 mV), 25 mV of overdrive and the bits centred on the clock edge, shifted earlier or
 later. The critical decision is the zero after an isolated one, whose large swing crosses the
--50 mV threshold late. The lead is that crossing's time before the clock crossing at the pins,
+-50 mV threshold late. The advance is that crossing's time before the clock crossing at the pins,
 and the first checked edge is left out of the old blocks' count, where it failed at every shift
 from the bench's start-up:
 
 ==========================  ==================================  ===============
-Blocks and bench clock      Lead of the critical crossing       Wrong decisions
+Blocks and bench clock      Advance of the critical crossing    Wrong decisions
 ==========================  ==================================  ===============
 old, 0.3 V from 2 mA        13.6 ps (centred)                   7
 old, 0.3 V from 2 mA        17.6 ps                             0
