@@ -145,13 +145,13 @@ def output_loads():
     ])
 
 
-def pad_drive(bits, start, codes, boost, clock_delay):
-    """The lane with the transmitter straight into its pads, no channel, converter outputs loaded."""
+def pad_drive(bits, start, codes, boost, clock_delay, form=None):
+    """The lane with the transmitter straight into its pads, or behind channel `form`, converter outputs loaded."""
+    coupling = ["cacp txp padp 100n", "cacn txn padn 100n"] if form is None else [channel_pair(form, "tx", "pad")]
     return [
         supplies(),
         transmitter("tx", bits, start),
-        "cacp txp padp 100n",
-        "cacn txn padn 100n",
+        *coupling,
         clock_source(0.15, clock_delay, start + len(bits) * UI),
         lane_instance(codes, boost),
         nodesets(HALVES.values()),

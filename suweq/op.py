@@ -341,13 +341,6 @@ def stimulus_bits(stop=STOP):
     return np.resize(bits[start:start + 127], int((stop - TX_START) / lane.UI) + 2)
 
 
-def channel_drive(bits, start, form, codes, boost, clock_delay):
-    """The lane behind one channel, converter outputs loaded as in the pad drive."""
-    circuit = lane.pad_drive(bits, start, codes, boost, clock_delay)
-    return [line.replace("cacp txp padp 100n", lane.channel_pair(f"{form}_tran", "tx", "pad"))
-            for line in circuit if line != "cacn txn padn 100n"]
-
-
 def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.raw"):
     nets = sorted({net for device in devices for net in device.nets.values() if net != "0"})
     saves = [f"v({net})" for net in nets]
@@ -355,10 +348,8 @@ def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.ra
     saves += ["i(vcc)", "i(vdd)"]
     save_lines = [".save " + " ".join(saves[k:k + 8]) for k in range(0, len(saves), 8)]
     bits = stimulus_bits(state.stop)
-    if state.channel is None:
-        drive = lane.pad_drive(bits, TX_START, CODES, state.boost, CLOCK_DELAY)
-    else:
-        drive = channel_drive(bits, TX_START, state.channel, CODES, state.boost, CLOCK_DELAY)
+    form = None if state.channel is None else f"{state.channel}_tran"
+    drive = lane.pad_drive(bits, TX_START, CODES, state.boost, CLOCK_DELAY, form)
     return "\n".join([
         *drive,
         *save_lines,
@@ -393,7 +384,7 @@ def lane_devices(subckts, boost):
 
 
 def run_state(corner, devices, meters, name, state):
-    """One state's operating point and transient, with KLU and then Sparse 1.3 where KLU fails."""
+    """One state's operating point and transient, with KLU and then Sparse 1.3 where its operating point fails."""
     deck, raw = f"op_{name}", f"op_{name}.raw"
     try:
         corner.run(deck, op_deck(devices, meters, state=state, raw=raw), minutes=30)
