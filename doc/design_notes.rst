@@ -2067,3 +2067,39 @@ CPU-seconds a run against about 200 for the pads, and at ff and 105 C it stood a
 12 minutes. The row is back on the pending list until the bench starts from the stored lane
 point, as the lane does. A failed transient of a state no longer runs again under Sparse 1.3
 unless its operating point failed, so a run that runs out of time ends there.
+
+Op bench from the stored start and the pads state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``op`` bench now starts each point from the stored lane start of the corner of the
+specification whose process, passives, supplies and temperature are those of the point: ss_cold
+for ss and ss_cold at -20 C, ss for both at 105 C and ff at -20 C. The slicer DACs' nodes are left out of that start, because they
+follow the codes that the lane trained and the bench ties the odd half at full scale. With them,
+the ss start failed its operating point at ss and 105 C, and without them KLU converged from it by
+plain Newton iteration. tt at both ends and ff at 105 C start from the ``vtt`` nodeset as before,
+because the 27 C tt start failed at 105 C after 160 CPU-seconds. The two channel states start from
+the pads state's operating point, since the channel is AC-coupled and all three states run boost
+code 15. Each failed try keeps its log as ``op_STATE_failedN.log``.
+
+Working-tree runs (``signoff sim signoff/suweq.toml op``, extracted ``rx_term`` and ``ctle``) found
+every operating point at the first try: ss_cold at -20 C from its stored start (+44.1 mV in the
+pads state, the DAC dump cascode), ss at 105 C from its stored start (+132.9 mV), and the long
+state at tt, ss and ff at 105 C from the pads state (+85.0, +132.9 and +14.4 mV).
+
+A lighter lane for the channel states was tried first and dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel-state lane
+     - Outcome
+   * - Front end, clock buffer and the two DFE halves alone
+     - The operating point converged at ss_cold and -20 C, and the first time step failed in the
+       odd half's mux (``xodd.xmx.xqa2``), with the stored start and with the ``vtt`` nodeset.
+   * - The lane without its eleven converters
+     - ss_cold at -20 C ran in 149 and 264 CPU-seconds (long and short) against about 300 and 600
+       for the whole lane, but the operating point failed at tt and at ss at 105 C from the pads
+       state's point and from the ``vtt`` nodeset under KLU, and the short state at ff and 105 C
+       stopped with "timestep too small".
+
+The channel states therefore run the whole lane, so every device is checked in every state.

@@ -2,7 +2,9 @@
 
 import argparse
 import os
+import re
 import sys
+import tomllib
 from itertools import combinations
 from pathlib import Path
 from typing import NamedTuple
@@ -69,6 +71,8 @@ STATES = {
     "long": State("long", model.BOOST["long"], CHANNEL_STOP),
     "short": State("short", SHORT_WIDEST, CHANNEL_STOP),
 }
+
+LIMITS = ROOT / "signoff" / "suweq.limits.toml"
 
 
 class OpError(RuntimeError):
@@ -341,7 +345,7 @@ def stimulus_bits(stop=STOP):
     return np.resize(bits[start:start + 127], int((stop - TX_START) / lane.UI) + 2)
 
 
-def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.raw"):
+def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.raw", start=None):
     nets = sorted({net for device in devices for net in device.nets.values() if net != "0"})
     saves = [f"v({net})" for net in nets]
     saves += [f"i(v.{INSTANCE}.{meter})" for supplies in meters.values() for meter in supplies.values()]
@@ -350,12 +354,19 @@ def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.ra
     bits = stimulus_bits(state.stop)
     form = None if state.channel is None else f"{state.channel}_tran"
     drive = lane.pad_drive(bits, TX_START, CODES, state.boost, CLOCK_DELAY, form)
+
+    # Add the start to the DAC nodesets
+    dac_nodesets = lane.nodesets(lane.HALVES.values())
+    if dac_nodesets not in drive:
+        raise OpError("the pad drive no longer holds the DAC nodesets")
+    if start:
+        drive[drive.index(dac_nodesets)] = lane.start_nodesets(start) + "\n" + dac_nodesets
     return "\n".join([
         *drive,
         *save_lines,
         # Source stepping at ss_cold and -20 C ended on a false point with vtt at 0.39 V and the
         # replica off. Start vtt near its level at every corner.
-        f".nodeset v({INSTANCE}.vtt)={VTT_START}",
+        "" if start else f".nodeset v({INSTANCE}.vtt)={VTT_START}",
         # The lane's operating point fails its gmin and source stepping at some corners (errpath at
         # ss_cold, op at ff and 105 C). 1 Tohm from every node to ground lets it converge and
         # draws at most a few pA.
@@ -368,6 +379,41 @@ def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.ra
         "quit",
         ".endc",
     ])
+
+
+def start_columns(point, limits=LIMITS):
+    """Corners of the stored start table whose process, passives, supplies and temperature are those of `point`.
+
+    A start from another temperature costs a failed operating point (tt at 105 C from the 27 C
+    start), so the other points start from the vtt nodeset alone.
+    """
+    found = []
+    for corner in tomllib.loads(Path(limits).read_text()).get("corner", []):
+        settings = {key: corner[key] for key in ("process", "res", "cap", "hbt", "vdd", "temp") if key in corner}
+        settings.update(corner.get("params", {}))
+        if settings and all(_same(value, point.get(key)) for key, value in settings.items()):
+            found.append(corner["name"])
+    return found
+
+
+def _same(wanted, given):
+    if given is None:
+        return False
+    try:
+        return float(wanted) == float(given)
+    except (TypeError, ValueError):
+        return str(wanted) == str(given)
+
+
+def without_dacs(start):
+    """A stored lane start less the slicer DACs' nodes, which follow the codes that the lane trained."""
+    return {node: volts for node, volts in start.items()
+            if not re.match(rf"v\({INSTANCE}\.x(even|odd)\.xd[pnl]\.", node)}
+
+
+def first_point(waves):
+    """Node voltages at the first time point of a transient, its operating point."""
+    return {name: float(values[0]) for name, values in waves.items() if name.startswith("v(")}
 
 
 def lane_devices(subckts, boost):
@@ -383,17 +429,33 @@ def lane_devices(subckts, boost):
     return devices
 
 
-def run_state(corner, devices, meters, name, state):
-    """One state's operating point and transient, with KLU and then Sparse 1.3 where its operating point fails."""
+def searches(starts):
+    """Tries at the lane's operating point: each start under KLU, then the vtt nodeset under KLU and Sparse 1.3."""
+    return [*(("klu", name, start) for name, start in starts), ("klu", "the vtt nodeset", None),
+            ("sparse", "the vtt nodeset", None)]
+
+
+def run_state(corner, devices, meters, name, state, tries):
+    """One state's transient from the first try whose operating point converges.
+
+    Each try is a solver, the name of its start and the start (None for the vtt nodeset). Only a
+    failed operating point moves on to the next try, never a run that ran out of time.
+    """
     deck, raw = f"op_{name}", f"op_{name}.raw"
-    try:
-        corner.run(deck, op_deck(devices, meters, state=state, raw=raw), minutes=30)
-    except SpiceError as error:
-        # Only a failed operating point is worth a second solver, not a run that ran out of time
-        if not lane.op_failed(corner.folder, deck):
-            raise
-        print(f"{error}; running {deck} again with Sparse 1.3", flush=True)
-        corner.run(deck, op_deck(devices, meters, solver="sparse", state=state, raw=raw), minutes=30)
+    for number, (solver, label, start) in enumerate(tries, 1):
+        try:
+            corner.run(deck, op_deck(devices, meters, solver, state, raw, start), minutes=30)
+        except SpiceError:
+            if not lane.op_failed(corner.folder, deck):
+                raise
+            failed = corner.folder / f"{deck}_failed{number}.log"
+            (corner.folder / f"{deck}.log").replace(failed)
+            print(f"{deck}: operating point failed under {solver} from {label}, log in {failed.name}", flush=True)
+            continue
+        print(f"{deck}: operating point found under {solver} from {label}", flush=True)
+        break
+    else:
+        raise OpError(f"{deck}: the operating point failed with every start and solver")
     waves = read_raw(corner.folder / raw)
     if waves["time"][-1] < 0.99 * state.stop:
         raise OpError(f"the transient of {name} stopped at {waves['time'][-1]:g} s")
@@ -471,13 +533,27 @@ def main(argv=None):
     blocks = [*parents, ROOT / "blocks/lane.sp"]
     subckts = parse_subckts(corner.netlist.read_text() + "".join(path.read_text() for path in blocks))
 
+    # Stored lane starts of this point's corner settings
+    point = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("process", "res", "cap", "hbt", "vdd", "temp", "vcc")
+             if f"SIGNOFF_{key.upper()}" in os.environ}
+    columns = start_columns(point)
+    starts = [(f"the stored start of {column}", without_dacs(start))
+              for name in columns for column, start in lane.stored_starts(name)]
+    print(f"stored starts at this process and temperature: {', '.join(columns) or 'none'}", flush=True)
+
     # Run every state
     worst_states, first_states, vbc_states, pads_waves = [], [], [], None
     for state_name, state in STATES.items():
         source = "800 mVppd straight into the pads" if state.channel is None else f"{state.channel} channel"
         print(f"state {state_name}: {source}, boost code {state.boost}", flush=True)
         devices = lane_devices(subckts, state.boost)
-        waves = run_state(corner, devices, meters, state_name, state)
+
+        # Start a channel state from the pads state's operating point where the boost codes agree
+        # The channel is AC-coupled, so it leaves the lane's operating point as it is.
+        first = []
+        if state.channel is not None and state.boost == STATES["pads"].boost:
+            first = [("the pads state", first_point(pads_waves))]
+        waves = run_state(corner, devices, meters, state_name, state, searches(first + starts))
         margins = device_margins(devices, waves)
         worst = worst_margin(margins)
         at_op = worst_margin(device_margins(devices, {key: values[:1] for key, values in waves.items()}))

@@ -284,3 +284,31 @@ def test_widest_code_refuses_a_short_or_missing_run():
         op.widest_from_log(sweep_log([1.0] * 16, ends), 4e-9)
     with pytest.raises(op.SpiceError, match="swing_c15"):
         op.widest_from_log(sweep_log([1.0] * 15, [4e-9] * 16), 4e-9)
+
+
+def test_start_columns_match_every_corner_setting(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "hot"\nprocess = "ss"\nvdd = 1.14\ntemp = 105\nres = "wcs"\n'
+                      'params = { vcc = 2.375 }\n\n'
+                      '[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 1.14\ntemp = -20\nres = "wcs"\n'
+                      'params = { vcc = 2.375 }\n')
+    point = {"process": "ss", "vdd": "1.14", "temp": "-20.0", "res": "wcs", "vcc": "2.375"}
+    assert op.start_columns(point, limits) == ["cold"]
+    assert op.start_columns(dict(point, temp="105"), limits) == ["hot"]
+    assert op.start_columns(dict(point, res="bcs"), limits) == []
+    assert op.start_columns(dict(point, vcc="2.625"), limits) == []
+    assert op.start_columns(dict(point, process="tt"), limits) == []
+    del point["res"]
+    assert op.start_columns(point, limits) == []
+
+
+def test_without_dacs_drops_only_slicer_dac_nodes():
+    start = {"v(xlane.xeven.xdp.casp)": 1.0, "v(xlane.xodd.xdl.x3.d)": 0.5, "v(xlane.xeven.xsp.q)": 2.0,
+             "v(xlane.xdme.xd1.q)": 1.5, "v(xlane.vtt)": 1.8}
+    assert op.without_dacs(start) == {"v(xlane.xeven.xsp.q)": 2.0, "v(xlane.xdme.xd1.q)": 1.5, "v(xlane.vtt)": 1.8}
+
+
+def test_first_point_takes_node_voltages_at_time_zero():
+    waves = {"time": np.array([0.0, 1e-12]), "v(a)": np.array([1.5, 1.0]), "v(b)": np.array([0.2, 0.3]),
+             "i(v.x.vm)": np.array([1e-3, 2e-3])}
+    assert op.first_point(waves) == {"v(a)": 1.5, "v(b)": 0.2}

@@ -291,8 +291,11 @@ behind the shorted termination, trim search and residual in one run, `make offse
 18 CPU-minutes a mismatch sample, and the two-way ramp bench `benches/offset_ramp.sp`
 (`make offset-ramp`) 3 to 9 and does not yet complete every sample. The `op` bench runs three
 states: the pads straight from the transmitter at boost code 15, the long channel at its mode's
-code and the short channel at code 15, the code of widest output swing from `make op-sweep`. The
-DAC linearity deck `benches/char/dac_linearity.sp` steps all 256 codes of one slicer and DAC in
+code and the short channel at code 15, the code of widest output swing from `make op-sweep`.
+Where a corner of the specification has the same settings and temperature (ss and ss_cold at both
+ends, ff at -20 °C), the pads state starts from that corner's stored lane start, and elsewhere
+from a `vtt` nodeset. The channel states start from the pads state's operating point, which the
+AC-coupled channel leaves as it is. The DAC linearity deck `benches/char/dac_linearity.sp` steps all 256 codes of one slicer and DAC in
 one sweep at every corner in CI.
 
 ## Results
