@@ -2103,3 +2103,20 @@ A lighter lane for the channel states was tried first and dropped:
        stopped with "timestep too small".
 
 The channel states therefore run the whole lane, so every device is checked in every state.
+
+Mode table on the present equaliser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make modes`` was run on the present blocks in a copy of the tree. It completed tt and stopped at
+ss, where the short-channel VBC deck (``vbc_short``) ended with "timestep too small" in 10 of its
+16 transients, each within 30 ps of the run's end, in the extracted equaliser's ``xctle.x148``.
+At tt the long mode's half-eye margin rises with the code to 73.5 mV at code 15, so code 15 stays
+the long mode's best at tt. The same deck reads 824 to 827 mV of forward VBC in the equaliser pair
+at every short-channel code. That value is its last time point. In the code 1 transient (its
+waveforms written out once) ``padn`` climbs to 3.76 V and ``vtt`` falls from 1.85 to 1.44 V over
+the last nanosecond, while the equaliser's DC point is sound (bases 1.844 V, collectors 2.065 V).
+The ``op`` bench's short state on the whole lane shows no such drift. At boost code 15 and 105 C
+its worst forward VBC outside the odd half, whose DAC codes the bench sets to full scale, stays
+under 0.42 V at tt, ss and ff. The fault therefore lies
+in the VBC deck's circuit or stimulus, and it has not been found. The table and the mode codes
+stay those of the earlier equaliser.

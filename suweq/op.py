@@ -48,6 +48,7 @@ SWEEP_STEP = 4e-12
 VTT_START = 1.8
 SLICER_BASES = "50f"    # six slicer bases at about 8 fF
 STEP = 2e-12    # a 3 ps limit ended in "timestep too small" at 105 C
+FALLBACK_STEP = 1e-12
 AVERAGE_FROM = 1.0e-9
 CLOCK_DELAY = 50e-12
 INSTANCE = "xlane"
@@ -345,7 +346,7 @@ def stimulus_bits(stop=STOP):
     return np.resize(bits[start:start + 127], int((stop - TX_START) / lane.UI) + 2)
 
 
-def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.raw", start=None):
+def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.raw", start=None, step=STEP):
     nets = sorted({net for device in devices for net in device.nets.values() if net != "0"})
     saves = [f"v({net})" for net in nets]
     saves += [f"i(v.{INSTANCE}.{meter})" for supplies in meters.values() for meter in supplies.values()]
@@ -374,7 +375,7 @@ def op_deck(devices, meters, solver="klu", state=STATES["pads"], raw="op_tran.ra
         f".option {solver}",
         ".control",
         "set filetype=binary",
-        f"tran {STEP:.4g} {state.stop:.4e}",
+        f"tran {step:.4g} {state.stop:.4e}",
         f"write {raw}",
         "quit",
         ".endc",
@@ -444,7 +445,14 @@ def run_state(corner, devices, meters, name, state, tries):
     deck, raw = f"op_{name}", f"op_{name}.raw"
     for number, (solver, label, start) in enumerate(tries, 1):
         try:
-            corner.run(deck, op_deck(devices, meters, solver, state, raw, start), minutes=30)
+            try:
+                corner.run(deck, op_deck(devices, meters, solver, state, raw, start), minutes=30)
+            except SpiceError as error:
+                # An npn13G2 self-heating node can turn NaN mid-run at 105 C, so run once more at a finer step
+                if lane.op_failed(corner.folder, deck) or "timestep too small" not in str(error).lower():
+                    raise
+                print(f"{error}; running {deck} again with a {FALLBACK_STEP * 1e12:g} ps step", flush=True)
+                corner.run(deck, op_deck(devices, meters, solver, state, raw, start, FALLBACK_STEP), minutes=60)
         except SpiceError:
             if not lane.op_failed(corner.folder, deck):
                 raise
