@@ -7,7 +7,7 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp dac op-sweep crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp offset-start offset-static dac op-sweep crossed signoff pending check clean
 
 all: channels rtl layout
 
@@ -92,6 +92,22 @@ offset: channels
 offset-ramp: channels layout
 	$(PROGRESS) build/signoff/offset.sim.offset_ramp -- \
 		signoff sim benches/offset.toml offset_ramp --corner tt --samples 10 --out build/signoff/offset.sim.offset_ramp
+
+# Stored start of the static offset bench at each corner, outside CI
+OFFSET_CORNERS := tt ss ss_cold ff
+offset-start: channels layout
+	for corner in $(OFFSET_CORNERS); do \
+		$(PROGRESS) build/offset_start/$$corner -- \
+			signoff sim benches/offset.toml offset_start --corner $$corner --out build/offset_start/$$corner || exit 1; \
+		$(PYTHON) -m suweq.offset --merge-start build/offset_start/$$corner/spec/offset_start/$$corner/offset_start.txt || exit 1; \
+	done
+
+# Static offset bench of CI, ten samples at each corner, two at a time
+offset-static: channels layout
+	for corner in $(OFFSET_CORNERS); do \
+		$(PROGRESS) build/offset_static/$$corner -- \
+			signoff sim $(CONFIG) offset -j 2 --corner $$corner --samples 10 --out build/offset_static/$$corner; \
+	done
 
 # Slicer DAC linearity at the four corners, as CI runs it
 dac:

@@ -2049,7 +2049,7 @@ benches were tried, and none is in CI yet:
      - The input sweep at code 0 converged in tt seed 1, and the next sweep's first operating
        point at 1 mV of input failed. The deck also leaves out the latch's own offset.
 
-The row therefore stays on the pending list, with the long search's tt figure of 5.00 mV.
+A fourth bench, the static offset bench below, runs in CI.
 
 Op bench in the first CI run with three states
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2120,3 +2120,118 @@ its worst forward VBC outside the odd half, whose DAC codes the bench sets to fu
 under 0.42 V at tt, ss and ff. The fault therefore lies
 in the VBC deck's circuit or stimulus, and it has not been found. The table and the mode codes
 stay those of the earlier equaliser.
+
+Static offset bench
+~~~~~~~~~~~~~~~~~~~
+
+The ``offset`` bench of CI (``suweq/offset.py``, a command bench) finds each slicer's trip point
+from operating points and DC sweeps, with no transient. It holds the training state of the long
+search: the quiet far end behind the calibration short of ``rx_term``, ``ctle`` at boost code 0
+(the logic holds the boost at its lowest code while it trims), six slicers with their
+``slicer_dac`` and ``bias``. Each half gets its own ``clk_buf``, held in one phase by a DC current
+across its terminated input pins (150 mV differential). One buffer gives the two halves opposite
+phases, so with two buffers all six latches track or hold together. Every run below is a schematic
+simulation in ngspice 45 with the kit's models and extracted ``rx_term`` and ``ctle``, made in a
+copy of the tree (run folders ``build/ofs/<run>`` of that copy).
+
+A sample runs these decks, all with the same circuit, so that they draw the same mismatch:
+
+#. One DC sweep along a path of driven sources. With the latches tracking, the slicer input is
+   swept over ±100 mV at code 0 in 2.5 mV steps. The latch outputs are then forced through a
+   0.1 S conductance, the clocks flipped to hold, and the forced difference swept over ±60 mV in
+   2 mV steps. A holding latch draws no current at its metastable point, and the untrimmed trip
+   is the input at which the tracking output passes that point.
+#. The trim search of ``rtl/rx_train.sv``, one deck and one operating point a trial, all six
+   slicers in step at their own codes (eight trials, then the quiet checks 4 codes either side).
+   A trial decides 1 where the tracking output at zero input lies above the metastable point.
+   Without noise the search for density 3/4 and the one for 1/4 make the same trials. The rule is
+   then applied in full to the recorded trials (both searches, their mean rounded up, the range
+   and quiet checks), and a code that it asks for and no trial ran fails the sample.
+
+The residual is the trip at the trim code, taken from that trial's output and the latch's gain at
+its untrimmed trip, which is the same output level. In the tt samples 1, 2, 4 and 5 of run
+``build/ofs/tt10a`` a 0.25 mV input sweep at the trim code gave the same trip within 3 µV on all 24
+slicers. The figures are the worst of six, ``untrimmed_mv`` of the trips at code 0 and
+``residual_mv`` of the trips at the trim codes. A failed operating point, a trip or metastable
+point outside its sweep, a trial that prints no output or runs at another code, and a range or
+quiet fault of the rule end the sample with a non-zero exit.
+
+Each deck starts from a stored nominal start (``benches/offset_start.txt``, the operating point at
+the start of the path at each corner without mismatch, made by ``make offset-start``), under KLU
+with 1 Gohm from every node to ground. A deck whose operating point fails runs once more with
+100 pS of gmin across every junction as well.
+
+What the static bench leaves out
+   The bench has no clock edge, so kickback, clock feedthrough, the regeneration while both latch
+   pairs conduct and the decision memory from latch self-heating (1 to 6 mV of hysteresis in the
+   ramp bench, pending as ``slicer_decision_memory``) are not in its figures. The transient benches
+   read a systematic offset of -0.75 to +3.9 mV without mismatch, where this bench reads 0.001 mV
+   (run ``build/ofs/nom_tt``, which ran before the gmin fallback). The trim in the circuit removes
+   a systematic part, but not the memory.
+
+   The hold pair's offset enters as its static metastable point, referred to the input through
+   the tracking gain (about 2.4 from slicer input to latch output at tt). In the tt samples the
+   metastable points lie between -30 and +33 mV at the latch output, so they are the largest
+   single part of the untrimmed figure, and how far the clock edge weighs them against the
+   tracking pair is not modelled.
+
+   The decisions carry no noise, so the trim lands on the highest code whose trip lies below zero
+   input, and the residual lies anywhere within one code step below zero (2.3 to 2.7 mV at tt).
+   With noise the rule's mean of its 3/4 and 1/4 codes centres the trip instead.
+
+   The six slicers run at their own trial codes together, where the logic trims one slicer at a
+   time with the other half forced to full scale. In a static deck the only coupling between them
+   is the base current of the summer pairs on the shared equaliser output.
+
+Results
+   ========  ========  ==============  ==============  ===========  =========================
+   Corner    Samples   Untrimmed, mV   Residual, mV    CPU-minutes  Run
+             complete  (worst of six)  (worst of six)
+   ========  ========  ==============  ==============  ===========  =========================
+   tt        9 of 10   13.5 to 50.8    2.06 to 2.73    16.1         ``tt10c`` (this bench)
+   ss        1 of 4    19.8            2.51            7.6 for 4    ``ss4c`` (this bench)
+   ss        2 of 5    19.8 and 43.8   2.51 and 2.05   9.6 for 5    ``ss10`` (first set only)
+   ========  ========  ==============  ==============  ===========  =========================
+
+   Every complete sample meets the row's 8 mV, and the worst residual of the tt samples is
+   2.73 mV (sample 5), which is one DAC step. The tt samples that completed in the earlier runs
+   ``tt10`` and ``tt10b`` gave the same trim codes and figures. In run ``tt10c`` samples 3 and 9
+   needed the second solver set for one trial, and a complete sample took 1.0 to 1.9
+   CPU-minutes (11 to 15 s for the path, 2 to 50 s a trial, each deck with about 2.5 s to read
+   it), above the aim of 1 CPU-minute, and the failed sample 3 took 4.1 CPU-minutes. Run
+   ``ss10`` had only the first solver set and was stopped after five samples. In run ``ss4c`` of
+   this bench samples 1, 3 and 4 failed under both solver sets (at codes ±64, and at codes 4, -4,
+   -12, 20, 4 and -4). The ss_cold and ff corners have not run.
+
+   The failed samples are all operating points of single trials that ran to NaN under every
+   fallback (``DC solution failed``, then gmin and source stepping). In tt sample 3 the trial with
+   slicer 2 alone at code +64 failed and the other five slicers alone at +64 converged. It
+   converged with 100 pS of gmin, but with that gmin in every deck tt sample 2 failed at its second
+   trial (run ``tt10b``). With both sets in turn (run ``tt10c``) tt sample 3 passed that trial and
+   failed its last quiet check (codes 2, 0, 6, 3, 5, -4) under both. The same trial of sample 3 at
+   +64 failed with the nominal operating point at +64 as its start, with only the front-end nodes
+   as nodesets and with none, so the stored start is not the cause. The cause is not isolated, and
+   no block has been found at fault. Run ``tt10`` walked a failed trial's codes from the last
+   converged trial, a code a point, and the walk stopped as well (tt samples 3 and 9), so the bench
+   no longer walks.
+
+Convergence and run time
+   A DC sweep that stepped the DAC codes by blending the code bits took 1.4 s a point under Sparse
+   1.3. Under KLU a code step cost 0.5 s at tt without mismatch and 3 to 6 s in tt sample 1, several
+   points needed gmin stepping, and a code step in tt sample 1 stopped with timestep too small in
+   ``xterm.xqr``. A jump of several bits at once cost 2.3 s. The bench therefore runs each trial as
+   an operating point of its own and sweeps only the input and the forcing. KLU refused nodesets
+   on nodes that only sources drive (the path and code nodes), so the start table leaves them out.
+
+   A forcing conductance of 1 S left the latch current as a µV signal, and the metastable points
+   lay outside the first ±20 mV span, so no metastable point was found in tt samples 1 and 2. The
+   bench now forces with 0.1 S over ±60 mV.
+
+   In tt sample 2 a trial's operating point ran to NaN in the front end and failed every
+   fallback. With 1 Gohm from every node to ground (``rshunt``) it converged in 2 s. An operating
+   point that fails inside ngspice's control language leaves an empty plot, so a search written in
+   one deck read the last trial's values again (tt sample 3, run ``tt10a``). The trials now run as
+   decks of their own, and ngspice's error fails the sample after the second solver set.
+
+   The runs of this paragraph were made in ``build/ofs/nom_tt``, ``build/ofs/tt2`` and
+   ``build/ofs/dbg``, which later runs of the same names overwrote.

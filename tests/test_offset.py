@@ -5,7 +5,13 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.special import ndtr
+
+from suweq import offset
+from suweq.measure import MeasureError
+from suweq.offset import OffsetError
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 SEARCH_DECK = BENCHES / "offset.sp"
@@ -191,3 +197,272 @@ def test_ramp_flip_out_of_reach_fails(tmp_path):
     code, figures, _ = run_ramp(tmp_path, [5.3, -12.7, 0.4, 30.2, -3.1, 7.9], [1.9, -4.4, 3.6, 150.0, 5.1, -3.5])
     assert code != 0
     assert "residual_mv" not in figures
+
+
+# Static bench (suweq/offset.py)
+
+STEP_MV = 2.5
+
+
+def comparator(untrimmed_mv, step_mv=STEP_MV, noise_mv=0.0):
+    """Ones density of an ideal slicer whose trip is untrimmed + code * step, zero input."""
+    def density(code):
+        level = untrimmed_mv + code * step_mv
+        if noise_mv == 0:
+            return 1.0 if level < 0 else 0.0
+        return float(ndtr(-level / noise_mv))
+    return density
+
+
+@pytest.mark.parametrize("untrimmed_mv", [-39.0, -7.7, -0.4, 0.6, 11.0, 18.3, 140.0 / 3])
+def test_trim_rule_takes_the_highest_code_below_zero(untrimmed_mv):
+    print(f"trimming an ideal slicer at {untrimmed_mv} mV", flush=True)
+    code = offset.trim_search(comparator(untrimmed_mv))
+    assert code == math.ceil(-untrimmed_mv / STEP_MV) - 1
+    assert -STEP_MV <= untrimmed_mv + code * STEP_MV < 0
+
+
+def test_trim_rule_centres_a_noisy_slicer():
+    # With 2 mV of noise the densities 3/4 and 1/4 lie 1.35 mV either side of the trip, so the
+    # rule's mean lands on the code nearest to the trip
+    density = comparator(12.3, noise_mv=2.0)
+    code = offset.trim_search(density)
+    assert code == round(-12.3 / STEP_MV)
+    assert abs(12.3 + code * STEP_MV) <= STEP_MV / 2
+
+
+def test_trim_rule_codes_in_both_orders():
+    codes = [offset.trim_search(comparator(value)) for value in (-20.0, 20.0)]
+    assert codes == [7, -9]
+    codes = [offset.trim_search(comparator(value)) for value in (20.0, -20.0)]
+    assert codes == [-9, 7]
+
+
+@pytest.mark.parametrize("case, density", [
+    ("a trip beyond the top code", comparator(-400.0)),
+    ("a trip beyond the bottom code", comparator(400.0)),
+    ("a DAC of the wrong sign", comparator(5.0, step_mv=-STEP_MV)),
+    ("a slicer stuck at one half", lambda code: 0.5),
+])
+def test_trim_rule_fails(case, density):
+    print(f"checking that {case} stops the trim", flush=True)
+    with pytest.raises(OffsetError):
+        offset.trim_search(density)
+
+
+def test_trim_rule_asks_for_no_untried_code():
+    trials = [(code, 0.1 if code < -3 else -0.1) for code in (0, -64, -32, -16, -8, -4, -2, -3, 1, -7)]
+    density = offset.trial_density(trials, meta=0.0)
+    assert offset.trim_search(density) == -4
+    with pytest.raises(OffsetError):
+        offset.trial_density(trials[:-1], meta=0.0)(-7)
+    with pytest.raises(OffsetError):
+        offset.trial_density(trials + [(0, 0.2)], meta=0.0)
+
+
+def test_crossing_known_answer():
+    x = np.linspace(-0.1, 0.1, 81)
+    assert offset.crossing(x, 2.4 * (x - 0.0173)) == pytest.approx(0.0173, abs=1e-9)
+    assert offset.crossing(x, -2.4 * (x + 0.031), rising=False) == pytest.approx(-0.031, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, x, y", [
+    ("a falling curve", np.linspace(-1, 1, 21), -np.linspace(-1, 1, 21)),
+    ("no crossing", np.linspace(-1, 1, 21), np.linspace(-1, 1, 21) + 5),
+    ("two crossings", np.linspace(-1, 1, 21), np.linspace(-1, 1, 21) ** 2 - 0.25),
+    ("a gap in the data", np.linspace(-1, 1, 21), np.where(np.arange(21) == 7, np.nan, np.linspace(-1, 1, 21))),
+    ("a sweep that runs back", np.linspace(1, -1, 21), np.linspace(-1, 1, 21)),
+    ("an empty sweep", np.array([]), np.array([])),
+])
+def test_crossing_fails(case, x, y):
+    print(f"checking that {case} has no crossing", flush=True)
+    with pytest.raises(OffsetError):
+        offset.crossing(x, y)
+
+
+def test_metastable_point_and_trip():
+    force = np.linspace(-0.06, 0.06, 61)
+    meta = 0.0123
+
+    # a regenerating latch pulls its output away from the metastable point
+    out = force + 0.065 * (force - meta)
+    assert offset.metastable_point(force, out) == pytest.approx(meta, abs=1e-9)
+
+    # a latch that pulls back has no metastable point there
+    with pytest.raises(OffsetError):
+        offset.metastable_point(force, force - 0.065 * (force - meta))
+
+    # trip of a tracking latch against that point, and against its mirror
+    vin = np.linspace(-0.1, 0.1, 81)
+    out = 0.3 * np.tanh(2.4 * (vin + 0.0151) / 0.3)
+    expected = 0.3 * np.arctanh(meta / 0.3) / 2.4 - 0.0151
+    assert offset.trip(vin, out, meta) == pytest.approx(expected, abs=2e-6)
+    assert offset.trip(vin, -out[::-1], -meta) == pytest.approx(-expected, abs=2e-6)
+    with pytest.raises(OffsetError):
+        offset.trip(vin, -out, meta)
+
+
+def test_report_takes_the_worst_of_six_in_both_orders():
+    meta = {k: 0.0 for k in range(6)}
+    codes = {k: 0 for k in range(6)}
+    for order in (1, -1):
+        values = [0.0012, -0.0071, 0.0004, 0.0069, -0.0023, 0.0]
+        untrimmed = dict(enumerate(values[::order]))
+        residual = dict(enumerate([value / 3 for value in values[::order]]))
+        text = offset.report(meta, untrimmed, codes, residual)
+        assert "untrimmed_mv = 7.100" in text
+        assert "residual_mv = 2.367" in text
+
+
+IDEAL_GAIN = {k: 2.4 for k in range(6)}
+
+
+def printed_trial(outputs, codes):
+    lines = []
+    for k in range(6):
+        lines += [f"trial{k} = {outputs[k]:.10e}", f"code{k} = {codes[k]:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_trial_and_its_failures():
+    codes = {k: 3 * k - 7 for k in range(6)}
+    outputs = {k: 0.01 * (k + 1) for k in range(6)}
+    assert offset.read_trial(printed_trial(outputs, codes), codes) == pytest.approx(outputs)
+    with pytest.raises(OffsetError):
+        offset.read_trial(printed_trial(outputs, codes).replace("trial4 =", "trial9 ="), codes)
+    with pytest.raises(OffsetError):
+        offset.read_trial(printed_trial(outputs, {**codes, 2: 64}), codes)
+    with pytest.raises(OffsetError):
+        offset.read_trial(printed_trial({**outputs, 5: float("nan")}, codes), codes)
+    with pytest.raises(OffsetError):
+        offset.read_trial(printed_trial(outputs, codes).replace("code1 = ", "code1 = x"), codes)
+
+
+def ideal_evaluate(untrimmed_mv, meta_mv, step_mv=STEP_MV):
+    """evaluate(codes) of six ideal tracking latches at zero input, and the codes it was asked for."""
+    asked = []
+
+    def evaluate(codes):
+        asked.append(dict(codes))
+        return {k: 0.3 * np.tanh(2.4 * (-(untrimmed_mv[k] + codes[k] * step_mv) * 1e-3) / 0.3) + meta_mv[k] * 1e-3
+                for k in range(6)}
+    return evaluate, asked
+
+
+@pytest.mark.parametrize("untrimmed_mv", [
+    [9.02, -0.53, 11.02, 2.49, -17.79, 0.66],
+    [-39.03, 14.72, 18.28, -7.72, -4.07, -0.39],
+])
+def test_trials_trim_ideal_latches(untrimmed_mv):
+    meta_mv = [14.7, -6.7, 0.0, -0.2, 8.8, 5.4]
+    meta = {k: value * 1e-3 for k, value in enumerate(meta_mv)}
+    evaluate, asked = ideal_evaluate(untrimmed_mv, meta_mv)
+    trials = offset.successive_trials(meta, evaluate)
+    assert len(asked) == 10
+    assert all(code == 0 for code in asked[0].values())
+    codes, residual = offset.evaluate_trim(trials, meta, IDEAL_GAIN)
+    for k, level in enumerate(untrimmed_mv):
+        expected = math.ceil(-level / STEP_MV) - 1
+        assert codes[k] == expected
+
+        # the ideal latch's gain falls by under 0.1 % within one code step of its trip
+        assert residual[k] * 1e3 == pytest.approx(level + expected * STEP_MV, abs=0.005)
+
+
+def test_trials_fail_a_trip_out_of_range():
+    meta = {k: 0.0 for k in range(6)}
+    evaluate, asked = ideal_evaluate([9.0, -0.5, 11.0, 2.5, 400.0, 0.7], [0.0] * 6)
+    with pytest.raises(OffsetError):
+        offset.successive_trials(meta, evaluate)
+    assert len(asked) == 8
+
+
+def trial_stub(bench, codes, untrimmed_mv):
+    """A trial deck with six ideal latches in place of the circuit."""
+    body = offset.trial_body(bench, codes)
+    circuit = offset.circuit(bench)
+    lines = ["vpath path 0 0"] + [line for line in circuit.splitlines() if line.startswith("bpath_")]
+    for k, level in enumerate(untrimmed_mv):
+        lines += [
+            f"vcode{k} code{k} 0 0",
+            f"bq{k} qp{k} 0 v=0.3*tanh(2.4*(v(vin) - {level * 1e-3:.6e} - v(code{k})*{STEP_MV * 1e-3:.6e})/0.3)",
+            f"vq{k} qn{k} 0 0",
+        ]
+    return "* trial deck on ideal latches\n" + body.replace(circuit, "\n".join(lines)) + "\n.end\n"
+
+
+def test_trial_deck_on_ideal_latches(tmp_path):
+    bench = offset.bench_path()
+    untrimmed_mv = [9.02, -0.53, 11.02, 2.49, -17.79, 0.66]
+    codes = {k: 5 * k - 12 for k in range(6)}
+    print("running a trial deck on ideal latches", flush=True)
+    code, _, printed = run_deck(tmp_path, trial_stub(bench, codes, untrimmed_mv), "trial")
+    assert code == 0, printed[-2000:]
+    outputs = offset.read_trial(printed, codes)
+    for k, level in enumerate(untrimmed_mv):
+        expected = 0.3 * math.tanh(2.4 * (-(level + codes[k] * STEP_MV) * 1e-3) / 0.3)
+        assert outputs[k] == pytest.approx(expected, abs=1e-6)
+
+
+def write_sweep(path, bench, out, skip=()):
+    """A wrdata file of the search deck with the given outputs along the bench path."""
+    names = [f"out{k}" for k in range(6)] + ["v(vin)", "v(vf)"]
+    columns = [np.arange(len(bench.points), dtype=float)]
+    columns += [out[k] for k in range(6)]
+    columns += [np.array([point[name] for point in bench.points]) for name in ("vin", "vf")]
+    kept = [k for k in range(len(names)) if names[k] not in skip]
+    header = "v-sweep " + " ".join(names[k] for k in kept)
+    rows = np.column_stack([columns[0]] + [columns[k + 1] for k in kept])
+    np.savetxt(path, rows, header=header, comments="", fmt="%.12e")
+
+
+def synthetic_search(bench, untrimmed, meta):
+    """Outputs of six ideal latches along the bench path: tracking while the clock is up, forced after."""
+    out = {}
+    for k in range(6):
+        values = []
+        for point in bench.points:
+            if point["force"] >= 1 and point["clock"] <= -1:
+                values.append(point["vf"] + 0.0065 * (point["vf"] - meta[k]))
+            else:
+                values.append(0.3 * np.tanh(2.4 * (point["vin"] - untrimmed[k]) / 0.3) + meta[k])
+        out[k] = np.array(values)
+    return out
+
+
+def test_search_evaluation_known_answer(tmp_path):
+    bench = offset.bench_path()
+    untrimmed = [0.0091, -0.0178, 0.0110, 0.0025, -0.0390, 0.0007]
+    meta = [0.0147, -0.0067, 0.0, -0.0015, 0.0231, 0.0329]
+    write_sweep(tmp_path / "offset_search.txt", bench, synthetic_search(bench, untrimmed, meta))
+    data = offset.read_sweep(tmp_path, "offset_search", bench)
+    found_meta, found_untrimmed, gain = offset.evaluate_search(data, bench)
+    for k in range(6):
+        assert found_meta[k] == pytest.approx(meta[k], abs=1e-6)
+        assert found_untrimmed[k] == pytest.approx(untrimmed[k], abs=2e-5)
+
+        # slope of 0.3 tanh(2.4 x / 0.3) where it passes meta
+        assert gain[k] == pytest.approx(2.4 * (1 - ((found_meta[k] - meta[k]) / 0.3) ** 2), rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["a missing output", "a short sweep", "an input off its path"])
+def test_search_evaluation_refuses_garbled_data(tmp_path, case):
+    print(f"checking that {case} fails", flush=True)
+    bench = offset.bench_path()
+    out = synthetic_search(bench, [0.0] * 6, [0.0] * 6)
+    name = tmp_path / "offset_search.txt"
+    if case == "a missing output":
+        write_sweep(name, bench, out, skip=("out3",))
+    elif case == "a short sweep":
+        short = offset.Sweep()
+        short.points = bench.points[:-5]
+        write_sweep(name, short, {k: values[:-5] for k, values in out.items()})
+    else:
+        write_sweep(name, bench, out)
+        text = name.read_text().splitlines()
+        fields = text[100].split()
+        fields[7] = "5.0e-02"
+        text[100] = " ".join(fields)
+        name.write_text("\n".join(text) + "\n")
+    with pytest.raises((OffsetError, MeasureError)):
+        offset.read_sweep(tmp_path, "offset_search", bench)

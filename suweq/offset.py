@@ -1,0 +1,537 @@
+"""Slicer offset bench"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .lane import read_operating_point, read_table, start_nodesets, write_table
+from .spice import Corner, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+START_TABLE = ROOT / "benches" / "offset_start.txt"
+SLICERS = 6
+EVEN = (0, 1, 2)
+ODD = (3, 4, 5)
+CODE_BITS = 8
+
+# Clock pins of each buffer, 150 mV differential: the slicers track at +1 and hold at -1
+CLOCK_CURRENT = 1.5e-3
+
+# Path resolution
+FORCE_SPAN = 0.06
+FORCE_STEP = 2e-3
+FORCE_CONDUCTANCE = 0.1
+INPUT_SPAN = 0.1
+INPUT_STEP = 2.5e-3
+MOVE_POINTS = 10
+
+# KLU and 1 Gohm from every node to ground, then also 100 pS across every junction
+# In some mismatch samples an operating point ran to NaN and failed every fallback: without the
+# shunts in tt sample 2, and with them in tt sample 3 (slicer 2 alone at code +64), which
+# converged with 100 pS. With 100 pS in every deck tt sample 2 failed again, so a deck tries the
+# second set only where the first failed. The shunts draw at most 2.5 nA a node and gmin 0.25 nA
+# a junction.
+SOLVERS = (".option klu rshunt=1e9", ".option klu rshunt=1e9 gmin=1e-10")
+OPTIONS = SOLVERS[0]
+FAILED_OP = ("solution failed", "could not be simulated")
+
+# Densities of the trim rule, as rtl/rx_train.sv compares its counts
+ABOVE_HIGH = 0.75
+ABOVE_LOW = 0.25
+MOSTLY_ZERO = 0.05
+MOSTLY_ONE = 0.95
+QUIET_STEP = 4
+
+
+# Nodes that the path's sources set, which KLU refuses as nodesets
+DRIVEN = re.compile(r"v\((path|clock|force|vf|vin|code\d|c\d\d)\)")
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# Trim rule of the training logic
+
+def to_code(offset_binary):
+    """Two's complement DAC code of an 8-bit offset-binary value."""
+    return int(offset_binary) - 128
+
+
+def trim_search(density):
+    """The trim code that rx_train picks, from density(code), the ones density at a code.
+
+    Two successive approximations run in offset binary, one for the highest code whose density
+    lies above 3/4 and one for the highest above 1/4; the trim is their mean rounded up. The
+    code must then give mostly zeros 4 codes higher and mostly ones 4 codes lower. A failed range
+    or quiet check raises, as the logic stops training there.
+    """
+    found = {}
+    for name, target in (("three_quarter", ABOVE_HIGH), ("quarter", ABOVE_LOW)):
+        result = 0
+        for step in range(CODE_BITS):
+            trial = result | (0x80 >> step)
+            if density(to_code(trial)) > target:
+                result = trial
+        found[name] = result
+    center = (found["three_quarter"] + found["quarter"] + 1) >> 1
+    if center < QUIET_STEP or center > 255 - QUIET_STEP:
+        raise OffsetError(f"trim code {to_code(center)} leaves no room for the quiet checks (range fault)")
+    if density(to_code(center + QUIET_STEP)) > MOSTLY_ZERO:
+        raise OffsetError(f"not quiet: code {to_code(center + QUIET_STEP)} gives ones")
+    if density(to_code(center - QUIET_STEP)) < MOSTLY_ONE:
+        raise OffsetError(f"not quiet: code {to_code(center - QUIET_STEP)} gives zeros")
+    return to_code(center)
+
+
+# Static decision of a latch
+
+def crossing(x, y, level=0.0, rising=True):
+    """The one x where y passes level in the given direction, by linear interpolation.
+
+    No crossing, more than one, or one in the other direction only raises.
+    """
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float) - level
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2 or not np.all(np.isfinite(y)):
+        raise OffsetError("no curve to search")
+    if np.any(np.diff(x) <= 0):
+        raise OffsetError("the swept variable does not rise")
+    above = y > 0
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    wanted = [k for k in changes if above[k + 1] == rising]
+    if not wanted:
+        raise OffsetError("no crossing " + ("upwards" if rising else "downwards") + " in the sweep")
+    if len(changes) > 1:
+        raise OffsetError(f"{len(changes)} crossings in the sweep")
+    k = wanted[0]
+    return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def metastable_point(force, out):
+    """Forced output difference of a holding latch at which it draws no current.
+
+    Above that point the latch pulls its output further up, so out - force rises through zero.
+    """
+    return crossing(force, np.asarray(out) - np.asarray(force), rising=True)
+
+
+def trip(inputs, out, meta):
+    """Input at which the tracking latch's output passes the holding latch's metastable point."""
+    return crossing(inputs, out, level=meta, rising=True)
+
+
+def trial_density(trials, meta):
+    """density(code) from the trials that the deck ran, 1 where the output lay above meta."""
+    table = {}
+    for code, out in trials:
+        decision = 1.0 if out > meta else 0.0
+        if table.setdefault(code, decision) != decision:
+            raise OffsetError(f"two trials at code {code} disagree")
+
+    def density(code):
+        if code not in table:
+            raise OffsetError(f"the deck ran no trial at code {code}")
+        return table[code]
+    return density
+
+
+# Path of the DC sweeps
+
+class Sweep:
+    """Waypoints of every driven variable along the sweep's index, one point at a time."""
+
+    NAMES = ("clock", "force", "vf", "vin")
+
+    def __init__(self):
+        self.points = [dict(clock=1.0, force=0.0, vf=0.0, vin=0.0)]
+        self.marks = {}
+
+    def move(self, points, **targets):
+        """Move the named variables linearly to their targets over this many points."""
+        start = dict(self.points[-1])
+        for step in range(1, points + 1):
+            point = dict(start)
+            for name, target in targets.items():
+                point[name] = start[name] + (target - start[name]) * step / points
+            self.points.append(point)
+
+    def mark(self, name):
+        """Start a segment that a measurement reads."""
+        self.marks[name] = [len(self.points) - 1, None]
+
+    def end(self, name):
+        self.marks[name][1] = len(self.points) - 1
+
+    def segment(self, name):
+        if name not in self.marks or self.marks[name][1] is None:
+            raise OffsetError(f"the path has no segment {name}")
+        first, last = self.marks[name]
+        return slice(first, last + 1)
+
+    def breakpoints(self, name):
+        """Index and value where the variable's slope changes, the pwl of its source."""
+        values = [point[name] for point in self.points]
+        if len(values) == 1:
+            return [(0, values[0]), (1, values[0])]
+        kept = [0]
+        for k in range(1, len(values) - 1):
+            if abs((values[k + 1] - values[k]) - (values[k] - values[k - 1])) > 1e-12:
+                kept.append(k)
+        kept.append(len(values) - 1)
+        return [(k, values[k]) for k in kept]
+
+
+def bench_path():
+    """One path for both decks, so that their circuits and mismatch are the same.
+
+    It starts with the latches tracking at zero input, where the trim deck's trials sit. The
+    input sweep finds the untrimmed trips, and then the latches hold with their outputs forced
+    for the metastable points.
+    """
+    path = Sweep()
+    steps = int(round(2 * INPUT_SPAN / INPUT_STEP))
+    path.move(steps // 2, vin=-INPUT_SPAN)
+    path.mark("input")
+    path.move(steps, vin=INPUT_SPAN)
+    path.end("input")
+    path.move(steps // 2, vin=0.0)
+    path.move(MOVE_POINTS, force=1.0)
+    path.move(MOVE_POINTS, clock=-1.0)
+    path.move(MOVE_POINTS, vf=-FORCE_SPAN)
+    path.mark("force")
+    path.move(int(round(2 * FORCE_SPAN / FORCE_STEP)), vf=FORCE_SPAN)
+    path.end("force")
+    return path
+
+
+# Deck
+
+def pwl(path, name):
+    points = ", ".join(f"{index}, {value:.9g}" for index, value in path.breakpoints(name))
+    return f"pwl(v(path), {points})"
+
+
+def circuit(path):
+    """Front end with the calibration short, clock buffers, six slicers and their DACs."""
+    lines = [
+        "* supplies and bias",
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "iref 0 iref 250u",
+        "rref iref 0 1meg",
+        "xbias iref vbn 0 bias",
+        "",
+        "* quiet far end, calibration short on, lowest boost code as in training",
+        "vsp srcp 0 0",
+        "vsn srcn 0 0",
+        "rsp srcp acp 50",
+        "rsn srcn acn 50",
+        "ccp acp padp 100n",
+        "ccn acn padn 100n",
+        "xpadp padp vcc 0 esd_pad",
+        "xpadn padn vcc 0 esd_pad",
+        "xterm padp padn vtt vdd vcc vdd 0 rx_term",
+        "xctle padp padn outp outn 0 0 0 0 vbn vcc vdd 0 ctle",
+        "",
+        "* a clock buffer for each half, held by a current across its terminated pins",
+        "* One buffer gives the two halves opposite phases, so each half gets its own and both",
+        "* halves track or hold together.",
+        "xcke clkinpe clkinne ckep cken ckxep ckxen ckdep ckden vbn vcc 0 clk_buf",
+        "xcko clkinpo clkinno ckxop ckxon ckop ckon ckdop ckdon vbn vcc 0 clk_buf",
+        f"bclke clkinpe clkinne i={CLOCK_CURRENT:g}*v(clock)",
+        f"bclko clkinno clkinpo i={CLOCK_CURRENT:g}*v(clock)",
+        "",
+        "* path of the sweeps",
+        "vpath path 0 0",
+    ]
+    for name in Sweep.NAMES:
+        lines.append(f"bpath_{name} {name} 0 v={pwl(path, name)}")
+
+    lines += ["", "* codes, two's complement bits",
+              ".func bitof(n, k) {floor((n + 256)/2^k) - 2*floor((n + 256)/2^(k + 1))}"]
+    for k in range(SLICERS):
+        lines.append(f"vcode{k} code{k} 0 0")
+        for bit in range(CODE_BITS):
+            lines.append(f"bc{k}{bit} c{k}{bit} 0 v={{vdd}}*bitof(v(code{k}), {bit})")
+
+    lines += ["", "* slicers, DACs, output loads and output forcing"]
+    for k in range(SLICERS):
+        clock = "ckep cken" if k in EVEN else "ckop ckon"
+        bits = " ".join(f"c{k}{bit}" for bit in reversed(range(CODE_BITS)))
+        lines += [
+            f"eip{k} sip{k} outp vin 0 0.5",
+            f"ein{k} sin{k} outn vin 0 -0.5",
+            f"xs{k} sip{k} sin{k} {clock} qp{k} qn{k} thp{k} thn{k} vbn vcc 0 slicer",
+            f"xd{k} {bits} thp{k} thn{k} vbn vcc vdd 0 slicer_dac",
+            f"clp{k} qp{k} 0 8f",
+            f"cln{k} qn{k} 0 8f",
+            f"bf{k} qp{k} qn{k} i={FORCE_CONDUCTANCE:g}*v(force)*(v(qp{k}) - v(qn{k}) - v(vf))",
+        ]
+    return "\n".join(lines)
+
+
+def outputs():
+    return [f"out{k}" for k in range(SLICERS)]
+
+
+def write_outputs(name):
+    return [*(f"let out{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
+            f"wrdata {name}.txt {' '.join(outputs())} v(vin) v(vf)"]
+
+
+def search_body(path, options=OPTIONS):
+    return "\n".join([
+        circuit(path),
+        options,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"dc vpath 0 {len(path.points) - 1} 1",
+        *write_outputs("offset_search"),
+        "quit",
+        ".endc",
+    ])
+
+
+def trial_body(path, codes, options=OPTIONS):
+    """Operating point of all six slicers at their codes."""
+    lines = [circuit(path), options, ".control", "set numdgt=12"]
+    lines += [f"alter vcode{k} dc = {codes[k]}" for k in range(SLICERS)]
+    lines += ["op", *(f"let trial{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
+              *(f"let code{k} = v(code{k})" for k in range(SLICERS))]
+    lines += [f"print trial{k} code{k}" for k in range(SLICERS)]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def read_sweep(folder, name, path):
+    """Outputs of the sweep along the path, after checking its points and driven sources."""
+    names = [*outputs(), "v(vin)", "v(vf)"]
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", names)
+    scale = next(key for key in data if key not in names)
+    points = len(path.points)
+    if len(data[scale]) != points or not np.allclose(data[scale], np.arange(points)):
+        raise OffsetError(f"{name}: the sweep has {len(data[scale])} points of {points}")
+    for variable in ("vin", "vf"):
+        expected = np.array([point[variable] for point in path.points])
+        if not np.allclose(data[f"v({variable})"], expected, atol=1e-6):
+            raise OffsetError(f"{name}: {variable} does not follow the path")
+    return data
+
+
+PRINTED = re.compile(r"^(trial|code)(\d) = (\S+)\s*$", re.M)
+
+
+def read_trial(text, codes):
+    """Outputs {slicer: volts} that a trial deck printed, after checking its codes."""
+    found = {}
+    for kind, slicer, value in PRINTED.findall(text):
+        try:
+            found[(kind, int(slicer))] = float(value)
+        except ValueError:
+            raise OffsetError(f"unreadable {kind} of slicer {slicer}: {value}") from None
+    outputs = {}
+    for k in range(SLICERS):
+        if ("trial", k) not in found or ("code", k) not in found:
+            raise OffsetError(f"the trial printed no output of slicer {k}")
+        if abs(found[("code", k)] - codes[k]) > 1e-6:
+            raise OffsetError(f"slicer {k} ran at code {found[('code', k)]:g}, not {codes[k]}")
+        if not np.isfinite(found[("trial", k)]):
+            raise OffsetError(f"slicer {k} has no output")
+        outputs[k] = found[("trial", k)]
+    return outputs
+
+
+def successive_trials(meta, evaluate):
+    """The trials that rx_train's search makes, all six slicers in step; {slicer: [(code, output)]}.
+
+    evaluate(codes) returns every slicer's output at those codes. With the noise of a static
+    deck at zero, the 3/4 and the 1/4 search make the same trials, so one search serves both,
+    followed by the two quiet checks.
+    """
+    result = {k: 0 for k in range(SLICERS)}
+    trials = {k: [] for k in range(SLICERS)}
+    for step in range(CODE_BITS):
+        codes = {k: to_code(result[k] | (0x80 >> step)) for k in range(SLICERS)}
+        outputs = evaluate(codes)
+        for k in range(SLICERS):
+            trials[k].append((codes[k], outputs[k]))
+            if outputs[k] > meta[k]:
+                result[k] |= 0x80 >> step
+    for k in range(SLICERS):
+        if result[k] < QUIET_STEP or result[k] > 255 - QUIET_STEP:
+            raise OffsetError(f"slicer {k}: trim code {to_code(result[k])} leaves no room for the quiet "
+                              "checks (range fault)")
+    for shift in (QUIET_STEP, -QUIET_STEP):
+        codes = {k: to_code(result[k] + shift) for k in range(SLICERS)}
+        outputs = evaluate(codes)
+        for k in range(SLICERS):
+            trials[k].append((codes[k], outputs[k]))
+    return trials
+
+
+def corner_trials(corner, path, nodesets):
+    """evaluate(codes) on the corner, one deck a trial, each from the stored start."""
+    count = [0]
+
+    def evaluate(codes):
+        count[0] += 1
+        try:
+            text = solved(corner, f"offset_trial{count[0]}", lambda options: nodesets + "\n" + trial_body(path, codes, options))
+        except SpiceError as error:
+            raise SpiceError(f"trial at codes {' '.join(str(codes[k]) for k in range(SLICERS))}: {error}") from None
+        return read_trial(text, codes)
+    return evaluate
+
+
+def solved(corner, name, body):
+    """Log of deck `name` under the first solver set whose operating point converges."""
+    for number, options in enumerate(SOLVERS):
+        label = name if number == 0 else f"{name}_{number}"
+        try:
+            return corner.run(label, body(options), minutes=10)
+        except SpiceError:
+            log = corner.folder / f"{label}.log"
+            if number == len(SOLVERS) - 1 or not log.is_file() or not any(
+                    text in log.read_text() for text in FAILED_OP):
+                raise
+            print(f"{label}: operating point failed under '{options}'", flush=True)
+
+
+# Evaluation
+
+def gain_at(inputs, out, where):
+    """Slope of the output over the input between the two sweep points either side of `where`."""
+    inputs, out = np.asarray(inputs), np.asarray(out)
+    k = int(np.searchsorted(inputs, where))
+    if k == 0 or k == len(inputs):
+        raise OffsetError("the point lies outside the sweep")
+    return (out[k] - out[k - 1]) / (inputs[k] - inputs[k - 1])
+
+
+def evaluate_search(data, path):
+    """Metastable point, untrimmed trip and gain at that trip of every slicer, in volts."""
+    meta, untrimmed, gain = {}, {}, {}
+    held, tracked = path.segment("force"), path.segment("input")
+    for k in range(SLICERS):
+        out = data[f"out{k}"]
+        try:
+            meta[k] = metastable_point(data["v(vf)"][held], out[held])
+        except OffsetError as error:
+            raise OffsetError(f"slicer {k}: no metastable point within {FORCE_SPAN * 1e3:g} mV ({error})") from None
+        try:
+            untrimmed[k] = trip(data["v(vin)"][tracked], out[tracked], meta[k])
+        except OffsetError as error:
+            raise OffsetError(f"slicer {k}: no trip at code 0 within {INPUT_SPAN * 1e3:g} mV ({error})") from None
+        gain[k] = gain_at(data["v(vin)"][tracked], out[tracked], untrimmed[k])
+        if gain[k] <= 0:
+            raise OffsetError(f"slicer {k}: the output falls with the input at its trip")
+    return meta, untrimmed, gain
+
+
+def evaluate_trim(trials, meta, gain):
+    """Trim code by the logic's rule from the deck's trials, and the trip at that code.
+
+    The trip at the trim code lies within one code step of zero input, where the trial ran. It is
+    taken from that trial's output and the latch's gain at its untrimmed trip, the same output
+    level. Against a 0.25 mV input sweep at the trim code this differed by at most 3 uV in 24
+    slicers at tt.
+    """
+    codes, residual = {}, {}
+    for k in range(SLICERS):
+        try:
+            codes[k] = trim_search(trial_density(trials[k], meta[k]))
+        except OffsetError as error:
+            raise OffsetError(f"slicer {k}: {error}") from None
+        out = dict(trials[k])[codes[k]]
+        residual[k] = -(out - meta[k]) / gain[k]
+    return codes, residual
+
+
+def report(meta, untrimmed, codes, residual):
+    """Table of every slicer, then the two figures, worst of six."""
+    lines = ["slicer  untrimmed/mV  trim code  residual/mV  metastable/mV"]
+    for k in range(SLICERS):
+        lines.append(f"{k:6d}  {untrimmed[k] * 1e3:12.3f}  {codes[k]:9d}  {residual[k] * 1e3:11.3f}  "
+                     f"{meta[k] * 1e3:13.3f}")
+    lines.append(f"untrimmed_mv = {max(abs(value) for value in untrimmed.values()) * 1e3:.3f}")
+    lines.append(f"residual_mv = {max(abs(value) for value in residual.values()) * 1e3:.3f}")
+    return "\n".join(lines)
+
+
+# Runs
+
+def stored_start(corner_name, table=None):
+    table = Path(table or START_TABLE)
+    if not table.is_file():
+        raise SpiceError(f"no start table {table}: run make offset-start")
+    found = read_table(table).get(corner_name)
+    if not found:
+        raise SpiceError(f"{table} holds no start for {corner_name}: run make offset-start")
+    return found
+
+
+def measure_sample(corner, start):
+    nodesets = start_nodesets(start)
+    path = bench_path()
+    print(f"path of {len(path.points)} points", flush=True)
+    solved(corner, "offset_search", lambda options: nodesets + "\n" + search_body(path, options))
+    meta, untrimmed, gain = evaluate_search(read_sweep(corner.folder, "offset_search", path), path)
+    trials = successive_trials(meta, corner_trials(corner, path, nodesets))
+    codes, residual = evaluate_trim(trials, meta, gain)
+    return meta, untrimmed, codes, residual
+
+
+def write_start(corner):
+    """Operating point at the start of every path, nominal models, as a stored start column."""
+    body = "\n".join([circuit(bench_path()), OPTIONS, ".control", "op", "wrnodev offset_op.txt", "quit", ".endc"])
+    corner.run("offset_start", body, minutes=20)
+    found = {node: volts for node, volts in read_operating_point(corner.folder / "offset_op.txt").items()
+             if not DRIVEN.fullmatch(node)}
+    table = corner.folder / "offset_start.txt"
+    write_table(table, {corner.name: found}, ["Operating point of the offset bench at the start of its paths"])
+    print(f"wrote {table}", flush=True)
+    print(f"start_nodes = {len(found)}", flush=True)
+
+
+def merge_starts(paths, table=None):
+    table = Path(table or START_TABLE)
+    merged = read_table(table) if table.is_file() else {}
+    for path in paths:
+        merged.update(read_table(path))
+    order = [name for name in ("tt", "ss", "ss_cold", "ff") if name in merged]
+    order += [name for name in merged if name not in order]
+    write_table(table, {name: merged[name] for name in order},
+                ["Operating points of the offset bench at the start of its paths, the stored start of each sample",
+                 "Generated by `make offset-start` (python3 -m suweq.offset --start at each corner, then --merge-start)"])
+    print(f"merged {len(paths)} start(s) into {table}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suweq.offset")
+    parser.add_argument("--start", action="store_true", help="write this corner's nominal start")
+    parser.add_argument("--merge-start", nargs="+", metavar="TABLE", help="merge start columns into the table")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.merge_start:
+            merge_starts(arguments.merge_start)
+            return 0
+        corner = Corner()
+        if arguments.start:
+            write_start(corner)
+            return 0
+        figures = measure_sample(corner, stored_start(corner.name))
+    except (SpiceError, OffsetError, measure.MeasureError) as error:
+        print(f"offset: {error}", file=sys.stderr, flush=True)
+        return 1
+    print(report(*figures), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -56,6 +56,7 @@ reads:
 | `make lane-start` | the lane deck's operating point at each corner, stored in `benches/lane_start.txt` as the first start of the lane bench's search (run it when a block changes its nets) |
 | `make results RUN=...` | the results tables of this README and the datasheet from the run folders of a `make check` |
 | `make crossed`, `make offset`, `make offset-ramp`, `make dac`, `make op-sweep` | the short benches at the crossed corners, the long offset search, the two-way ramp offset bench, the DAC linearity deck at the four corners, and the short channel's boost code of widest output swing |
+| `make offset-start`, `make offset-static` | the stored nominal start of the `offset` bench at each corner (`benches/offset_start.txt`), and that bench with ten samples at each corner |
 
 ## Sign-off
 
@@ -271,6 +272,7 @@ which `make model-params` generates.
 | `op` | command `python3 -m suweq.op` | operating point and a clocked transient of the lane in three states (pads straight from the transmitter at code 15, long channel at code 15, short channel at code 15), every device against its rating, supply current per block |
 | `dac_linearity` | DC deck, post `suweq.dac` | one slicer and DAC over all 256 codes in one sweep: endpoint LSB, worst DNL and monotonicity |
 | `errpath` | command `python3 -m suweq.errpath` | the lane with every threshold at zero, each converted error bit against its data bit |
+| `offset` | command `python3 -m suweq.offset`, ten mismatch samples at tt | six slicers and their DACs behind the calibration short, static trip points at code 0 and at the codes of the logic's trim rule, worst of six |
 | `branch` | transient deck | one 1:8 branch and the shared divider with PRBS7 at 2 Gb/s, nine more branches as their input capacitance |
 | `flow` | command `python3 -m suweq.flow`, no corners | `rx_logic` through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate; route violations and setup and hold slack from the flow's own reports |
 
@@ -286,10 +288,17 @@ shared `cmos_div8` takes `d0` on its own supply, and its bytes from 3.5 ns on ar
 every eighth bit sent. The divider has a supply of its own, and the lane's power counts ten times
 that branch with a tenth of the divider, taken over the last four `clk250` periods of the run.
 
-The offset benches run outside CI. The long search `benches/offset.sp` (six slicers with their DACs
-behind the shorted termination, trim search and residual in one run, `make offset`) takes about
+The `offset` bench of CI (`suweq/offset.py`) holds the six slicers with their DACs behind the
+calibration short, each half clocked by its own `clk_buf` held in one phase by a DC current. It
+finds each latch's trip point from operating points and DC sweeps, with no transient, runs the
+trim search of `rtl/rx_train.sv` one operating point a trial, and prints the worst of six trips
+at code 0 (`untrimmed_mv`) and at the trim codes (`residual_mv`). Each deck starts from the stored
+nominal point of its corner (`benches/offset_start.txt`, made by `make offset-start`). Having no
+clock edge, it leaves out kickback, clock feedthrough and the latches' decision memory. The long
+search `benches/offset.sp` (trim search and residual in one transient, `make offset`) takes about
 18 CPU-minutes a mismatch sample, and the two-way ramp bench `benches/offset_ramp.sp`
-(`make offset-ramp`) 3 to 9 and does not yet complete every sample. The `op` bench runs three
+(`make offset-ramp`) 3 to 9 and does not complete every sample. `make offset-static` runs the CI
+bench with ten samples at every corner. The `op` bench runs three
 states: the pads straight from the transmitter at boost code 15, the long channel at its mode's
 code and the short channel at code 15, the code of widest output swing from `make op-sweep`.
 Where a corner of the specification has the same settings and temperature (ss and ss_cold at both
