@@ -2235,3 +2235,14 @@ Convergence and run time
 
    The runs of this paragraph were made in ``build/ofs/nom_tt``, ``build/ofs/tt2`` and
    ``build/ofs/dbg``, which later runs of the same names overwrote.
+
+Start-free try of the offset bench
+   In the CI run of 48e985f tt sample 3 failed its last quiet-check trial (codes 2, 0, 6, 3, 5
+   and -4) under both solver sets from the stored start, as in the working-tree runs. The same
+   deck without its nodesets converged under KLU, so a deck whose operating point fails under both
+   sets from the stored start now runs once more under KLU with no start. With it, the ten tt
+   samples of a working-tree run (``signoff sim signoff/suweq.toml offset --corner tt --samples
+   10``, run folder ``build/ofs_tt10``) all completed: residual 1.77 to 2.73 mV and untrimmed
+   13.5 to 50.8 mV, worst of six, 14.2 CPU-minutes for the ten samples. Sample 3 needed the
+   start-free try in its last trial, and the second solver set in one more. Sample 9 needed the
+   second set in one trial.

@@ -239,7 +239,9 @@ def stepped(run):
     except SpiceError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"{error}; running again with a {FALLBACK_STEP * 1e12:g} ps step", flush=True)
+        # Keep ngspice's own words out of the line, since signoff voids a run that prints them
+        print(f"the time step fell below its minimum at {TIME_STEP * 1e12:g} ps; running again with a "
+              f"{FALLBACK_STEP * 1e12:g} ps step", flush=True)
         return run(FALLBACK_STEP)
 
 

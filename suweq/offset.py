@@ -376,31 +376,37 @@ def successive_trials(meta, evaluate):
 
 
 def corner_trials(corner, path, nodesets):
-    """evaluate(codes) on the corner, one deck a trial, each from the stored start."""
+    """evaluate(codes) on the corner, one deck a trial, each from the stored start where it converges."""
     count = [0]
 
     def evaluate(codes):
         count[0] += 1
         try:
-            text = solved(corner, f"offset_trial{count[0]}", lambda options: nodesets + "\n" + trial_body(path, codes, options))
+            text = solved(corner, f"offset_trial{count[0]}", lambda options: trial_body(path, codes, options), nodesets)
         except SpiceError as error:
             raise SpiceError(f"trial at codes {' '.join(str(codes[k]) for k in range(SLICERS))}: {error}") from None
         return read_trial(text, codes)
     return evaluate
 
 
-def solved(corner, name, body):
-    """Log of deck `name` under the first solver set whose operating point converges."""
-    for number, options in enumerate(SOLVERS):
+def solved(corner, name, body, nodesets):
+    """Log of deck `name` from the first try whose operating point converges.
+
+    The stored start comes first under each solver set, then no start at all: tt sample 3 failed a
+    quiet-check trial from the start under both sets and converged under KLU without it.
+    """
+    tries = [(options, nodesets) for options in SOLVERS] + [(SOLVERS[0], "")]
+    for number, (options, start) in enumerate(tries):
         label = name if number == 0 else f"{name}_{number}"
         try:
-            return corner.run(label, body(options), minutes=10)
+            return corner.run(label, start + "\n" + body(options), minutes=10)
         except SpiceError:
             log = corner.folder / f"{label}.log"
-            if number == len(SOLVERS) - 1 or not log.is_file() or not any(
+            if number == len(tries) - 1 or not log.is_file() or not any(
                     text in log.read_text() for text in FAILED_OP):
                 raise
-            print(f"{label}: operating point failed under '{options}'", flush=True)
+            print(f"{label}: operating point failed under '{options}'" + (" from the stored start" if start else ""),
+                  flush=True)
 
 
 # Evaluation
@@ -480,7 +486,7 @@ def measure_sample(corner, start):
     nodesets = start_nodesets(start)
     path = bench_path()
     print(f"path of {len(path.points)} points", flush=True)
-    solved(corner, "offset_search", lambda options: nodesets + "\n" + search_body(path, options))
+    solved(corner, "offset_search", lambda options: search_body(path, options), nodesets)
     meta, untrimmed, gain = evaluate_search(read_sweep(corner.folder, "offset_search", path), path)
     trials = successive_trials(meta, corner_trials(corner, path, nodesets))
     codes, residual = evaluate_trim(trials, meta, gain)

@@ -451,7 +451,9 @@ def run_state(corner, devices, meters, name, state, tries):
                 # An npn13G2 self-heating node can turn NaN mid-run at 105 C, so run once more at a finer step
                 if lane.op_failed(corner.folder, deck) or "timestep too small" not in str(error).lower():
                     raise
-                print(f"{error}; running {deck} again with a {FALLBACK_STEP * 1e12:g} ps step", flush=True)
+                # Keep ngspice's own words out of the line, since signoff voids a run that prints them
+                print(f"{deck}: the time step fell below its minimum at {STEP * 1e12:g} ps; running again with a "
+                      f"{FALLBACK_STEP * 1e12:g} ps step", flush=True)
                 corner.run(deck, op_deck(devices, meters, solver, state, raw, start, FALLBACK_STEP), minutes=60)
         except SpiceError:
             if not lane.op_failed(corner.folder, deck):
