@@ -248,7 +248,7 @@ The corners are tt (27 °C, nominal supplies), ss (slow devices, supplies 5 % lo
 (slow devices, supplies 5 % low, -20 °C) and ff (fast devices, supplies 5 % high, -20 °C). Rows
 held only at the slow corners or at tt say so in the limit column.
 
-The tables below come from the run folders of the CI run of a70f1b4.
+The tables below come from the run folders of the CI run of 402145b.
 
 .. include:: results.rst
 
@@ -326,19 +326,21 @@ and these are the ones a user of the IP should know:
    * - Item
      - State
    * - Device ratings (specification row)
-     - Met wherever the ``op`` bench ran, in all three states (the pads straight from the
-       transmitter at boost code 15, the long channel at code 15, the short channel at code 15):
-       least margin +14.4 mV at ff and 105 °C. The bench's operating point fails at ss and ss_cold
-       at -20 °C, so the row is not yet shown there.
+     - Met at every corner and both temperature ends in all three states of the ``op`` bench (the
+       pads straight from the transmitter at boost code 15, the long channel at code 15, the short
+       channel at code 15): least margin +14.4 mV at ff and 105 °C (CI run of 402145b).
    * - Residual offset after trim (specification row)
-     - Not measured in CI. The long search (``make offset``) gave a worst residual of 5.00 mV over
-       ten tt samples against 8 mV, on the blocks before the present equaliser, summer and clock.
-       The latches' self-heating leaves 2 to 6 mV of decision memory at code 0.
+     - Met at tt in CI: 1.77 to 2.73 mV worst of six over ten mismatch samples, against 8 mV (CI
+       run of 402145b, static bench). At ss, 7 of 10 samples completed outside CI (1.73 to
+       2.51 mV), and three stopped on an operating point of one trim trial. ss_cold and ff have
+       not run. The static bench has no clock edge, and the latches' self-heating leaves 2 to
+       6 mV of decision memory at code 0 in the transient benches.
    * - Return loss, 13 dB stretch
      - Met only at ff (12.09 dB worst at ss). The pad's ESD and metal limit it.
-   * - Forward VBC of the slicer summer
-     - 0.73 to 0.78 V at full pad swing and full-scale DAC codes, 0.37 to 0.44 V on the long
-       channel. No row gates it.
+   * - Forward VBC
+     - 0.64 to 0.78 V at full-scale DAC codes, 0.38 to 0.42 V outside the full-scale half on the
+       long channel at its code (demultiplexer and error sub-sampler, CI run of 402145b). No row
+       gates it.
    * - Error rate
      - Each transistor run compares a few hundred bits. A low BER is shown only by the model's
        estimate, under its stated noise and jitter.

@@ -69,7 +69,9 @@ Findings
      - costs margin
      - Budget per half eye, with a design target of 3 mV residual offset and 60 mV of eye at ss.
      - The ``model`` bench prints the budget per half eye at every corner. The ``offset`` bench
-       exists but is not in the CI run yet (see ``signoff/pending``).
+       runs ten mismatch samples at tt in CI: residual 1.77 to 2.73 mV worst of six (CI run of
+       402145b). The other corners run outside CI (``make offset-static``, see
+       ``signoff/pending``).
    * - R8
      - The clock phase came from a model without a clock path, and 25 to 35 ps of buffer delay moved
        the sampling point to the eye's edge.
@@ -303,8 +305,9 @@ flow, the netlists, the tt lane waveforms and the channel models were read again
 repeated on a clean clone. The findings K1 and G1 to G6 below are closed with the logic and the
 flow, and each is covered by the CI run of 832434a. A2 and A3 (follower sinks and latch headroom)
 are closed with the clock-path changes and covered by the CI run of a70f1b4. A1 is fixed in the
-circuit, but the ``op`` bench loses its operating point at ss and ss_cold at -20 C, so
-device_ratings stays on the pending list. A4, A5, O1 and O2 of the same reading (energy and the
+circuit and covered by the ``op`` bench at every corner and both temperature ends in the CI run of
+402145b, where each point starts from the stored lane start of its corner's settings and each
+channel state from the pads state's operating point. A4, A5, O1 and O2 of the same reading (energy and the
 link budget) are still open, and none eased a limit.
 
 .. list-table::
@@ -388,10 +391,11 @@ link budget) are still open, and none eased a limit.
        the replica, and 1.1 kohm between each summer emitter and its tail. The ``op`` bench runs the
        pads, the long channel at code 15 and the short channel at code 15 (its widest, from
        ``make op-sweep``), and prints the worst device of each.
-     - ``op`` bench in CI at every corner and both temperature ends, met wherever it ran; its
-       operating point fails at ss and ss_cold at -20 C, so device_ratings is on the pending list.
-       ``ctle`` and ``rl`` benches and ``suweq_front`` on the redrawn cells; design notes, "Device
-       ratings in every state".
+     - ``op`` bench in CI at every corner and both temperature ends, all three states: least
+       margin +39.7 / +85.0 mV at tt, +44.1 / +132.9 mV at ss and ss_cold, +20.1 / +14.4 mV at ff
+       (-20 / 105 C, CI run of 402145b). ``ctle`` and ``rl`` benches and ``suweq_front`` on the
+       redrawn cells; design notes, "Device ratings in every state" and "Op bench from the stored
+       start and the pads state".
    * - A2
      - The follower sinks of ``clk_buf`` and ``cml_div2`` passed the sg13_lv rating at ff and
        105 C (1.35 to 1.38 V), because their series rppd were sized at -20 C.
@@ -417,4 +421,6 @@ bench runs in Verilator, and the flow pads its cells and buffers long nets (desi
 operating point at ss_cold on the pipelined logic's codes", the logic bench notes and "Flow run
 time"). The CI run of a70f1b4 took 59.7 minutes and 350.4 CPU-minutes, because the ``op`` bench
 now runs three states (the short state alone takes 560 to 760 CPU-seconds a run) and the DAC
-linearity deck runs at every corner, so the aim stays on the pending list as ``ci_time``.
+linearity deck runs at every corner, so the aim stays on the pending list as ``ci_time``. The
+CI run of 402145b, with the ``offset`` bench's ten samples added, took 60.3 minutes and 353.0
+CPU-minutes, and its ``op`` bench 124 CPU-minutes.

@@ -23,6 +23,7 @@ LANE = "transistors, extracted front end"
 MODEL = "model, extracted front end"
 DRAWN = "extracted layout"
 SCHEMATIC = "schematic"
+SAMPLES = "_samples"    # mismatch sample folders of a corner, beside its figures
 
 # Tables: title, then rows of (configuration, bench, figure, label, limit, source)
 TABLES = [
@@ -85,6 +86,8 @@ TABLES = [
         ("suweq", "dfe", "tail_slicer_mv", "slicer latch tail at the clock crossing (mV)", "", SCHEMATIC),
         ("suweq", "dfe", "tail_hold_mv", "hold latch tail at the clock crossing (mV)", "", SCHEMATIC),
         ("suweq", "dfe", "tail_mux_mv", "mux tail at its select crossing (mV)", "", SCHEMATIC),
+        ("suweq", "offset", "untrimmed_mv", "latch offset before trim, worst of six, mismatch samples (mV)", "", SCHEMATIC),
+        ("suweq", "offset", "residual_mv", "residual offset after trim, worst of six, mismatch samples (mV)", "≤ 8", SCHEMATIC),
         ("suweq", "dac_linearity", "dac_lsb_endpoint_mv", "DAC endpoint step at the slicer input (mV)", "", SCHEMATIC),
         ("suweq", "dac_linearity", "dac_dnl_lsb", "DAC worst differential non-linearity (LSB)", "≤ 0.5", SCHEMATIC),
         ("suweq", "dac_linearity", "dac_monotonic", "DAC monotonic over all 256 codes (1 = yes)", "1", SCHEMATIC),
@@ -148,10 +151,15 @@ def bench_runs(run, bench):
         if not folder.is_dir():
             continue
         corner = folder.name.split("_temp_")[0]
+        sampled = "_sample_" in corner
+        corner = corner.split("_sample_")[0]
         if corner not in CORNERS:
             continue
+        figures = corners.setdefault(corner, {})
+        if sampled:
+            figures.setdefault(SAMPLES, []).append(1.0)
         for name, values in read_figures(folder).items():
-            corners.setdefault(corner, {}).setdefault(name, []).extend(values)
+            figures.setdefault(name, []).extend(values)
     if not corners:
         raise ResultsError(f"{base} holds no corner")
     return corners
@@ -174,6 +182,9 @@ def cell(corners, corner, figure):
     values = corners[corner].get(figure)
     if values is None:
         return "no figure"
+    samples = len(corners[corner].get(SAMPLES, []))
+    if samples:
+        return f"{number(min(values))} to {number(max(values))} ({len(values)} of {samples} samples)"
     return " / ".join(number(v) for v in values)
 
 

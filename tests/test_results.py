@@ -52,6 +52,17 @@ def test_temperatures_in_rising_order(run):
     assert rows["termination, replica and level shifter"][1:] == ["1.00 / 2.00", "0.50 / 0.50", "3.1 / 5.6"]
 
 
+def test_samples_give_their_range_and_count(run):
+    print("three offset samples at tt, one without figures, written in no order")
+    for sample, value in ((2, "1.50"), (10, "2.75"), (3, None)):
+        write(run / "spec" / "offset" / f"tt_sample_{sample}", "command.log",
+              f"residual_mv = {value}\n" if value else "offset: trial failed\n")
+    offset = results.bench_runs(run, "offset")
+    assert results.cell(offset, "tt", "residual_mv") == "1.5 to 2.75 (2 of 3 samples)"
+    assert results.cell(offset, "ss", "residual_mv") == "not run"
+    assert results.cell(offset, "tt", "untrimmed_mv") == "no figure"
+
+
 def test_garbled_figure_fails(run):
     write(run / "spec" / "lane" / "ff", "command.log", "bit_errors = lots\n")
     with pytest.raises(results.ResultsError, match="not a number"):
