@@ -331,9 +331,9 @@ and these are the ones a user of the IP should know:
        channel at code 15): least margin +14.4 mV at ff and 105 °C (CI run of 402145b).
    * - Residual offset after trim (specification row)
      - Met at tt in CI: 1.77 to 2.73 mV worst of six over ten mismatch samples, against 8 mV (CI
-       run of 402145b, static bench). At ss, 7 of 10 samples completed outside CI (1.73 to
-       2.51 mV), and three stopped on an operating point of one trim trial. ss_cold and ff have
-       not run. The static bench has no clock edge, and the latches' self-heating leaves 2 to
+       run of 402145b, static bench). Outside CI, ff completed ten of ten samples (1.91 to
+       2.91 mV), ss_cold nine (2.24 to 2.94 mV) and ss seven (1.73 to 2.51 mV). The others stopped
+       on an operating point of one trim trial or ran out of time. The static bench has no clock edge, and the latches' self-heating leaves 2 to
        6 mV of decision memory at code 0 in the transient benches.
    * - Return loss, 13 dB stretch
      - Met only at ff (12.09 dB worst at ss). The pad's ESD and metal limit it.

@@ -2246,3 +2246,22 @@ Start-free try of the offset bench
    13.5 to 50.8 mV, worst of six, 14.2 CPU-minutes for the ten samples. Sample 3 needed the
    start-free try in its last trial, and the second solver set in one more. Sample 9 needed the
    second set in one trial.
+
+Offset bench at the other corners
+   The same bench ran ten samples at each of ss, ss_cold and ff outside CI (``signoff sim
+   signoff/suweq.toml offset --corner C --samples 10``, run folders ``build/offset_static/C`` on
+   402145b, while a CI run shared the machine for ss). Every completed sample met the row:
+
+   ========  ========  ==============  ==============  ===========
+   Corner    Samples   Untrimmed, mV   Residual, mV    CPU-minutes
+             complete  (worst of six)  (worst of six)
+   ========  ========  ==============  ==============  ===========
+   ss        7 of 10   19.8 to 60.0    1.73 to 2.51    25.0
+   ss_cold   9 of 10   13.9 to 53.1    2.24 to 2.94    19.9
+   ff        10 of 10  8.6 to 42.4     1.91 to 2.91    14.6
+   ========  ========  ==============  ==============  ===========
+
+   ss samples 1, 3 and 4 stopped on an operating point of one trim trial under all three tries,
+   and ss_cold sample 2 ran past the bench's 10 minutes after five failed tries. The cause of
+   these operating points is not isolated.
+

@@ -515,8 +515,9 @@ The DAC linearity deck runs in CI at every corner. In the CI run of 402145b it f
 monotonic over all 256 codes with a worst DNL of 0.011 LSB at tt, 0.055 LSB at ss, 0.028 LSB at
 ss_cold and 0.007 LSB at ff (schematic). The `offset` bench of the same run completed its ten tt
 samples with a residual of 1.77 to 2.73 mV and 13.5 to 50.8 mV untrimmed, worst of six
-(schematic slicers, extracted front end). Outside CI at ss, 7 of 10 samples completed (1.73 to
-2.51 mV), and three stopped on an operating point of one trim trial. The long search
+(schematic slicers, extracted front end). Outside CI, ff completed ten of ten samples (1.91 to 2.91 mV),
+ss_cold nine (2.24 to 2.94 mV) and ss seven (1.73 to 2.51 mV). The others stopped on an
+operating point of one trim trial or ran past the bench's 10 minutes. The long search
 (`make offset`, extracted `rx_term` and `ctle`) completed all ten mismatch samples at tt with a
 worst residual offset of 5.00 mV (1.38 to 5.00 mV a sample) against 15.6 to 44.6 mV untrimmed,
 on the blocks before the present equaliser, summer and clock path, and ss seed 1 gave 7.13 mV. The
