@@ -2265,3 +2265,10 @@ Offset bench at the other corners
    and ss_cold sample 2 ran past the bench's 10 minutes after five failed tries. The cause of
    these operating points is not isolated.
 
+
+Retry lines that voided a run
+   The ``op`` run at ff_rc_wcs and 105 C met the row in all three states after its 1 ps retries,
+   and signoff still gave it no value. The retry line quoted the caught error, which holds
+   ngspice's "Timestep too small", and signoff voids a command run that prints that phrase. The
+   retry lines of ``suweq/op.py``, ``suweq/lane.py`` (``stepped``) and ``suweq/model.py``
+   (``run_with_klu``) now say what happened in their own words.

@@ -674,7 +674,7 @@ START_HEADER = [
 ]
 
 
-def merge_starts(paths, table=None):
+def merge_starts(paths, table=None, header=START_HEADER):
     """Put the corners of the start tables at `paths` into the stored table, keeping its others."""
     table = Path(table or START_TABLE)
     merged = read_table(table) if table.is_file() else {}
@@ -684,7 +684,7 @@ def merge_starts(paths, table=None):
             print(f"start of {corner}: {len(found)} nodes from {path}")
     order = ["tt", "ss", "ss_cold", "ff"]
     ranked = sorted(merged, key=lambda corner: (order.index(corner) if corner in order else len(order), corner))
-    write_table(table, {corner: merged[corner] for corner in ranked}, START_HEADER)
+    write_table(table, {corner: merged[corner] for corner in ranked}, header)
 
 
 def main(argv=None):

@@ -549,7 +549,7 @@ def main(argv=None):
     columns = start_columns(point)
     starts = [(f"the stored start of {column}", without_dacs(start))
               for name in columns for column, start in lane.stored_starts(name)]
-    print(f"stored starts at this process and temperature: {', '.join(columns) or 'none'}", flush=True)
+    print(f"stored starts of this point's corner settings: {', '.join(columns) or 'none'}", flush=True)
 
     # Run every state
     worst_states, first_states, vbc_states, pads_waves = [], [], [], None
