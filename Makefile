@@ -7,7 +7,7 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp offset-start offset-static dac op-sweep crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp offset-start offset-static dac op-sweep op-states crossed signoff pending check clean
 
 all: channels rtl layout
 
@@ -119,6 +119,14 @@ dac:
 # Boost code of largest output swing behind the short channel, the op bench's short state, outside CI
 op-sweep: channels layout
 	$(PROGRESS) build/signoff/op_sweep.sim.op_sweep -- signoff sim benches/op_sweep.toml op_sweep --corner tt
+
+# Device ratings in all three op states at the four corners, both temperature ends, outside CI
+OP_CORNERS := tt ss ss_cold ff
+op-states: channels layout
+	for corner in $(OP_CORNERS); do \
+		$(PROGRESS) build/op_states/$$corner -- \
+			signoff sim benches/op_states.toml op_states --corner $$corner --out build/op_states/$$corner || exit 1; \
+	done
 
 # Crossed corners of each block's shortest bench, outside CI
 crossed: channels

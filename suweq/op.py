@@ -73,6 +73,10 @@ STATES = {
     "short": State("short", SHORT_WIDEST, CHANNEL_STOP),
 }
 
+# CI runs the pads state, which binds the ratings: in the CI run of 402145b the channel states'
+# least margins lay within 0.5 mV of it at every corner and temperature. `make op-states` runs all.
+CI_STATES = ("pads",)
+
 LIMITS = ROOT / "signoff" / "suweq.limits.toml"
 
 
@@ -524,6 +528,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suweq.op")
     parser.add_argument("--sweep", action="store_true",
                         help="only find the short channel's boost code of largest output swing")
+    parser.add_argument("--states", nargs="+", choices=list(STATES), default=list(CI_STATES),
+                        help="states to run, in the order of STATES (default: %(default)s)")
     options = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)
@@ -554,6 +560,8 @@ def main(argv=None):
     # Run every state
     worst_states, first_states, vbc_states, pads_waves = [], [], [], None
     for state_name, state in STATES.items():
+        if state_name not in options.states:
+            continue
         source = "800 mVppd straight into the pads" if state.channel is None else f"{state.channel} channel"
         print(f"state {state_name}: {source}, boost code {state.boost}", flush=True)
         devices = lane_devices(subckts, state.boost)
@@ -561,7 +569,7 @@ def main(argv=None):
         # Start a channel state from the pads state's operating point where the boost codes agree
         # The channel is AC-coupled, so it leaves the lane's operating point as it is.
         first = []
-        if state.channel is not None and state.boost == STATES["pads"].boost:
+        if state.channel is not None and pads_waves is not None and state.boost == STATES["pads"].boost:
             first = [("the pads state", first_point(pads_waves))]
         waves = run_state(corner, devices, meters, state_name, state, searches(first + starts))
         margins = device_margins(devices, waves)
@@ -591,6 +599,8 @@ def main(argv=None):
     print(f"rating_margin_mv = {worst.margin * 1e3:.1f}")
     print(f"op_rating_margin_mv = {worst_margin(first_states).margin * 1e3:.1f}")
     print(f"forward_vbc_mv = {max(vbc_states) * 1e3:.1f}")
+    if pads_waves is None:
+        return 0
     waves = pads_waves
 
     # Supply currents of each block
