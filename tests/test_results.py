@@ -205,3 +205,36 @@ def test_time_tables_in_the_readme_block(timed, tmp_path):
     assert "#### Run time per bench" in text and "| lane | suweq | 2 | ≥ 26.5 | 40.5 | 25.5 |" in text
     assert "not recorded: ci_times.txt is missing" in text
     assert "Run time per bench" in results.rst([], [], "made-up run", (), times)
+
+
+def test_worst_corner_on_each_side_in_both_orders():
+    print("worst of unequal figures, written in both orders")
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        corners = {"ss": {"eye": [first]}, "ss_cold": {"eye": [second]}}
+        low = "ss" if first < second else "ss_cold"
+        high = "ss_cold" if low == "ss" else "ss"
+        assert results.worst(corners, ("ss", "ss_cold"), "eye", "min") == (low, 1.0)
+        assert results.worst(corners, ("ss", "ss_cold"), "eye", "max") == (high, 2.0)
+
+
+def test_worst_counts_every_value_and_only_held_corners():
+    corners = {"tt": {"margin": [39.7, 85.0]}, "ff": {"margin": [20.1, 14.4]}, "ss": {"margin": [-5.0]}}
+    assert results.worst(corners, ("tt", "ff"), "margin", "min") == ("ff", 14.4)
+    assert results.worst(corners, ("tt", "ff"), "margin", "max") == ("tt", 85.0)
+    assert results.worst(corners, ("ss_cold",), "margin", "min") is None
+    with pytest.raises(results.ResultsError):
+        results.worst(corners, ("tt",), "margin", "least")
+
+
+def test_headline_rows_name_the_worst_corner(run, tmp_path):
+    print("headline of a made-up run: lane errors at tt and ss, nothing else")
+    front = tmp_path / "front"
+    (front / "spec").mkdir(parents=True)
+    rows = {row[0]: row for row in results.headline({"suweq": run, "suweq_front": front})}
+    errors = rows["PRBS7 bit errors at the converter outputs, long channel"]
+    assert errors[2:5] == ["ss", "3", "2 of 4"]
+    assert rows["differential return loss at the pad, 100 MHz to 8 GHz"][2] == "not run"
+    block = results.headline_block(list(rows.values()), "test run")
+    assert block.startswith(results.HEADLINE_BEGIN) and block.endswith(results.HEADLINE_END)
+    text = f"head\n{results.HEADLINE_BEGIN}\nold\n{results.HEADLINE_END}\ntail\n"
+    assert results.replace_block(text, "new", results.HEADLINE_BEGIN, results.HEADLINE_END) == "head\nnew\ntail\n"
