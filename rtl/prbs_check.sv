@@ -7,6 +7,7 @@ module prbs_check #(
   input  logic         clk,
   input  logic         rst_n,
   input  logic         long_pattern,
+  input  logic         clear_toggle,
   input  logic [127:0] word,
   output logic         locked,
   output logic         inverted,
@@ -16,6 +17,8 @@ module prbs_check #(
   logic         pattern;
   logic         pattern_seen;
   logic         changed;
+  logic         clear_seen;
+  logic         cleared;
   logic         primed;
   logic         seed_valid;
   logic         straight;
@@ -34,20 +37,27 @@ module prbs_check #(
   logic             counted_first;
   logic             counted_second;
   logic             over_limit;
+  logic [7:0]       pending_count;
+  logic             pending_valid;
   logic [32:0]      errors_sum;
 
-  // Take the pattern select into this clock
+  // Take the pattern select and the clear into this clock
+  // The clear is compared straight from the register port, whose clock shares its rising edges
+  // with this one, so that a read right after the write already shows the cleared count.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pattern <= 1'b0;
       pattern_seen <= 1'b0;
+      clear_seen <= 1'b0;
     end else begin
       pattern <= long_pattern;
       pattern_seen <= pattern;
+      clear_seen <= clear_toggle;
     end
   end
 
   assign changed = pattern != pattern_seen;
+  assign cleared = clear_toggle != clear_seen;
 
   // Seed from the end of every word until locked
   always_comb
@@ -125,9 +135,11 @@ module prbs_check #(
     word_count = {1'b0, sum_halves[0]} + {1'b0, sum_halves[1]};
   end
 
-  // Add each locked word's count two cycles later, saturating
-  // The lock falls with the over-limit flag, so the two words that follow a lost word count too.
-  assign errors_sum = {1'b0, errors} + {25'd0, word_count_held};
+  // Hold each word's count until the next word keeps the lock, then add it, saturating
+  // The lock falls three cycles after the word that loses it, so a word counts only while the lock
+  // still stands at its turn. The word ahead of a lost word is dropped too, because a far end
+  // that stops or slips mid-word leaves that word with fewer errors than the limit.
+  assign errors_sum = {1'b0, errors} + {25'd0, pending_count};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -136,6 +148,8 @@ module prbs_check #(
       counted_first <= 1'b0;
       counted_second <= 1'b0;
       over_limit <= 1'b0;
+      pending_count <= '0;
+      pending_valid <= 1'b0;
       errors <= '0;
     end else begin
       byte_count_held <= byte_count;
@@ -143,9 +157,11 @@ module prbs_check #(
       counted_first <= locked && !changed;
       counted_second <= counted_first && !changed;
       over_limit <= counted_first && word_count > 8'(LOSS_LIMIT);
-      if (changed)
+      pending_count <= word_count_held;
+      pending_valid <= counted_second && locked && !over_limit && !changed && !cleared;
+      if (changed || cleared)
         errors <= '0;
-      else if (counted_second)
+      else if (pending_valid && !over_limit)
         errors <= errors_sum[32] ? '1 : errors_sum[31:0];
     end
   end

@@ -39,6 +39,7 @@ module rx_logic #(
   logic        restart;
   logic        boost_on;
   logic        prbs31;
+  logic        prbs_clear;
   logic [19:0] trim_timeout;
   logic [3:0]  settle;
   logic [7:0]  window;
@@ -97,6 +98,7 @@ module rx_logic #(
     .clk          (clk125),
     .rst_n        (rst_n),
     .long_pattern (prbs31),
+    .clear_toggle (prbs_clear),
     .word         (word),
     .locked       (prbs_locked),
     .inverted     (prbs_inverted),
@@ -113,6 +115,7 @@ module rx_logic #(
     .start          (start),
     .restart        (restart),
     .prbs31         (prbs31),
+    .prbs_clear     (prbs_clear),
     .boost          (boost),
     .trim_timeout   (trim_timeout),
     .settle         (settle),

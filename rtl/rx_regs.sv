@@ -16,6 +16,7 @@ module rx_regs #(
   output logic        start,
   output logic        restart,
   output logic        prbs31,
+  output logic        prbs_clear,     // toggles on every clear of the error count
   output logic [3:0]  boost,
   output logic [19:0] trim_timeout,
   output logic [3:0]  settle,
@@ -40,7 +41,7 @@ module rx_regs #(
 );
 
   localparam logic [7:0] CONTROL = 8'h00, BOOST = 8'h01, TRIM_TIMEOUT = 8'h02, TRIM_TIMING = 8'h03,
-                         BOOST_WAIT = 8'h04, ADAPT_CYCLES = 8'h05, ADAPT_SETUP = 8'h06,
+                         BOOST_WAIT = 8'h04, ADAPT_CYCLES = 8'h05, ADAPT_SETUP = 8'h06, PRBS = 8'h07,
                          STATUS = 8'h08, CODES_LOW = 8'h09, CODES_HIGH = 8'h0A, TRIMS_LOW = 8'h0B,
                          TRIMS_HIGH = 8'h0C, LMS = 8'h0D, PRBS_ERRORS = 8'h0E, PRBS_LOCK = 8'h0F;
 
@@ -49,13 +50,16 @@ module rx_regs #(
   logic [3:0] boost_short;
 
   // Write the settings. Restart reads as 0 and lasts one cycle. A settle count below the least
-  // that trim needs is stored as that least.
+  // that trim needs is stored as that least. The PRBS select has a register of its own, so that
+  // checking the link never rewrites the mode of a trained lane. A clear of the error count
+  // toggles prbs_clear, because a one-cycle pulse can fall between two clk125 edges.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start <= 1'b0;
       restart <= 1'b0;
       short_mode <= 1'b0;
       prbs31 <= 1'b0;
+      prbs_clear <= 1'b0;
       boost_long <= 4'd15;
       boost_short <= 4'd1;
       trim_timeout <= 20'd10000;
@@ -68,9 +72,11 @@ module rx_regs #(
       dlev_min <= 8'd16;
     end else begin
       restart <= write && address == CONTROL && write_data[3];
+      if (write && address == PRBS && write_data[1])
+        prbs_clear <= !prbs_clear;
       if (write) begin
         case (address)
-          CONTROL: {prbs31, short_mode, start} <= write_data[2:0];
+          CONTROL: {short_mode, start} <= write_data[1:0];
           BOOST: {boost_short, boost_long} <= write_data[7:0];
           TRIM_TIMEOUT: trim_timeout <= write_data[19:0];
           TRIM_TIMING: begin
@@ -80,6 +86,7 @@ module rx_regs #(
           BOOST_WAIT: boost_wait <= write_data[15:0];
           ADAPT_CYCLES: adapt_cycles <= write_data[19:0];
           ADAPT_SETUP: {dlev_min, mismatch_bound, mu_shift} <= {write_data[23:8], write_data[3:0]};
+          PRBS: prbs31 <= write_data[0];
           default: ;
         endcase
       end
@@ -98,13 +105,14 @@ module rx_regs #(
   // Read back
   always_comb begin
     case (address)
-      CONTROL:      read_data = {29'd0, prbs31, short_mode, start};
+      CONTROL:      read_data = {30'd0, short_mode, start};
       BOOST:        read_data = {24'd0, boost_short, boost_long};
       TRIM_TIMEOUT: read_data = {12'd0, trim_timeout};
       TRIM_TIMING:  read_data = {16'd0, window, 4'd0, settle};
       BOOST_WAIT:   read_data = {16'd0, boost_wait};
       ADAPT_CYCLES: read_data = {12'd0, adapt_cycles};
       ADAPT_SETUP:  read_data = {8'd0, dlev_min, mismatch_bound, 4'd0, mu_shift};
+      PRBS:         read_data = {31'd0, prbs31};
       STATUS:       read_data = {16'd0, boost, 3'd0, cal_short, 1'b0, fail_slicer, status};
       CODES_LOW:    read_data = dac_code[31:0];
       CODES_HIGH:   read_data = {16'd0, dac_code[47:32]};

@@ -295,22 +295,24 @@ module rx_train #(
       dlev_enable <= 1'b0;
       h1_enable <= 1'b0;
     end else begin
+      // Drop the updates in flight at a restart, so that h1 and dLev stay at 0 until adaptation
       up_bits <= taken & above;
       down_bits <= taken & ~above;
       bits_plus <= s_plus;
-      bits_update <= lms_open;
+      bits_update <= lms_open && !restart;
 
       up_count <= count16(up_bits);
       down_count <= count16(down_bits);
       count_plus <= bits_plus;
-      count_update <= bits_update;
+      count_update <= bits_update && !restart;
 
       // A shift beyond the 8 fraction bits acts as 8, where a step is one LSB of the sum
       shift <= mu_shift > 4'd8 ? 4'd0 : 4'd8 - mu_shift;
       dlev_step <= 14'(count_difference) <<< shift;
       h1_step <= 14'(h1_difference) <<< shift;
-      dlev_enable <= count_update && !(dlev_over && !count_difference[5]) && !(dlev_under && count_difference[5]);
-      h1_enable <= count_update && !(h1_over && !h1_difference[5]) && !(h1_under && h1_difference[5]);
+      dlev_enable <= count_update && !restart && !(dlev_over && !count_difference[5])
+                     && !(dlev_under && count_difference[5]);
+      h1_enable <= count_update && !restart && !(h1_over && !h1_difference[5]) && !(h1_under && h1_difference[5]);
     end
 
   // Accumulate in carry-save form, a full adder a bit, so that no carry runs through the loop. A

@@ -22,7 +22,7 @@ SNAPSHOT = ROOT / "tests" / "cases" / "model_tt.json"
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "build")) / "logic"
 
 REGISTER = {"CONTROL": 0x00, "BOOST": 0x01, "TRIM_TIMEOUT": 0x02, "TRIM_TIMING": 0x03, "BOOST_WAIT": 0x04,
-            "ADAPT_CYCLES": 0x05, "ADAPT_SETUP": 0x06, "STATUS": 0x08, "CODES_LOW": 0x09,
+            "ADAPT_CYCLES": 0x05, "ADAPT_SETUP": 0x06, "PRBS": 0x07, "STATUS": 0x08, "CODES_LOW": 0x09,
             "CODES_HIGH": 0x0A, "TRIMS_LOW": 0x0B, "TRIMS_HIGH": 0x0C, "LMS": 0x0D,
             "PRBS_ERRORS": 0x0E, "PRBS_LOCK": 0x0F}
 STATUS_NAMES = {0: "trimming", 1: "ready for data", 2: "adapting", 3: "trained", 8: "input not quiet",
@@ -154,6 +154,8 @@ def bench_cases(seed):
                    prbs31_checker=True, restart=True, max_cycles=80000, registers={"BOOST_WAIT": 300}),
         train_case("settle_below_minimum", "short", seed=seed + 12, planted=MISMATCH,
                    registers={"TRIM_TIMING": 32 << 8 | 2}),
+        train_case("prbs_select_on_trained_short", "short", seed=seed + 13, data_pattern="prbs31",
+                   select_prbs31=True),
         {"name": "prbs7_checker", "kind": "prbs", "pattern": "prbs7", "checker": "prbs7",
          "plant_from": 24, "errors": [[0, 5], [2, 0], [2, 63], [5, 31], [6, 7], [6, 40]]},
         {"name": "prbs31_checker", "kind": "prbs", "pattern": "prbs31", "checker": "prbs31",
@@ -166,6 +168,8 @@ def bench_cases(seed):
          "plant_from": 24, "errors": []},
         {"name": "idle_into_prbs7_checker", "kind": "prbs", "pattern": "idle", "checker": "prbs7",
          "plant_from": 24, "errors": []},
+        {"name": "prbs7_lock_loss", "kind": "prbs", "pattern": "prbs7", "checker": "prbs7", "plant_from": 24,
+         "errors": [[0, 5], [2, 40], [24, 9], [26, 50], [27, 51]], "burst": [6, 3], "clear": True},
     ]
     return cases
 
@@ -486,6 +490,25 @@ def judge(results, params_by_channel, cases, listed=None):
                      f"{again['settings']} after the restart, {result['settings']} before")
         judge_training(checks, f"{name}.second", case, again, params)
 
+        # Count, h1, dLev and codes from the restart to the release
+        checks.check(f"{name}.prbs_clear", result["prbs_errors_cleared"] == 0,
+                     f"{result['prbs_errors']} errors before the clear, {result['prbs_errors_cleared']} after it")
+        ready = again.get("at_ready")
+        if ready is None:
+            checks.check(f"{name}.ready", False, "the lane never read ready for data after the restart")
+        else:
+            checks.check(f"{name}.ready_lms", ready["h1"] == 0 and ready["dlev"] == 0,
+                         f"h1 {ready['h1']} and dLev {ready['dlev']} codes in ready for data (0 required)")
+            checks.check(f"{name}.ready_codes", ready["codes"] == ready["trims"],
+                         f"codes {ready['codes']} against trims {ready['trims']} in ready for data")
+            release = again.get("codes_at_release")
+            checks.check(f"{name}.release_codes", release == ready["trims"],
+                         f"codes {release} just after the start against trims {ready['trims']}")
+            checks.check(f"{name}.unlocked_errors",
+                         ready["prbs_locked"] == 0 and ready["prbs_errors"] == result["prbs_errors_cleared"],
+                         f"{ready['prbs_errors']} errors and lock {ready['prbs_locked']} in ready for data "
+                         f"with the far end idle, {result['prbs_errors_cleared']} before the restart")
+
     # Settle count below the least that trim needs
     name = "settle_below_minimum"
     case, result = cases[name], by_name[name]
@@ -494,7 +517,30 @@ def judge(results, params_by_channel, cases, listed=None):
                  f"settle count written 2, reads {settle} (least {SETTLE_MIN})")
     judge_training(checks, name, case, result, params_by_channel[case["channel"]])
 
-    for name in ("prbs7_checker", "prbs31_checker", "inverted_prbs7", "inverted_prbs31"):
+    # PRBS31 selected on a trained short-channel lane that sends PRBS31
+    name = "prbs_select_on_trained_short"
+    case, result = cases[name], by_name[name]
+    checks.check(f"{name}.status", result["status_name"] == "trained", result["status_name"])
+    select = result.get("select")
+    if select is None:
+        checks.check(f"{name}.select", False, "the pattern was never selected")
+    else:
+        mode_bit = (select["control"] >> 1) & 1
+        boost = (select["status"] >> 12) & 0xF
+        checks.check(f"{name}.mode", mode_bit == 1 and select["control"] == select["before"]["control"],
+                     f"CONTROL {select['before']['control']:#x} before and {select['control']:#x} after "
+                     f"the select (mode bit 1 required)")
+        checks.check(f"{name}.boost", select["boosts"] == [BOOST["short"]] and boost == BOOST["short"],
+                     f"boost codes {select['boosts']} after the select, STATUS shows {boost} "
+                     f"(short-mode code {BOOST['short']})")
+        checks.check(f"{name}.trained", select["status"] & 0xF == 3 and select["before"]["status"] & 0xF == 3,
+                     f"status {select['before']['status'] & 0xF} before and {select['status'] & 0xF} after the select")
+        checks.check(f"{name}.prbs31", select["prbs"] == 1 and select["prbs_lock"] & 1 == 1
+                     and select["prbs_errors"] == 0,
+                     f"PRBS reads {select['prbs']:#x}, lock {select['prbs_lock'] & 1}, "
+                     f"{select['prbs_errors']} errors after the clear")
+
+    for name in ("prbs7_checker", "prbs31_checker", "inverted_prbs7", "inverted_prbs31", "prbs7_lock_loss"):
         result = by_name[name]
         inverted = int(bool(cases[name].get("inverted")))
         checks.check(f"{name}.clean", result["locked_clean"] == 1 and result["errors_clean"] == 0,
@@ -507,6 +553,10 @@ def judge(results, params_by_channel, cases, listed=None):
     for name in ("prbs7_into_prbs31_checker", "idle_into_prbs7_checker"):
         result = by_name[name]
         checks.check(name, result["locked"] == 0 and result["locked_clean"] == 0, f"locked {result['locked']}")
+    name = "prbs7_lock_loss"
+    result = by_name[name]
+    checks.check(f"{name}.cleared", result.get("errors_cleared") == 0 and result.get("locked_cleared") == 1,
+                 f"{result.get('errors_cleared')} errors and lock {result.get('locked_cleared')} after the clear")
     checks.close()
     return checks, unknown
 

@@ -14,6 +14,9 @@ from suweq.logic import AVERAGE_CYCLES, REGISTER, STATUS_NAMES, count_unknown, s
 
 TRACE_EVERY = 8
 RESTART = 0x8
+SHORT = 0x2
+PRBS31 = 0x1
+CLEAR = 0x2
 
 
 def value(handle):
@@ -126,12 +129,27 @@ class Bench:
         return result
 
 
-async def train_run(bench, case, lane, mode, started_at):
+async def read_codes(bench, low, high):
+    return split_codes(await bench.read(low) | (await bench.read(high) << 32))
+
+
+async def read_ready(bench):
+    """What the lane shows in "ready for data", before the far end sends."""
+    lms = await bench.read("LMS")
+    return {"h1": signed16(lms & 0xFFFF) / 256, "dlev": signed16(lms >> 16) / 256,
+            "codes": await read_codes(bench, "CODES_LOW", "CODES_HIGH"),
+            "trims": await read_codes(bench, "TRIMS_LOW", "TRIMS_HIGH"),
+            "prbs_locked": (await bench.read("PRBS_LOCK")) & 1,
+            "prbs_errors": await bench.read("PRBS_ERRORS")}
+
+
+async def train_run(bench, case, lane, mode, started_at, at_ready=False):
     """Trim, wait for start and adapt, once; returns what the outputs and registers show.
 
     The status is read every cycle, and every other cycle while the lane adapts, when the LMS
     register is read in between. A run ends only after the trim has been seen, and the outputs are
-    judged from the cycle after that, since they follow the status by a cycle.
+    judged from the cycle after that, since they follow the status by a cycle. With at_ready, the
+    run also reads the registers on entering "ready for data" and the codes just after the start.
     """
     dut = bench.dut
     run = {"trace": [], "ready_us": None, "trained_us": None, "statuses": [], "cal_short_in_trim": [],
@@ -167,11 +185,15 @@ async def train_run(bench, case, lane, mode, started_at):
 
         if status == 1 and run["ready_us"] is None:
             run["ready_us"] = get_sim_time("us") - started_at
+            if at_ready:
+                run["at_ready"] = await read_ready(bench)
             lane.set_pattern(case["data_pattern"], case.get("amplitude", 1.0))
             pattern_cycle = bench.cycle
             if case["start"]:
                 await bench.write("CONTROL", mode | 1)
                 start_cycle = bench.cycle
+                if at_ready:
+                    run["codes_at_release"] = await read_codes(bench, "CODES_LOW", "CODES_HIGH")
         if status == 3 and run["trained_us"] is None:
             run["trained_us"] = get_sim_time("us") - started_at
             run["trained_cycle"] = bench.cycle
@@ -208,10 +230,8 @@ async def train_run(bench, case, lane, mode, started_at):
     run["fail_slicer"] = (status_word >> 4) & 0x7
     run["cal_short"] = (status_word >> 8) & 1
     run["boost"] = (status_word >> 12) & 0xF
-    low, high = await bench.read("CODES_LOW"), await bench.read("CODES_HIGH")
-    run["codes"] = split_codes(low | (high << 32))
-    low, high = await bench.read("TRIMS_LOW"), await bench.read("TRIMS_HIGH")
-    run["trims"] = split_codes(low | (high << 32))
+    run["codes"] = await read_codes(bench, "CODES_LOW", "CODES_HIGH")
+    run["trims"] = await read_codes(bench, "TRIMS_LOW", "TRIMS_HIGH")
     lms = await bench.read("LMS")
     run["h1"] = signed16(lms & 0xFFFF) / 256
     run["dlev"] = signed16(lms >> 16) / 256
@@ -221,14 +241,30 @@ async def train_run(bench, case, lane, mode, started_at):
     return run
 
 
+async def select_pattern(bench, select, cycles):
+    """Select a PRBS pattern on a trained lane and clear the count, as the datasheet's bring-up does."""
+    before = {"control": await bench.read("CONTROL"), "status": await bench.read("STATUS")}
+    await bench.write("PRBS", select | CLEAR)
+    boosts = []
+    for _ in range(cycles):
+        await bench.step()
+        boosts.append(bench.controls[2])
+    return {"before": before, "boosts": sorted(set(boosts)), "control": await bench.read("CONTROL"),
+            "status": await bench.read("STATUS"), "prbs": await bench.read("PRBS"),
+            "prbs_lock": await bench.read("PRBS_LOCK"), "prbs_errors": await bench.read("PRBS_ERRORS")}
+
+
 async def train_case(bench, case, params):
     """Train from reset, and again after a restart if the case asks for one."""
     lane = Lane(params, seed=case["seed"], pattern=case["trim_pattern"], planted=case.get("planted"),
                 prbs_seed=case.get("prbs_seed", 0x7F))
     await bench.reset()
     bench.lane = lane
-    mode = (2 if case["channel"] == "short" else 0) | (4 if case.get("prbs31_checker") else 0)
+    mode = SHORT if case["channel"] == "short" else 0
+    select = PRBS31 if case.get("prbs31_checker") else 0
     await bench.write("CONTROL", mode)
+    if select:
+        await bench.write("PRBS", select)
     for name, data in case.get("registers", {}).items():
         await bench.write(name, data)
     settings = {name: await bench.read(name) for name in case.get("registers", {})}
@@ -236,11 +272,17 @@ async def train_case(bench, case, params):
     result = await train_run(bench, case, lane, mode, bench.reset_time)
     result.update({"name": case["name"], "settings": settings})
 
-    # Quiet the far end and rerun training from the trim, with the start bit cleared
+    # Change the checker's pattern on the trained lane
+    if case.get("select_prbs31"):
+        result["select"] = await select_pattern(bench, PRBS31, case.get("select_cycles", 256))
+
+    # Clear the count, quiet the far end and rerun training from the trim, with the start bit cleared
     if case.get("restart"):
+        await bench.write("PRBS", select | CLEAR)
+        result["prbs_errors_cleared"] = await bench.read("PRBS_ERRORS")
         lane.set_pattern(case["trim_pattern"])
         await bench.write("CONTROL", mode | RESTART)
-        result["after_restart"] = await train_run(bench, case, lane, mode, get_sim_time("us"))
+        result["after_restart"] = await train_run(bench, case, lane, mode, get_sim_time("us"), at_ready=True)
         result["after_restart"]["settings"] = {name: await bench.read(name) for name in case.get("registers", {})}
     bench.lane = None
     return result
@@ -253,6 +295,7 @@ async def prbs_case(bench, case):
     degree = 31 if case["pattern"] == "prbs31" else 7
     source = {"register": 0x7FFFFFFF if degree == 31 else 0x7F, "chunk": 0}
     planted = {tuple(p) for p in case.get("errors", [])}
+    burst = case.get("burst")
     flips = []
 
     def drive():
@@ -267,12 +310,17 @@ async def prbs_case(bench, case):
             if chunk == source["chunk"] - case["plant_from"] and source["chunk"] >= case["plant_from"]:
                 bits[position] ^= 1
                 flips.append((chunk, position))
+
+        # Flip three bits of every four through the burst, so that every word it touches loses the lock
+        if burst and burst[0] <= source["chunk"] - case["plant_from"] < burst[0] + burst[1]:
+            bits[np.arange(64) % 4 != 3] ^= 1
         source["chunk"] += 1
         if case.get("inverted"):
             bits = bits ^ 1
         return bits, {}
 
-    await bench.write("CONTROL", 4 if case["checker"] == "prbs31" else 0, drive)
+    select = PRBS31 if case["checker"] == "prbs31" else 0
+    await bench.write("PRBS", select, drive)
     for _ in range(case["plant_from"] - 4):
         await bench.step(drive)
     locked_clean = await bench.read("PRBS_LOCK", drive)
@@ -280,11 +328,20 @@ async def prbs_case(bench, case):
     while source["chunk"] < case["plant_from"] + max([c for c, _ in planted], default=0) + 8:
         await bench.step(drive)
     lock_word = await bench.read("PRBS_LOCK", drive)
-    return {
+    result = {
         "name": case["name"], "locked_clean": locked_clean & 1, "inverted_clean": (locked_clean >> 1) & 1,
         "errors_clean": errors_clean, "locked": lock_word & 1, "inverted": (lock_word >> 1) & 1,
         "errors": await bench.read("PRBS_ERRORS", drive), "planted": len(flips),
     }
+
+    # Clear the count and read it again while the lock stands
+    if case.get("clear"):
+        await bench.write("PRBS", select | CLEAR, drive)
+        for _ in range(8):
+            await bench.step(drive)
+        result["errors_cleared"] = await bench.read("PRBS_ERRORS", drive)
+        result["locked_cleared"] = (await bench.read("PRBS_LOCK", drive)) & 1
+    return result
 
 
 async def reset_case(bench, case):
