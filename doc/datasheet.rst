@@ -115,12 +115,25 @@ the six slicers one at a time. The far end must be idle during the trim. When ST
 ("ready for data") the far end can start sending, and you set the start bit in CONTROL with the
 mode bit for the channel. Only then does the logic release ``cal_short`` and apply the mode's boost
 code, so that no far end drives the equaliser at a code its channel does not need. It waits
-BOOST_WAIT cycles and adapts h1 and dLev. STATUS reads 3 ("trained")
-when adaptation ends. Select the PRBS pattern in CONTROL and read PRBS_LOCK and PRBS_ERRORS to
-check the link. The checker also locks on inverted data, as after a swap of P and N on the board,
-and then sets PRBS_LOCK [1]. Write CONTROL with the restart bit set to train again from the trim
-without a reset; the other registers keep their values. Every phase has a time-out, and a failure leaves its code in STATUS with the
-failing slicer.
+BOOST_WAIT cycles and adapts h1 and dLev. STATUS reads 3 ("trained") when adaptation ends.
+
+To check the link, write PRBS with the far end's pattern in bit 0 and 1 in bit 1, which clears
+PRBS_ERRORS, and read PRBS_LOCK and PRBS_ERRORS. The count reads 0 from the second ``clk250``
+edge after the write. Clear the count once the lane reads trained, because bit errors of the
+adaptation are counted too. The checker counts only while it is locked. A word with more than 32
+errors drops the lock, and neither that word nor the word before it is counted, so a far end that
+stops or restarts adds no errors. The checker also locks on inverted data, as after a swap of P and
+N on the board, and then sets PRBS_LOCK [1].
+
+The PRBS select has a register of its own, so that checking the link never writes CONTROL. Every
+CONTROL write sets the mode bit, and on a trained lane a write that changes it moves the boost code
+at once while STATUS still reads trained, so write CONTROL with the mode of the channel each time.
+
+Write CONTROL with the restart bit set, and the mode bit, to train again from the trim without a
+reset. The other registers keep their values. The restart sets h1 and dLev to 0 and drops the
+updates still in the LMS pipeline, so "ready for data" shows codes equal to the trims and the
+release applies the trims alone. Every phase has a time-out, and a failure leaves its code in
+STATUS with the failing slicer.
 
 Modes
 -----
@@ -167,6 +180,9 @@ dLev + \|h1\| would then pass the DAC's range less the room that the trim needs.
 Registers
 ---------
 
+The registers are 32 bits wide and sit on the ``clk250`` register port. Bits that the table does
+not name read 0 and ignore writes.
+
 .. list-table::
    :header-rows: 1
 
@@ -175,42 +191,51 @@ Registers
      - Fields (reset value)
    * - 0x00
      - CONTROL
-     - [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0), [3] restart (reads 0)
+     - [0] start (0), [1] mode, 0 long or 1 short (0), [3] restart, a one-cycle pulse (reads 0)
    * - 0x01
      - BOOST
-     - [3:0] long-mode code (LONG_CODE), [7:4] short-mode code (SHORT_CODE)
+     - [3:0] long-mode code (15), [7:4] short-mode code (1)
    * - 0x02
      - TRIM_TIMEOUT
-     - [19:0] ``clk250`` cycles from reset (10000)
+     - [19:0] ``clk250`` cycles that the whole trim may take, counted from reset or restart (10000)
    * - 0x03
      - TRIM_TIMING
-     - [3:0] settle cycles, at least 5, a smaller value stored as 5 (6), [15:8] cycles a window (32)
+     - [3:0] settle cycles, a value below 5 stored as 5 (6), [15:8] cycles a window (32)
    * - 0x04
      - BOOST_WAIT
-     - [15:0] cycles after ``cal_short`` is released (250)
+     - [15:0] ``clk250`` cycles from the release of ``cal_short`` to adaptation (250)
    * - 0x05
      - ADAPT_CYCLES
-     - [19:0] adaptation length and time-out (5000)
+     - [19:0] ``clk250`` cycles of adaptation (5000)
    * - 0x06
      - ADAPT_SETUP
-     - [3:0] µ shift (4, µ = 1/16 code), [15:8] even and odd mismatch bound in codes (8),
-       [23:16] dLev minimum in codes (16)
+     - [3:0] µ shift, µ = 2^−shift code, a shift above 8 acting as 8 (4), [15:8] even and odd
+       mismatch bound in codes (8), [23:16] dLev minimum in codes (16)
+   * - 0x07
+     - PRBS
+     - [0] checker pattern, 0 PRBS7 or 1 PRBS31 (0), [1] clear PRBS_ERRORS, write 1 (reads 0)
    * - 0x08
      - STATUS (read)
-     - [3:0] status, [6:4] failing slicer (7 for the even and odd balance), [8] ``cal_short``,
-       [15:12] boost
-   * - 0x09, 0x0A
-     - CODES (read)
-     - slicer i in bits 8i + 7 to 8i of the 48-bit pair
-   * - 0x0B, 0x0C
-     - TRIMS (read)
-     - as CODES
+     - [3:0] status, [6:4] failing slicer, 7 for the even and odd balance, [8] ``cal_short``,
+       [15:12] ``boost``
+   * - 0x09
+     - CODES_LOW (read)
+     - [31:0] DAC codes of slicers 0 to 3, slicer i in bits 8i + 7 to 8i
+   * - 0x0A
+     - CODES_HIGH (read)
+     - [15:0] DAC codes of slicers 4 and 5
+   * - 0x0B
+     - TRIMS_LOW (read)
+     - [31:0] trims of slicers 0 to 3, as CODES_LOW
+   * - 0x0C
+     - TRIMS_HIGH (read)
+     - [15:0] trims of slicers 4 and 5
    * - 0x0D
      - LMS (read)
-     - [15:0] h1, [31:16] dLev, signed, codes × 256
+     - [15:0] h1, [31:16] dLev, both signed in codes × 256
    * - 0x0E
      - PRBS_ERRORS (read)
-     - saturating error count
+     - [31:0] bit errors counted while the checker is locked, saturating
    * - 0x0F
      - PRBS_LOCK (read)
      - [0] locked, [1] locked on inverted data

@@ -318,6 +318,36 @@ The committed snapshot still holds positions (0, 1)
 positions (8, 9) unless the case names others. One case, ``train_long_positions_0_1``, runs a
 second build of ``rx_logic`` at (0, 1), which keeps the position parameters covered.
 
+The error count ran on after the lock was lost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The checker added a word's count three ``clk125`` cycles after the word, and the lock fell on the
+same edge, so the word that lost the lock and the two after it were counted, about 64 errors each
+against an idle far end. A restart of a trained lane, with the far end quiet until "ready for
+data", added 219 errors, and a burst of three chunks with three bits of every four flipped added
+144 to the 5 planted errors (logic bench on a scratch copy with the earlier counting, tt snapshot,
+not committed). A count is now held one more cycle and added only while the lock stands and the
+next word keeps it. The word ahead of a lost one is dropped as well, because a far end that stops
+late in a word leaves that word under the 32-error limit. Both cases then read exactly the planted
+errors and 0 (``build/logic_run2``).
+
+A restart left LMS updates in flight
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The restart cleared the accumulators but not the update flags of the three pipeline stages ahead
+of them, so the updates already counted landed after the restart. In the restart case h1 and dLev
+read −0.94 codes each in "ready for data", and the release put codes 1, −1, −2, −4, 2, −3 on the
+DACs against trims 2, −2, 0, −3, 1, −1 (same scratch copy). The restart now clears the flags as
+well, and the case reads 0, 0 and codes equal to the trims (``build/logic_run2``).
+
+The clear of the error count came a cycle late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clear first entered the checker through a ``clk125`` register, as the pattern select does, and
+a read two ``clk250`` edges after the write still showed the old count (1 error from the
+adaptation, log ``build/logic_run1.log``). The two clocks share their rising edges, so the checker now
+compares the register port's toggle with its own copy directly, and the same read shows 0.
+
 
 Slicer DAC built from one unit cell
 -----------------------------------
@@ -1246,8 +1276,9 @@ cycle (11.9 ns at the slow corner against 4 ns). The checker now runs on ``clk12
   so no count and no load decision sits on the path from the generator state back to itself.
 - Each byte's mismatches are counted into registers, a registered adder tree sums them a cycle
   later, and the saturating add takes that sum one more cycle later. The loss of lock (more than
-  ``LOSS_LIMIT`` mismatches in a word) is registered from the same sum, so the two words after a
-  lost word are still counted.
+  ``LOSS_LIMIT`` mismatches in a word) is registered from the same sum. This left the two words
+  after a lost word counted, which a later change removed (see "The error count ran on after the
+  lock was lost").
 
 A P/N swap inverts the data. Because both taps of PRBS7 and PRBS31 invert, inverted data follow
 the recurrence with a 1 added at every step, and from a seed of inverted bits each predicted bit

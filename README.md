@@ -160,10 +160,14 @@ aligned.
 The gearbox puts the chunk that arrives on the `clk250` edge aligned with a `clk125` edge in
 `word[63:0]` and the next chunk in `word[127:64]`. It moves each error sign to the octet of its own
 bit, holding the signs that belong to the next chunk for one cycle. The PRBS checker takes PRBS7
-(x⁷ + x⁶ + 1) or PRBS31 (x³¹ + x²⁸ + 1), 128 bits a cycle, loads its state from the received word,
-locks when its prediction holds and counts bit errors from reset or the last change of pattern. It
-locks on inverted data too, as after a swap of P and N on the board, and then shows 1 in PRBS_LOCK
-[1]. It refuses an all-zero state, so an idle input never locks it.
+(x⁷ + x⁶ + 1) or PRBS31 (x³¹ + x²⁸ + 1), 128 bits a cycle, loads its state from the received word
+and locks when its prediction holds. It locks on inverted data too, as after a swap of P and N on
+the board, and then shows 1 in PRBS_LOCK [1]. It refuses an all-zero state, so an idle input never
+locks it. A word with more than 32 errors drops the lock, and the checker loads its state again.
+Errors are counted only while the checker is locked. Neither the word that drops the lock nor the
+word before it is counted, because a far end that stops or slips mid-word leaves that word with
+fewer errors than the limit. Reset, a change of pattern and a write of 1 to PRBS [1] clear the
+count.
 
 ### Training
 
@@ -199,25 +203,34 @@ balance with PRBS31, so a single reading of the LMS register at µ = 1/16 can st
 the balance. Average several readings when you need h1 to better than that.
 
 To train again, write CONTROL with the restart bit set. The sequencer starts over from the trim with
-`cal_short` asserted and `boost` at 0, and the other registers keep their values. With the start bit
-cleared in the same write, it stops in "ready for data" after the trim; with the start bit set,
-adaptation follows the trim at once.
+`cal_short` asserted, `boost` at 0 and h1 and dLev at 0, and the updates still in the LMS pipeline
+are dropped, so the release applies the trims alone. The other registers keep their values. With
+the start bit cleared in the same write, it stops in "ready for data" after the trim; with the
+start bit set, adaptation follows the trim at once. Write the mode bit with every CONTROL write,
+because a write that changes it moves `boost` at once. The PRBS select sits in a register of its
+own, so checking the link never writes CONTROL.
 
 | address | register | fields (reset value) |
 |---|---|---|
-| 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [2] PRBS31 select (0), [3] restart (reads 0) |
+| 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [3] restart, a one-cycle pulse (reads 0) |
 | 0x01 | BOOST | [3:0] long-mode code (15), [7:4] short-mode code (1) |
-| 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles from reset or restart (10000) |
-| 0x03 | TRIM_TIMING | [3:0] settle cycles, at least 5 (6), [15:8] cycles a window (32) |
-| 0x04 | BOOST_WAIT | [15:0] cycles after `cal_short` is released (250) |
-| 0x05 | ADAPT_CYCLES | [19:0] adaptation length and time-out (5000) |
-| 0x06 | ADAPT_SETUP | [3:0] µ shift, 0 to 8, a larger value acting as 8 (4, µ = 1/16 code), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
-| 0x08 | STATUS (read) | [3:0] status, [6:4] failing slicer (7 for the even and odd balance), [8] `cal_short`, [15:12] `boost` |
-| 0x09, 0x0A | CODES (read) | slicer i in bits 8i + 7 to 8i of the 48-bit pair |
-| 0x0B, 0x0C | TRIMS (read) | as CODES |
-| 0x0D | LMS (read) | [15:0] h1, [31:16] dLev, signed, codes × 256 |
-| 0x0E | PRBS_ERRORS (read) | saturating error count |
+| 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles that the whole trim may take, counted from reset or restart (10000) |
+| 0x03 | TRIM_TIMING | [3:0] settle cycles, a value below 5 stored as 5 (6), [15:8] cycles a window (32) |
+| 0x04 | BOOST_WAIT | [15:0] `clk250` cycles from the release of `cal_short` to adaptation (250) |
+| 0x05 | ADAPT_CYCLES | [19:0] `clk250` cycles of adaptation (5000) |
+| 0x06 | ADAPT_SETUP | [3:0] µ shift, µ = 2^−shift code, a shift above 8 acting as 8 (4), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
+| 0x07 | PRBS | [0] checker pattern, 0 PRBS7 or 1 PRBS31 (0), [1] clear PRBS_ERRORS, write 1 (reads 0) |
+| 0x08 | STATUS (read) | [3:0] status, [6:4] failing slicer, 7 for the even and odd balance, [8] `cal_short`, [15:12] `boost` |
+| 0x09 | CODES_LOW (read) | [31:0] DAC codes of slicers 0 to 3, slicer i in bits 8i + 7 to 8i |
+| 0x0A | CODES_HIGH (read) | [15:0] DAC codes of slicers 4 and 5 |
+| 0x0B | TRIMS_LOW (read) | [31:0] trims of slicers 0 to 3, as CODES_LOW |
+| 0x0C | TRIMS_HIGH (read) | [15:0] trims of slicers 4 and 5 |
+| 0x0D | LMS (read) | [15:0] h1, [31:16] dLev, both signed in codes × 256 |
+| 0x0E | PRBS_ERRORS (read) | [31:0] bit errors counted while the checker is locked, saturating |
 | 0x0F | PRBS_LOCK (read) | [0] locked, [1] locked on inverted data |
+
+The table is checked against `rtl/rx_regs.sv` by `python3 -m suweq.registers`, which `make test`
+runs through its tests.
 
 | status | meaning |
 |---|---|
