@@ -209,8 +209,8 @@ not name read 0 and ignore writes.
      - [19:0] ``clk250`` cycles of adaptation (5000)
    * - 0x06
      - ADAPT_SETUP
-     - [3:0] µ shift, µ = 2^−shift code, a shift above 8 acting as 8 (4), [15:8] even and odd
-       mismatch bound in codes (8), [23:16] dLev minimum in codes (16)
+     - [3:0] µ shift, µ = 2^−shift code, a shift above 8 acting as 8 (4, µ = 1/16 code), [15:8]
+       even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16)
    * - 0x07
      - PRBS
      - [0] checker pattern, 0 PRBS7 or 1 PRBS31 (0), [1] clear PRBS_ERRORS, write 1 (reads 0)

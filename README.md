@@ -218,7 +218,7 @@ own, so checking the link never writes CONTROL.
 | 0x03 | TRIM_TIMING | [3:0] settle cycles, a value below 5 stored as 5 (6), [15:8] cycles a window (32) |
 | 0x04 | BOOST_WAIT | [15:0] `clk250` cycles from the release of `cal_short` to adaptation (250) |
 | 0x05 | ADAPT_CYCLES | [19:0] `clk250` cycles of adaptation (5000) |
-| 0x06 | ADAPT_SETUP | [3:0] µ shift, µ = 2^−shift code, a shift above 8 acting as 8 (4), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
+| 0x06 | ADAPT_SETUP | [3:0] µ shift, µ = 2^−shift code, a shift above 8 acting as 8 (4, µ = 1/16 code), [15:8] even and odd mismatch bound in codes (8), [23:16] dLev minimum in codes (16) |
 | 0x07 | PRBS | [0] checker pattern, 0 PRBS7 or 1 PRBS31 (0), [1] clear PRBS_ERRORS, write 1 (reads 0) |
 | 0x08 | STATUS (read) | [3:0] status, [6:4] failing slicer, 7 for the even and odd balance, [8] `cal_short`, [15:12] `boost` |
 | 0x09 | CODES_LOW (read) | [31:0] DAC codes of slicers 0 to 3, slicer i in bits 8i + 7 to 8i |
