@@ -23,9 +23,10 @@ rtl:
 flow:
 	$(PROGRESS) build/flow -- $(PYTHON) -m suweq.flow
 
-# Picture of the routed logic
+# Picture of the routed logic, as a palette PNG to keep it small
+FLOW_GDS ?= build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
 flow-png:
-	$(PYEXE) layout/plot.py build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds doc/img/flow_rx_logic.png
+	$(PYEXE) layout/plot.py --indexed --width 900 $(FLOW_GDS) doc/img/flow_rx_logic.png
 
 # Drawn termination and equaliser, GDS under build/layout
 layout:
