@@ -57,9 +57,9 @@ module rx_regs #(
     if (!rst_n) begin
       start <= 1'b0;
       restart <= 1'b0;
+      prbs_clear <= 1'b0;
       short_mode <= 1'b0;
       prbs31 <= 1'b0;
-      prbs_clear <= 1'b0;
       boost_long <= 4'd15;
       boost_short <= 4'd1;
       trim_timeout <= 20'd10000;
