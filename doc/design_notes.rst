@@ -1700,12 +1700,13 @@ read from ``reg_address`` to ``reg_read_data``, lost 0.05 ns in this run and now
 slack at the slow corner, so little margin remains for a change in the logic.
 
 After the PRBS register of its own, the held error count and the restart of the LMS flags, the
-flow ran once with 2 threads on a machine shared with other simulations (run ``build/flow_check``,
-23.9 minutes of wall time). It left 0 violations, 0.07 ns of setup slack at the slow corner on
-the register read from ``reg_address`` to ``reg_read_data`` and 0.01 ns of hold slack at the fast
-corner from ``prbs.errors`` to ``reg_read_data``. The global-route estimate had read -0.20 ns of
-setup slack on ``train.ones_x20``, a path that the change did not touch, and detailed routing and
-extraction closed it.
+flow ran twice on two cores of a machine shared with other simulations: with 2 threads (run
+``build/flow_check``, 23.9 minutes) and as sign-off runs it, 3 threads, on 4c9ba85 (run
+``build/flow_signoff``, 21.3 minutes). Both left 0 violations, 0.07 ns of setup slack at the slow
+corner on the register read from ``reg_address`` to ``reg_read_data`` and 0.01 ns of hold slack at
+the fast corner from ``prbs.errors`` to ``reg_read_data``. The global-route estimate had read
+-0.20 ns of setup slack on ``train.ones_x20``, a path that the change did not touch, and detailed
+routing and extraction closed it.
 
 The thread count does not change the CPU time. With 2 threads the flow wrote the same final
 database as with 3 (same SHA-1) in 32.3 against 32.6 CPU-minutes, and took 3.2 minutes longer.

@@ -520,9 +520,10 @@ clocks, and time `data` and `err` from the falling `clk250` edge on which the br
 CI run of 832434a the routed block had 0 detailed-route and antenna violations, 0.06 ns of setup
 slack at the slow corner and 0.03 ns of hold slack at the fast corner, and the flow took 18.8
 minutes of wall time. After the PRBS register and the changes to the error count and the restart,
-a run outside CI (`build/flow_check`, 2 threads) had 0 violations, 0.07 ns of setup slack at the
-slow corner (the register read) and 0.01 ns of hold slack at the fast corner (PRBS_ERRORS to
-`reg_read_data`), and took 23.9 minutes. The picture below is of that run (`make flow-png`).
+a run outside CI (`signoff sim signoff/suweq.toml flow --out build/flow_signoff` on 4c9ba85, on
+two cores of a shared machine) had 0 violations, 0.07 ns of setup slack at the slow corner (the
+register read) and 0.01 ns of hold slack at the fast corner (PRBS_ERRORS to `reg_read_data`), and
+ORFS took 21.3 minutes. The picture below is of that run (`make flow-png`).
 The design notes list every flow run with its slack and run time.
 
 ![rx_logic after the flow](doc/img/flow_rx_logic.png)
