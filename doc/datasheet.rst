@@ -282,9 +282,9 @@ DFE at a low boost code
 
 At code 15 the long channel leaves little h1, so the lane would pass with a wrong select. Every
 lane run therefore checks each mux output against the slicer that the previous bit sent selects.
-The DFE's own effect is shown at code 0, the only long-channel code that leaves h1 at a third of
-h0 or more at every corner (``make dfe-proof``, tt, transistors with the extracted front end,
-outside CI, with an uncommitted revision of the logic pipelined for timing):
+The DFE's own effect is shown at code 0, where the long channel's h1 is largest (``make
+dfe-proof``, tt, transistors with the extracted front end, outside CI, on the committed logic of
+1ef7d64, runs ``build/dfe_proof/boost0`` and ``build/dfe_proof/boost0_no_h1``):
 
 .. list-table::
    :header-rows: 1
@@ -295,18 +295,18 @@ outside CI, with an uncommitted revision of the logic pipelined for timing):
      - Wrong mux outputs
      - Eye (mV, UI)
      - Model eye (mV)
-   * - logic's codes (+h1 13, -h1 -13, dLev 20)
+   * - logic's codes (+h1 11, -h1 -11, dLev 14)
      - 0 (264)
-     - 50
+     - 74
      - 0
-     - 45.75, 0.485
-     - 45.01
+     - 25.27, 0.479
+     - 25.09
    * - both h1 slicers at code 0
-     - 7 (264)
+     - 9 (264)
+     - 2
      - 0
-     - 0
-     - -2.70, 0
-     - -3.65
+     - -5.37, 0
+     - -5.72
 
 Plots
 -----

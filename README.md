@@ -512,14 +512,14 @@ CPU and wall time of each bench in minutes, summed over its runs (corners, tempe
 
 <!-- end of results -->
 
-The DFE is shown to work at the long channel's code 0, the only code that leaves h1 at a third of
-h0 or more at every corner (`make dfe-proof`, runs `build/dfe_proof/boost0` and
-`build/dfe_proof/boost0_no_h1` at tt, extracted front end, outside CI). Both runs trained an uncommitted revision of the logic, pipelined
-for timing, so the codes may differ by a code from those of the committed logic. On the logic's codes (+h1 13,
--h1 -13, dLev 20 on both halves) the lane made 0 errors in 264 bits, with 50 decisions where the
-+h1 and -h1 slicers disagreed, 0 mux outputs against the slicer that the previous bit selects, and
-an eye of 45.75 mV and 0.485 UI (model 45.01 mV). With both h1 slicers at code 0 and dLev as
-trained, it made 7 errors in 264 bits and the eye closed (-2.70 mV, model -3.65 mV).
+The DFE is shown to work at the long channel's code 0, where h1 is largest (`make dfe-proof`,
+runs `build/dfe_proof/boost0` and `build/dfe_proof/boost0_no_h1` at tt, transistors with the
+extracted front end, outside CI, on the committed logic of 1ef7d64, whose training and adaptation
+the later register changes leave as they are). On the logic's codes (+h1 11, -h1 -11, dLev 14 on
+both halves) the lane made 0 errors in 264 bits, with 74 decisions where the +h1 and -h1 slicers
+disagreed, 0 mux outputs against the slicer that the previous bit selects, and an eye of 25.27 mV
+and 0.479 UI (model 25.09 mV). With both h1 slicers at code 0 and dLev as trained, it made 9 errors
+in 264 bits and the eye closed (-5.37 mV, model -5.72 mV).
 
 The `flow` bench takes `rx_logic` through the kit's stock OpenROAD flow (`flow/config.mk`) at the
 slow and fast corners with a 5 % derate. The constraints add the divider's measured skew between
