@@ -25,8 +25,8 @@ CLOCK_CURRENT = 1.5e-3
 FORCE_SPAN = 0.06
 FORCE_STEP = 2e-3
 FORCE_CONDUCTANCE = 0.1
-INPUT_SPAN = 0.1
-INPUT_STEP = 2.5e-3
+INPUT_SPAN = 0.5
+INPUT_STEP = 12.5e-3
 MOVE_POINTS = 10
 
 # KLU and 1 Gohm from every node to ground, then also 100 pS across every junction
@@ -39,6 +39,18 @@ SOLVERS = (".option klu rshunt=1e9", ".option klu rshunt=1e9 gmin=1e-10")
 OPTIONS = SOLVERS[0]
 FAILED_OP = ("solution failed", "could not be simulated")
 
+# Plain Newton iteration from the stored start fails at every code but 0, so a trial at other
+# codes begins with gmin stepping
+AWAY_FROM_START = " noopiter"
+
+# Code step of a trial whose operating point fails under every try
+STEP_AT = 1e-9
+STEP_STOP = 60e-9
+STEP_EARLY = 40e-9
+STEP_LIMIT = 0.5e-9
+SETTLED = 0.25e-3
+SETTLED_SHARE = 0.05
+
 # Densities of the trim rule, as rtl/rx_train.sv compares its counts
 ABOVE_HIGH = 0.75
 ABOVE_LOW = 0.25
@@ -48,7 +60,7 @@ QUIET_STEP = 4
 
 
 # Nodes that the path's sources set, which KLU refuses as nodesets
-DRIVEN = re.compile(r"v\((path|clock|force|vf|vin|code\d|c\d\d)\)")
+DRIVEN = re.compile(r"v\((path|clock|force|vf|vin|srcp|srcn|code\d|c\d\d)\)")
 
 
 class OffsetError(RuntimeError):
@@ -225,17 +237,19 @@ def circuit(path):
         "rref iref 0 1meg",
         "xbias iref vbn 0 bias",
         "",
-        "* quiet far end, calibration short on, lowest boost code as in training",
-        "vsp srcp 0 0",
-        "vsn srcn 0 0",
-        "rsp srcp acp 50",
-        "rsn srcn acn 50",
-        "ccp acp padp 100n",
-        "ccn acn padn 100n",
+        "* far end, calibration short on, lowest boost code as in training",
+        "* The far end is a floating differential source behind its 50 ohm resistors, DC-coupled",
+        "* to the pads, so that the sweep reaches the pads with no common-mode current.",
+        "bsrcp srcp srcm v=0.5*v(vin)",
+        "bsrcn srcm srcn v=0.5*v(vin)",
+        "rsp srcp padp 50",
+        "rsn srcn padn 50",
         "xpadp padp vcc 0 esd_pad",
         "xpadn padn vcc 0 esd_pad",
         "xterm padp padn vtt vdd vcc vdd 0 rx_term",
         "xctle padp padn outp outn 0 0 0 0 vbn vcc vdd 0 ctle",
+        "cwctlep outp 0 30f",
+        "cwctlen outn 0 30f",
         "",
         "* a clock buffer for each half, held by a current across its terminated pins",
         "* One buffer gives the two halves opposite phases, so each half gets its own and both",
@@ -258,14 +272,12 @@ def circuit(path):
         for bit in range(CODE_BITS):
             lines.append(f"bc{k}{bit} c{k}{bit} 0 v={{vdd}}*bitof(v(code{k}), {bit})")
 
-    lines += ["", "* slicers, DACs, output loads and output forcing"]
+    lines += ["", "* slicers on the equaliser outputs, DACs, output loads and output forcing"]
     for k in range(SLICERS):
         clock = "ckep cken" if k in EVEN else "ckop ckon"
         bits = " ".join(f"c{k}{bit}" for bit in reversed(range(CODE_BITS)))
         lines += [
-            f"eip{k} sip{k} outp vin 0 0.5",
-            f"ein{k} sin{k} outn vin 0 -0.5",
-            f"xs{k} sip{k} sin{k} {clock} qp{k} qn{k} thp{k} thn{k} vbn vcc 0 slicer",
+            f"xs{k} outp outn {clock} qp{k} qn{k} thp{k} thn{k} vbn vcc 0 slicer",
             f"xd{k} {bits} thp{k} thn{k} vbn vcc vdd 0 slicer_dac",
             f"clp{k} qp{k} 0 8f",
             f"cln{k} qn{k} 0 8f",
@@ -280,7 +292,8 @@ def outputs():
 
 def write_outputs(name):
     return [*(f"let out{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
-            f"wrdata {name}.txt {' '.join(outputs())} v(vin) v(vf)"]
+            "let slicer_in = v(outp) - v(outn)",
+            f"wrdata {name}.txt {' '.join(outputs())} slicer_in v(vin) v(vf)"]
 
 
 def search_body(path, options=OPTIONS):
@@ -309,9 +322,58 @@ def trial_body(path, codes, options=OPTIONS):
     return "\n".join(lines)
 
 
+def stepped_body(path, codes, options=OPTIONS):
+    """All six slicers stepped from code 0 to their codes in a transient, read at its end.
+
+    The deck starts from the operating point at code 0, which converges, and the transient carries
+    the circuit to the trial's codes. The outputs at STEP_EARLY are printed as well, so that the
+    reader can check that they settled.
+    """
+    text = circuit(path)
+    for k in range(SLICERS):
+        text = text.replace(f"vcode{k} code{k} 0 0\n", f"vcode{k} code{k} 0 pwl(0 0 {STEP_AT:g} {codes[k]})\n")
+    lines = [text, options, ".control", "set numdgt=12",
+             f"tran {STEP_LIMIT / 5:g} {STEP_STOP:g} 0 {STEP_LIMIT:g}"]
+    for k in range(SLICERS):
+        lines += [f"let out{k} = v(qp{k}) - v(qn{k})",
+                  f"meas tran early{k} find out{k} at={STEP_EARLY:g}",
+                  f"let trial{k} = out{k}[length(out{k}) - 1]",
+                  f"let code{k} = v(code{k})[length(out{k}) - 1]",
+                  f"let drift{k} = trial{k} - early{k}"]
+    lines += [f"print trial{k} code{k} drift{k}" for k in range(SLICERS)]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+DRIFT = re.compile(r"^drift(\d) = (\S+)\s*$", re.M)
+
+
+def read_stepped(text, codes, meta):
+    """Outputs {slicer: volts} at the end of a code step, after checking codes and settling.
+
+    Saturated outputs still creep by about 0.5 mV over the last 20 ns (ss sample 3). An output
+    counts as settled when its drift stays within SETTLED or within SETTLED_SHARE of its distance
+    from the metastable point, so that neither the decision nor a trip near zero can move.
+    """
+    outputs = read_trial(text, codes)
+    drift = {}
+    for slicer, value in DRIFT.findall(text):
+        try:
+            drift[int(slicer)] = float(value)
+        except ValueError:
+            raise OffsetError(f"unreadable drift of slicer {slicer}: {value}") from None
+    for k in range(SLICERS):
+        if k not in drift or not np.isfinite(drift[k]):
+            raise OffsetError(f"the code step printed no drift of slicer {k}")
+        if abs(drift[k]) > max(SETTLED, SETTLED_SHARE * abs(outputs[k] - meta[k])):
+            raise OffsetError(f"slicer {k} moved {drift[k] * 1e3:.3f} mV over the last "
+                              f"{(STEP_STOP - STEP_EARLY) * 1e9:g} ns of its code step")
+    return outputs
+
+
 def read_sweep(folder, name, path):
     """Outputs of the sweep along the path, after checking its points and driven sources."""
-    names = [*outputs(), "v(vin)", "v(vf)"]
+    names = [*outputs(), "slicer_in", "v(vin)", "v(vf)"]
     data = measure.read_wrdata(Path(folder) / f"{name}.txt", names)
     scale = next(key for key in data if key not in names)
     points = len(path.points)
@@ -375,38 +437,66 @@ def successive_trials(meta, evaluate):
     return trials
 
 
-def corner_trials(corner, path, nodesets):
-    """evaluate(codes) on the corner, one deck a trial, each from the stored start where it converges."""
+class OperatingPointError(SpiceError):
+    pass
+
+
+def corner_trials(corner, path, nodesets, meta):
+    """evaluate(codes) on the corner, one deck a trial, each from the stored start where it converges.
+
+    A later trial starts with the try that found the last operating point, since at ss a sample
+    whose first try failed once kept failing it. A trial whose operating point fails under every
+    try runs as a code step in a transient, and so do the later trials of that sample, since the
+    tries cost more than the step.
+    """
     count = [0]
+    first = [0]
+    stepping = [False]
 
     def evaluate(codes):
         count[0] += 1
+        name = f"offset_trial{count[0]}"
+        labels = " ".join(str(codes[k]) for k in range(SLICERS))
+        away = AWAY_FROM_START if any(codes.values()) else ""
         try:
-            text = solved(corner, f"offset_trial{count[0]}", lambda options: trial_body(path, codes, options), nodesets)
+            if not stepping[0]:
+                try:
+                    text, first[0] = solved(corner, name, lambda options: trial_body(path, codes, options + away),
+                                            nodesets, first[0])
+                    return read_trial(text, codes)
+                except OperatingPointError:
+                    print(f"{name}: no operating point at codes {labels} under any try, so this and every later "
+                          "trial of the sample run as a code step", flush=True)
+                    stepping[0] = True
+            text = corner.run(f"{name}_step", nodesets + "\n" + stepped_body(path, codes), minutes=10)
+            return read_stepped(text, codes, meta)
         except SpiceError as error:
-            raise SpiceError(f"trial at codes {' '.join(str(codes[k]) for k in range(SLICERS))}: {error}") from None
-        return read_trial(text, codes)
+            raise SpiceError(f"trial at codes {labels}: {error}") from None
     return evaluate
 
 
-def solved(corner, name, body, nodesets):
-    """Log of deck `name` from the first try whose operating point converges.
+def solved(corner, name, body, nodesets, first=0):
+    """Log of deck `name` from the first try whose operating point converges, and that try's number.
 
     The stored start comes first under each solver set, then no start at all: tt sample 3 failed a
-    quiet-check trial from the start under both sets and converged under KLU without it.
+    quiet-check trial from the start under both sets and converged under KLU without it. Try
+    `first` runs ahead of the others. When the operating point fails under every try,
+    OperatingPointError is raised.
     """
     tries = [(options, nodesets) for options in SOLVERS] + [(SOLVERS[0], "")]
-    for number, (options, start) in enumerate(tries):
-        label = name if number == 0 else f"{name}_{number}"
+    order = [first] + [number for number in range(len(tries)) if number != first]
+    for attempt, number in enumerate(order):
+        options, start = tries[number]
+        label = name if attempt == 0 else f"{name}_{attempt}"
         try:
-            return corner.run(label, start + "\n" + body(options), minutes=10)
+            return corner.run(label, start + "\n" + body(options), minutes=10), number
         except SpiceError:
             log = corner.folder / f"{label}.log"
-            if number == len(tries) - 1 or not log.is_file() or not any(
-                    text in log.read_text() for text in FAILED_OP):
+            if not log.is_file() or not any(text in log.read_text() for text in FAILED_OP):
                 raise
             print(f"{label}: operating point failed under '{options}'" + (" from the stored start" if start else ""),
                   flush=True)
+    raise OperatingPointError(f"{name}: operating point failed under every try")
 
 
 # Evaluation
@@ -420,10 +510,34 @@ def gain_at(inputs, out, where):
     return (out[k] - out[k - 1]) / (inputs[k] - inputs[k - 1])
 
 
+def refer(source, slicer_in, at):
+    """Slicer input at source value `at` less its value at zero source input, by interpolation.
+
+    The equaliser output must rise with the source over the whole sweep, which also holds zero.
+    """
+    source, slicer_in = np.asarray(source, dtype=float), np.asarray(slicer_in, dtype=float)
+    if source.ndim != 1 or source.shape != slicer_in.shape or len(source) < 2 or not np.all(np.isfinite(slicer_in)):
+        raise OffsetError("no equaliser output to refer to")
+    if np.any(np.diff(source) <= 0):
+        raise OffsetError("the source does not rise along the sweep")
+    if np.any(np.diff(slicer_in) <= 0):
+        raise OffsetError("the equaliser output does not rise with the source")
+    for value in (at, 0.0):
+        if not source[0] <= value <= source[-1]:
+            raise OffsetError(f"source {value * 1e3:g} mV lies outside the sweep")
+    return float(np.interp(at, source, slicer_in) - np.interp(0.0, source, slicer_in))
+
+
 def evaluate_search(data, path):
-    """Metastable point, untrimmed trip and gain at that trip of every slicer, in volts."""
+    """Metastable point, untrimmed trip at the slicer input and gain at that trip of every slicer.
+
+    Each trip is found in the source and then taken to the slicer input through the equaliser
+    output of the same sweep, relative to zero source input, so that the equaliser's own offset
+    counts. The gain runs from the slicer input to the latch output.
+    """
     meta, untrimmed, gain = {}, {}, {}
     held, tracked = path.segment("force"), path.segment("input")
+    source, slicer_in = data["v(vin)"][tracked], data["slicer_in"][tracked]
     for k in range(SLICERS):
         out = data[f"out{k}"]
         try:
@@ -431,10 +545,12 @@ def evaluate_search(data, path):
         except OffsetError as error:
             raise OffsetError(f"slicer {k}: no metastable point within {FORCE_SPAN * 1e3:g} mV ({error})") from None
         try:
-            untrimmed[k] = trip(data["v(vin)"][tracked], out[tracked], meta[k])
+            at = trip(source, out[tracked], meta[k])
         except OffsetError as error:
-            raise OffsetError(f"slicer {k}: no trip at code 0 within {INPUT_SPAN * 1e3:g} mV ({error})") from None
-        gain[k] = gain_at(data["v(vin)"][tracked], out[tracked], untrimmed[k])
+            raise OffsetError(f"slicer {k}: no trip at code 0 within {INPUT_SPAN * 1e3:g} mV of the source "
+                              f"({error})") from None
+        untrimmed[k] = refer(source, slicer_in, at)
+        gain[k] = gain_at(slicer_in, out[tracked], float(np.interp(at, source, slicer_in)))
         if gain[k] <= 0:
             raise OffsetError(f"slicer {k}: the output falls with the input at its trip")
     return meta, untrimmed, gain
@@ -488,7 +604,7 @@ def measure_sample(corner, start):
     print(f"path of {len(path.points)} points", flush=True)
     solved(corner, "offset_search", lambda options: search_body(path, options), nodesets)
     meta, untrimmed, gain = evaluate_search(read_sweep(corner.folder, "offset_search", path), path)
-    trials = successive_trials(meta, corner_trials(corner, path, nodesets))
+    trials = successive_trials(meta, corner_trials(corner, path, nodesets, meta))
     codes, residual = evaluate_trim(trials, meta, gain)
     return meta, untrimmed, codes, residual
 

@@ -404,12 +404,23 @@ def test_trial_deck_on_ideal_latches(tmp_path):
         assert outputs[k] == pytest.approx(expected, abs=1e-6)
 
 
-def write_sweep(path, bench, out, skip=()):
+# Equaliser of the synthetic sweeps: a compressing gain and its own output offset
+EQUALISER_GAIN = 0.62
+EQUALISER_SWING = 0.45
+EQUALISER_OFFSET = 0.0073
+
+
+def equaliser(source, sign=1):
+    return sign * EQUALISER_SWING * np.tanh(EQUALISER_GAIN * np.asarray(source) / EQUALISER_SWING) + EQUALISER_OFFSET
+
+
+def write_sweep(path, bench, out, skip=(), sign=1):
     """A wrdata file of the search deck with the given outputs along the bench path."""
-    names = [f"out{k}" for k in range(6)] + ["v(vin)", "v(vf)"]
+    names = [f"out{k}" for k in range(6)] + ["slicer_in", "v(vin)", "v(vf)"]
+    source = np.array([point["vin"] for point in bench.points])
     columns = [np.arange(len(bench.points), dtype=float)]
     columns += [out[k] for k in range(6)]
-    columns += [np.array([point[name] for point in bench.points]) for name in ("vin", "vf")]
+    columns += [equaliser(source, sign), source, np.array([point["vf"] for point in bench.points])]
     kept = [k for k in range(len(names)) if names[k] not in skip]
     header = "v-sweep " + " ".join(names[k] for k in kept)
     rows = np.column_stack([columns[0]] + [columns[k + 1] for k in kept])
@@ -417,7 +428,11 @@ def write_sweep(path, bench, out, skip=()):
 
 
 def synthetic_search(bench, untrimmed, meta):
-    """Outputs of six ideal latches along the bench path: tracking while the clock is up, forced after."""
+    """Outputs of six ideal latches along the bench path: tracking while the clock is up, forced after.
+
+    Each latch trips where its input, the equaliser output, lies `untrimmed` above the
+    equaliser's output at zero source input.
+    """
     out = {}
     for k in range(6):
         values = []
@@ -425,7 +440,8 @@ def synthetic_search(bench, untrimmed, meta):
             if point["force"] >= 1 and point["clock"] <= -1:
                 values.append(point["vf"] + 0.0065 * (point["vf"] - meta[k]))
             else:
-                values.append(0.3 * np.tanh(2.4 * (point["vin"] - untrimmed[k]) / 0.3) + meta[k])
+                level = equaliser(point["vin"]) - EQUALISER_OFFSET
+                values.append(0.3 * np.tanh(2.4 * (level - untrimmed[k]) / 0.3) + meta[k])
         out[k] = np.array(values)
     return out
 
@@ -441,11 +457,38 @@ def test_search_evaluation_known_answer(tmp_path):
         assert found_meta[k] == pytest.approx(meta[k], abs=1e-6)
         assert found_untrimmed[k] == pytest.approx(untrimmed[k], abs=2e-5)
 
-        # slope of 0.3 tanh(2.4 x / 0.3) where it passes meta
+        # slope of 0.3 tanh(2.4 x / 0.3) where it passes meta, against the slicer input
         assert gain[k] == pytest.approx(2.4 * (1 - ((found_meta[k] - meta[k]) / 0.3) ** 2), rel=2e-3)
 
 
-@pytest.mark.parametrize("case", ["a missing output", "a short sweep", "an input off its path"])
+def test_refer_known_answer():
+    source = np.linspace(-0.2, 0.2, 161)
+    slicer_in = equaliser(source)
+    for at in (-0.1377, 0.0, 0.0421):
+        expected = EQUALISER_SWING * np.tanh(EQUALISER_GAIN * at / EQUALISER_SWING)
+        assert offset.refer(source, slicer_in, at) == pytest.approx(expected, abs=2e-6)
+
+    # a factor of 2 in the equaliser gain shows as a factor of 2 in the trip
+    assert offset.refer(source, 2 * slicer_in, 0.05) == pytest.approx(2 * offset.refer(source, slicer_in, 0.05))
+
+
+@pytest.mark.parametrize("case, source, slicer_in, at", [
+    ("a swapped equaliser output", np.linspace(-0.2, 0.2, 41), -np.linspace(-0.2, 0.2, 41), 0.01),
+    ("a flat equaliser output", np.linspace(-0.2, 0.2, 41), np.zeros(41), 0.01),
+    ("a gap in the equaliser output", np.linspace(-0.2, 0.2, 41),
+     np.where(np.arange(41) == 9, np.nan, np.linspace(-0.2, 0.2, 41)), 0.01),
+    ("a trip outside the sweep", np.linspace(-0.2, 0.2, 41), np.linspace(-0.2, 0.2, 41), 0.3),
+    ("a sweep that misses zero", np.linspace(0.01, 0.2, 41), np.linspace(0.01, 0.2, 41), 0.05),
+    ("an equaliser output of another length", np.linspace(-0.2, 0.2, 41), np.linspace(-0.2, 0.2, 40), 0.01),
+])
+def test_refer_fails(case, source, slicer_in, at):
+    print(f"checking that {case} fails", flush=True)
+    with pytest.raises(OffsetError):
+        offset.refer(source, slicer_in, at)
+
+
+@pytest.mark.parametrize("case", ["a missing output", "a missing equaliser output", "a short sweep",
+                                  "an input off its path", "a garbled equaliser output"])
 def test_search_evaluation_refuses_garbled_data(tmp_path, case):
     print(f"checking that {case} fails", flush=True)
     bench = offset.bench_path()
@@ -453,6 +496,8 @@ def test_search_evaluation_refuses_garbled_data(tmp_path, case):
     name = tmp_path / "offset_search.txt"
     if case == "a missing output":
         write_sweep(name, bench, out, skip=("out3",))
+    elif case == "a missing equaliser output":
+        write_sweep(name, bench, out, skip=("slicer_in",))
     elif case == "a short sweep":
         short = offset.Sweep()
         short.points = bench.points[:-5]
@@ -461,8 +506,96 @@ def test_search_evaluation_refuses_garbled_data(tmp_path, case):
         write_sweep(name, bench, out)
         text = name.read_text().splitlines()
         fields = text[100].split()
-        fields[7] = "5.0e-02"
+        if case == "an input off its path":
+            fields[8] = "5.0e-02"
+        else:
+            fields[7] = "0.1x"
         text[100] = " ".join(fields)
         name.write_text("\n".join(text) + "\n")
     with pytest.raises((OffsetError, MeasureError)):
         offset.read_sweep(tmp_path, "offset_search", bench)
+
+
+def test_search_evaluation_refuses_a_swapped_equaliser(tmp_path):
+    bench = offset.bench_path()
+    write_sweep(tmp_path / "offset_search.txt", bench, synthetic_search(bench, [0.0] * 6, [0.0] * 6), sign=-1)
+    data = offset.read_sweep(tmp_path, "offset_search", bench)
+    with pytest.raises(OffsetError):
+        offset.evaluate_search(data, bench)
+
+
+def printed_step(outputs, codes, drift):
+    lines = []
+    for k in range(6):
+        lines += [f"trial{k} = {outputs[k]:.10e}", f"code{k} = {codes[k]:.10e}", f"drift{k} = {drift[k]:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_stepped_and_its_failures():
+    codes = {k: 11 * k - 30 for k in range(6)}
+    outputs = {k: 0.02 * (k - 2) for k in range(6)}
+    meta = {k: 0.003 * k for k in range(6)}
+    drift = {k: 1e-5 * (k - 3) for k in range(6)}
+    assert offset.read_stepped(printed_step(outputs, codes, drift), codes, meta) == pytest.approx(outputs)
+
+    # a saturated output may creep by a small share of its distance from the metastable point
+    saturated = {**outputs, 5: 0.25}
+    creep = {**drift, 5: 0.5 * offset.SETTLED_SHARE * (0.25 - meta[5])}
+    assert offset.read_stepped(printed_step(saturated, codes, creep), codes, meta)[5] == pytest.approx(0.25)
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed_step(saturated, codes, {**creep, 5: 3 * creep[5]}), codes, meta)
+
+    # a slicer still moving near its metastable point, in either direction
+    near = {**outputs, 4: meta[4] + 1e-3}
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed_step(near, codes, {**drift, 4: 2 * offset.SETTLED}), codes, meta)
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed_step(near, codes, {**drift, 4: -2 * offset.SETTLED}), codes, meta)
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed_step(outputs, codes, drift).replace("drift2 =", "drift9 ="), codes, meta)
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed_step(outputs, codes, drift).replace("drift0 = ", "drift0 = x"), codes, meta)
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed_step(outputs, {**codes, 3: 0}, drift), codes, meta)
+
+
+def step_stub(bench, codes, untrimmed_mv, lag_s=0.0):
+    """A code-step deck with six ideal latches, each behind an RC of lag_s, in place of the circuit."""
+    body = offset.stepped_body(bench, codes)
+    circuit = offset.circuit(bench)
+    stepped = body[:body.index(offset.OPTIONS)]
+    lines = ["vpath path 0 0"] + [line for line in circuit.splitlines() if line.startswith("bpath_")]
+    for k, level in enumerate(untrimmed_mv):
+        source = next(line for line in stepped.splitlines() if line.startswith(f"vcode{k} "))
+        lines += [
+            source,
+            f"bl{k} l{k} 0 v=0.3*tanh(2.4*(v(vin) - {level * 1e-3:.6e} - v(code{k})*{STEP_MV * 1e-3:.6e})/0.3)",
+            f"rl{k} l{k} qp{k} 1k",
+            f"cl{k} qp{k} 0 {max(lag_s, 1e-15) / 1e3:.6e}",
+            f"vq{k} qn{k} 0 0",
+        ]
+    return "* code step on ideal latches\n" + body.replace(stepped.rstrip("\n"), "\n".join(lines)) + "\n.end\n"
+
+
+def test_step_deck_on_ideal_latches(tmp_path):
+    bench = offset.bench_path()
+    untrimmed_mv = [9.02, -0.53, 11.02, 2.49, -17.79, 0.66]
+    codes = {k: 5 * k - 12 for k in range(6)}
+    print("running a code step on ideal latches", flush=True)
+    code, _, printed = run_deck(tmp_path, step_stub(bench, codes, untrimmed_mv, lag_s=1e-9), "step")
+    assert code == 0, printed[-2000:]
+    outputs = offset.read_stepped(printed, codes, {k: 0.0 for k in range(6)})
+    for k, level in enumerate(untrimmed_mv):
+        expected = 0.3 * math.tanh(2.4 * (-(level + codes[k] * STEP_MV) * 1e-3) / 0.3)
+        assert outputs[k] == pytest.approx(expected, abs=1e-5)
+
+
+def test_step_deck_refuses_a_slow_latch(tmp_path):
+    bench = offset.bench_path()
+    codes = {k: 5 * k - 12 for k in range(6)}
+    print("running a code step on latches too slow to settle", flush=True)
+    code, _, printed = run_deck(tmp_path, step_stub(bench, codes, [9.02, -0.53, 11.02, 2.49, -17.79, 0.66],
+                                                    lag_s=30e-9), "step")
+    assert code == 0, printed[-2000:]
+    with pytest.raises(OffsetError):
+        offset.read_stepped(printed, codes, {k: 0.0 for k in range(6)})
