@@ -45,8 +45,8 @@ AWAY_FROM_START = " noopiter"
 
 # Code step of a trial whose operating point fails under every try
 STEP_AT = 1e-9
-STEP_STOP = 60e-9
-STEP_EARLY = 40e-9
+STEP_STOP = 100e-9
+STEP_EARLY = 80e-9
 STEP_LIMIT = 0.5e-9
 SETTLED = 0.25e-3
 SETTLED_SHARE = 0.05
@@ -351,9 +351,10 @@ DRIFT = re.compile(r"^drift(\d) = (\S+)\s*$", re.M)
 def read_stepped(text, codes, meta):
     """Outputs {slicer: volts} at the end of a code step, after checking codes and settling.
 
-    Saturated outputs still creep by about 0.5 mV over the last 20 ns (ss sample 3). An output
-    counts as settled when its drift stays within SETTLED or within SETTLED_SHARE of its distance
-    from the metastable point, so that neither the decision nor a trip near zero can move.
+    Outputs crept by up to 0.6 mV between 40 and 60 ns and by under 20 uV between 80 and 100 ns
+    (ss samples 3 and 9). An output counts as settled when its drift stays within SETTLED or
+    within SETTLED_SHARE of its distance from the metastable point, so that neither the decision
+    nor a trip near zero can move.
     """
     outputs = read_trial(text, codes)
     drift = {}

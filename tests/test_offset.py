@@ -595,7 +595,7 @@ def test_step_deck_refuses_a_slow_latch(tmp_path):
     codes = {k: 5 * k - 12 for k in range(6)}
     print("running a code step on latches too slow to settle", flush=True)
     code, _, printed = run_deck(tmp_path, step_stub(bench, codes, [9.02, -0.53, 11.02, 2.49, -17.79, 0.66],
-                                                    lag_s=30e-9), "step")
+                                                    lag_s=60e-9), "step")
     assert code == 0, printed[-2000:]
     with pytest.raises(OffsetError):
         offset.read_stepped(printed, codes, {k: 0.0 for k in range(6)})
