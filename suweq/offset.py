@@ -39,9 +39,12 @@ SOLVERS = (".option klu rshunt=1e9", ".option klu rshunt=1e9 gmin=1e-10")
 OPTIONS = SOLVERS[0]
 FAILED_OP = ("solution failed", "could not be simulated")
 
+# Operating point steps: plain Newton, gmin stepping, source stepping, transient
 # Plain Newton iteration from the stored start fails at every code but 0, so a trial at other
-# codes begins with gmin stepping
-AWAY_FROM_START = " noopiter"
+# codes begins with gmin stepping. Time step 0 leaves out ngspice's own transient operating
+# point, which took 220 s to fail in ss_cold sample 10; the code step below stands in for it.
+AT_START = "optran 1 1 1 0 10u 0"
+AWAY_FROM_START = "optran 0 1 1 0 10u 0"
 
 # Code step of a trial whose operating point fails under every try
 STEP_AT = 1e-9
@@ -315,7 +318,8 @@ def trial_body(path, codes, options=OPTIONS):
     """Operating point of all six slicers at their codes."""
     lines = [circuit(path), options, ".control", "set numdgt=12"]
     lines += [f"alter vcode{k} dc = {codes[k]}" for k in range(SLICERS)]
-    lines += ["op", *(f"let trial{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
+    lines += [AWAY_FROM_START if any(codes.values()) else AT_START, "op",
+              *(f"let trial{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
               *(f"let code{k} = v(code{k})" for k in range(SLICERS))]
     lines += [f"print trial{k} code{k}" for k in range(SLICERS)]
     lines += ["quit", ".endc"]
@@ -332,7 +336,7 @@ def stepped_body(path, codes, options=OPTIONS):
     text = circuit(path)
     for k in range(SLICERS):
         text = text.replace(f"vcode{k} code{k} 0 0\n", f"vcode{k} code{k} 0 pwl(0 0 {STEP_AT:g} {codes[k]})\n")
-    lines = [text, options, ".control", "set numdgt=12",
+    lines = [text, options, ".control", "set numdgt=12", AT_START,
              f"tran {STEP_LIMIT / 5:g} {STEP_STOP:g} 0 {STEP_LIMIT:g}"]
     for k in range(SLICERS):
         lines += [f"let out{k} = v(qp{k}) - v(qn{k})",
@@ -458,11 +462,10 @@ def corner_trials(corner, path, nodesets, meta):
         count[0] += 1
         name = f"offset_trial{count[0]}"
         labels = " ".join(str(codes[k]) for k in range(SLICERS))
-        away = AWAY_FROM_START if any(codes.values()) else ""
         try:
             if not stepping[0]:
                 try:
-                    text, first[0] = solved(corner, name, lambda options: trial_body(path, codes, options + away),
+                    text, first[0] = solved(corner, name, lambda options: trial_body(path, codes, options),
                                             nodesets, first[0])
                     return read_trial(text, codes)
                 except OperatingPointError:
