@@ -2272,3 +2272,116 @@ Retry lines that voided a run
    ngspice's "Timestep too small", and signoff voids a command run that prints that phrase. The
    retry lines of ``suweq/op.py``, ``suweq/lane.py`` (``stepped``) and ``suweq/model.py``
    (``run_with_klu``) now say what happened in their own words.
+
+Offset bench on the lane's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``offset`` bench drove each slicer through two controlled sources from the equaliser's
+output, an ideal amplifier between two of the IP's blocks, which the specification does not allow
+(design review finding B8). The bench now injects its sweep at the pads. The far end is a
+floating differential source, two B sources of +v/2 and -v/2 from a common node, behind the
+transmitter's two 50 ohm resistors and DC-coupled to the pads, because the lane's 100 nF coupling
+would pass no DC sweep. No common-mode current flows, so ``vtt`` stays where the termination sets
+it. The six slicers hang straight on the equaliser outputs with the 30 fF wire load that
+``blocks/lane.sp`` puts there (``cwctlep``, ``cwctlen``). The clock buffers are still held by a DC
+current across their terminated input pins, and the path of the sweeps and the trim rule are as
+before.
+
+From the source to the slicer input the DC gain at boost code 0 is 0.2055 (tt sample 1, linear
+within 0.1 % over ±250 mV), so the source is swept over ±0.5 V in 12.5 mV steps, about ±103 mV
+at the slicer input in 2.6 mV steps. A trip is found in the source and taken to the slicer input
+through ``v(outp) - v(outn)`` of the same sweep, less its value at zero source input. The
+equaliser's own output offset (4.95 mV in tt sample 1) therefore counts in the untrimmed figure,
+as it did before, and the trim removes it. The residual still uses the gain from the slicer input
+to the latch output. The reader refuses an equaliser output that does not rise with the source,
+a source sweep that misses zero and a missing or unreadable column. ``make offset-start`` wrote
+the new stored start (550 nodes a corner, without the coupling nodes).
+
+Trial operating points that failed at ss and ss_cold
+   The old bench (1ef7d64, whose decks and tries are those of 402145b) was run again on samples 1
+   to 4 at ss and 1 and 2 at ss_cold (runs ``build/offset_old/ss`` and
+   ``build/offset_old/ss_cold``). It failed as before: ss samples 1, 3 and 4 at the trials with
+   codes (4, -4, -12, 20, 4, -4), (64, 64, 64, 64, 64, -64) and (-64, -64, -64, -64, -64, 64)
+   under all three tries, and ss_cold sample 2 past its 10 minutes, where
+   the first try of its third trial alone took 289 CPU-seconds. In every log, of passing decks as
+   well, plain Newton iteration from the stored start ends with the VBIC note "The temperature
+   limiting function received NaN", and a passing deck recovers in dynamic gmin stepping. A failing
+   deck then fails dynamic and true gmin stepping, source stepping and ngspice's own transient
+   operating point, which stops on a too-small time step in ``xterm.xqr`` (ss) or
+   ``xctle.x144`` (ss_cold) and takes most of the 289 s.
+
+   On the new wiring (run ``build/offset_first/ss``) ss sample 1 passes and samples 3 and 4 fail
+   at the same trials. In sample 3 the trial with slicer 5 alone at code -32, -63, -64 or -65 (the
+   others at 0) fails, code 0 passes, all six slicers at +64 converge and all six at -64 fail. The
+   failure follows the negative codes of one slicer in that sample and not the shared front end.
+
+   Attempts, each on the failing trial decks:
+
+   #. Sparse 1.3 (``.option sparse``, no KLU): failed after 7.8 CPU-minutes on the old wiring's
+      ss sample 3, and had not ended after 200 s when started from the trial's own solution (see
+      the next attempt but one).
+   #. ngspice's transient operating point with its supplies ramped (``optran 0 0 0 10n 1u 500n``):
+      failed at the first time point with the same NaN, with and without the stored start, and also
+      with the bench's B sources scaled by ``v(vdd)`` and ``v(vcc)`` so that they ramp as well. It
+      failed in the same way on a tt trial whose operating point converges.
+   #. Other starts and options: the sample's own code-0 operating point with every node (thermal
+      nodes too), 100 pS of gmin raised to 1 nS, ``rshunt`` of 1 Mohm, ``noopiter`` and a
+      half-code offset in the bit function all failed. A DC sweep that blends the code bits from
+      code 0 converged up to a blend of 0.45 and failed at 0.5, where the DAC gates sit at
+      mid-rail. The operating point also failed from the settled end of a transient at the trial's
+      codes, which is the solution itself, so the fault lies in the DC iteration at those codes and
+      not in the start. It has not been isolated further.
+   #. Fix, a code step in a transient: the deck starts from the operating point at code 0, which
+      converges, steps the six codes to the trial's at 1 ns, and reads the outputs at the end of a
+      transient with a 0.5 ns step limit. This converged on every failing trial. With 60 ns the
+      outputs still crept by up to 0.58 mV between 40 and 60 ns (ss sample 3), and ss sample 9
+      failed the settling check with 0.276 mV near its metastable point (run
+      ``build/offset_first/ss``). At 100 ns the same trial moved by under 20 µV between 80 and
+      100 ns. On a trial whose operating point converges (ss sample 1, codes 3, -7, -11, 19, 1,
+      -3), the 60 ns step read the six outputs within 0.11 mV of the operating point, 0.05 mV at
+      the slicer input.
+
+   A trial now runs as a code step when its operating point fails under all three tries, and so
+   do the later trials of that sample, since the tries cost more than the step. An output counts as
+   settled when it moved by at most 0.25 mV over the last 20 ns, or by at most 5 % of its distance
+   from the metastable point, so that neither the decision nor a trip near zero can move. Time
+   step 0 in ``optran`` leaves ngspice's own transient operating point out of the trial decks: it
+   never rescued a trial, it reads no settling, and in ss_cold sample 10 it took 220 s to fail,
+   where the deck without it failed in 53 s.
+
+Run time
+   Plain Newton iteration from the stored start fails at every code but 0, so a trial away from
+   code 0 begins with gmin stepping (``optran 0 1 1``), which saved 0.7 to 1 s a trial. A trial
+   starts with the try that found the last operating point of its sample, since at ss a sample
+   whose first try failed once kept failing it (32 s a failed try against 7 to 9 s under the
+   second set). A code step costs 20 to 32 s at ss, most of it the operating point at code 0.
+
+Results on the lane's wiring
+   Each corner ran ten samples with ``signoff sim signoff/suweq.toml offset --corner C --samples
+   10 -j 3 --out build/offset_ci/C`` on 9d5aefd, one corner after another, with schematic slicers
+   and extracted ``rx_term`` and ``ctle`` (run folders ``build/offset_ci/C`` of the working tree).
+   Every sample completed and met the row's 8 mV:
+
+   ========  ========  ==============  ==============  ===========  ==============================
+   Corner    Samples   Untrimmed, mV   Residual, mV    CPU-minutes  Fallbacks
+             complete  (worst of six)  (worst of six)  (ten)
+   ========  ========  ==============  ==============  ===========  ==============================
+   tt        10 of 10  13.47 to 50.66  1.76 to 2.73    12.2         9: second set
+   ss        10 of 10  19.71 to 59.76  1.72 to 2.50    34.4         2: second set; 3, 4, 7, 9:
+                                                                    code step from trial 2, 2, 4, 3
+   ss_cold   10 of 10  13.83 to 53.02  2.23 to 2.93    16.0         1, 4, 10: second set; 9: no
+                                                                    start, code step from trial 9
+   ff        10 of 10  8.59 to 42.39   1.91 to 2.91    13.2         4: no start
+   ========  ========  ==============  ==============  ===========  ==============================
+
+   At tt the old wiring gave 1.77 to 2.73 mV and 13.5 to 50.8 mV (run ``build/ofs_tt10``, see
+   "Start-free try of the offset bench" above), so the ends of both ranges moved by less than
+   0.2 mV. At ss, ss_cold and ff the ranges agree within 0.3 mV with those of the samples that
+   completed before (see "Offset bench at the other corners" above). A sample took 1.0 to 1.8
+   CPU-minutes at tt, 0.9 to 2.3 at ff, 0.9 to 4.2 at ss_cold and 1.5 to 6.6 at ss, where a code
+   step costs 26 s on average (33 steps). The longest sample ran 394 s of the bench's 10 minutes
+   (ss sample 7). The aim of 10 CPU-minutes a corner is not met: tt and ff take 12 to 13,
+   ss_cold 16 and ss 34, where the four samples with code steps take two thirds of the time. A
+   first run with the 60 ns step (``build/offset_first/ss`` and ``build/offset_first/ss_cold``)
+   completed 9 of 10 at ss and 10 of 10 at ss_cold, with figures within 0.03 mV of these, and
+   took 36.1 and 21.4 CPU-minutes before ngspice's transient operating point was left out.
