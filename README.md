@@ -65,6 +65,7 @@ reads:
 | `make results RUN=...` | the results tables of this README and the datasheet from the run folders of a `make check` |
 | `make crossed`, `make offset`, `make offset-ramp`, `make dac`, `make op-sweep` | the short benches at the crossed corners, the long offset search, the two-way ramp offset bench, the DAC linearity deck at the four corners, and the short channel's boost code of widest output swing |
 | `make offset-start`, `make offset-static` | the stored nominal start of the `offset` bench at each corner (`benches/offset_start.txt`), and that bench with ten samples at each corner |
+| `make op-states` | the `op` bench with the pads, the long channel and the short channel at every corner and both temperature ends |
 
 ## Sign-off
 
@@ -290,10 +291,10 @@ which `make model-params` generates.
 | `ctle` | AC deck, post `suweq.measure peaking` and `boost` | gain from the pads to the CTLE output at all 16 codes, peaking of codes 15 and 0, and whether the peaking rises with every code step |
 | `rl` | AC deck, post `suweq.measure rl` | differential input impedance and pad capacitance at the pads, codes 0 and 15 |
 | `dfe` | transient deck | both DFE halves, clock edge to the other half's settled select at 25 mV of overdrive, latch tails at the clock crossing |
-| `op` | command `python3 -m suweq.op` | operating point and a clocked transient of the lane in three states (pads straight from the transmitter at code 15, long channel at code 15, short channel at code 15), every device against its rating, supply current per block |
+| `op` | command `python3 -m suweq.op` | operating point and a clocked transient of the lane with the pads straight from the transmitter at code 15, the state that binds the ratings, every device against its rating, supply current per block (`make op-states` adds the long channel at its mode's code and the short channel at code 15) |
 | `dac_linearity` | DC deck, post `suweq.dac` | one slicer and DAC over all 256 codes in one sweep: endpoint LSB, worst DNL and monotonicity |
 | `errpath` | command `python3 -m suweq.errpath` | the lane with every threshold at zero, each converted error bit against its data bit |
-| `offset` | command `python3 -m suweq.offset`, ten mismatch samples at tt | six slicers and their DACs behind the calibration short, static trip points at code 0 and at the codes of the logic's trim rule, worst of six |
+| `offset` | command `python3 -m suweq.offset`, ten mismatch samples at every corner | six slicers and their DACs on the equaliser outputs behind the calibration short, the sweep at the pads through the far end's 50 Ω resistors, static trip points at code 0 and at the codes of the logic's trim rule, worst of six |
 | `branch` | transient deck | one 1:8 branch and the shared divider with PRBS7 at 2 Gb/s, nine more branches as their input capacitance |
 | `flow` | command `python3 -m suweq.flow`, no corners | `rx_logic` through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate; route violations and setup and hold slack from the flow's own reports |
 
@@ -309,23 +310,40 @@ shared `cmos_div8` takes `d0` on its own supply, and its bytes from 3.5 ns on ar
 every eighth bit sent. The divider has a supply of its own, and the lane's power counts ten times
 that branch with a tenth of the divider, taken over the last four `clk250` periods of the run.
 
-The `offset` bench of CI (`suweq/offset.py`) holds the six slicers with their DACs behind the
-calibration short, each half clocked by its own `clk_buf` held in one phase by a DC current. It
-finds each latch's trip point from operating points and DC sweeps, with no transient, runs the
-trim search of `rtl/rx_train.sv` one operating point a trial, and prints the worst of six trips
-at code 0 (`untrimmed_mv`) and at the trim codes (`residual_mv`). Each deck starts from the stored
-nominal point of its corner (`benches/offset_start.txt`, made by `make offset-start`). Having no
-clock edge, it leaves out kickback, clock feedthrough and the latches' decision memory. The long
-search `benches/offset.sp` (trim search and residual in one transient, `make offset`) takes about
-18 CPU-minutes a mismatch sample, and the two-way ramp bench `benches/offset_ramp.sp`
-(`make offset-ramp`) 3 to 9 and does not complete every sample. `make offset-static` runs the CI
-bench with ten samples at every corner. The `op` bench runs three
-states: the pads straight from the transmitter at boost code 15, the long channel at its mode's
-code and the short channel at code 15, the code of widest output swing from `make op-sweep`.
-Where a corner of the specification has the same settings and temperature (ss and ss_cold at both
-ends, ff at -20 °C), the pads state starts from that corner's stored lane start, and elsewhere
-from a `vtt` nodeset. The channel states start from the pads state's operating point, which the
-AC-coupled channel leaves as it is. The DAC linearity deck `benches/char/dac_linearity.sp` steps all 256 codes of one slicer and DAC in
+The `offset` bench of CI (`suweq/offset.py`) holds the training state: the calibration short
+on, the equaliser at code 0, and the six slicers with their DACs on the equaliser outputs with the
+lane's wire load, each half clocked by its own `clk_buf` held in one phase by a DC current. A
+floating differential source behind the far end's 50 Ω resistors, DC-coupled to the pads, sweeps
+the input, and each trip is referred to the slicer input through the equaliser output of the same
+sweep. The bench finds each latch's trip point from operating points and DC sweeps, runs the trim
+search of `rtl/rx_train.sv` one operating point a trial, and prints the worst of six trips at code
+0 (`untrimmed_mv`) and at the trim codes (`residual_mv`). Each deck starts from the stored nominal
+point of its corner (`benches/offset_start.txt`, made by `make offset-start`). A trial whose
+operating point fails under every try runs as a code step in a 100 ns transient, read once its
+outputs have settled. Having no clock edge, the bench leaves out kickback, clock feedthrough and
+the latches' decision memory. The long search `benches/offset.sp` (trim search and residual in
+one transient, `make offset`) takes about 18 CPU-minutes a mismatch sample, and the two-way ramp
+bench `benches/offset_ramp.sp` (`make offset-ramp`) 3 to 9 and does not complete every sample.
+
+The `op` bench of CI runs the pads straight from the transmitter at boost code 15 at both
+temperature ends. `make op-states` runs it with two more states, the long channel at its mode's
+code and the short channel at code 15, the code of widest output swing from `make op-sweep`. In
+the CI run of 402145b, the last run of all three states, the channel states' least margins lay
+within 0.5 mV of the pads state's at every corner and temperature, and never below it. Where a
+corner of the specification has the same settings and temperature (ss and ss_cold at both ends,
+ff at -20 °C), the pads state starts from that corner's stored lane start, and elsewhere from a
+`vtt` nodeset. The channel states start from the pads state's operating point, which the
+AC-coupled channel leaves as it is. The last run of all three states, the CI run of 402145b on
+today's blocks (transistors, extracted front end), gave these least rating margins in mV at
+-20 / 105 °C:
+
+| state | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| pads straight from the transmitter, code 15 | 39.7 / 85.0 | 44.1 / 132.9 | 44.1 / 132.9 | 20.1 / 14.4 |
+| long channel at its mode's code (15) | 40.2 / 85.0 | 44.4 / 132.9 | 44.4 / 132.9 | 20.1 / 14.4 |
+| short channel at code 15 | 40.0 / 85.0 | 44.2 / 132.9 | 44.2 / 132.9 | 20.1 / 14.4 |
+
+The DAC linearity deck `benches/char/dac_linearity.sp` steps all 256 codes of one slicer and DAC in
 one sweep at every corner in CI.
 
 ## Results
