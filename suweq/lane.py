@@ -52,7 +52,12 @@ def pwl_source(name, node, times, volts):
     of its step after each one. The transmitter and the clock have three corners a UI, which cost
     the lane a fifth of its time points at a 2 ps step and two fifths at 4 ps, and a B source with
     the same points sets no breakpoint.
+
+    The B source's pwl carries its last segment on past the last point, where a V source holds
+    its last value. A flat point 1 ns after the last one holds the level instead, because a
+    deck that runs on after its last edge otherwise ramps its pads far above the supply.
     """
+    times, volts = [*times, times[-1] + 1e-9], [*volts, volts[-1]]
     points = ", ".join(f"{t:.6e}, {v:.4f}" for t, v in zip(times, volts))
     return f"{name} {node} 0 v = pwl(time, {points})"
 

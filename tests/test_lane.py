@@ -1,6 +1,8 @@
 """Known-answer tests of the lane bench's measurements"""
 
 import re
+import shutil
+import subprocess
 import types
 
 import numpy as np
@@ -184,6 +186,30 @@ def test_transmitter_edges_follow_the_bits():
     assert np.all(np.diff(times) > 0)
     assert times[3] == pytest.approx(0.2e-9 + 2 * UI) and volts[4] == pytest.approx(-0.4)
     assert times[5] == pytest.approx(0.2e-9 + 3 * UI) and volts[6] == pytest.approx(0.4)
+
+
+def test_pwl_source_holds_its_last_level():
+    times, volts = pwl_points(lane.transmitter("tx", [1, 1, 0, 1, 0], start=0.2e-9), "btxp")
+    assert volts[-1] == volts[-2] == pytest.approx(-0.4)
+    assert times[-1] > times[-2] > 0.2e-9 + 4 * UI
+    times, volts = pwl_points(lane.clock_source(0.15, 30e-12, 1e-9), "bckn")
+    assert volts[-1] == volts[-2]
+    assert np.all(np.diff(times) > 0)
+
+
+def test_transmitter_in_ngspice_stays_at_its_last_bit(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = "\n".join(["* transmitter past its last edge", lane.transmitter("tx", [1, 0, 1, 0], start=0.1e-9),
+                      "rloadp txp 0 1meg", "rloadn txn 0 1meg", ".control", "tran 2p 2e-9",
+                      "meas tran held find v(txp) at=2e-9", "meas tran lowest min v(txp)", ".endc", ".end"])
+    (tmp_path / "tx.sp").write_text(deck)
+    print("ngspice: running tx.sp")
+    found = subprocess.run(["ngspice", "-b", "tx.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    held = float(re.search(r"^held\s*=\s*(\S+)", found.stdout, re.M)[1])
+    lowest = float(re.search(r"^lowest\s*=\s*(\S+)", found.stdout, re.M)[1])
+    assert held == pytest.approx(-0.4, abs=1e-3)
+    assert lowest == pytest.approx(-0.4, abs=1e-3)
 
 
 def test_clock_source_matches_the_pulse():
