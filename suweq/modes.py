@@ -43,8 +43,8 @@ class ModesError(ValueError):
 
 # Bench at one corner
 
-def vbc_deck(corner):
-    """Short channel into the front end at every boost code, one transient each."""
+def vbc_deck(corner, codes=model.CODES, step=VBC_STEP):
+    """Short channel into the front end at each boost code, one transient each, and its stop time."""
     arrival = channel.channel("short").line_delay("tran") + channel.channel("short").ladder_delay
     stop = VBC_START + arrival + (len(VBC_BITS) + 2) * UI
     lines = [
@@ -59,25 +59,61 @@ def vbc_deck(corner):
         ".control",
         "save " + " ".join(f"v({net})" for pair in VBC_NETS for net in pair),
     ]
-    for code in model.CODES:
+    for code in codes:
         lines += [f"* boost code {code}", *model._code_alters(corner, code),
-                  f"tran {VBC_STEP:g} {stop:.4e}"]
+                  f"tran {step:g} {stop:.4e}"]
         for side, (base, collector) in zip("pn", VBC_NETS):
             lines += [f"let vbc{side} = v({base})-v({collector})",
                       f"meas tran vbc{side}_c{code:02d} max vbc{side}"]
-        lines.append("destroy all")
+        lines += [f"let end_c{code:02d} = time[length(time) - 1]", f"print end_c{code:02d}", "destroy all"]
     lines += ["quit", ".endc"]
-    return "\n".join(lines)
+    return "\n".join(lines), stop
+
+
+def vbc_run(corner, name, codes, step):
+    """Forward VBC of the codes whose transient reached its stop, and the codes whose did not.
+
+    An aborted transient leaves ngspice to go on with the next code, so the log is read also when
+    the run as a whole failed on a short time step.
+    """
+    deck, stop = vbc_deck(corner, codes, step)
+    try:
+        log = corner.run(name, deck)
+    except SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log = (corner.folder / f"{name}.log").read_text(errors="replace").replace("\r", "\n")
+        failed = True
+    else:
+        failed = False
+    ends = values(log, *(f"end_c{code:02d}" for code in codes))
+    stopped = [code for code in codes if ends[f"end_c{code:02d}"] < 0.99 * stop]
+    if failed and not stopped:
+        raise ModesError(f"{name} failed, and yet every transient reached its stop")
+    found = {}
+    for code in codes:
+        if code not in stopped:
+            names = [f"vbc{side}_c{code:02d}" for side in "pn"]
+            found[code] = max(values(log, *names).values())
+    return found, stopped
 
 
 def forward_vbc(corner):
-    """Largest forward VBC of either input transistor, per boost code, V."""
-    log = corner.run("vbc_short", vbc_deck(corner))
-    found = {}
-    for code in model.CODES:
-        names = [f"vbc{side}_c{code:02d}" for side in "pn"]
-        found[code] = max(values(log, *names).values())
-    return found
+    """Largest forward VBC of either input transistor, per boost code, V.
+
+    At 105 C a 4 ps step can drive an npn13G2's self-heating node to NaN, after which the transient
+    stops. Those codes run again at the lane's fallback step.
+    """
+    found, stopped = vbc_run(corner, "vbc_short", list(model.CODES), VBC_STEP)
+    if stopped:
+        print(f"vbc_short: the transient of code {', '.join(map(str, stopped))} ended before its stop "
+              f"at a {VBC_STEP * 1e12:g} ps step; running again at {lane.FALLBACK_STEP * 1e12:g} ps", flush=True)
+        again, stopped = vbc_run(corner, "vbc_short_fine", stopped, lane.FALLBACK_STEP)
+        if stopped:
+            raise ModesError(f"vbc_short_fine: the transient of code {', '.join(map(str, stopped))} "
+                             f"ended before its stop at {lane.FALLBACK_STEP * 1e12:g} ps too")
+        found.update(again)
+    return {code: found[code] for code in model.CODES}
 
 
 def code_figures(eye, noise_rms, lsb):

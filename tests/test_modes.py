@@ -206,3 +206,60 @@ def test_table_document_grids_line_up(tmp_path):
             continue
         walls = [k for k, mark in enumerate(line) if mark == "|" and (k == 0 or line[k - 1] != "\\")]
         assert walls == border, line
+
+
+class FakeCorner:
+    """Writes a made-up log per deck, where the listed codes ended before the stop."""
+
+    def __init__(self, folder, stopped_by_name):
+        self.folder, self.name, self.stopped_by_name, self.decks = folder, "ss", stopped_by_name, []
+
+    def run(self, name, body):
+        self.decks.append((name, body))
+        codes = [int(line.split()[-1]) for line in body.splitlines() if line.startswith("* boost code")]
+        stop = float(next(line.split()[2] for line in body.splitlines() if line.startswith("tran ")))
+        stopped = self.stopped_by_name.get(name, [])
+        lines = []
+        for code in codes:
+            lines += [f"vbcp_c{code:02d}            =  {0.01 * code:e} at=  1e-09",
+                      f"vbcn_c{code:02d}            =  {0.01 * code + 0.002:e} at=  2e-09",
+                      f"end_c{code:02d} = {(0.3 if code in stopped else 1.0) * stop:e}"]
+        text = "Reference value :  1e-12\r" + "\n".join(lines) + "\n"
+        (self.folder / f"{name}.log").write_text(text)
+        if stopped:
+            raise modes.SpiceError(f"{name}: ngspice failed (Timestep too small); see {name}.log")
+        return text.replace("\r", "\n")
+
+
+def corner_alters(monkeypatch):
+    monkeypatch.setattr(modes.model, "_code_alters", lambda corner, code: [f"alter vb0 dc = {code}"])
+
+
+def test_forward_vbc_reruns_stopped_codes_at_the_fine_step(tmp_path, monkeypatch, capsys):
+    corner_alters(monkeypatch)
+    corner = FakeCorner(tmp_path, {"vbc_short": [2, 4]})
+    found = modes.forward_vbc(corner)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert [name for name, _ in corner.decks] == ["vbc_short", "vbc_short_fine"]
+    fine = corner.decks[1][1]
+    assert "* boost code 2" in fine and "* boost code 4" in fine and "* boost code 3" not in fine
+    assert f"tran {modes.lane.FALLBACK_STEP:g} " in fine
+    assert found[4] == pytest.approx(0.042) and found[15] == pytest.approx(0.152)
+    assert list(found) == list(modes.model.CODES)
+    assert "too small" not in printed.lower()
+
+
+def test_forward_vbc_fails_when_the_fine_step_stops_too(tmp_path, monkeypatch):
+    corner_alters(monkeypatch)
+    corner = FakeCorner(tmp_path, {"vbc_short": [2, 4], "vbc_short_fine": [4]})
+    with pytest.raises(modes.ModesError, match="code 4"):
+        modes.forward_vbc(corner)
+
+
+def test_forward_vbc_without_end_times_fails(tmp_path, monkeypatch):
+    corner_alters(monkeypatch)
+    corner = FakeCorner(tmp_path, {})
+    corner.run = lambda name, body: "vbcp_c00 = 0.1\n"
+    with pytest.raises(modes.SpiceError, match="end_c00"):
+        modes.forward_vbc(corner)
