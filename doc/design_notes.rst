@@ -1768,7 +1768,9 @@ at boost code 15, the long channel at its mode's code (15), and the short channe
 short channel's code is the one of largest peak output at the equaliser over all 16 codes, from
 ``make op-sweep`` (short channel, termination and equaliser with the slicer bases as a 50 fF load,
 schematic, tt): the peak differential output rises with every code, from 712.3 mV at code 0 to
-994.3 mV at code 15. The sweep first ran with both DFE halves on the equaliser, which took about
+994.3 mV at code 15. Those figures came from a transmitter that ran away after its last
+edge, and the sweep with the fixed transmitter gives 163.4 to 660.9 mV (see `Mode table on the
+present equaliser`_). The sweep first ran with both DFE halves on the equaliser, which took about
 six minutes a code on the shared machine, so it now loads the outputs with the slicer bases alone.
 The bench prints the worst device of each state, and the row takes the least of the three.
 
@@ -2107,19 +2109,53 @@ The channel states therefore run the whole lane, so every device is checked in e
 Mode table on the present equaliser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make modes`` was run on the present blocks in a copy of the tree. It completed tt and stopped at
-ss, where the short-channel VBC deck (``vbc_short``) ended with "timestep too small" in 10 of its
-16 transients, each within 30 ps of the run's end, in the extracted equaliser's ``xctle.x148``.
-At tt the long mode's half-eye margin rises with the code to 73.5 mV at code 15, so code 15 stays
-the long mode's best at tt. The same deck reads 824 to 827 mV of forward VBC in the equaliser pair
-at every short-channel code. That value is its last time point. In the code 1 transient (its
-waveforms written out once) ``padn`` climbs to 3.76 V and ``vtt`` falls from 1.85 to 1.44 V over
-the last nanosecond, while the equaliser's DC point is sound (bases 1.844 V, collectors 2.065 V).
-The ``op`` bench's short state on the whole lane shows no such drift. At boost code 15 and 105 C
-its worst forward VBC outside the odd half, whose DAC codes the bench sets to full scale, stays
-under 0.42 V at tt, ss and ff. The fault therefore lies
-in the VBC deck's circuit or stimulus, and it has not been found. The table and the mode codes
-stay those of the earlier equaliser.
+``make modes`` first completed tt and stopped at ss, where the short-channel VBC deck
+(``vbc_short``) ended with "timestep too small" in 10 of its 16 transients, each within 30 ps of
+the run's end, in the extracted equaliser's ``xctle.x148``. At tt the same deck read 824 to 827 mV
+of forward VBC at every short-channel code, at its last time point, where ``padn`` had climbed to
+3.76 V and ``vtt`` had fallen from 1.85 to 1.44 V. The ``op`` bench's short state on the whole
+lane showed no such drift.
+
+The cause was the bench transmitter. Its sources are behavioural ``pwl(time, ...)`` sources (see
+`Lane bench run time`_), and the pwl function of a B source carries its last segment on
+past its last point, where a V source holds its last value. The transmitter's last point is the
+end of its last edge, so after the 48th bit (2.93 ns) the source went on at the edge's slope of
+40 V/ns, and the line inputs ``txp`` and ``txn`` stood at -26.7 and +26.7 V when the run ended.
+The channel delays this by 1.04 ns, so the pads left the pattern in the last 0.3 ns of the run, the ESD
+diodes clamped ``padn`` near 3.76 V, and the clamp current pulled ``vtt`` down. The lane, ``op``
+and ``errpath`` decks send bits past their stop time and the clock runs one period past it, so
+their sources never reach the last point. The sweep deck of ``make op-sweep`` stops 2 UI after its
+48th bit, as the VBC deck does, and has the same fault.
+
+``pwl_source`` now adds a flat point 1 ns after the last one, so every behavioural source holds
+its last level. A known-answer test runs the transmitter in ngspice past its last edge. Code 1 of
+the VBC deck at tt, run alone with the old and the new source (schematic blocks with extracted
+``rx_term`` and ``ctle``), gives 824 mV of forward VBC with the old one and -14 mV with the new
+one, and ``padn`` then stays between 1.66 and 2.04 V to the end.
+
+With the transmitter fixed, ss still stopped, now early in some codes (at 0.11 ns in code 4 and
+0.97 ns in code 2). The log shows "The temperature limiting function received NaN" and then
+"timestep too small" in the even half's held latch (``xeven.xsp.xl.xq5``), which is the
+self-heating failure that the lane meets at long steps and 105 C. Each code of the VBC deck now
+prints the end of its transient. A code that ends early runs again at the lane's 2 ps fallback
+step in a second deck (``vbc_short_fine``), and a code that ends early there too fails the
+bench.
+
+``make modes`` then completed all four corners (runs ``build/modes/{tt,ss,ss_cold,ff}``, the
+model on schematic blocks with extracted ``rx_term`` and ``ctle``). tt and ss_cold ran before the
+VBC deck printed its end times, and neither log holds a stopped transient. At ss codes 2 and 4
+stopped at 4 ps and completed at 2 ps. The long mode keeps code 15, with a worst-corner half-eye
+margin of 57.6 mV at ss and h1 of -22.5 to -0.7 mV. The short mode moves from code 1 to code 3,
+with a worst-corner margin of 181.2 mV at ff and h1 of -76.4 to -56.8 mV. Code 4 and above
+would give more margin, but dLev + \|h1\| reaches 128 codes at code 4 (ss_cold), past the
+117 that leave room for the trim. The forward VBC stays within the 300 mV rule up to code 11 and
+is 129 mV at code 3 (ss_cold). The page "Boost modes" holds every code.
+
+``make op-sweep`` was run again with the fixed source (schematic, tt, run
+``build/signoff/op_sweep.sim.op_sweep``). The peak differential output at the equaliser rises
+with every code that completed, from 163.4 mV at code 0 to 660.9 mV at code 15, so code 15 stays
+the short state's widest code. Code 3 stopped at 35 ps with "timestep too small" at the boost
+source ``vb0``, so that run failed, and its cause is not yet found.
 
 Static offset bench
 ~~~~~~~~~~~~~~~~~~~
