@@ -7,7 +7,7 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp offset-start offset-static dac op-sweep op-states crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp offset-start offset-static offset-start-crossed offset-crossed dac op-sweep op-states crossed signoff pending check clean
 
 all: channels rtl layout
 
@@ -109,6 +109,23 @@ offset-static: channels layout
 		$(PROGRESS) build/offset_static/$$corner -- \
 			signoff sim $(CONFIG) offset -j 2 --corner $$corner --samples 10 --out build/offset_static/$$corner; \
 	done
+
+# Stored start and static offset bench at the crossed corners, outside CI
+CROSSED_CORNERS := ff_hot ff_rc_wcs ss_rc_bcs
+offset-start-crossed: channels layout
+	for corner in $(CROSSED_CORNERS); do \
+		$(PROGRESS) build/offset_start/$$corner -- \
+			signoff sim benches/offset_crossed.toml offset_start --corner $$corner --out build/offset_start/$$corner || exit 1; \
+		$(PYTHON) -m suweq.offset --merge-start build/offset_start/$$corner/spec/offset_start/$$corner/offset_start.txt || exit 1; \
+	done
+
+offset-crossed: channels layout
+	status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+		$(PROGRESS) build/crossed_offset/$$corner -- \
+			signoff sim benches/crossed.toml offset -j 2 --corner $$corner --samples 10 --out build/crossed_offset/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # Slicer DAC linearity at the four corners, as CI runs it
 dac:
