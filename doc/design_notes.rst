@@ -726,7 +726,8 @@ slow corners only. These runs were made before the training sequencer, the unit-
 model from the AC response existed, so the ``model`` figures above are those of the earlier
 transient-pulse model and no training time was measured. The ``dfe``, ``op`` and ``errpath``
 benches ran later, on the design with the sequencer and before the unit-cell DAC (see below). The
-``offset`` and ``dac_linearity`` benches have not run at the crossed corners.
+``dac_linearity`` and ``offset`` benches ran at the crossed corners later (see `DAC linearity deck in
+one sweep`_ and `Offset bench at the crossed corners`_).
 
 DAC characterisation range at ff_rc_wcs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2425,3 +2426,57 @@ Results on the lane's wiring
    first run with the 60 ns step (``build/offset_first/ss`` and ``build/offset_first/ss_cold``)
    completed 9 of 10 at ss and 10 of 10 at ss_cold, with figures within 0.03 mV of these, and
    took 36.1 and 21.4 CPU-minutes before ngspice's transient operating point was left out.
+
+
+Offset bench at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static ``offset`` bench ran ten samples at each crossed corner once, outside CI. Its stored
+start for these corners comes from ``make offset-start-crossed``, which runs the ``offset_start``
+bench through ``benches/offset_crossed.toml`` (the corners of ``benches/crossed.toml`` with the
+benches of ``benches/offset.toml``) and merges three more columns of 550 nodes into
+``benches/offset_start.txt``. The columns of tt, ss, ss_cold and ff did not change. To repeat the
+runs, use ``make offset-crossed``, which runs the three corners one after another with two cores
+each.
+
+The runs below were made with ``signoff sim benches/crossed.toml offset --corner C --samples 10
+-j N --out build/crossed_offset/C``, the three corners side by side, N = 2 at ``ff_hot`` and
+``ss_rc_bcs`` and 1 at ``ff_rc_wcs``. The benches and blocks were those of 8e08ae2, with
+schematic slicers and extracted ``rx_term`` and ``ctle`` (run folders ``build/crossed_offset/C`` of
+the working tree). CPU-minutes are the user and system time of the whole ``signoff sim`` command.
+The fallbacks are named as in `Offset bench on the lane's wiring`_.
+
+==========  ========  ==============  ==============  ===========  ==============================
+Corner      Samples   Untrimmed, mV   Residual, mV    CPU-minutes  Fallbacks
+            complete  (worst of six)  (worst of six)  (ten)
+==========  ========  ==============  ==============  ===========  ==============================
+ff_hot      10 of 10  15.32 to 49.33  1.73 to 2.40    45.2         1, 2, 5: code step from trial
+                                                                   2; 3: second set; 4: no start,
+                                                                   code step from trial 5; 7:
+                                                                   second set, code step from
+                                                                   trial 3
+ff_rc_wcs   10 of 10  11.51 to 46.32  2.27 to 3.10    12.3         5: second set
+ss_rc_bcs   9 of 10   17.78 to 54.26  1.68 to 2.25    33.1         2: second set, code step from
+                                                                   trial 4; 3, 7: code step from
+                                                                   trial 2; 4, 5, 6: second set;
+                                                                   9: failed, see below
+==========  ========  ==============  ==============  ===========  ==============================
+
+Every sample that completed met the row's 8 mV. The untrimmed figures lie within the 8.59 to
+59.76 mV of the locked corners. The residual reaches 3.10 mV at ``ff_rc_wcs`` (samples 1, 5 and 10
+above 2.93 mV), which is more than at any locked corner. At ``ff_hot``, 15 of the 59 trial decks
+that converged needed true gmin stepping after plain Newton and dynamic gmin stepping had failed,
+and took 14 to 36 s, against 4 to 18 s for the others. Samples 1 and 2, with code steps from trial
+2 as well, took 511 and 523 s of the bench's 10 minutes, the longest of these runs.
+
+Metastable point outside the force sweep (ss_rc_bcs sample 9)
+   The sample stopped after its first deck with "slicer 2: no metastable point within 60 mV", so
+   ``offset_residual`` and ``offset_untrimmed`` were not measured at this corner. In the hold
+   sweep the forced latch output minus the force rose from -3.7 mV to -0.13 mV over the ±60 mV
+   span and never crossed zero. A line through its last ten points crosses at 63.8 mV. The slope
+   of that difference, the hold latch's loop gain less one, is 0.029 to 0.038 at ``ss_rc_bcs``,
+   against 0.048 to 0.057 at ``ff_hot`` and 0.079 to 0.092 at ``ff_rc_wcs`` (line fits over the
+   whole sweep, every slicer of every sample). The metastable point is the latch's own offset
+   divided by that slope, so at ``ss_rc_bcs`` the points spread widely, up to 56.9 mV in the
+   samples that completed (sample 3, slicer 2). Neither the bench nor a block was changed for this
+   run, so the sample stays failed. A wider force sweep would change the bench at every corner.
