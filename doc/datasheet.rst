@@ -155,27 +155,28 @@ describes with the figures of every code.
      - Transistor eye (mV, UI)
    * - long (0)
      - 15
-     - -47.9 to -8.8
-     - 222.4 to 275.5 (85 to 94)
-     - 86.4 at ss
-     - 226.3 at ss
-     - 0.517 at ss
-     - 200.8, 0.657 at ss (CI run of 832434a)
+     - -22.5 to -0.7
+     - 156.0 to 186.0 (59 to 64)
+     - 57.6 at ss
+     - 160.9 at ss
+     - 0.539 at ss
+     - LONG_EYE
    * - short (1)
-     - 1
-     - -42.8 to -29.2
-     - 228.0 to 264.7 (87 to 98)
-     - 187.1 at ff
-     - 417.7 at ff
-     - 0.786 at ss_cold
-     - 367.8, 0.874 at tt (run outside CI on the working tree before the lane ran to 21.5 ns, 216 bits, 0 errors)
+     - 3
+     - -76.4 to -56.8
+     - 215.0 to 247.5 (81 to 87)
+     - 181.2 at ff
+     - 404.8 at ff
+     - 0.738 at ss_cold
+     - SHORT_EYE
 
-The model figures come from ``make modes`` (runs ``build/modes/{tt,ss,ss_cold,ff}``, extracted
-front end). The bathtub widths are estimates with the noise and jitter stated under Results. In
-the long mode the DFE adds 17.5 to 95.8 mV to the peak-distortion eye, and in the short mode 58.5
-to 85.6 mV. The short mode's forward VBC at the equaliser's input pair stays at 139 mV or less
-(ss_cold), within the 0.3 V bound. Code 2 and above would add margin on the short channel, but
-dLev + \|h1\| would then pass the DAC's range less the room that the trim needs.
+The model figures come from ``make modes`` (runs ``build/modes/{tt,ss,ss_cold,ff}``, schematic
+blocks with the extracted front end). The bathtub widths are estimates with the noise and jitter
+stated under Results. In the long mode the DFE adds 1.4 to 45.0 mV to the peak-distortion eye, and
+in the short mode 113.6 to 152.8 mV. The short mode's forward VBC at the equaliser's input pair
+stays at 129 mV or less (ss_cold), within the 0.3 V bound. Code 4 and above would add margin on
+the short channel, but dLev + \|h1\| would then pass the DAC's range less the room that the trim
+needs (128 codes at ss_cold against 117).
 
 Registers
 ---------
@@ -194,7 +195,7 @@ not name read 0 and ignore writes.
      - [0] start (0), [1] mode, 0 long or 1 short (0), [3] restart, a one-cycle pulse (reads 0)
    * - 0x01
      - BOOST
-     - [3:0] long-mode code (15), [7:4] short-mode code (1)
+     - [3:0] long-mode code (15), [7:4] short-mode code (3)
    * - 0x02
      - TRIM_TIMEOUT
      - [19:0] ``clk250`` cycles that the whole trim may take, counted from reset or restart (10000)

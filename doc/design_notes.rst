@@ -2516,3 +2516,19 @@ Metastable point outside the force sweep (ss_rc_bcs sample 9)
    divided by that slope, so at ``ss_rc_bcs`` the points spread widely, up to 56.9 mV in the
    samples that completed (sample 3, slicer 2). Neither the bench nor a block was changed for this
    run, so the sample stays failed. A wider force sweep would change the bench at every corner.
+
+Logic bench snapshot of an earlier front end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the short mode moved to code 3, the logic bench ended ``train_short`` with "level out of
+range". Its tt snapshot (``tests/cases/model_tt.json``) still held the front end before the
+113 ohm equaliser load, where code 3 gives h0 312 mV and h1 -98 mV on the short channel, so dLev +
+\|h1\| needs about 152 codes. The lane and model benches build their own model of the corner and
+were not affected. ``make model-params`` made the snapshot again from the present blocks (h0 164
+mV and dLev 61 codes on the long channel at code 15, dLev 83 codes on the short channel at code 3),
+and every training case then trained.
+
+On the new snapshot the case ``strong_far_end`` (a far end 1.6 times the transmitter's swing)
+trains, because dLev + \|h1\| stays near 109 codes inside the DAC, where it expects "level out of
+range". Its expectation came from the earlier gain. The case stays as it is, as a listed miss in
+``signoff/pending``, and the case ``overdriven_far_end`` at 2.5 times holds the range check.

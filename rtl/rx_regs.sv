@@ -61,7 +61,7 @@ module rx_regs #(
       short_mode <= 1'b0;
       prbs31 <= 1'b0;
       boost_long <= 4'd15;
-      boost_short <= 4'd1;
+      boost_short <= 4'd3;
       trim_timeout <= 20'd10000;
       settle <= 4'd6;
       window <= 8'd32;

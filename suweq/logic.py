@@ -28,7 +28,7 @@ REGISTER = {"CONTROL": 0x00, "BOOST": 0x01, "TRIM_TIMEOUT": 0x02, "TRIM_TIMING":
 STATUS_NAMES = {0: "trimming", 1: "ready for data", 2: "adapting", 3: "trained", 8: "input not quiet",
                 9: "trim at range end", 10: "trim time-out", 11: "data level low",
                 12: "level out of range"}
-BOOST = {"long": 15, "short": 1}
+BOOST = {"long": 15, "short": 3}
 
 # Icarus runs the reset test in four-state logic, and Verilator every other case, because Icarus
 # spends about 10 ms a cycle in the PRBS generator's loops
@@ -148,6 +148,7 @@ def bench_cases(seed):
                    after_cycles=2000),
         train_case("weak_far_end", "long", seed=seed + 7, amplitude=0.05),
         train_case("strong_far_end", "long", seed=seed + 9, amplitude=1.6),
+        train_case("overdriven_far_end", "long", seed=seed + 14, amplitude=2.5),
         train_case("train_long_positions_0_1", "long", seed=seed + 10, capture=True, after_cycles=48,
                    planted=MISMATCH, error_positions=[0, 1]),
         train_case("restart_after_training", "long", seed=seed + 11, planted=MISMATCH, data_pattern="prbs31",
@@ -451,7 +452,8 @@ def judge(results, params_by_channel, cases, listed=None):
                                  ("offset_below_range", "trim at range end", 2),
                                  ("trim_time_out", "trim time-out", None),
                                  ("weak_far_end", "data level low", None),
-                                 ("strong_far_end", "level out of range", None)):
+                                 ("strong_far_end", "level out of range", None),
+                                 ("overdriven_far_end", "level out of range", None)):
         result = by_name[name]
         passed = result["status_name"] == status and (slicer is None or result["fail_slicer"] == slicer)
         detail = (f"{result['status_name']} at slicer {result['fail_slicer']} "

@@ -24,7 +24,7 @@ COUPLING = 100e-9           # F per side, between channel and pad
 CODES = range(16)
 # The short mode runs at code 1, because h0 + |h1| at code 2 runs past the error slicer's DAC range
 # at the slow corners.
-BOOST = {"long": 15, "short": 1}
+BOOST = {"long": 15, "short": 3}
 
 # AC and noise sweeps
 SWEEP_START = 1e6

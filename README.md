@@ -222,7 +222,7 @@ own, so checking the link never writes CONTROL.
 | address | register | fields (reset value) |
 |---|---|---|
 | 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [3] restart, a one-cycle pulse (reads 0) |
-| 0x01 | BOOST | [3:0] long-mode code (15), [7:4] short-mode code (1) |
+| 0x01 | BOOST | [3:0] long-mode code (15), [7:4] short-mode code (3) |
 | 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles that the whole trim may take, counted from reset or restart (10000) |
 | 0x03 | TRIM_TIMING | [3:0] settle cycles, a value below 5 stored as 5 (6), [15:8] cycles a window (32) |
 | 0x04 | BOOST_WAIT | [15:0] `clk250` cycles from the release of `cal_short` to adaptation (250) |
