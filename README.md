@@ -280,6 +280,15 @@ seeded Gaussian noise. The `model` and `lane` benches train the RTL in Verilator
 their own corner. The `logic` bench reads a snapshot of the tt model, `tests/cases/model_tt.json`,
 which `make model-params` generates.
 
+Each mode's boost code comes from the mode table, `doc/modes.rst`, which `make modes` makes from
+the model at every code and corner. Its last run, on the present blocks (runs
+`build/modes/{tt,ss,ss_cold,ff}`, schematic blocks with the extracted front end, tt and ss_cold on
+46cd117, ss and ff on 7965308, which differ only in the VBC deck's retry of a stopped transient),
+keeps the long mode at code 15 (worst-corner half-eye margin 57.6 mV at ss) and moves the short
+mode from code 1 to code 3 (181.2 mV at ff). Code 4 would pass the DAC's range less the room that
+the trim needs at ss_cold. The BOOST reset values in `rtl/rx_regs.sv`, `BOOST` in the model and
+the datasheet hold these codes.
+
 ## Benches
 
 | bench | kind | what it runs |
