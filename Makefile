@@ -96,12 +96,14 @@ offset-ramp: channels layout
 
 # Stored start of the static offset bench at each corner, outside CI
 OFFSET_CORNERS := tt ss ss_cold ff
-offset-start: channels layout
-	for corner in $(OFFSET_CORNERS); do \
+offset_start = for corner in $(2); do \
 		$(PROGRESS) build/offset_start/$$corner -- \
-			signoff sim benches/offset.toml offset_start --corner $$corner --out build/offset_start/$$corner || exit 1; \
+			signoff sim $(1) offset_start --corner $$corner --out build/offset_start/$$corner || exit 1; \
 		$(PYTHON) -m suweq.offset --merge-start build/offset_start/$$corner/spec/offset_start/$$corner/offset_start.txt || exit 1; \
 	done
+
+offset-start: channels layout
+	$(call offset_start,benches/offset.toml,$(OFFSET_CORNERS))
 
 # Static offset bench of CI, ten samples at each corner, two at a time
 offset-static: channels layout
@@ -113,11 +115,7 @@ offset-static: channels layout
 # Stored start and static offset bench at the crossed corners, outside CI
 CROSSED_CORNERS := ff_hot ff_rc_wcs ss_rc_bcs
 offset-start-crossed: channels layout
-	for corner in $(CROSSED_CORNERS); do \
-		$(PROGRESS) build/offset_start/$$corner -- \
-			signoff sim benches/offset_crossed.toml offset_start --corner $$corner --out build/offset_start/$$corner || exit 1; \
-		$(PYTHON) -m suweq.offset --merge-start build/offset_start/$$corner/spec/offset_start/$$corner/offset_start.txt || exit 1; \
-	done
+	$(call offset_start,benches/offset_crossed.toml,$(CROSSED_CORNERS))
 
 offset-crossed: channels layout
 	status=0; \

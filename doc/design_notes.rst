@@ -2532,3 +2532,31 @@ On the new snapshot the case ``strong_far_end`` (a far end 1.6 times the transmi
 trains, because dLev + \|h1\| stays near 109 codes inside the DAC, where it expects "level out of
 range". Its expectation came from the earlier gain. The case stays as it is, as a listed miss in
 ``signoff/pending``, and the case ``overdriven_far_end`` at 2.5 times holds the range check.
+
+Op bench in CI with the pads state alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``op`` bench spent 72 of the 204 CPU-minutes of the CI run of 1ef7d64 on three states whose
+least rating margins lay within 0.5 mV of each other at every corner and temperature, the pads
+state always the least (CI run of 402145b). CI now runs the pads state alone
+(``python3 -m suweq.op``), and ``make op-states`` runs all three (``--states pads long short``,
+``benches/op_states.toml``) with its own row at both temperature ends. A working-tree run at tt
+(``signoff sim signoff/suweq.toml op --corner tt``, run ``build/op_tt``) gave the same margins as
+before, +39.7 mV at -20 C and +85.0 mV at 105 C, in 164 and 198 CPU-seconds against about 550 a
+point with three states.
+
+CI time with the offset bench at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of c2e0899, on 8 cores with nothing else running, took 51.4 minutes of wall
+time and 349.4 CPU-minutes. The ``op`` bench with the pads state alone took 36.4 CPU-minutes
+against 124 in the CI run of 402145b, and the ``offset`` bench with ten samples at each of the four
+corners took 76.4 against 16.8 at tt alone, 34 of them at ss, where four samples ran trim trials as
+code steps. The four lanes took 89.7 CPU-minutes, ``errpath`` 23.6, ``model`` 23.3 and
+``lane_short`` 16.8.
+
+The wall time follows signoff's order of work. The benches of the locked rows are started first,
+in the order of their rows, and those of the project's own rows after them, so the flow started
+22 minutes into the run and ran 19 minutes, ``lane_short`` and the offset samples at ss, ss_cold
+and ff started 26 minutes in or later, and the faults ran last, for about 6 minutes. The aim of 30
+minutes and 180 CPU-minutes is not met, and ``ci_time`` stays on the pending list.

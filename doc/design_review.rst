@@ -69,9 +69,8 @@ Findings
      - costs margin
      - Budget per half eye, with a design target of 3 mV residual offset and 60 mV of eye at ss.
      - The ``model`` bench prints the budget per half eye at every corner. The ``offset`` bench
-       runs ten mismatch samples at tt in CI: residual 1.77 to 2.73 mV worst of six (CI run of
-       402145b). The other corners run outside CI (``make offset-static``, see
-       ``signoff/pending``).
+       runs ten mismatch samples at every corner in CI: residual 1.72 to 2.93 mV worst of six over
+       the four corners (CI run of c2e0899).
    * - R8
      - The clock phase came from a model without a clock path, and 25 to 35 ps of buffer delay moved
        the sampling point to the eye's edge.
@@ -391,9 +390,10 @@ link budget) are still open, and none eased a limit.
        the replica, and 1.1 kohm between each summer emitter and its tail. The ``op`` bench runs the
        pads, the long channel at code 15 and the short channel at code 15 (its widest, from
        ``make op-sweep``), and prints the worst device of each.
-     - ``op`` bench in CI at every corner and both temperature ends, all three states: least
-       margin +39.7 / +85.0 mV at tt, +44.1 / +132.9 mV at ss and ss_cold, +20.1 / +14.4 mV at ff
-       (-20 / 105 C, CI run of 402145b). ``ctle`` and ``rl`` benches and ``suweq_front`` on the
+     - ``op`` bench at every corner and both temperature ends, all three states in the CI run of
+       402145b: least margin +39.7 / +85.0 mV at tt, +44.1 / +132.9 mV at ss and ss_cold, +20.1 /
+       +14.4 mV at ff (-20 / 105 C). CI now runs the pads state, which binds the margin, and ``make
+       op-states`` all three (finding B2). ``ctle`` and ``rl`` benches and ``suweq_front`` on the
        redrawn cells; design notes, "Device ratings in every state" and "Op bench from the stored
        start and the pads state".
    * - A2
@@ -462,7 +462,10 @@ constraints were read again. The findings B1 to B9 came from that reading, and n
      - CI misses its aim
      - CI runs the pads state, which binds the ratings, at both temperature ends of every corner.
        ``make op-states`` runs all three states, and the README keeps their last figures.
-     - CI_COVER
+     - CI times recorded by ``.ci/run``: the CI run of c2e0899 took 51.4 minutes and 349.4
+       CPU-minutes on 8 cores, its ``op`` bench 36.4 CPU-minutes against 124 in the CI run of
+       402145b, while the ``offset`` bench's samples at every corner added 60. The aim is not met
+       and stays on the pending list as ``ci_time``.
    * - B3
      - The README gave its results 310 lines down, after every section on how the lane is built.
      - documentation
@@ -508,7 +511,10 @@ constraints were read again. The findings B1 to B9 came from that reading, and n
        the six slicers sit on the equaliser outputs with the lane's 30 fF of wire. Each trip is
        referred to the slicer input through the equaliser output of the same sweep. At tt the
        figures moved by under 0.2 mV (design notes, "Offset bench on the lane's wiring").
-     - OFFSET_COVER
+     - ``offset`` bench in CI at every corner (rows ``offset_residual`` and
+       ``offset_residual_corners``, CI run of c2e0899); ``tests/test_offset.py`` (the trip referred
+       through the equaliser output, a source or output that does not rise, a sweep that misses
+       zero).
    * - B9
      - The only proof that the ±h1 slicers correct errors ran on an uncommitted revision of the
        logic, and in CI the long mode never splits its ±h1 slicers.

@@ -58,7 +58,7 @@ def eye_plot(path, halves, ui, corner):
         axis.set_xlabel("time from sampling edge (ps)", fontsize=8)
         axis.grid(True, lw=0.3, alpha=0.6)
     np.atleast_1d(axes)[0].set_ylabel("latch input re threshold (mV)", fontsize=8)
-    figure.suptitle(f"Lane eye at the selected latch input, {corner} (schematic)", fontsize=9)
+    figure.suptitle(f"Lane eye at the selected latch input, {corner} (transistors, extracted front end)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
