@@ -578,7 +578,9 @@ minutes of wall time. After the PRBS register and the changes to the error count
 a run outside CI (`signoff sim signoff/suweq.toml flow --out build/flow_signoff` on 4c9ba85, on
 two cores of a shared machine) had 0 violations, 0.07 ns of setup slack at the slow corner (the
 register read) and 0.01 ns of hold slack at the fast corner (PRBS_ERRORS to `reg_read_data`), and
-ORFS took 21.3 minutes. The picture below is of that run (`make flow-png`).
+ORFS took 21.3 minutes. The picture below is of that run (`make flow-png`). In the CI run of
+c2e0899 the same logic routed with 0 violations, 0.21 ns of setup slack at the slow corner and
+0.02 ns of hold slack at the fast corner, and the flow bench took 19.1 minutes of wall time.
 The design notes list every flow run with its slack and run time.
 
 ![rx_logic after the flow](doc/img/flow_rx_logic.png)
