@@ -22,9 +22,10 @@ TX_PAD = 150e-15            # F per side
 SOURCE_IMPEDANCE = 50.0     # ohm per side
 COUPLING = 100e-9           # F per side, between channel and pad
 CODES = range(16)
-# The short mode runs at code 1, because h0 + |h1| at code 2 runs past the error slicer's DAC range
-# at the slow corners.
-BOOST = {"long": 15, "short": 3}
+# Mode codes from the mode table, held once in the logic bench's table
+# The short mode runs at code 3, because dLev + |h1| at code 4 leaves the trim no room in the error
+# slicer's DAC range at ss_cold.
+BOOST = logic.BOOST
 
 # AC and noise sweeps
 SWEEP_START = 1e6
