@@ -705,8 +705,9 @@ def main(argv=None):
     corner = Corner(folder=folder, includes=[*parents, *channels])
     vcc, vdd = float(_parameter("vcc")), float(_parameter("vdd"))
 
-    # Model of this corner from block runs
-    found = model.corner_model(corner)
+    # Model of this corner from block runs, with the model bench's includes so that both share it
+    model_corner = Corner(folder=folder, includes=[ROOT / "blocks" / "dfe_half.sp"])
+    found = model.shared_corner_model(model_corner)
     model.report(found)
 
     # Train the logic on the model

@@ -1,8 +1,11 @@
 """Lane model from small-signal and block data"""
 
 import argparse
+import fcntl
+import hashlib
 import json
 import os
+import pickle
 import re
 import sys
 from pathlib import Path
@@ -798,6 +801,54 @@ def corner_model(corner):
     }
 
 
+# Corner models shared by the benches of one build
+# The lane, lane_short and model benches each need the model of their corner, built from the same
+# block runs. The first bench of a corner builds it and stores it under a key of every input that
+# the block runs and the model code read, and a later bench with the same inputs reads it back.
+CACHE = ROOT / "build" / "model_cache"
+KEYED_FILES = [ROOT / "suweq" / f"{name}.py" for name in
+               ("model", "pda", "channel", "decisions", "spice", "measure", "logic", "prbs")] \
+    + sorted((ROOT / "benches" / "char").glob("*.sp"))
+KEYED_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
+                     "SIGNOFF_VCC")
+
+
+def model_key(corner):
+    """Digest of the corner's header, cells, includes, model code and block decks, comments left out."""
+    digest = hashlib.sha256(corner.name.encode())
+    for name in KEYED_ENVIRONMENT:
+        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
+    for path in (corner.header, corner.netlist, *corner.includes, *KEYED_FILES):
+        text = Path(path).read_text()
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def shared_corner_model(corner, cache=CACHE):
+    """corner_model(corner), built once for each set of inputs and read back by later benches."""
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = model_key(corner)
+    stored = cache / f"{key}.pickle"
+
+    # Hold the key's lock while building, so that a bench of the same corner waits and reads
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            found = pickle.loads(stored.read_bytes())
+            print(f"model of {corner.name} read from {stored}, built by the block runs in {found['built_in']}",
+                  flush=True)
+            return found
+        found = corner_model(corner)
+        found["built_in"] = str(corner.folder)
+        partial = stored.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(found))
+        partial.replace(stored)
+        print(f"model of {corner.name} stored as {stored}", flush=True)
+        return found
+
+
 # JSON snapshot
 
 def to_json(params_by_channel, command):
@@ -867,7 +918,7 @@ def main(argv=None):
     parents = [ROOT / "blocks" / f"{name}.sp" for name in ("dfe_half",)]
     corner = Corner(folder=folder, includes=parents)
 
-    model = corner_model(corner)
+    model = shared_corner_model(corner)
     report(model)
     for name, data in model["channels"].items():
         phases, log_rates = data["bathtub"]
