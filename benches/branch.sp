@@ -107,9 +107,10 @@ cwq7 q7 0 5f
 cw250 clk250 0 50f
 cw125 clk125 0 50f
 
-
-
-.tran 5p 45600p
+* steps of up to 10 ps between edges, read on a 5 ps grid
+* A 5 ps limit set most of the 10500 time points at tt. The 10 ps limit left 6000 and moved the
+* output delays by under 0.2 ps and the branch power by 0.1 %.
+.tran 5p 45600p 0 10p
 .control
 run
 

@@ -127,7 +127,7 @@ def lane_instance(codes, boost, cal_short=0):
 
 
 BRANCH_INPUT = 0          # converter output whose stream the real 1:8 branch takes
-BRANCH_RESET = 3.0e-9
+BRANCH_RESET = 3.4e-9
 BRANCH_OUTPUTS = [f"q{j}" for j in range(8)]
 
 
@@ -200,9 +200,11 @@ def trained_codes(codes):
 
 
 LANE_START = 0.2e-9
-# The branch's reads lie between BRANCH_START + BYTE_SPAN and LANE_STOP, and 12 ns of that window
-# hold three clk250 reads at any phase of the divider (the 9 ns of an 18.5 ns run held only two at ff).
-LANE_STOP = 21.5e-9
+# The branch's reads lie between BRANCH_START + BYTE_SPAN and LANE_STOP. The divider's reset sets
+# their phase, and with its release at 3.0 ns the first read came 50 to 320 ps after the window
+# opened at the four corners, so a read could slip out of it. Released 0.4 ns later, the three reads
+# sit 0.45 ns or more inside a 9.5 ns window.
+LANE_STOP = 19.0e-9
 CAPTURE_START = 5.0e-9
 BRANCH_START = 3.5e-9    # the branch's first byte starts earlier so that three bytes fit in the run
 WORD_PERIOD = 8 * UI
@@ -612,7 +614,7 @@ def lane_power(data, vcc, vdd):
     return float(np.trapezoid(power, t[late]) / (t[late][-1] - t[late][0])) + vcc * 250e-6
 
 
-def branch_power(data, vdd, periods=4):
+def branch_power(data, vdd, periods=3):
     """One 1:8 branch with a tenth of the shared divider, over whole clk250 periods that end the run."""
     t = data["time"]
     late = t >= t[-1] - periods * 8 * WORD_PERIOD

@@ -949,8 +949,11 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # Run the module under its own name, so that a stored model names its classes by it and the
+    # lane bench can read it back
+    from suweq import model as named
     try:
-        sys.exit(main())
-    except (SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
+        sys.exit(named.main())
+    except (SpiceError, named.SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

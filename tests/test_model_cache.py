@@ -97,3 +97,4 @@ def test_two_benches_at_once_build_once(tmp_path):
     built = {results.get(timeout=5)[1] for _ in benches}
     assert len(built) == 1
     assert len(list(tmp_path.glob("*/built"))) == 1
+
