@@ -2,6 +2,8 @@
 
 import argparse
 import dataclasses
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -18,8 +20,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rx_gearbox.sv", "prbs_gen.sv", "prbs_check.sv", "rx_train.sv", "rx_regs.sv", "rx_logic.sv"]
 BENCH_DIR = ROOT / "tests" / "logic"
 SNAPSHOT = ROOT / "tests" / "cases" / "model_tt.json"
-# Build and run in the run folder under signoff, so that two runs never share a build
+# Run in the run folder under signoff, so that two runs never share their results
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "build")) / "logic"
+# Builds shared by every run of the same sources and parameters
+BUILDS = ROOT / "build" / "logic_builds"
 
 REGISTER = {"CONTROL": 0x00, "BOOST": 0x01, "TRIM_TIMEOUT": 0x02, "TRIM_TIMING": 0x03, "BOOST_WAIT": 0x04,
             "ADAPT_CYCLES": 0x05, "ADAPT_SETUP": 0x06, "PRBS": 0x07, "STATUS": 0x08, "CODES_LOW": 0x09,
@@ -201,20 +205,13 @@ def run_cases(cases, params_by_channel, folder, latency=2, simulator="verilator"
     setup_path.write_text(json.dumps(setup))
 
     runner = get_runner(simulator)
-    print(f"logic: building rx_logic for {simulator} in {folder} with error positions {first} and {second}",
-          flush=True)
-    try:
-        runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "tb_rx_logic.sv"],
-                     hdl_toplevel="tb_rx_logic", build_dir=folder, build_args=BUILD_ARGS[simulator], always=True,
-                     parameters={"POS0": first, "POS1": second}, log_file=folder / "build.log")
-    except (SystemExit, subprocess.CalledProcessError) as error:
-        raise LogicError(f"the {simulator} build failed ({error}); see {folder / 'build.log'}") from None
-    print(f"logic: running {len(cases)} cases in {simulator}", flush=True)
+    built = shared_build(runner, simulator, {"POS0": first, "POS1": second})
+    print(f"logic: running {len(cases)} cases in {simulator} in {folder}", flush=True)
     # The simulator's Python finds its modules through this process's path
     added = [str(ROOT), str(BENCH_DIR)]
     sys.path[:0] = added
     try:
-        runner.test(test_module="rx_logic_cases", hdl_toplevel="tb_rx_logic", build_dir=folder,
+        runner.test(test_module="rx_logic_cases", hdl_toplevel="tb_rx_logic", build_dir=built,
                     test_dir=folder, extra_env={"SUWEQ_LOGIC_CASES": str(setup_path)}, seed=1,
                     results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
     finally:
@@ -226,6 +223,39 @@ def run_cases(cases, params_by_channel, folder, latency=2, simulator="verilator"
         raise LogicError(f"the simulation stopped after {len(results)} of {len(cases)} cases; "
                          f"see {folder / 'sim.log'}")
     return results
+
+
+def shared_build(runner, simulator, parameters, builds=BUILDS):
+    """Folder of the simulator's build of rx_logic with its testbench, built once for each set of inputs.
+
+    The key holds the sources, the parameters and the build options, so that a changed source or a
+    patched copy of the project builds anew. A run that finds the key's build under way waits for it.
+    """
+    sources = [ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "tb_rx_logic.sv"]
+    digest = hashlib.sha256(json.dumps([simulator, BUILD_ARGS[simulator], sorted(parameters.items())]).encode())
+    for path in sources:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    builds = Path(builds)
+    builds.mkdir(parents=True, exist_ok=True)
+    folder = builds / f"{simulator}_{digest.hexdigest()[:24]}"
+    with open(builds / f"{folder.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "built"
+        if done.is_file():
+            print(f"logic: rx_logic for {simulator} already built in {folder}", flush=True)
+        else:
+            print(f"logic: building rx_logic for {simulator} in {folder} with error positions "
+                  f"{parameters['POS0']} and {parameters['POS1']}", flush=True)
+
+        # The runner keeps what its test step needs from the build step, which skips a build that is up to date
+        try:
+            runner.build(sources=sources, hdl_toplevel="tb_rx_logic", build_dir=folder,
+                         build_args=BUILD_ARGS[simulator], always=not done.is_file(), parameters=parameters,
+                         log_file=folder / "build.log")
+        except (SystemExit, subprocess.CalledProcessError) as error:
+            raise LogicError(f"the {simulator} build failed ({error}); see {folder / 'build.log'}") from None
+        done.write_text("built\n")
+        return folder
 
 
 def case_positions(case):

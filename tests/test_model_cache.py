@@ -98,3 +98,40 @@ def test_two_benches_at_once_build_once(tmp_path):
     assert len(built) == 1
     assert len(list(tmp_path.glob("*/built"))) == 1
 
+
+
+class FakeRunner:
+    """Stands in for the cocotb runner: counts real builds and checks that each run built first."""
+
+    def __init__(self):
+        self.compiled = 0
+        self.prepared = False
+
+    def build(self, sources, hdl_toplevel, build_dir, build_args, always, parameters, log_file):
+        self.prepared = True
+        Path(build_dir).mkdir(parents=True, exist_ok=True)
+        if always or not (Path(build_dir) / "sim").is_file():
+            self.compiled += 1
+            (Path(build_dir) / "sim").write_text(repr(parameters))
+
+
+def test_logic_build_is_shared_by_equal_inputs(tmp_path):
+    from suweq import logic
+    first, second, other = FakeRunner(), FakeRunner(), FakeRunner()
+    one = logic.shared_build(first, "verilator", {"POS0": 8, "POS1": 9}, tmp_path)
+    two = logic.shared_build(second, "verilator", {"POS0": 8, "POS1": 9}, tmp_path)
+    three = logic.shared_build(other, "verilator", {"POS0": 7, "POS1": 9}, tmp_path)
+    assert one == two != three
+    assert (first.compiled, second.compiled, other.compiled) == (1, 0, 1)
+    assert second.prepared
+
+
+def test_logic_build_failure_leaves_no_mark(tmp_path):
+    from suweq import logic
+
+    class Failing(FakeRunner):
+        def build(self, **options):
+            raise SystemExit(2)
+    with pytest.raises(logic.LogicError):
+        logic.shared_build(Failing(), "icarus", {"POS0": 8, "POS1": 9}, tmp_path)
+    assert not list(tmp_path.glob("*/built"))
