@@ -158,10 +158,16 @@ pending:
 	@cat signoff/pending
 
 # What CI runs, with a progress report a minute
+# The flow starts beside the tests and the sign-off, which is the longest path otherwise, and the
+# flow bench reads its run. The shell waits for it, so its time counts in the run's.
 check: EVERY = 60
-check: test
+check: all
+	mkdir -p build; \
+	$(PYTHON) -m suweq.flow > build/flow_beside.log 2>&1 & beside=$$!; \
+	$(PYTHON) -m pytest -q tests || { kill $$beside; wait $$beside; exit 1; }; \
 	$(PROGRESS) build/signoff/suweq_front -- signoff run $(FRONT); front=$$?; \
 	$(PROGRESS) build/signoff/suweq -- signoff run $(CONFIG); lane=$$?; \
+	wait $$beside; \
 	$(MAKE) --no-print-directory pending; \
 	test $$front -eq 0 && test $$lane -eq 0
 

@@ -1,6 +1,8 @@
 """OpenROAD flow of rx_logic"""
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import shutil
@@ -115,6 +117,34 @@ def check_derate(text, source="final constraints"):
             raise FlowError(f"{source}: no {side} derate of {factor}")
 
 
+def flow_key():
+    """Digest of the RTL and the flow's own files, the inputs of a run."""
+    digest = hashlib.sha256(os.environ.get("FLOW_HOME", "/opt/orfs/flow").encode())
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted(path for path in (ROOT / "flow").iterdir() if path.is_file())
+    for path in sources:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def shared_flow(work=WORK):
+    """Run the flow unless the work folder holds a finished run of the same inputs.
+
+    `make check` starts the flow beside the tests and the sign-off, and the flow bench then reads
+    that run. A bench that starts while the run goes on waits for it.
+    """
+    work.mkdir(parents=True, exist_ok=True)
+    key = flow_key()
+    done = work / "flow_inputs.sha256"
+    with open(work.parent / f"{work.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file() and done.read_text().strip() == key:
+            print(f"flow: {work} holds a finished run of the same RTL and flow files", flush=True)
+            return
+        done.unlink(missing_ok=True)
+        run_flow(work)
+        done.write_text(key + "\n")
+
+
 def run_flow(work=WORK):
     for folder in folders(work).values():
         shutil.rmtree(folder, ignore_errors=True)
@@ -161,11 +191,14 @@ def figures(work=WORK):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reports-only", action="store_true", help="read the reports of the last run")
+    parser.add_argument("--fresh", action="store_true", help="run the flow even after a finished run of the same inputs")
     parser.add_argument("--work", type=Path, default=WORK, help="ORFS work folder")
     args = parser.parse_args(argv)
     try:
+        if args.fresh:
+            (args.work / "flow_inputs.sha256").unlink(missing_ok=True)
         if not args.reports_only:
-            run_flow(args.work.resolve())
+            shared_flow(args.work.resolve())
         result = figures(args.work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -235,3 +235,37 @@ def test_branch_timing_without_clk125_fails(tmp_path):
     output = run_branch_timing(tmp_path, None, {(0, 2): -30e-12})
     print("branch timing: a clk125 without edges must fail its measure")
     assert re.search(r"^Error: measure\s+t125", output, re.M)
+
+
+# Shared run of the flow
+
+def test_shared_flow_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
+    import suweq.flow as flow
+    for folder in ("rtl", "flow"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "rtl" / "a.sv").write_text("module a; endmodule\n")
+    (tmp_path / "flow" / "config.mk").write_text("export CORE_UTILIZATION = 45\n")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    runs = []
+    monkeypatch.setattr(flow, "run_flow", lambda work: runs.append(work))
+    work = tmp_path / "build" / "flow"
+    flow.shared_flow(work)
+    flow.shared_flow(work)
+    assert runs == [work]
+
+    # A changed source runs it again
+    (tmp_path / "rtl" / "a.sv").write_text("module a; wire b; endmodule\n")
+    flow.shared_flow(work)
+    assert runs == [work, work]
+
+
+def test_shared_flow_failure_leaves_no_mark(tmp_path, monkeypatch):
+    import suweq.flow as flow
+
+    def failing(work):
+        raise FlowError("ORFS stopped with exit code 2")
+    monkeypatch.setattr(flow, "run_flow", failing)
+    work = tmp_path / "flow"
+    with pytest.raises(FlowError):
+        flow.shared_flow(work)
+    assert not (work / "flow_inputs.sha256").exists()

@@ -63,7 +63,14 @@ On a fresh machine with the kit and tools of this project's image:
 
 `make check` is what CI runs (`.ci/run` installs the packages first, and at the end prints the
 run's wall time and CPU time and writes them to `build/ci_times.txt`). Both build the layout of the
-drawn cells into `build/layout/` first (`make layout`). signoff prints a bench's figures only when
+drawn cells into `build/layout/` first (`make layout`). `make check` starts the logic's OpenROAD
+flow beside the tests and the sign-off (its log is `build/flow_beside.log`), and the sign-off's
+`flow` bench reads that run, or waits for it. The flow bench runs the flow again only where the RTL
+or a file under `flow/` has changed (`python3 -m suweq.flow --fresh` runs it anyway). In the same
+way, the `lane`, `lane_short` and `model` benches of one corner share one model, built by whichever
+of them starts first and kept under `build/model_cache/`, and the logic runs share their Verilator
+and Icarus builds under `build/logic_builds/`. Each is kept under a digest of every file that it
+reads, so a changed block, netlist or source builds anew. signoff prints a bench's figures only when
 it ends, so while it runs you see a progress line every 30 s (every 60 s in `make check`, and
 `make lane EVERY=10` sets another interval). Each line names the step that is running and how far
 the transient of its deck has got, from the `Reference value` records in the deck's log. The decks
