@@ -7,7 +7,7 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof results offset offset-ramp offset-start offset-static offset-start-crossed offset-crossed dac op-sweep op-states crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof lane-duty results offset offset-ramp offset-start offset-static offset-start-crossed offset-crossed dac op-sweep op-states crossed signoff pending check clean
 
 all: channels rtl layout
 
@@ -67,6 +67,11 @@ dfe-proof: all
 		signoff sim benches/dfe_proof.toml lane_boost0 --corner tt --out build/dfe_proof/boost0
 	$(PROGRESS) build/dfe_proof/boost0_no_h1 -- \
 		signoff sim benches/dfe_proof.toml lane_boost0_no_h1 --corner tt --out build/dfe_proof/boost0_no_h1
+
+# Lane on the long channel at tt with the clock source at 45 % duty, outside CI
+lane-duty: all
+	$(PROGRESS) build/lane_duty -- \
+		signoff sim benches/lane_duty.toml lane_duty45 --corner tt --out build/lane_duty
 
 # Stored start of the lane's operating-point search, outside CI. tt goes first, because the other
 # corners search from its column where theirs fails, and a corner whose point needs Sparse 1.3

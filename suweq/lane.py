@@ -96,12 +96,17 @@ def supplies():
     ])
 
 
-def clock_source(amplitude, delay, stop):
-    """8 GHz differential clock, 50 ohm a side, 15 ps edges, AC-coupled into the clock buffer."""
+def clock_source(amplitude, delay, stop, duty=0.5):
+    """8 GHz differential clock, 50 ohm a side, 15 ps edges, AC-coupled into the clock buffer.
+
+    duty is the share of the period from a rising to a falling start of clkp.
+    """
     edge = 15e-12
+    if not edge < duty * CLOCK_PERIOD < CLOCK_PERIOD - edge:
+        raise ValueError(f"a duty of {duty:g} leaves no flat top between the 15 ps edges")
     times, volts = [0.0], [-amplitude]
     for rise in np.arange(delay, stop + CLOCK_PERIOD, CLOCK_PERIOD):
-        fall = rise + CLOCK_PERIOD / 2
+        fall = rise + duty * CLOCK_PERIOD
         times += [rise, rise + edge, fall, fall + edge]
         volts += [-amplitude, amplitude, amplitude, -amplitude]
     if times[1] <= 0:
@@ -339,14 +344,15 @@ def attempts(corner_name, typical=False):
     return tries
 
 
-def lane_deck(corner, form, codes, boost, delay, bits, analysis="tran"):
+def lane_deck(corner, form, codes, boost, delay, bits, analysis="tran", duty=0.5):
     """The lane's figures, or for analysis "op" its operating point and the solver that found it."""
     name = f"lane_{form}" if analysis == "tran" else f"lane_{form}_op"
 
     def run(step):
         for solver, label, start in attempts(corner.name, typical=analysis == "op"):
             try:
-                found = lane_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis)
+                found = lane_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis,
+                                 duty=duty)
             except SpiceError:
                 if not op_failed(corner.folder, name):
                     raise
@@ -365,7 +371,7 @@ def lane_deck(corner, form, codes, boost, delay, bits, analysis="tran"):
 
 
 def lane_run(corner, form, codes, boost, delay, bits, start=None, step=TIME_STEP,
-             solver=SOLVERS[0], analysis="tran"):
+             solver=SOLVERS[0], analysis="tran", duty=0.5):
     """One lane deck from `start` (None for the DAC nodesets), its figures or its operating point."""
     probes = {f"{half}_{slicer}": latch_input(half, slicer) for half in HALVES for slicer in LATCH_INPUTS}
     probes.update({f"{half}_{kind}": decision_output(half, kind) for half in HALVES for kind in DECISIONS})
@@ -379,7 +385,7 @@ def lane_run(corner, form, codes, boost, delay, bits, start=None, step=TIME_STEP
         supplies(),
         transmitter("tx", bits, LANE_START),
         channel_pair(form, "tx", "pad"),
-        clock_source(0.15, delay, LANE_STOP),
+        clock_source(0.15, delay, LANE_STOP, duty),
         lane_instance(codes, boost),
         nodesets(HALVES.values()) if start is None else start_nodesets(start),
         output_loads(),
@@ -666,6 +672,8 @@ def arguments(argv):
                         help="tie the +h1 and -h1 codes of both halves to 0, data level as trained")
     parser.add_argument("--boost", type=int, choices=range(16), metavar="0..15",
                         help="boost code that the logic trains at and the lane runs at, in place of the mode's")
+    parser.add_argument("--duty", type=float, default=0.5, metavar="SHARE",
+                        help="share of the 8 GHz clock period that clkp spends high, 0.5 unless given")
     parser.add_argument("--start", action="store_true",
                         help="find the deck's operating point only and write it as this corner's start")
     parser.add_argument("--merge-start", nargs="+", metavar="TABLE",
@@ -712,7 +720,8 @@ def main(argv=None):
 
     # Train the logic on the model
     print(f"lane over the {name} channel in the {name} mode"
-          + ("" if options.boost is None else f", boost code forced to {options.boost}"))
+          + ("" if options.boost is None else f", boost code forced to {options.boost}")
+          + ("" if options.duty == 0.5 else f", clock source at {options.duty * 100:g} % duty"))
     trained = train_lane(found["params"][name], folder / "logic", name, options.boost)
     print(f"training status: {trained['status']}")
     if trained["status"] != "trained":
@@ -742,7 +751,7 @@ def main(argv=None):
         write_table(folder / "lane_start.txt", {corner.name: found}, START_HEADER[:1])
         print(f"start_nodes = {len(found)}")
         return 0
-    lane = lane_deck(corner, f"{name}_tran", codes, boost, delay, bits)
+    lane = lane_deck(corner, f"{name}_tran", codes, boost, delay, bits, duty=options.duty)
     result, edge, margin = compare_bits(lane, sent, vdd)
     print(f"capture edge of the 2 GHz clock: {edge}")
     print(f"capture_margin_ps = {margin * 1e12:.1f}")

@@ -228,6 +228,25 @@ def test_clock_source_matches_the_pulse():
     assert np.array_equal(negative, -volts)
 
 
+def test_clock_source_at_45_percent_duty():
+    delay = 30e-12
+    times, volts = pwl_points(lane.clock_source(0.15, delay, 1e-9, duty=0.45), "bckp")
+    t = np.linspace(0, 1e-9, 40001)
+    wave = np.interp(t, times, volts)
+    rising = t[1:][(wave[:-1] < 0) & (wave[1:] >= 0)]
+    falling = t[1:][(wave[:-1] >= 0) & (wave[1:] < 0)]
+    count = min(rising.size, falling.size)
+    assert rising[0] == pytest.approx(delay + 7.5e-12, abs=0.1e-12)
+    assert np.allclose(falling[:count] - rising[:count], 0.45 * lane.CLOCK_PERIOD, atol=0.1e-12)
+    assert np.allclose(np.diff(rising), lane.CLOCK_PERIOD, atol=0.1e-12)
+
+
+def test_clock_source_refuses_a_duty_without_a_flat_top():
+    for duty in (0.1, 0.9, 0.0):
+        with pytest.raises(ValueError, match="duty"):
+            lane.clock_source(0.15, 30e-12, 1e-9, duty=duty)
+
+
 def test_clock_source_from_time_zero():
     times, volts = pwl_points(lane.clock_source(0.15, 0.0, 0.5e-9), "bckp")
     assert times[0] == 0.0 and volts[0] == -0.15
@@ -484,7 +503,7 @@ def op_failures(folder, failures, result, log_text="done\n"):
     """A stand-in for lane_run whose first `failures` tries fail their operating point, and its tries."""
     tried = []
 
-    def run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
+    def run(corner, form, codes, boost, delay, bits, start, step, solver, analysis, duty=0.5):
         tried.append((solver, start, step, analysis))
         name = f"lane_{form}" if analysis == "tran" else f"lane_{form}_op"
         log = folder / f"{name}.log"
@@ -520,7 +539,7 @@ def test_lane_deck_tries_the_stored_starts_first(tmp_path, monkeypatch):
 
 
 def test_lane_deck_passes_a_failure_after_the_operating_point(tmp_path, monkeypatch):
-    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis):
+    def fake_run(corner, form, codes, boost, delay, bits, start, step, solver, analysis, duty=0.5):
         (tmp_path / f"lane_{form}.log").write_text("doAnalyses: TRAN: stopped\n")
         raise lane.SpiceError(f"lane_{form}: ngspice failed (exit code 1)")
 
