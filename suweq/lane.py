@@ -641,7 +641,7 @@ def lane_timing(found, name, code):
     """
     t, at_latch = model.pulse(name, found["front"], code, "latch", form="tran")
     _, at_slicer = model.pulse(name, found["front"], code, "slicer", form="tran")
-    instant = model.best_instant(t, at_slicer, pda.pda(t, at_slicer, UI, dfe_taps=1))
+    instant = model.best_instant(t, at_slicer, model.peak_distortion(t, at_slicer))
     return {"crossing": instant - found["timing"]["decision_offset"],
             "eye_data": {"latch_pulse": (t, at_latch), "latch_step": found["lane_eye_data"]["latch_step"]}}
 

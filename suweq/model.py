@@ -35,16 +35,27 @@ SWEEP_START = 1e6
 SWEEP_STOP = 50e9
 POINTS_PER_DECADE = 40
 
-# Pulse record
+# Pulse record and the cursors that the eyes count
+# The equaliser and the AC coupling leave a tail of many hundred UI. Every eye, budget and bathtub
+# sums the cursors up to POSTCURSORS, where doubling the count moves the long channel's eye at ss by
+# 0.4 %. The record holds twice that after the long channel's 21 ns, so the tail that wraps round
+# the periodic record stays small.
 TIME_STEP = UI / 64
-DURATION = 2048 * UI
+DURATION = 4096 * UI
 PRECURSORS = 3
-POSTCURSORS = 40
+POSTCURSORS = 1024
+DECISION_POSTCURSORS = 40   # cursors of the latch-decision model that the logic trains on
+BATHTUB_SPAN = 40           # grid steps past each end of the bathtub, room for the jitter's spread
 
 # Budget terms
 TARGET_BER = 1e-12
 RESIDUAL_OFFSET = 8e-3      # the specification's limit on the trimmed offset, V
 CLOCK_JITTER = 0.5e-12      # random clock jitter at the slicers, rms, assumed
+TX_SNR_DB = 27.0            # transmitter signal to noise, the usual reference transmitter
+TX_DETERMINISTIC_JITTER = 0.05 * UI   # dual-Dirac, peak to peak
+TX_RANDOM_JITTER = 0.01 * UI          # rms
+# Output duties of clk_buf for 45 % and 55 % at its input (benches/char/clk_duty.sp)
+DUTY_FIGURES = ("duty_out_45_pct", "duty_out_55_pct")
 
 # Slicer timing bench
 SENSITIVITY_LEVELS = (1e-3, 2e-3, 4e-3, 6e-3, 8e-3, 10e-3, 12e-3, 14e-3, 16e-3, 24e-3)
@@ -185,7 +196,12 @@ def pulse(name, front, code, node="slicer", form="full", shorted=False):
                               time_step=TIME_STEP, duration=DURATION)
 
 
-def sampled_cursors(t, waveform, instant, before=PRECURSORS, after=POSTCURSORS):
+def peak_distortion(t, waveform):
+    """Peak-distortion eye with h1 cancelled, over the stated cursors."""
+    return pda.pda(t, waveform, UI, dfe_taps=1, span=(PRECURSORS, POSTCURSORS))
+
+
+def sampled_cursors(t, waveform, instant, before=PRECURSORS, after=DECISION_POSTCURSORS):
     """h[-before..after] sampled at instant + k * UI."""
     times = instant + np.arange(-before, after + 1) * UI
     if times[0] < t[0] or times[-1] > t[-1]:
@@ -263,18 +279,14 @@ def _logsumexp(values):
     return top + np.log(np.sum(np.exp(values - top)))
 
 
-def bathtub(t, waveform, centre, noise_rms, jitter_rms, threshold_error=0.0, sensitivity=0.0,
-            dfe_taps=1, points=128, span=40):
-    """log10 BER against sampling phase over one UI around centre.
+def phase_rates(t, waveform, centre, noise_rms, threshold_error=0.0, sensitivity=0.0, dfe_taps=1,
+                points=128, span=40):
+    """Natural log of the BER at each phase of a grid that reaches span steps past one UI around centre.
 
     The DFE subtracts h1..h[dfe_taps] as sampled at centre, so away from centre the change in
     those cursors is left as ISI.
-
-    Random jitter is applied by averaging the rate over a Gaussian spread of phase, in the
-    log domain so that rates far below double precision keep their value.
     """
     step = UI / points
-    phases = (np.arange(points + 1) - points // 2) * step
     wide = (np.arange(points + 1 + 2 * span) - points // 2 - span) * step
     index = np.arange(-PRECURSORS, POSTCURSORS + 1)
     cancelled = (index >= 1) & (index <= dfe_taps)
@@ -286,15 +298,44 @@ def bathtub(t, waveform, centre, noise_rms, jitter_rms, threshold_error=0.0, sen
         others = np.concatenate([taps[(index != 0) & ~cancelled], taps[cancelled] - weights])
         rates[n] = log10_ber(main, others, noise_rms, threshold_error, sensitivity) * np.log(10) \
             if main > 0 else np.log(0.5)
-    if jitter_rms > 0:
+    return wide, rates
+
+
+def jittered(wide, rates, random_rms=0.0, deterministic=0.0, duty=0.0, points=128, span=40):
+    """log10 BER over one UI from phase_rates, averaged over the sampling instant's spread.
+
+    The deterministic jitter is a dual Dirac of the given peak-to-peak spread. The two halves
+    sample duty apart, each duty / 2 from the clock's phase. Random jitter is a Gaussian of
+    random_rms. Every average is taken in the log domain, so that rates far below double
+    precision keep their value.
+    """
+    if min(random_rms, deterministic, duty) < 0:
+        raise ModelError("jitter and duty error must not be negative")
+    step = UI / points
+
+    def spread(values, shift):
+        moved = [np.interp(wide + sign * shift / 2, wide, values) for sign in (-1, 1)]
+        return np.logaddexp(*moved) - np.log(2)
+
+    rates = spread(spread(rates, deterministic), duty)
+    if random_rms > 0:
         offsets = (np.arange(2 * span + 1) - span) * step
-        kernel = -0.5 * (offsets / jitter_rms) ** 2
+        kernel = -0.5 * (offsets / random_rms) ** 2
         kernel -= _logsumexp(kernel)
         rates = np.array([_logsumexp(rates[n - span:n + span + 1] + kernel)
                           for n in range(span, span + points + 1)])
     else:
         rates = rates[span:span + points + 1]
-    return phases, np.minimum(rates, np.log(0.5)) / np.log(10)
+    return np.minimum(rates, np.log(0.5)) / np.log(10)
+
+
+def bathtub(t, waveform, centre, noise_rms, jitter_rms, threshold_error=0.0, sensitivity=0.0,
+            dfe_taps=1, points=128, span=40, deterministic=0.0, duty=0.0):
+    """log10 BER against sampling phase over one UI around centre, jitter and duty error included."""
+    wide, rates = phase_rates(t, waveform, centre, noise_rms, threshold_error, sensitivity, dfe_taps,
+                              points, span)
+    phases = wide[span:span + points + 1]
+    return phases, jittered(wide, rates, jitter_rms, deterministic, duty, points, span)
 
 
 def bathtub_width(phases, log_rates, target=TARGET_BER):
@@ -318,21 +359,75 @@ def bathtub_width(phases, log_rates, target=TARGET_BER):
     return float(right - left)
 
 
-def voltage_budget(noise_rms, lsb, sensitivity, ber=TARGET_BER):
-    """Terms that one half eye must cover at the slicer input, V."""
+def random_jitter(clock=CLOCK_JITTER, transmitter=TX_RANDOM_JITTER):
+    """rms of the clock's and the transmitter's random jitter together, s."""
+    return float(np.hypot(clock, transmitter))
+
+
+def transmitter_noise(cursors, snr_db=TX_SNR_DB):
+    """rms at the slicer of the transmitter's noise, V.
+
+    The noise is white from symbol to symbol, 10^(-SNR/20) of the symbol's amplitude, so each
+    symbol's noise reaches the slicer through the whole pulse. Its rms there is that share of the
+    root-sum-square of the cursors.
+    """
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.ndim != 1 or cursors.size == 0 or not np.all(np.isfinite(cursors)):
+        raise ModelError("the cursors must be a non-empty row of finite values")
+    if not np.isfinite(snr_db):
+        raise ModelError(f"the transmitter's SNR must be finite, not {snr_db}")
+    return float(10 ** (-snr_db / 20) * np.sqrt(np.sum(cursors ** 2)))
+
+
+def jitter_window(deterministic=TX_DETERMINISTIC_JITTER, duty=0.0):
+    """Bounded reach of the sampling instant either side of the clock's phase, s.
+
+    The dual Dirac sits deterministic / 2 either side, and each half decides duty / 2 from the
+    clock's phase.
+    """
+    return deterministic / 2 + duty / 2
+
+
+def jitter_terms(result, window, random_rms):
+    """Half eye lost at the worse end of the window, V, and the random jitter's rms in volts there.
+
+    The peak-distortion eye against phase carries the pulse's slope, which turns the timing terms
+    into volts.
+    """
+    if window < 0 or random_rms < 0:
+        raise ModelError("the jitter window and the random jitter must not be negative")
+    half = result.eyes / 2
+    best = result.phase
+    ends = np.array([best - window, best + window])
+    inside = (result.phases > ends[0]) & (result.phases < ends[1])
+    at_ends = np.interp(ends, result.phases, half)
+    worst = min(np.min(half[inside], initial=np.inf), *at_ends)
+    slope = np.interp(ends[int(np.argmin(at_ends))], result.phases, np.gradient(half, result.phases))
+    return float(max(result.eye / 2 - worst, 0.0)), float(abs(slope) * random_rms)
+
+
+def voltage_budget(noise_rms, lsb, sensitivity, ber=TARGET_BER, tx_noise_rms=0.0, jitter_rms=0.0,
+                   jitter=0.0):
+    """Terms that one half eye must cover at the slicer input, V.
+
+    The front end's noise, the transmitter's noise and the random jitter in volts are independent
+    Gaussians, so they add in power before the Q factor. The bounded jitter adds as it is.
+    """
     terms = {
-        "noise": q_factor(ber) * noise_rms,
+        "noise": q_factor(ber) * float(np.sqrt(noise_rms ** 2 + tx_noise_rms ** 2 + jitter_rms ** 2)),
         "residual_offset": RESIDUAL_OFFSET,
         "dac_quantisation": lsb / 2,
         "sensitivity": sensitivity / 2,
+        "jitter": jitter,
     }
     terms["total"] = sum(terms.values())
     return terms
 
 
-def timing_budget(aperture, jitter_rms=CLOCK_JITTER, ber=TARGET_BER):
+def timing_budget(aperture, jitter_rms=CLOCK_JITTER, ber=TARGET_BER, deterministic=0.0, duty=0.0):
     """Sampling window that the eye must hold open, s."""
-    terms = {"aperture": aperture, "jitter": 2 * q_factor(ber) * jitter_rms}
+    terms = {"aperture": aperture, "deterministic_jitter": deterministic, "duty_cycle": duty,
+             "random_jitter": 2 * q_factor(ber) * jitter_rms}
     terms["total"] = sum(terms.values())
     return terms
 
@@ -704,23 +799,57 @@ def block_figures(corner):
     dac = values(corner.run_deck(ROOT / "benches/char/slicer_dac.sp"), "dac_lsb_mv", "summer_gain",
                  "offset_mv")
     clock = values(corner.run_deck(ROOT / "benches/char/clk_delay.sp"), "clk_delay_ps")
+    duty = values(corner.run_deck(ROOT / "benches/char/clk_duty.sp"), *DUTY_FIGURES)
     return {"lsb": dac["dac_lsb_mv"] * 1e-3, "summer_gain": dac["summer_gain"],
-            "threshold": dac["offset_mv"] * 1e-3, "clk_delay": clock["clk_delay_ps"] * 1e-12}
+            "threshold": dac["offset_mv"] * 1e-3, "clk_delay": clock["clk_delay_ps"] * 1e-12,
+            "duty_error": duty_error(duty)}
+
+
+def duty_error(figures):
+    """Shift of the odd half's decision from half a clock period after the even half's, s.
+
+    The worse of the two input duties counts, whole, because the clock's phase is set on the even
+    half's edge.
+    """
+    for name, sign in zip(DUTY_FIGURES, (-1, 1)):
+        value = figures[name]
+        if not np.isfinite(value) or not 0 < value < 100:
+            raise ModelError(f"clk_duty: {name} = {value} is not a duty")
+        if sign * (value - 50) <= 0:
+            raise ModelError(f"clk_duty: {name} = {value:.2f} % lies on the wrong side of 50 %")
+    return max(abs(figures[name] - 50) for name in DUTY_FIGURES) / 100 * CLOCK_PERIOD
 
 
 def code_eye(name, front, code, blocks, timing, noise_rms):
-    """Slicer pulse, peak distortion, voltage budget and bathtub of one channel at one boost code."""
+    """Slicer pulse, peak distortion, both budgets and bathtub of one channel at one boost code."""
     t, at_slicer = pulse(name, front, code, "slicer")
-    result = pda.pda(t, at_slicer, UI, dfe_taps=1)
+    result = peak_distortion(t, at_slicer)
     instant = best_instant(t, at_slicer, result)
-    budget = voltage_budget(noise_rms, blocks["lsb"], timing["sensitivity"])
+    tx_noise = transmitter_noise(sampled_cursors(t, at_slicer, instant, after=POSTCURSORS))
+    duty, rms = blocks["duty_error"], random_jitter()
+
+    # Budgets in volts and in time
+    loss, jitter_volts = jitter_terms(result, jitter_window(duty=duty), rms)
+    budget = voltage_budget(noise_rms, blocks["lsb"], timing["sensitivity"], tx_noise_rms=tx_noise,
+                            jitter_rms=jitter_volts, jitter=loss)
+    window = timing_budget(timing["aperture"], rms, deterministic=TX_DETERMINISTIC_JITTER, duty=duty)
+
+    # Bathtub with and without the jitter
+    # The timing margin is the jittered bathtub's width less the aperture. Adding 2 Q sigma of the
+    # random jitter to a width already read at the noise's own Q would count the BER twice.
     threshold_error = RESIDUAL_OFFSET + blocks["lsb"] / 2
-    phases, log_rates = bathtub(t, at_slicer, instant, noise_rms, CLOCK_JITTER, threshold_error,
-                                timing["sensitivity"])
+    wide, rates = phase_rates(t, at_slicer, instant, float(np.hypot(noise_rms, tx_noise)),
+                              threshold_error, timing["sensitivity"], span=BATHTUB_SPAN)
+    phases = wide[BATHTUB_SPAN:-BATHTUB_SPAN]
+    log_rates = jittered(wide, rates, rms, TX_DETERMINISTIC_JITTER, duty, span=BATHTUB_SPAN)
+    open_width = bathtub_width(phases, jittered(wide, rates, span=BATHTUB_SPAN))
+    width = bathtub_width(phases, log_rates)
     centre = int(np.argmin(np.abs(phases)))
     return {"pulse": (t, at_slicer), "pda": result, "instant": instant, "budget": budget,
-            "margin": result.eye / 2 - budget["total"], "bathtub": (phases, log_rates),
-            "ber_log10": float(log_rates[centre]), "eye_width_ber": bathtub_width(phases, log_rates)}
+            "margin": result.eye / 2 - budget["total"], "tx_noise_rms": tx_noise,
+            "jitter_volts_rms": jitter_volts, "timing_budget": window, "open_width": open_width,
+            "timing_margin": width - timing["aperture"], "bathtub": (phases, log_rates),
+            "ber_log10": float(log_rates[centre]), "eye_width_ber": width}
 
 
 def channel_model(name, front, blocks, timing, noise_rms):
@@ -730,7 +859,7 @@ def channel_model(name, front, blocks, timing, noise_rms):
     t, at_slicer = eye["pulse"]
     result, instant = eye["pda"], eye["instant"]
     _, at_latch = pulse(name, front, code, "latch")
-    latch_result = pda.pda(t, at_latch, UI, dfe_taps=1)
+    latch_result = peak_distortion(t, at_latch)
     latch_instant = best_instant(t, at_latch, latch_result)
 
     # Sample every code at the mode's phase
@@ -740,8 +869,6 @@ def channel_model(name, front, blocks, timing, noise_rms):
         cursors[other] = sampled_cursors(t, waveform, instant).tolist()
     _, shorted = pulse(name, front, code, "slicer", shorted=True)
     short_cursors = sampled_cursors(t, shorted, instant).tolist()
-
-    timing_terms = timing_budget(timing["aperture"])
 
     params = LaneParams(
         corner=blocks["corner"], channel=name, ui=UI, main=PRECURSORS, cursors=cursors,
@@ -764,8 +891,10 @@ def channel_model(name, front, blocks, timing, noise_rms):
         "params": params, "pda": result, "latch_pda": latch_result, "instant": instant,
         "latch_instant": latch_instant, "pulse": (t, at_slicer), "latch_pulse": (t, at_latch),
         "latch_step": blocks["lsb"] * blocks["summer_gain"], "budget": eye["budget"],
-        "timing_budget": timing_terms, "bathtub": eye["bathtub"],
-        "ber_log10": eye["ber_log10"], "eye_width_ber": eye["eye_width_ber"],
+        "timing_budget": eye["timing_budget"], "timing_margin": eye["timing_margin"],
+        "open_width": eye["open_width"], "tx_noise_rms": eye["tx_noise_rms"],
+        "jitter_volts_rms": eye["jitter_volts_rms"], "bathtub": eye["bathtub"],
+        "ber_log10": eye["ber_log10"], "eye_width_ber": eye["eye_width_ber"], "margin": eye["margin"],
     }
 
 
@@ -784,9 +913,9 @@ def corner_model(corner):
     # The clock crossing at the slicer pins sits decision_offset after the instant at the
     # slicer input that the latch samples.
     t, at_latch = pulse("long", front, BOOST["long"], "latch", form="tran")
-    tran = pda.pda(t, at_latch, UI, dfe_taps=1)
+    tran = peak_distortion(t, at_latch)
     _, at_slicer = pulse("long", front, BOOST["long"], "slicer", form="tran")
-    tran_slicer = pda.pda(t, at_slicer, UI, dfe_taps=1)
+    tran_slicer = peak_distortion(t, at_slicer)
     crossing = best_instant(t, at_slicer, tran_slicer) - timing["decision_offset"]
     return {
         "corner": corner.name, "front": front, "noise": noise, "blocks": blocks, "timing": timing,
@@ -873,6 +1002,7 @@ def report(model):
     print(f"summer_gain = {blocks['summer_gain']:.4f}")
     print(f"slicer_threshold_mv = {blocks['threshold'] * 1e3:.3f}")
     print(f"clk_delay_ps = {blocks['clk_delay'] * 1e12:.2f}")
+    print(f"clk_duty_error_ps = {blocks['duty_error'] * 1e12:.2f}")
     print(f"latch_sensitivity_mv = {timing['sensitivity'] * 1e3:.3f}")
     print(f"latch_aperture_ps = {timing['aperture'] * 1e12:.2f}")
     print(f"decision_offset_ps = {timing['decision_offset'] * 1e12:.2f}")
@@ -887,11 +1017,17 @@ def report(model):
         print(f"pda_width_{name}_ui = {result.eye_width:.3f}")
         print(f"latch_h0_{name}_mv = {data['latch_pda'].h0 * 1e3:.2f}")
         print(f"noise_rms_{name}_mv = {data['params'].noise_rms * 1e3:.3f}")
-        for term in ("noise", "residual_offset", "dac_quantisation", "sensitivity"):
+        print(f"tx_noise_rms_{name}_mv = {data['tx_noise_rms'] * 1e3:.3f}")
+        print(f"jitter_rms_{name}_mv = {data['jitter_volts_rms'] * 1e3:.3f}")
+        for term in ("noise", "residual_offset", "dac_quantisation", "sensitivity", "jitter"):
             print(f"budget_{term}_{name}_mv = {budget[term] * 1e3:.2f}")
         print(f"budget_{name}_mv = {budget['total'] * 1e3:.2f}")
-        print(f"half_eye_margin_{name}_mv = {(result.eye / 2 - budget['total']) * 1e3:.2f}")
+        print(f"half_eye_margin_{name}_mv = {data['margin'] * 1e3:.2f}")
+        for term in ("aperture", "deterministic_jitter", "duty_cycle", "random_jitter"):
+            print(f"timing_{term}_{name}_ps = {data['timing_budget'][term] * 1e12:.2f}")
         print(f"timing_budget_{name}_ps = {data['timing_budget']['total'] * 1e12:.2f}")
+        print(f"open_width_{name}_ui = {data['open_width'] / UI:.3f}")
+        print(f"timing_margin_{name}_ui = {data['timing_margin'] / UI:.3f}")
         print(f"ber_width_{name}_ui = {data['eye_width_ber'] / UI:.3f}")
         print(f"ber_estimate_{name}_log10 = {data['ber_log10']:.1f}")
         print(f"sample_time_{name}_ps = {data['latch_instant'] * 1e12:.2f}")
@@ -905,9 +1041,12 @@ def report(model):
     eye = model_eye(model["lane_eye_data"], prbs.prbs7(127), codes)
     print(f"codes +h1 {codes[0]}, -h1 {codes[1]} for the PRBS7 eye")
     print(f"model_eye_prbs7_mv = {eye * 1e3:.2f}")
-    print(f"assumed: clock jitter {CLOCK_JITTER * 1e12:g} ps rms, Gaussian front-end noise at the "
-          f"slicer input as above (summer and latch noise not included), residual offset "
-          f"{RESIDUAL_OFFSET * 1e3:g} mV, BER target {TARGET_BER:g} (Q = {q_factor(TARGET_BER):.3f})")
+    print(f"assumed: transmitter SNR {TX_SNR_DB:g} dB, deterministic jitter "
+          f"{TX_DETERMINISTIC_JITTER / UI:g} UI peak to peak (dual Dirac), random jitter "
+          f"{TX_RANDOM_JITTER / UI:g} UI rms from the transmitter and {CLOCK_JITTER * 1e12:g} ps rms "
+          f"from the clock, Gaussian front-end noise at the slicer input as above (summer and latch "
+          f"noise not included), residual offset {RESIDUAL_OFFSET * 1e3:g} mV, cursors "
+          f"-{PRECURSORS} to {POSTCURSORS}, BER target {TARGET_BER:g} (Q = {q_factor(TARGET_BER):.3f})")
 
 
 def main(argv=None):
@@ -949,8 +1088,11 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # Run main from the imported module, because a model pickled from __main__ names its classes
+    # there, and the lane benches that read the shared model could not find them
+    from suweq import model as imported
     try:
-        sys.exit(main())
+        sys.exit(imported.main())
     except (SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -129,6 +129,9 @@ def code_figures(eye, noise_rms, lsb):
         "pda_width_ui": result.eye_width,
         "budget_mv": eye["budget"]["total"] * 1e3,
         "margin_mv": eye["margin"] * 1e3,
+        "tx_noise_rms_mv": eye["tx_noise_rms"] * 1e3,
+        "timing_budget_ui": eye["timing_budget"]["total"] / UI,
+        "timing_margin_ui": eye["timing_margin"] / UI,
         "ber_width_ui": eye["eye_width_ber"] / UI,
         "ber_log10": eye["ber_log10"],
         "noise_rms_mv": noise_rms * 1e3,
@@ -152,7 +155,9 @@ def corner_modes(corner):
             rows[str(code)] = code_figures(eye, noise[code], blocks["lsb"])
             if name == "short":
                 rows[str(code)]["vbc_mv"] = vbc[code] * 1e3
-            print(f"{name} code {code}: margin {rows[str(code)]['margin_mv']:.2f} mV", flush=True)
+            found = rows[str(code)]
+            print(f"{name} code {code}: h1 {found['h1_mv']:.2f} mV, margin {found['margin_mv']:.2f} mV "
+                  f"and {found['timing_margin_ui']:.3f} UI", flush=True)
         channels[name] = rows
     return {
         "generated": f"python3 -m suweq.modes at corner {corner.name} "
@@ -160,9 +165,13 @@ def corner_modes(corner):
         "corner": corner.name,
         "lsb_mv": blocks["lsb"] * 1e3,
         "sensitivity_mv": timing["sensitivity"] * 1e3,
-        "assumed": f"clock jitter {model.CLOCK_JITTER * 1e12:g} ps rms, front-end noise of each "
-                   f"code, residual offset {model.RESIDUAL_OFFSET * 1e3:g} mV, "
-                   f"BER target {model.TARGET_BER:g}",
+        "assumed": f"transmitter SNR {model.TX_SNR_DB:g} dB, deterministic jitter "
+                   f"{model.TX_DETERMINISTIC_JITTER / UI:g} UI peak to peak, random jitter "
+                   f"{model.TX_RANDOM_JITTER / UI:g} UI rms and {model.CLOCK_JITTER * 1e12:g} ps rms of "
+                   f"the clock, duty error {blocks['duty_error'] * 1e12:.2f} ps from clk_duty, front-end "
+                   f"noise of each code, residual offset {model.RESIDUAL_OFFSET * 1e3:g} mV, cursors "
+                   f"-{model.PRECURSORS} to {model.POSTCURSORS}, BER target {model.TARGET_BER:g}",
+        "duty_error_ps": blocks["duty_error"] * 1e12,
         "channels": channels,
     }
 
@@ -177,6 +186,7 @@ def report(document):
             print(f"dlev_{tag}_code = {row['dlev_code']}")
             print(f"pda_eye_{tag}_mv = {row['pda_eye_mv']:.2f}")
             print(f"margin_{tag}_mv = {row['margin_mv']:.2f}")
+            print(f"timing_margin_{tag}_ui = {row['timing_margin_ui']:.3f}")
             print(f"ber_width_{tag}_ui = {row['ber_width_ui']:.3f}")
             if "vbc_mv" in row:
                 print(f"vbc_{tag}_mv = {row['vbc_mv']:.1f}")
@@ -186,13 +196,13 @@ def report(document):
 
 # Code choice over the corners
 
-def check_runs(runs):
+def check_runs(runs, corners=CORNERS):
     """Every corner once, each with the same codes for both channels; a gap raises."""
-    missing = [corner for corner in CORNERS if corner not in runs]
+    missing = [corner for corner in corners if corner not in runs]
     if missing:
         raise ModesError(f"no run of corner {', '.join(missing)}")
     codes = None
-    for corner in CORNERS:
+    for corner in corners:
         for name in CHANNELS:
             rows = runs[corner].get("channels", {}).get(name)
             if not rows:
@@ -228,33 +238,45 @@ def dfe_gain(row):
     return 2 * abs(row["h1_mv"])
 
 
-def code_table(runs, mode):
-    """Worst-corner margin of every code, and whether its rule holds and it fits the DAC everywhere."""
+def share(row):
+    """The lesser of the voltage and the timing margin, each as a share of its own budget."""
+    if "timing_margin_ui" not in row or "timing_budget_ui" not in row:
+        raise ModesError("a row holds no timing margin: the run predates the timing budget, make modes again")
+    if row["budget_mv"] <= 0 or row["timing_budget_ui"] <= 0:
+        raise ModesError("a row holds a budget that is not positive")
+    return min(row["margin_mv"] / row["budget_mv"], row["timing_margin_ui"] / row["timing_budget_ui"])
+
+
+def code_table(runs, mode, corners=CORNERS):
+    """Worst-corner margins of every code, and whether its rule holds and it fits the DAC everywhere."""
     table = {}
-    for code in check_runs(runs):
-        rows = [runs[corner]["channels"][mode][str(code)] for corner in CORNERS]
+    for code in check_runs(runs, corners):
+        rows = [runs[corner]["channels"][mode][str(code)] for corner in corners]
         table[code] = {"margin_mv": min(row["margin_mv"] for row in rows),
+                       "timing_margin_ui": min(row["timing_margin_ui"] for row in rows),
+                       "share": min(share(row) for row in rows),
                        "rule": all(rule_holds(mode, row) for row in rows),
                        "fits": all(fits_dac(row) for row in rows),
                        "third": all(third_holds(row) for row in rows)}
     return table
 
 
-def choose(runs, mode):
+def choose(runs, mode, corners=CORNERS):
     """Code of one mode and the table it was chosen from.
 
-    The code is the best worst-corner margin among the codes that meet the mode's rule and fit
-    the DAC at every corner, the lower code on a tie. It raises when no code is allowed or the
-    best one leaves no margin.
+    Among the codes that meet the mode's rule and fit the DAC at every corner, the code is the one
+    whose worst corner leaves the largest share of margin, in voltage or in time whichever is
+    less, the lower code on a tie. It raises when no code is allowed or the best one leaves no
+    margin in either.
     """
-    table = code_table(runs, mode)
+    table = code_table(runs, mode, corners)
     allowed = [code for code, entry in table.items() if entry["rule"] and entry["fits"]]
     if not allowed:
         raise ModesError(f"no boost code meets the {mode} mode's rule and fits the DAC at every corner")
-    best = max(allowed, key=lambda code: (table[code]["margin_mv"], -code))
-    if table[best]["margin_mv"] <= 0:
+    best = max(allowed, key=lambda code: (table[code]["share"], -code))
+    if table[best]["margin_mv"] <= 0 or table[best]["timing_margin_ui"] <= 0:
         raise ModesError(f"the best {mode}-mode code allowed, {best}, leaves a worst-corner margin "
-                         f"of {table[best]['margin_mv']:.1f} mV")
+                         f"of {table[best]['margin_mv']:.1f} mV and {table[best]['timing_margin_ui']:.3f} UI")
     return best, table
 
 
@@ -312,7 +334,8 @@ def _yes(flag):
 
 def mode_table(runs, mode, code):
     header = ["Corner", "h0 = dLev (mV)", "h1 (mV)", "dLev code", "dLev + \\|h1\\| (codes)",
-              "PDA eye (mV)", "PDA eye without the DFE (mV)", "Half-eye margin (mV)", "Bathtub width (UI)"]
+              "PDA eye (mV)", "PDA eye without the DFE (mV)", "Half-eye margin (mV)",
+              "Timing margin (UI)", "Bathtub width (UI)"]
     if mode == "short":
         header.append("Forward VBC (mV)")
     rows = []
@@ -321,7 +344,7 @@ def mode_table(runs, mode, code):
         cells = [corner, f"{row['h0_mv']:.1f}", f"{row['h1_mv']:.1f}", str(row["dlev_code"]),
                  f"{row['dlev_reach_code']:.0f}", f"{row['pda_eye_mv']:.1f}",
                  f"{row['pda_eye_mv'] - dfe_gain(row):.1f}", f"{row['margin_mv']:.1f}",
-                 f"{row['ber_width_ui']:.3f}"]
+                 f"{row['timing_margin_ui']:.3f}", f"{row['ber_width_ui']:.3f}"]
         if mode == "short":
             cells.append(f"{row['vbc_mv']:.0f}")
         rows.append(cells)
@@ -330,7 +353,7 @@ def mode_table(runs, mode, code):
 
 def every_code_table(runs, mode, table):
     header = ["Code", "h1 (mV)", "h1 / h0", "dLev + \\|h1\\| (codes)", "Worst margin (mV)",
-              "Least bathtub width (UI)", "Fits the DAC"]
+              "Worst timing margin (UI)", "Worst share", "Least bathtub width (UI)", "Fits the DAC"]
     if mode == "short":
         header[2] = "Forward VBC (mV)"
         header.append("VBC rule")
@@ -345,6 +368,7 @@ def every_code_table(runs, mode, table):
             third = f"{max(row['vbc_mv'] for row in found):.0f}"
         rows.append([str(code), _span([row["h1_mv"] for row in found]), third,
                      f"{max(row['dlev_reach_code'] for row in found):.0f}", f"{entry['margin_mv']:.1f}",
+                     f"{entry['timing_margin_ui']:.3f}", f"{entry['share']:.2f}",
                      f"{min(row['ber_width_ui'] for row in found):.3f}", _yes(entry["fits"]),
                      _yes(entry["rule"] if mode == "short" else entry["third"])])
     return _grid(header, rows)
@@ -357,7 +381,8 @@ def mode_text(runs, mode, code):
             f"{_span([r['h1_mv'] for r in found])} mV, and dLev settles at "
             f"{_span([r['h0_mv'] for r in found])} mV "
             f"(DAC code {_span([r['dlev_code'] for r in found], 0)}). The worst-corner half-eye "
-            f"margin is {min(r['margin_mv'] for r in found):.1f} mV, the least peak-distortion eye "
+            f"margin is {min(r['margin_mv'] for r in found):.1f} mV, the worst timing margin "
+            f"{min(r['timing_margin_ui'] for r in found):.3f} UI, the least peak-distortion eye "
             f"{min(r['pda_eye_mv'] for r in found):.1f} mV and the least bathtub width "
             f"{min(r['ber_width_ui'] for r in found):.3f} UI. The DFE adds "
             f"{_span([dfe_gain(r) for r in found])} mV to the peak-distortion eye.")
@@ -404,21 +429,23 @@ def document(runs, sources, command, chosen, tables, failures, proof):
         "mode takes from them. You can make it again with ``make modes``.",
         "",
         "Every figure is taken at the best peak-distortion phase of its own code, with the block "
-        "data of its corner: the front-end AC and noise runs of every code, the slicer DAC and "
-        "the slicer timing benches, with the extracted termination and equaliser. The half-eye "
-        "margin is half the peak-distortion eye less the "
-        f"voltage budget (noise at a BER of {model.TARGET_BER:g}, a residual offset of "
-        f"{model.RESIDUAL_OFFSET * 1e3:g} mV, half an LSB and half the latch sensitivity). The "
-        f"bathtub width is an estimate at a BER of {model.TARGET_BER:g}, with the front-end "
-        f"noise of the code and {model.CLOCK_JITTER * 1e12:g} ps rms of clock jitter. The LSB is "
-        f"{lsb} mV over the corners. The eye without the DFE is the same eye with h1 counted as "
-        "ISI, which is 2\\|h1\\| less.",
+        "data of its corner: the front-end AC and noise runs of every code, the slicer DAC, clock "
+        "duty and slicer timing benches, with the extracted termination and equaliser. The "
+        "half-eye margin is half the peak-distortion eye less the voltage budget of the model "
+        "(design notes, section \"Link budget of the model\"): the front end's and the transmitter's "
+        f"noise ({model.TX_SNR_DB:g} dB SNR) and the random jitter at a BER of {model.TARGET_BER:g}, "
+        "the eye lost to the deterministic jitter and the clock's duty error, a residual offset of "
+        f"{model.RESIDUAL_OFFSET * 1e3:g} mV, half an LSB and half the latch sensitivity. The "
+        "timing margin is the width of the bathtub at that BER, with every noise and jitter term, "
+        f"less the latch aperture. The LSB is {lsb} mV over the corners. The eye without the DFE is "
+        "the same eye with h1 counted as ISI, which is 2\\|h1\\| less.",
         "",
         "Choosing the codes",
         "------------------",
         "",
-        "Each mode takes the code with the best worst-corner half-eye margin, and on equal margins "
-        "the lower code. A code must also keep dLev + \\|h1\\| "
+        "A code's share is the lesser of its half-eye margin over the voltage budget and its timing "
+        "margin over the timing budget, at its worst corner. Each mode takes the code with the "
+        "largest share, and on equal shares the lower code. A code must also keep dLev + \\|h1\\| "
         f"{TRIM_ROOM} codes below the DAC's top code of {DAC_MAX} at every corner, because the "
         "logic ends training with \"level out of range\" when the error slicer's code passes it, "
         "and the trim needs room too.",
@@ -430,7 +457,7 @@ def document(runs, sources, command, chosen, tables, failures, proof):
         "runs.",
         "",
         "The choice fails when a corner is missing, when no code is allowed, or when the best "
-        "allowed code leaves no margin.",
+        "allowed code leaves no margin in voltage or in time.",
         "",
     ]
     for mode, title in (("long", "Long channel"), ("short", "Short channel")):
@@ -452,13 +479,15 @@ def write_table(paths, output=DOC):
     """Choose both modes' codes and write the document; a mode without a code raises afterwards."""
     runs, sources = load_runs(paths)
     command = "python3 -m suweq.modes --table " + " ".join(str(path) for path in paths)
+    print_h1(runs, CORNERS)
     chosen, tables, failures = {}, {}, {}
     for mode in CHANNELS:
         tables[mode] = code_table(runs, mode)
         try:
             chosen[mode], _ = choose(runs, mode)
-            print(f"{mode} mode: code {chosen[mode]}, worst-corner margin "
-                  f"{tables[mode][chosen[mode]]['margin_mv']:.2f} mV")
+            entry = tables[mode][chosen[mode]]
+            print(f"{mode} mode: code {chosen[mode]}, worst-corner margin {entry['margin_mv']:.2f} mV "
+                  f"and {entry['timing_margin_ui']:.3f} UI")
         except ModesError as error:
             failures[mode] = str(error)
             print(f"{mode} mode: no code, {error}")
@@ -476,13 +505,42 @@ def write_table(paths, output=DOC):
     return chosen, proof
 
 
+def print_h1(runs, corners, mode="long"):
+    """h1 and h1 / h0 of every code at each corner, one line a code."""
+    for code in check_runs(runs, corners):
+        rows = [(corner, runs[corner]["channels"][mode][str(code)]) for corner in corners]
+        print(f"{mode} code {code:2d}: " + ", ".join(
+            f"h1 {row['h1_mv']:.2f} mV ({row['h1_mv'] / row['h0_mv']:.3f} of h0) at {corner}" for corner, row in rows))
+
+
+def pick(paths):
+    """The code each mode would take from the corners that the runs hold, without the document."""
+    runs, _ = load_runs(paths)
+    corners = [corner for corner in CORNERS if corner in runs]
+    print(f"choosing from {', '.join(corners)} only")
+    print_h1(runs, corners)
+    chosen = {}
+    for mode in CHANNELS:
+        code, table = choose(runs, mode, corners)
+        entry = table[code]
+        chosen[mode] = code
+        print(f"{mode} mode would take code {code}: worst margin {entry['margin_mv']:.2f} mV and "
+              f"{entry['timing_margin_ui']:.3f} UI, share {entry['share']:.2f}")
+    return chosen
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suweq.modes")
     parser.add_argument("--table", nargs="+", metavar="RUNDIR",
                         help="choose the codes from the four corners' runs and write doc/modes.rst")
+    parser.add_argument("--pick", nargs="+", metavar="RUNDIR",
+                        help="print the code each mode would take from the corners of these runs alone")
     arguments = parser.parse_args(argv)
     if arguments.table:
         write_table(arguments.table)
+        return 0
+    if arguments.pick:
+        pick(arguments.pick)
         return 0
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -77,10 +77,11 @@ def pulse_response(s21_func, ui, rise_time=None, amplitude=1.0, time_step=None, 
     return t, pulse
 
 
-def cursors(t, pulse, ui, phase=0.0):
+def cursors(t, pulse, ui, phase=0.0, span=None):
     """Samples h[k] at the main cursor's time + phase + k*ui, for every k inside the record.
 
-    The main cursor is the pulse's largest sample. Returns the integer k and the values.
+    The main cursor is the pulse's largest sample. span = (before, after) keeps k from -before
+    to after. Returns the integer k and the values.
     """
     t, pulse, ui, main = _waveform(t, pulse, ui)
     if not np.isscalar(phase) or not np.isfinite(phase):
@@ -90,6 +91,11 @@ def cursors(t, pulse, ui, phase=0.0):
         raise ValueError("phase puts the main cursor outside the record")
     first = int(np.ceil((t[0] - centre) / ui - 1e-9))
     last = int(np.floor((t[-1] - centre) / ui + 1e-9))
+    if span is not None:
+        before, after = span
+        if min(before, after) < 0 or -before < first or after > last:
+            raise ValueError(f"cursors {-before} to {after} do not lie inside the record")
+        first, last = -before, after
     index = np.arange(first, last + 1)
     return index, np.interp(centre + index * ui, t, pulse)
 
@@ -116,13 +122,14 @@ def _eye(index, values, dfe_taps):
     return 2 * (main - residual), main, residual
 
 
-def pda(t, pulse, ui, dfe_taps=1, phases=64):
+def pda(t, pulse, ui, dfe_taps=1, phases=64, span=None):
     """Worst-case peak-distortion eye over one UI of sampling phase, with h1..h[dfe_taps] cancelled.
 
     eye(phase) = 2 * (h0 - sum of |h[k]| over k != 0 and k not in 1..dfe_taps), the full eye
     between the worst one and the worst zero for data of +-1 times the pulse. Precursors and
-    every post-cursor past the DFE count as residual ISI. The data level the error slicer
-    compares with is dLev = h0 (see dfe_thresholds).
+    every post-cursor past the DFE count as residual ISI, those of the whole record unless
+    span = (before, after) limits them. The data level the error slicer compares with is
+    dLev = h0 (see dfe_thresholds).
     """
     t, pulse, ui, _ = _waveform(t, pulse, ui)
     if isinstance(dfe_taps, bool) or not isinstance(dfe_taps, (int, np.integer)) or dfe_taps < 0:
@@ -134,12 +141,12 @@ def pda(t, pulse, ui, dfe_taps=1, phases=64):
     grid = (np.arange(phases) - phases // 2) * ui / phases
     eyes = np.empty(phases)
     for n, phase in enumerate(grid):
-        index, values = cursors(t, pulse, ui, phase)
+        index, values = cursors(t, pulse, ui, phase, span)
         eyes[n] = _eye(index, values, dfe_taps)[0]
 
     # Keep the best phase
     best = int(np.argmax(eyes))
-    index, values = cursors(t, pulse, ui, grid[best])
+    index, values = cursors(t, pulse, ui, grid[best], span)
     eye, main, residual = _eye(index, values, dfe_taps)
     post = values[index == 1]
     h1 = float(post[0]) if post.size else 0.0

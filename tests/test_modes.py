@@ -13,7 +13,8 @@ def row(h0=200.0, h1=80.0, margin=100.0, vbc=100.0):
     return {"h0_mv": h0, "h1_mv": h1, "hm1_mv": 5.0, "dlev_code": round(h0 / 2.7),
             "dlev_reach_code": (h0 + abs(h1)) / 2.7, "pda_eye_mv": 2 * margin + 60,
             "pda_width_ui": 0.5, "budget_mv": 30.0, "margin_mv": margin, "ber_width_ui": 0.4,
-            "ber_log10": -20.0, "noise_rms_mv": 1.5, "vbc_mv": vbc}
+            "ber_log10": -20.0, "noise_rms_mv": 1.5, "vbc_mv": vbc, "tx_noise_rms_mv": 7.0,
+            "timing_budget_ui": 0.1, "timing_margin_ui": 0.6}
 
 
 def table(changes=()):
