@@ -7,13 +7,21 @@ FRONT := signoff/suweq_front.toml
 PROGRESS = $(PYTHON) -m suweq.progress --every $(EVERY)
 EVERY ?= 30
 
-.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof lane-duty results offset offset-ramp offset-start offset-static offset-start-crossed offset-crossed dac op-sweep op-states crossed signoff pending check clean
+.PHONY: all channels rtl flow flow-png layout layout-png test lane lane-start model-params modes dfe-proof lane-duty touchstone com results offset offset-ramp offset-start offset-static offset-start-crossed offset-crossed dac op-sweep op-states crossed signoff pending check clean
 
 all: channels rtl layout
 
 # Channel netlists for the benches and the model
 channels:
 	$(PYTHON) -m suweq.channel build/channels
+
+# Touchstone four-ports of the channel models
+touchstone:
+	$(PYTHON) -m suweq.touchstone build/touchstone
+
+# COM of the long channel with pychopmarg, an outside cross-check of the model's margin, never in CI
+com: touchstone
+	$(PYTHON) -m suweq.com build/touchstone/chan_long.s4p
 
 # Logic lint and synthesis
 rtl:

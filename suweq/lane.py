@@ -10,7 +10,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import channel, logic, measure, model, pda, plots, prbs
+from . import channel, logic, measure, model, plots, prbs
 from .decisions import SLICERS
 from .spice import Corner, SpiceError
 
