@@ -812,6 +812,8 @@ def duty_error(figures):
     half's edge.
     """
     for name, sign in zip(DUTY_FIGURES, (-1, 1)):
+        if name not in figures:
+            raise ModelError(f"clk_duty: no {name}")
         value = figures[name]
         if not np.isfinite(value) or not 0 < value < 100:
             raise ModelError(f"clk_duty: {name} = {value} is not a duty")
@@ -1062,7 +1064,7 @@ def main(argv=None):
     for name, data in model["channels"].items():
         phases, log_rates = data["bathtub"]
         path = plots.bathtub_plot(corner.folder / f"bathtub_{name}.png", phases, log_rates, UI,
-                                  f"{name} channel, code {BOOST[name]}, {corner.name}")
+                                  f"{name} channel, code {BOOST[name]}, {corner.name}, budget's noise and jitter")
         print(f"wrote {path}")
 
     # Train the logic on each mode's model

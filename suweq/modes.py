@@ -252,9 +252,9 @@ def code_table(runs, mode, corners=CORNERS):
     table = {}
     for code in check_runs(runs, corners):
         rows = [runs[corner]["channels"][mode][str(code)] for corner in corners]
-        table[code] = {"margin_mv": min(row["margin_mv"] for row in rows),
+        table[code] = {"share": min(share(row) for row in rows),
+                       "margin_mv": min(row["margin_mv"] for row in rows),
                        "timing_margin_ui": min(row["timing_margin_ui"] for row in rows),
-                       "share": min(share(row) for row in rows),
                        "rule": all(rule_holds(mode, row) for row in rows),
                        "fits": all(fits_dac(row) for row in rows),
                        "third": all(third_holds(row) for row in rows)}

@@ -1,6 +1,8 @@
 """Known-answer tests of the lane model"""
 
 import json
+import re
+import types
 
 import numpy as np
 import pytest
@@ -327,3 +329,160 @@ def test_run_with_klu_passes_a_second_failure():
     with pytest.raises(model.SpiceError):
         model.run_with_klu(corner, "front_ac", "body")
     assert len(corner.bodies) == 2
+
+
+# Link budget terms
+
+def test_transmitter_noise_of_known_cursors():
+    assert model.transmitter_noise([0.1], snr_db=20.0) == pytest.approx(0.01)
+    for cursors in ([0.3, 0.4], [0.4, 0.3], [0.0, 0.3, -0.4]):
+        assert model.transmitter_noise(cursors, snr_db=20.0) == pytest.approx(0.05)
+    found = model.transmitter_noise([0.16])
+    print(f"0.16 V at {model.TX_SNR_DB} dB: {found * 1e3:.3f} mV rms")
+    assert found == pytest.approx(0.16 * 10 ** (-27 / 20))
+
+
+def test_transmitter_noise_of_garbled_cursors_fails():
+    for cursors in ([], [0.1, np.nan], [[0.1, 0.2]]):
+        with pytest.raises(model.ModelError):
+            model.transmitter_noise(cursors)
+    with pytest.raises(model.ModelError):
+        model.transmitter_noise([0.1], snr_db=np.inf)
+
+
+def test_stated_jitter():
+    assert model.TX_DETERMINISTIC_JITTER == pytest.approx(3.125e-12)
+    assert model.TX_RANDOM_JITTER == pytest.approx(0.625e-12)
+    assert model.random_jitter() == pytest.approx(np.hypot(0.5e-12, 0.625e-12))
+    assert model.jitter_window(duty=6e-12) == pytest.approx(1.5625e-12 + 3e-12)
+    assert model.jitter_window(deterministic=0.0) == 0.0
+
+
+def eye_with_slopes(left, right, height=0.1, phase=0.0):
+    """Peak-distortion result whose half eye falls by left and right V/s either side of phase."""
+    phases = (np.arange(64) - 32) * UI / 64
+    distance = phases - phase
+    half = height - np.where(distance < 0, -left * distance, right * distance)
+    return types.SimpleNamespace(phase=phase, eye=2 * height, phases=phases, eyes=2 * half)
+
+
+def test_jitter_terms_of_a_known_eye_in_both_orders():
+    for left, right in ((1e9, 2e9), (2e9, 1e9)):
+        loss, rms = model.jitter_terms(eye_with_slopes(left, right), 5e-12, 0.8e-12)
+        print(f"slopes {left:g} and {right:g} V/s: {loss * 1e3:.3f} mV lost, {rms * 1e3:.3f} mV rms")
+        assert loss == pytest.approx(10e-3, rel=1e-9)
+        assert rms == pytest.approx(2e9 * 0.8e-12, rel=1e-6)
+
+    # A window inside one grid step reads the eye between the points
+    loss, _ = model.jitter_terms(eye_with_slopes(1e9, 3e9), 0.3e-12, 0.0)
+    assert loss == pytest.approx(0.9e-3, rel=1e-6)
+    assert model.jitter_terms(eye_with_slopes(1e9, 1e9), 0.0, 0.0) == (0.0, 0.0)
+
+
+def test_jitter_terms_refuse_a_negative_window():
+    with pytest.raises(model.ModelError):
+        model.jitter_terms(eye_with_slopes(1e9, 1e9), -1e-12, 0.0)
+    with pytest.raises(model.ModelError):
+        model.jitter_terms(eye_with_slopes(1e9, 1e9), 1e-12, -1e-12)
+
+
+def test_voltage_budget_adds_the_random_terms_in_power():
+    q = model.q_factor(1e-12)
+    budget = model.voltage_budget(3e-3, 2e-3, 10e-3, tx_noise_rms=4e-3, jitter_rms=12e-3, jitter=7e-3)
+    assert budget["noise"] == pytest.approx(q * 13e-3)
+    assert budget["jitter"] == 7e-3
+    assert budget["total"] == pytest.approx(q * 13e-3 + 8e-3 + 1e-3 + 5e-3 + 7e-3)
+    swapped = model.voltage_budget(4e-3, 2e-3, 10e-3, tx_noise_rms=3e-3, jitter_rms=12e-3, jitter=7e-3)
+    assert swapped == pytest.approx(budget)
+
+
+def test_timing_budget_terms():
+    q = model.q_factor(1e-12)
+    budget = model.timing_budget(2e-12, 1e-12, deterministic=3e-12, duty=6e-12)
+    assert budget["random_jitter"] == pytest.approx(2 * q * 1e-12)
+    assert budget["total"] == pytest.approx(11e-12 + 2 * q * 1e-12)
+
+
+def ramp_rates(slope, points=128, span=40):
+    """A log rate that rises linearly with phase, on the wide grid of phase_rates."""
+    step = UI / points
+    wide = (np.arange(points + 1 + 2 * span) - points // 2 - span) * step
+    return wide, -60.0 + slope * wide
+
+
+def test_dual_dirac_and_duty_on_a_known_ramp():
+    slope = 2e11
+    wide, rates = ramp_rates(slope)
+    inner = slice(20, -20)
+    phases = wide[40:-40]
+    for deterministic, duty in ((3e-12, 0.0), (0.0, 6e-12), (3e-12, 6e-12), (6e-12, 3e-12)):
+        found = model.jittered(wide, rates, 0.0, deterministic, duty)
+        expected = (-60.0 + slope * phases + np.log(np.cosh(slope * deterministic / 2))
+                    + np.log(np.cosh(slope * duty / 2))) / np.log(10)
+        assert found[inner] == pytest.approx(expected[inner], abs=1e-9)
+    assert model.jittered(wide, rates) == pytest.approx((-60.0 + slope * phases) / np.log(10))
+
+
+def test_jitter_of_a_garbled_sign_fails():
+    wide, rates = ramp_rates(1e11)
+    for arguments in ((-1e-12, 0.0, 0.0), (0.0, -1e-12, 0.0), (0.0, 0.0, -1e-12)):
+        with pytest.raises(model.ModelError):
+            model.jittered(wide, rates, *arguments)
+
+
+def test_duty_error_of_known_figures_in_both_orders():
+    for low, high in ((44.95, 55.02), (44.98, 55.05)):
+        found = model.duty_error({"duty_out_45_pct": low, "duty_out_55_pct": high})
+        assert found == pytest.approx(0.0505 * model.CLOCK_PERIOD)
+
+
+def test_duty_error_of_garbled_figures_fails():
+    for figures in ({"duty_out_45_pct": 55.1, "duty_out_55_pct": 55.0},
+                    {"duty_out_45_pct": 45.0, "duty_out_55_pct": 44.9},
+                    {"duty_out_45_pct": np.nan, "duty_out_55_pct": 55.0},
+                    {"duty_out_55_pct": 55.0}):
+        with pytest.raises(model.ModelError):
+            model.duty_error(figures)
+
+
+def deck_sources(path):
+    """PWL points and repeat time of every V source of a deck, by name."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^(v\w+) \S+ 0 pwl\(([^)]*)\) r=([0-9.]+)p", line)
+        if match:
+            numbers = [float(text.rstrip("p")) for text in match[2].split()]
+            found[match[1]] = (np.array(numbers[0::2]) * 1e-12, np.array(numbers[1::2]), float(match[3]) * 1e-12)
+    return found
+
+
+def test_duty_deck_drives_45_and_55_percent():
+    sources = deck_sources(model.ROOT / "benches/char/clk_duty.sp")
+    text = (model.ROOT / "benches/char/clk_duty.sp").read_text()
+    for prefix, duty in (("va", 0.45), ("vb", 0.55)):
+        times, plus, repeat = sources[f"{prefix}p"]
+        _, minus, _ = sources[f"{prefix}n"]
+        t = np.linspace(repeat, repeat + model.CLOCK_PERIOD, 50001)[:-1]
+        wrapped = repeat + np.mod(t - repeat, times[-1] - repeat)
+        difference = np.interp(wrapped, times, plus) - np.interp(wrapped, times, minus)
+        print(f"{prefix}: repeat from {repeat * 1e12:g} ps, high {np.mean(difference > 0):.4f} of the period")
+        assert times[-1] - repeat == pytest.approx(model.CLOCK_PERIOD)
+        assert np.mean(difference > 0) == pytest.approx(duty, abs=1e-3)
+    for name in model.DUTY_FIGURES:
+        assert f".meas tran {name} " in text
+
+
+def test_code_eye_holds_every_term():
+    front = flat_front_end(lambda frequency: np.full(frequency.shape, 0.5 + 0j))
+    blocks = {"lsb": 2.6e-3, "duty_error": 6e-12}
+    timing = {"sensitivity": 12e-3, "aperture": 2e-12}
+    eye = model.code_eye("short", front, 0, blocks, timing, 1e-3)
+    budget, window = eye["budget"], eye["timing_budget"]
+    print({key: round(value * 1e3, 3) for key, value in budget.items()},
+          f"timing margin {eye['timing_margin'] / UI:.3f} UI")
+    assert eye["margin"] == pytest.approx(eye["pda"].eye / 2 - budget["total"])
+    assert eye["timing_margin"] == pytest.approx(eye["eye_width_ber"] - 2e-12)
+    assert window["duty_cycle"] == 6e-12 and window["deterministic_jitter"] == model.TX_DETERMINISTIC_JITTER
+    assert eye["tx_noise_rms"] > 10 ** (-27 / 20) * eye["pda"].h0
+    assert budget["noise"] > model.q_factor(1e-12) * np.hypot(1e-3, eye["tx_noise_rms"])
+    assert eye["open_width"] > eye["eye_width_ber"] > 0

@@ -264,3 +264,38 @@ def test_forward_vbc_without_end_times_fails(tmp_path, monkeypatch):
     corner.run = lambda name, body: "vbcp_c00 = 0.1\n"
     with pytest.raises(modes.SpiceError, match="end_c00"):
         modes.forward_vbc(corner)
+
+
+def test_timing_margin_counts_with_the_voltage_margin():
+    # Code 1 has the best voltage margin but the least timing margin at ss_cold
+    changes = margins("long", [20, 40, 30, 10])
+    changes += [("ss_cold", "long", 1, "timing_margin_ui", 0.02)]
+    code, found = modes.choose(table(changes), "long")
+    print(f"shares: {[round(found[code]['share'], 3) for code in CODES]}")
+    assert found[1]["share"] == pytest.approx(0.2)
+    assert found[1]["timing_margin_ui"] == 0.02
+    assert code == 2
+
+    # Both orders of the two margins
+    assert modes.share(row(margin=60.0) | {"timing_margin_ui": 0.05}) == pytest.approx(0.5)
+    assert modes.share(row(margin=15.0) | {"timing_margin_ui": 0.5}) == pytest.approx(0.5)
+
+
+def test_no_timing_margin_leaves_no_code():
+    changes = [(corner, "long", code, "timing_margin_ui", -0.01) for corner in ("ss",) for code in CODES]
+    with pytest.raises(modes.ModesError, match="UI"):
+        modes.choose(table(changes), "long")
+
+
+def test_run_without_a_timing_margin_fails():
+    runs = table()
+    del runs["tt"]["channels"]["long"]["2"]["timing_margin_ui"]
+    with pytest.raises(modes.ModesError, match="timing margin"):
+        modes.choose(runs, "long")
+
+
+def test_choice_from_one_corner_alone():
+    runs = {"tt": table(margins("short", [5, 9, 7, 1], "tt"))["tt"]}
+    with pytest.raises(modes.ModesError, match="no run of corner"):
+        modes.choose(runs, "short")
+    assert modes.choose(runs, "short", ("tt",))[0] == 1

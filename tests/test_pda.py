@@ -200,3 +200,25 @@ def test_garbled_arguments():
         pda.pulse_response(lambda f: np.ones(3), UI)
     with pytest.raises(ValueError):
         pda.pulse_response(lambda f: np.exp(-2j * np.pi * f * 30e-9), UI, duration=32e-9)
+
+
+def test_span_keeps_the_stated_cursors():
+    cursors = [0.05, 0.4, 0.15, 0.03, 0.02, 0.01]
+    t, pulse = sampled_pulse(cursors, 1)
+    index, values = pda.cursors(t, pulse, UI, 0.0, span=(1, 3))
+    assert index.tolist() == [-1, 0, 1, 2, 3]
+    assert values == pytest.approx([0.05, 0.4, 0.15, 0.03, 0.02])
+
+    # The tail past the span no longer counts, in either order of the last two
+    assert pda.pda(t, pulse, UI, span=(1, 3)).eye == pytest.approx(2 * (0.4 - 0.05 - 0.05), abs=1e-12)
+    assert pda.pda(t, pulse, UI).eye == pytest.approx(2 * (0.4 - 0.05 - 0.06), abs=1e-12)
+    t, pulse = sampled_pulse([0.05, 0.4, 0.15, 0.03, 0.01, 0.02], 1)
+    assert pda.pda(t, pulse, UI, span=(1, 3)).eye == pytest.approx(2 * (0.4 - 0.05 - 0.04), abs=1e-12)
+
+
+def test_span_outside_the_record_fails():
+    t, pulse = sampled_pulse(KNOWN, 1, before=1, after=2)
+    with pytest.raises(ValueError, match="inside the record"):
+        pda.cursors(t, pulse, UI, 0.0, span=(3, 2))
+    with pytest.raises(ValueError, match="inside the record"):
+        pda.pda(t, pulse, UI, span=(1, 40))
