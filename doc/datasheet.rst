@@ -171,8 +171,9 @@ describes with the figures of every code.
      - 332.1, 0.845 at tt (CI run of c2e0899, 264 bits, 0 errors)
 
 The model figures come from ``make modes`` (runs ``build/modes/{tt,ss,ss_cold,ff}``, schematic
-blocks with the extracted front end). The bathtub widths are estimates with the noise and jitter
-stated under Results. In the long mode the DFE adds 1.4 to 45.0 mV to the peak-distortion eye, and
+blocks with the extracted front end). Those margins and bathtub widths come from the budget
+before it counted the far end's noise and jitter and the clock's duty error, and "Margins and what
+they assume" under Results gives the long mode's figures with them. In the long mode the DFE adds 1.4 to 45.0 mV to the peak-distortion eye, and
 in the short mode 113.6 to 152.8 mV. The short mode's forward VBC at the equaliser's input pair
 stays at 129 mV or less (ss_cold), within the 0.3 V bound. Code 4 and above would add margin on
 the short channel, but dLev + \|h1\| would then pass the DAC's range less the room that the trim
@@ -267,8 +268,8 @@ simulations, or from the logic in Verilator and Icarus. ``rx_term`` and ``ctle``
 (Magic, capacitance only) in every bench that holds them, and every other block is its schematic
 with estimated wire loads and junction areas. A short run proves no low error rate: each lane run
 compares a few hundred bits, and ngspice's devices are silent in transient, so no noise or jitter
-is simulated. A BER from the model is an estimate with 0.5 ps rms of clock jitter and the
-front-end noise of the ``.noise`` run, summer and latch noise not included.
+is simulated. A BER from the model is an estimate under the link budget below, summer and latch
+noise not included.
 
 The corners are tt (27 °C, nominal supplies), ss (slow devices, supplies 5 % low, 105 °C), ss_cold
 (slow devices, supplies 5 % low, -20 °C) and ff (fast devices, supplies 5 % high, -20 °C). Rows
@@ -277,6 +278,50 @@ held only at the slow corners or at tt say so in the limit column.
 The tables below come from the run folders of the CI run of c2e0899.
 
 .. include:: results.rst
+
+Margins and what they assume
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's margins assume a far end with 0.4 V peak into the matched line, 27 dB of SNR, 0.05 UI
+peak to peak of deterministic jitter (dual Dirac) and 0.01 UI rms of random jitter, 0.5 ps rms of
+random jitter on the 8 GHz clock, and a clock duty of 45 to 55 %, which ``clk_buf`` passes to the
+slicers as 6.3 ps of duty-cycle error. The half-eye margin is half the peak-distortion eye over
+cursors −3 to 1024 less the voltage budget: Q = 7.03 times the power sum of the front end's noise,
+the far end's noise through the pulse and the random jitter through the eye's slope, the eye lost
+to the deterministic jitter and half the duty error either side, 8 mV of residual offset, half an
+LSB and half the latch sensitivity. The timing margin is the width of the bathtub at 10⁻¹², with
+all of that noise and jitter, less the 2 ps latch aperture. The design notes (section "Link budget
+of the model") give every term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Long channel, code 15
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Half-eye margin (mV)
+     - 23.4
+     - 10.1
+     - 21.6
+     - 28.6
+   * - Timing margin (UI)
+     - 0.275
+     - 0.191
+     - 0.228
+     - 0.331
+   * - Half eye over the voltage budget (dB)
+     - 2.41
+     - 1.17
+     - 2.07
+     - 2.93
+
+The figures come from the model on schematic blocks with the extracted front end (runs
+``build/h_budget/model_{tt,ss,ss_cold,ff}``). As an outside cross-check, COM of the long channel's
+Touchstone model with the same far end, COM's own CTLE and one DFE tap is 2.41 dB (pychopmarg
+3.4.0, ``make com``, parameters in the design notes). COM's receiver is not the lane's, and the two
+differ by up to 1.2 dB over the corners. No compliance with a standard is claimed.
 
 DFE at a low boost code
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -322,7 +367,8 @@ Plots
 
 .. figure:: img/bathtub_long_ss.png
 
-   Bathtub of the long channel at ss (model, estimate).
+   Bathtub of the long channel at ss with the budget's noise and jitter (model, estimate, run
+   ``build/h_budget/model_ss``).
 
 .. figure:: img/training_tt.png
 

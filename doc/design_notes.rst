@@ -2560,3 +2560,430 @@ in the order of their rows, and those of the project's own rows after them, so t
 22 minutes into the run and ran 19 minutes, ``lane_short`` and the offset samples at ss, ss_cold
 and ff started 26 minutes in or later, and the faults ran last, for about 6 minutes. The aim of 30
 minutes and 180 CPU-minutes is not met, and ``ci_time`` stays on the pending list.
+
+Link budget of the model
+------------------------
+
+The model's margins count the far end and the clock as a link budget does. Each half eye at the
+slicer input must cover the voltage budget, and the bathtub at 10⁻¹² must stay wider than the
+latch aperture once the jitter is spread over it. The values below are constants in
+``suweq/model.py`` or come from the block benches of the corner, and the model bench prints every
+term (``budget_*``, ``timing_*``, ``tx_noise_rms_*`` and ``jitter_rms_*``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Value
+     - Source
+   * - Front-end noise
+     - 1.03 to 1.07 mV rms at the long mode's code
+     - ``.noise`` run of the front end from the pads' 50 Ω source
+   * - Transmitter noise
+     - 27 dB SNR, 7.06 to 8.46 mV rms at the slicer (long)
+     - the usual reference transmitter, referred through the pulse as below
+   * - Random jitter
+     - 0.01 UI (0.625 ps) rms from the transmitter and 0.5 ps rms from the clock, 0.80 ps together
+     - stated, the clock's part assumed as before
+   * - Deterministic jitter
+     - 0.05 UI (3.13 ps) peak to peak, dual Dirac
+     - stated
+   * - Duty-cycle error
+     - 6.31 to 6.36 ps
+     - ``clk_duty`` bench, the worse of 45 % and 55 % input duty
+   * - Residual offset
+     - 8 mV
+     - the specification's limit on the trimmed offset
+   * - DAC quantisation
+     - half an LSB, 1.29 to 1.45 mV
+     - ``slicer_dac`` bench
+   * - Latch sensitivity and aperture
+     - half of 12 or 14 mV, 2 ps
+     - slicer timing run
+
+The transmitter's noise is taken as white from symbol to symbol, 10^(−SNR/20) of the symbol's
+amplitude, so each symbol's noise reaches the slicer through the whole pulse. Its rms there is
+that share of the root-sum-square of cursors −3 to 1024 at the sampling phase. COM refers the same
+noise through the main cursor alone (IEEE 802.3-2022, Annex 93A, equation 93A-30), which gives
+1.5 % less for the long channel at ss (7.15 against 7.26 mV). Either way it is the largest term of
+the budget, about seven times the front end's own noise.
+
+The voltage budget adds the front end's noise, the transmitter's noise and the random jitter in
+volts in power, and takes Q = 7.03 of the sum. The jitter in volts is the slope of the
+peak-distortion half eye against phase at the end of the bounded window, times the 0.80 ps. The
+bounded window reaches half the deterministic jitter and half the duty-cycle error either side of
+the best phase, because the clock's phase is taken midway between the two halves' best instants.
+The half eye lost over that window is the budget's jitter term. The residual offset, half an LSB
+and half the latch sensitivity add as before.
+
+The bathtub spreads the sampling instant over the dual Dirac, over the two halves' instants
+(duty-cycle error apart) and over the Gaussian random jitter, in that order, with the front end's
+and the transmitter's noise on the voltage axis. The timing margin is its width at 10⁻¹² less
+the 2 ps aperture. The timing budget's total (aperture, deterministic jitter, duty-cycle error
+and 2Q times the random jitter, 22.7 ps) is printed too, but it is not subtracted from the
+noise-limited width, because that width is already read at the noise's own Q. Subtracting it
+would leave 0.041 UI at ss instead of 0.191 UI.
+
+The long channel at code 15 (model on schematic blocks with the extracted ``rx_term`` and
+``ctle``, runs ``build/h_budget/model_{tt,ss,ss_cold,ff}``, ``signoff sim signoff/suweq.toml
+model --corner C``, 150 to 236 CPU-seconds each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PDA eye (mV)
+     - Transmitter noise (mV rms)
+     - Voltage budget (mV)
+     - Half-eye margin (mV), before
+     - Half-eye margin (mV)
+     - Bathtub width (UI)
+     - Timing margin (UI)
+   * - tt
+     - 192.95
+     - 7.44
+     - 73.09
+     - 73.48
+     - 23.38
+     - 0.307
+     - 0.275
+   * - ss
+     - 161.07
+     - 7.26
+     - 70.40
+     - 57.60
+     - 10.14
+     - 0.223
+     - 0.191
+   * - ss_cold
+     - 203.77
+     - 8.46
+     - 80.25
+     - 79.08
+     - 21.64
+     - 0.260
+     - 0.228
+   * - ff
+     - 199.68
+     - 7.06
+     - 71.29
+     - 75.89
+     - 28.55
+     - 0.363
+     - 0.331
+
+The margins before are those of the CI run of c2e0899, with the earlier budget. The short channel
+at code 3 keeps 110.2 to 128.6 mV and 0.452 to 0.459 UI. At ss the long channel's half eye
+of 80.5 mV over its 70.4 mV budget is 1.17 dB, against 2.41 dB at tt.
+
+Post-cursors of the eye
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The peak-distortion eye summed every cursor of the periodic pulse record, so a longer record
+counted more of the tail that the AC coupling and the equaliser leave, and also put more of it
+among the precursors ahead of the channel's 21 ns delay. Every eye, budget and bathtub now sums
+cursors −3 to 1024 (``PRECURSORS`` and ``POSTCURSORS``) over a record of 4096 UI, which holds
+twice that count after the delay. The latch-decision model that the logic trains on keeps its
+40 post-cursors. On the front-end AC data of run ``build/h_budget/model_ss`` (long channel,
+code 15, ss, model on schematic blocks with the extracted front end), the eye is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (UI)
+     - Every cursor of the record (mV)
+     - 1024 post-cursors (mV)
+     - 2048 post-cursors (mV)
+   * - 2048
+     - 160.87
+     - 161.55
+     -
+   * - 4096
+     - 159.59
+     - 161.07
+     - 160.49
+   * - 16384
+     - 155.05
+     - 160.68
+     - 160.10
+
+Doubling the count from 1024 to 2048 moves the eye by 0.36 % in the 4096 UI record, and a record
+four times as long moves the 1024-cursor eye by 0.24 %. Note that the tail goes on beyond: 4096
+post-cursors give 158.74 mV in the 16384 UI record (1.2 % below 1024), and the whole 65536 UI
+record gave 118.9 mV. Below the AC sweep's 1 MHz start the model holds the response at its 1 MHz
+value, so the part of the tail that a record of several microseconds adds is not measured.
+
+Clock duty bench
+~~~~~~~~~~~~~~~~
+
+``benches/char/clk_duty.sp`` drives two copies of ``clk_buf``, each with the clock-pin loads of
+``clk_delay.sp``, with the 8 GHz clock at 45 % and at 55 % duty (300 mVppd at the matched pins,
+19 ps edges, AC-coupled), and measures the duty of ``ckep``−``cken`` over four periods from
+0.7 ns. The buffer passes the input's duty error nearly whole, 44.95 % and 55.02 % at tt, so the
+error at the slicers is 6.31 to 6.36 ps (0.10 UI) over the corners. The deck takes 11 to 19
+CPU-seconds a corner. Measured from 1.45 ns with a 2.2 ns run it gave the same figures at tt
+within 0.01 ps.
+
+Boost code on voltage and timing margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``suweq/modes.py`` now ranks each code by its share, the lesser of its half-eye margin over the
+voltage budget and its timing margin over the timing budget, at its worst corner, and takes the
+largest share among the codes that meet the mode's rule and fit the DAC. A code whose best share
+leaves no margin in voltage or in time fails the choice. The stored runs of ``make modes`` predate
+the timing margin and are refused, and the four corners take about 15 CPU-minutes each, so only tt
+was run again (``signoff sim benches/modes.toml modes --corner tt --out build/h_budget/modes_tt``,
+881 CPU-seconds, 710 of them in the short channel's VBC deck). ``python3 -m suweq.modes --pick
+build/h_budget/modes_tt`` chooses from the corners that it is given, here tt alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Long-mode code
+     - h0 (mV)
+     - h1 (mV)
+     - h1 / h0
+     - PDA eye (mV)
+     - Half-eye margin (mV)
+     - Timing margin (UI)
+     - Share
+   * - 0
+     - 61.3
+     - 25.14
+     - 0.410
+     - -38.8
+     - -58.1
+     - -0.032
+     - -1.50
+   * - 1
+     - 68.9
+     - 20.87
+     - 0.303
+     - -16.9
+     - -49.3
+     - -0.032
+     - -1.21
+   * - 2
+     - 76.9
+     - 16.92
+     - 0.220
+     - 7.0
+     - -39.5
+     - -0.032
+     - -0.92
+   * - 3
+     - 84.1
+     - 13.52
+     - 0.161
+     - 29.1
+     - -30.3
+     - -0.032
+     - -0.68
+   * - 4
+     - 92.0
+     - 9.95
+     - 0.108
+     - 53.3
+     - -21.0
+     - 0.076
+     - -0.44
+   * - 5
+     - 98.8
+     - 7.49
+     - 0.076
+     - 75.7
+     - -11.4
+     - 0.174
+     - -0.23
+   * - 6
+     - 106.1
+     - 4.62
+     - 0.044
+     - 98.9
+     - -2.2
+     - 0.236
+     - -0.04
+   * - 7
+     - 113.7
+     - -0.21
+     - -0.002
+     - 117.3
+     - 3.4
+     - 0.267
+     - 0.06
+   * - 8
+     - 121.2
+     - -2.59
+     - -0.021
+     - 133.3
+     - 9.8
+     - 0.291
+     - 0.17
+   * - 9
+     - 127.6
+     - -4.79
+     - -0.038
+     - 145.1
+     - 13.3
+     - 0.302
+     - 0.22
+   * - 10
+     - 134.5
+     - -8.04
+     - -0.060
+     - 157.9
+     - 16.8
+     - 0.306
+     - 0.27
+   * - 11
+     - 140.5
+     - -9.78
+     - -0.070
+     - 167.4
+     - 20.0
+     - 0.305
+     - 0.32
+   * - 12
+     - 146.7
+     - -11.08
+     - -0.076
+     - 176.8
+     - 22.1
+     - 0.301
+     - 0.33
+   * - 13
+     - 152.8
+     - -14.02
+     - -0.092
+     - 183.2
+     - 23.3
+     - 0.293
+     - 0.34
+   * - 14
+     - 158.6
+     - -15.03
+     - -0.095
+     - 188.8
+     - 24.1
+     - 0.285
+     - 0.34
+   * - 15
+     - 164.3
+     - -17.78
+     - -0.108
+     - 193.0
+     - 23.4
+     - 0.275
+     - 0.32
+
+At tt alone the long mode would take code 14 (24.1 mV and 0.285 UI, share 0.343) instead of
+code 15 (23.4 mV and 0.275 UI, share 0.320), because the larger eye of code 15 no longer pays for
+its larger noise and steeper sides. The short mode would keep code 3 (117.0 mV and 0.458 UI,
+share 1.25), since code 4 and above pass the DAC's range less the trim room at tt too. The
+timing margin of a closed eye reads as less the aperture alone (−0.032 UI). BOOST, the reset
+codes in ``rtl/rx_regs.sv`` and the page "Boost modes" are unchanged until the other three
+corners are run.
+
+h1 falls from a positive 25.1 mV at code 0 through zero near code 7 to −17.8 mV at code 15. Over
+codes 7 to 15, where the eye is open, \|h1\| stays below 11 % of h0, so the +h1 and −h1 slicers
+are at most 2 × 17.8 mV apart and a data level inside that gap is rare. The lane's check of each
+mux output against the slicer that the previous bit selects stays necessary at every code that
+the long mode can take, and only codes 0 and 1 keep h1 at a third of h0 or more, both with the
+eye closed.
+
+COM of the long channel
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make touchstone`` writes both channels as four-ports (``build/touchstone/chan_long.s4p`` and
+``chan_short.s4p``, ports 1 to 2 the positive side and 3 to 4 the negative side, 50 Ω, 10 MHz to
+50 GHz in 10 MHz steps) from the ABCD chains of ``suweq/channel.py`` with scikit-rf 2.3.0. The
+long channel reads back at 16.00 dB of differential loss at 8 GHz. ``make com`` runs pychopmarg
+3.4.0's COM on it (``python3 -m suweq.com build/touchstone/chan_long.s4p``, 5 CPU-seconds), which
+prints every parameter. These are the ones chosen here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Signalling
+     - 16 GBd NRZ, 32 samples a UI, 10 MHz steps, target 10⁻¹²
+   * - Transmitter
+     - 0.4 V peak (A_v), no FFE, 12 ps from 20 to 80 %, SNR_TX 27 dB
+   * - Jitter
+     - A_DD 0.025 UI (the model's 0.05 UI peak to peak), σ_RJ 0.01 UI
+   * - Receiver noise
+     - η0 5.2·10⁻⁸ V²/GHz, COM's usual value, and a 0.75 fb noise filter
+   * - Equaliser
+     - COM's CTLE with zero and first pole at 4 GHz, second pole at 16 GHz, g_DC 0 to −12 dB in
+       1 dB steps, no second stage, one DFE tap bounded at ±1, receiver FFE held at its main tap
+   * - Packages
+     - 150 fF die capacitance and 50 Ω at each end, the least package line that pychopmarg takes
+       (0.001 mm, 1 fF, 0.01 nH), no crosstalk
+
+COM is 2.41 dB, at g_DC −10 dB with a DFE tap of 0.945. With COM's usual A_DD of 0.05 UI, which is
+0.1 UI peak to peak, it is 1.40 dB. The model's half eye over its voltage budget is 2.41 dB at
+tt and 1.17 dB at ss on the lane's own front end, so the two stay within about 1.2 dB of each
+other although their receivers differ. No compliance with a standard is claimed.
+
+Lane with a 45 % duty clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lane-duty`` runs the long-channel lane at tt with the 8 GHz clock source at 45 % duty
+(``python3 -m suweq.lane --duty 0.45``, ``benches/lane_duty.toml``). Its rising edges sit where
+the 50 % clock's do, so the even half samples at the model's instant and the odd half 6.25 ps
+early at the source. The run of ``build/lane_duty`` (transistors, extracted ``rx_term`` and
+``ctle``) ran on the model code from before the budget's change. The present model gives the same
+codes (+h1 −8, −h1 8, dLev 67 on both halves) and the same clock crossing at tt. The run took 589
+CPU-seconds, 486 of them in the transient:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 45 % duty
+     - 50 % duty (CI run of c2e0899)
+   * - Bit errors (bits compared)
+     - 0 (264)
+     - 0 (264)
+   * - 1:8 branch errors (bits)
+     - 0 (24)
+     - 0 (24)
+   * - Wrong mux outputs, split decisions
+     - 0, 0
+     - 0, 0
+   * - Eye height at the selected latch input (mV)
+     - 194.19
+     - 195.6
+   * - Eye width (UI)
+     - 0.763
+     - 0.766
+   * - Eye centres, even and odd half (ps)
+     - −2.28, +2.18
+     -
+   * - Model eye for the same pattern and codes (mV)
+     - 183.05
+     - 183.1
+
+The worse half's eye loses 1.4 mV and 0.003 UI. The lane's transient holds no noise or jitter,
+so this shows the decision path with the duty error and not a low error rate.
+
+The model bench's pickle named its classes in ``__main__``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A model of ss that ``python3 -m suweq.model`` had stored in ``build/model_cache`` could not be
+read back from another program ("Can't get attribute 'FrontEnd' on <module '__main__'>"). The
+module ran as ``__main__``, so the pickle named ``__main__.FrontEnd``, and a lane bench of the same
+corner, started after the model bench, would have failed in the same way. The ``__main__`` block
+now calls ``main`` of the imported ``suweq.model``, and the next model of ss read back in a plain
+Python process.
+
+pychopmarg's search needs an FFE at both ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pychopmarg 3.4.0 places the transmitter's main tap ahead of the last three taps given, and stopped
+with an index error on one tap. Its zero-forcing search also needs a receiver FFE of four taps or
+more, and stopped without one ("the sum of nPreTaps and nDFETaps must be less than nTaps − 1").
+The MMSE search stopped on an empty receiver FFE too. ``suweq/com.py`` gives four transmitter taps
+held at 0 and a four-tap receiver FFE whose bounds hold it at its main tap, and the run reports the
+FFE as [0, 1, 0, 0].
