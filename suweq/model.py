@@ -808,8 +808,8 @@ def block_figures(corner):
 def duty_error(figures):
     """Shift of the odd half's decision from half a clock period after the even half's, s.
 
-    The worse of the two input duties counts, whole, because the clock's phase is set on the even
-    half's edge.
+    The worse of the two input duties counts. The budgets place the clock's phase midway, so each
+    half decides half this shift from it.
     """
     for name, sign in zip(DUTY_FIGURES, (-1, 1)):
         if name not in figures:
