@@ -2614,7 +2614,8 @@ peak-distortion half eye against phase at the end of the bounded window, times t
 bounded window reaches half the deterministic jitter and half the duty-cycle error either side of
 the best phase, because the clock's phase is taken midway between the two halves' best instants.
 The half eye lost over that window is the budget's jitter term. The residual offset, half an LSB
-and half the latch sensitivity add as before.
+and half the latch sensitivity add as before. The latch-decision model that the logic trains on
+keeps the front end's noise alone, so training and the lane benches are as they were.
 
 The bathtub spreads the sampling instant over the dual Dirac, over the two halves' instants
 (duty-cycle error apart) and over the Gaussian random jitter, in that order, with the front end's
