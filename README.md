@@ -88,6 +88,8 @@ reads:
 | `make model-params` | rewrites the model snapshot at tt that the logic bench reads |
 | `make modes` | the model at every boost code and corner, then `doc/modes.rst` with the codes of both modes |
 | `make dfe-proof` | the transistor lane at tt at the DFE proof's boost code, on the logic's codes and with both h1 slicers at 0 |
+| `make lane-duty` | the transistor lane at tt on the long channel with the 8 GHz clock at 45 % duty |
+| `make touchstone`, `make com` | each channel as a Touchstone four-port under `build/touchstone/`, and the long channel's COM from pychopmarg |
 | `make flow`, `make flow-png` | `rx_logic` through the OpenROAD flow alone, and the picture of the routed block |
 | `make lane-start` | the lane deck's operating point at each corner, stored in `benches/lane_start.txt` as the first start of the lane bench's search (run it when a block changes its nets) |
 | `make results RUN=...` | the results tables of this README and the datasheet from the run folders of a `make check` |
@@ -296,11 +298,30 @@ offset come from `benches/char/slicer_dac.sp`, the clock-path delay from
 `benches/char/clk_delay.sp`, the latch sensitivity, aperture and decision instant from a slicer
 timing run, and the noise from a `.noise` run of the front end at the mode's code.
 
-The voltage budget per half eye is Q·σ of the front-end noise with Q = 7.03 for 10⁻¹², the
-specification's 8 mV of residual offset, half an LSB of DAC quantisation and half the latch
-sensitivity. The bathtub and the BER estimate combine the cursors, the Gaussian front-end noise
-and 0.5 ps rms of random clock jitter, which the model assumes. Summer and latch noise are not
-included, and a BER from the model is an estimate under these assumptions only.
+The margins count the far end and the clock as a link budget does. Each half eye must cover
+Q = 7.03 (10⁻¹²) times the power sum of the front end's noise, the transmitter's noise and the
+random jitter in volts, plus the half eye lost over the bounded jitter, the specification's 8 mV of
+residual offset, half an LSB and half the latch sensitivity. The values and their sources:
+
+| term | value | source |
+|---|---|---|
+| transmitter noise | 27 dB SNR, 7.1 to 8.5 mV rms at the slicer (long channel) | stated, referred through the root-sum-square of cursors −3 to 1024 |
+| random jitter | 0.01 UI from the transmitter and 0.5 ps from the clock, 0.80 ps rms together | stated |
+| deterministic jitter | 0.05 UI peak to peak, dual Dirac | stated |
+| duty-cycle error of the 8 GHz clock | 6.3 ps | `benches/char/clk_duty.sp`, `clk_buf` driven at 45 % and 55 % |
+| front-end noise | about 1.05 mV rms | `.noise` run of the front end |
+
+The eye sums cursors −3 to 1024 of a 4096 UI pulse record (doubling the count moves the ss long
+eye by −0.36 %). The bathtub spreads the sampling instant over the dual Dirac, the two halves'
+instants and the random jitter, with both noises on the voltage axis, and the timing margin is
+its width at 10⁻¹² less the 2 ps aperture. Summer and latch noise are not included, and a BER
+from the model is an estimate under these assumptions only. On the long channel at code 15 the
+model leaves 10.1 mV and 0.191 UI at ss and 23.4 mV and 0.275 UI at tt (model bench runs
+`build/h_budget/model_{tt,ss}`, schematic blocks with the extracted front end). As an outside
+cross-check, `make touchstone` writes each channel as a Touchstone four-port with scikit-rf under
+`build/touchstone/`, and `make com` gives the long channel a COM of 2.41 dB with pychopmarg, every
+parameter printed (the model's half eye over its budget is 2.41 dB at tt and 1.17 dB at ss). No
+compliance with a standard is claimed.
 
 The same data give the latch-decision model in `suweq/decisions.py`, which steps the lane one
 `clk250` cycle at a time for the logic: every slicer decides x + offset > code × LSB, with the
@@ -574,6 +595,13 @@ both halves) the lane made 0 errors in 264 bits, with 74 decisions where the +h1
 disagreed, 0 mux outputs against the slicer that the previous bit selects, and an eye of 25.27 mV
 and 0.479 UI (model 25.09 mV). With both h1 slicers at code 0 and dLev as trained, it made 9 errors
 in 264 bits and the eye closed (-5.37 mV, model -5.72 mV).
+
+With the 8 GHz clock at 45 % duty (`make lane-duty`, run `build/lane_duty` at tt, transistors with
+the extracted front end, outside CI, before the budget change of the model, which leaves the codes
+and the clock phase at tt as they were) the long-channel lane made 0 errors in 264 bits and 0 in
+24 at the branch, with 0 wrong mux outputs. The eye was 194.19 mV and 0.763 UI against 195.6 mV
+and 0.766 UI at 50 % duty, with the two halves' eye centres 2.28 ps before and 2.18 ps after the
+clock's.
 
 The `flow` bench takes `rx_logic` through the kit's stock OpenROAD flow (`flow/config.mk`) at the
 slow and fast corners with a 5 % derate. The constraints add the divider's measured skew between
