@@ -600,8 +600,8 @@ With the 8 GHz clock at 45 % duty (`make lane-duty`, run `build/lane_duty` at tt
 the extracted front end, outside CI, before the budget change of the model, which leaves the codes
 and the clock phase at tt as they were) the long-channel lane made 0 errors in 264 bits and 0 in
 24 at the branch, with 0 wrong mux outputs. The eye was 194.19 mV and 0.763 UI against 195.6 mV
-and 0.766 UI at 50 % duty, with the two halves' eye centres 2.28 ps before and 2.18 ps after the
-clock's.
+and 0.766 UI at 50 % duty, with the eye centres of the even and odd halves at -2.28 and +2.18 ps
+from their nominal sampling instants.
 
 The `flow` bench takes `rx_logic` through the kit's stock OpenROAD flow (`flow/config.mk`) at the
 slow and fast corners with a 5 % derate. The constraints add the divider's measured skew between
