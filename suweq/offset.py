@@ -9,7 +9,7 @@ import numpy as np
 
 from . import lane, measure
 from .lane import read_operating_point, read_table, start_nodesets, write_table
-from .spice import Corner, SpiceError
+from .spice import Corner, Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 START_TABLE = ROOT / "benches" / "offset_start.txt"
@@ -32,12 +32,13 @@ MOVE_POINTS = 10
 # KLU and 1 Gohm from every node to ground, then also 100 pS across every junction
 # In some mismatch samples an operating point ran to NaN and failed every fallback: without the
 # shunts in tt sample 2, and with them in tt sample 3 (slicer 2 alone at code +64), which
-# converged with 100 pS. With 100 pS in every deck tt sample 2 failed again, so a deck tries the
-# second set only where the first failed. The shunts draw at most 2.5 nA a node and gmin 0.25 nA
-# a junction.
+# converged with 100 pS. With 100 pS in every deck tt sample 2 failed again, so the search tries
+# the second set only where the first failed. The shunts draw at most 2.5 nA a node and gmin
+# 0.25 nA a junction.
 SOLVERS = (".option klu rshunt=1e9", ".option klu rshunt=1e9 gmin=1e-10")
 OPTIONS = SOLVERS[0]
 FAILED_OP = ("solution failed", "could not be simulated")
+SETUP = ("set numdgt=12", "set wr_singlescale", "set wr_vecnames")
 
 # Operating point steps: plain Newton, gmin stepping, source stepping, transient
 # Plain Newton iteration from the stored start fails at every code but 0, so a trial at other
@@ -46,11 +47,16 @@ FAILED_OP = ("solution failed", "could not be simulated")
 AT_START = "optran 1 1 1 0 10u 0"
 AWAY_FROM_START = "optran 0 1 1 0 10u 0"
 
-# Code step of a trial whose operating point fails under every try
+# Code step of a trial whose operating point fails, each a segment of one transient
+# The DAC bits switch in 10 ps. Bits ramped over 1 ns stopped the transient with timestep too
+# small in the equaliser's HBTs halfway up the ramp (ss sample 3), as a DC blend of the bits
+# failed at mid-rail, and a code ramped through the bit functions stopped at 64 to 32.
 STEP_AT = 1e-9
 STEP_STOP = 100e-9
 STEP_EARLY = 80e-9
 STEP_LIMIT = 0.5e-9
+STEP_EDGE = 10e-12
+STEP_SEGMENTS = 12
 SETTLED = 0.25e-3
 SETTLED_SHARE = 0.05
 
@@ -61,6 +67,9 @@ MOSTLY_ZERO = 0.05
 MOSTLY_ONE = 0.95
 QUIET_STEP = 4
 
+
+# Bit sources of the codes, and the same bits driven by a level source each for the code steps
+BIT_SOURCE = re.compile(r"^bc(\d)(\d) c\1\2 0 v=\{vdd\}\*bitof\(v\(code\1\), \2\)$", re.M)
 
 # Nodes that the path's sources set, which KLU refuses as nodesets
 DRIVEN = re.compile(r"v\((path|clock|force|vf|vin|srcp|srcn|code\d|c\d\d)\)")
@@ -299,56 +308,120 @@ def write_outputs(name):
             f"wrdata {name}.txt {' '.join(outputs())} slicer_in v(vin) v(vf)"]
 
 
-def search_body(path, options=OPTIONS):
-    return "\n".join([
-        circuit(path),
-        options,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"dc vpath 0 {len(path.points) - 1} 1",
-        *write_outputs("offset_search"),
-        "quit",
-        ".endc",
-    ])
+def session_body(path, nodesets, options):
+    """The circuit of every analysis of a sample, with its start and solver options."""
+    return "\n".join(part for part in (nodesets, circuit(path), options) if part)
 
 
-def trial_body(path, codes, options=OPTIONS):
-    """Operating point of all six slicers at their codes."""
-    lines = [circuit(path), options, ".control", "set numdgt=12"]
-    lines += [f"alter vcode{k} dc = {codes[k]}" for k in range(SLICERS)]
-    lines += [AWAY_FROM_START if any(codes.values()) else AT_START, "op",
-              *(f"let trial{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
-              *(f"let code{k} = v(code{k})" for k in range(SLICERS))]
+def search_commands(path):
+    return "\n".join(["destroy all", f"dc vpath 0 {len(path.points) - 1} 1", *write_outputs("offset_search")])
+
+
+def trial_commands(codes):
+    """Operating point of all six slicers at their codes, at the first point of the path."""
+    lines = ["destroy all", "alter vpath dc = 0", *(f"alter vcode{k} dc = {codes[k]}" for k in range(SLICERS))]
+    lines += [AWAY_FROM_START if any(codes.values()) else AT_START, "op"]
+    return "\n".join(lines)
+
+
+def trial_readout():
+    lines = [*(f"let trial{k} = v(qp{k}) - v(qn{k})" for k in range(SLICERS)),
+             *(f"let code{k} = v(code{k})" for k in range(SLICERS))]
     lines += [f"print trial{k} code{k}" for k in range(SLICERS)]
-    lines += ["quit", ".endc"]
     return "\n".join(lines)
 
 
-def stepped_body(path, codes, options=OPTIONS):
-    """All six slicers stepped from code 0 to their codes in a transient, read at its end.
+def stepping_circuit(path):
+    """The circuit with each DAC bit at vdd times a level source, which the code steps switch."""
+    def level_source(found):
+        slicer, bit = found[1], found[2]
+        return f"vf{slicer}{bit} f{slicer}{bit} 0 0\nbc{slicer}{bit} c{slicer}{bit} 0 v={{vdd}}*v(f{slicer}{bit})"
 
-    The deck starts from the operating point at code 0, which converges, and the transient carries
-    the circuit to the trial's codes. The outputs at STEP_EARLY are printed as well, so that the
-    reader can check that they settled.
+    text, count = BIT_SOURCE.subn(level_source, circuit(path))
+    if count != SLICERS * CODE_BITS:
+        raise OffsetError(f"the circuit has {count} bit sources, not {SLICERS * CODE_BITS}")
+    return text
+
+
+def stepping_body(path, nodesets):
+    return "\n".join(part for part in (nodesets, stepping_circuit(path), SOLVERS[0]) if part)
+
+
+def bits_of(code):
+    """The DAC's eight bits of a two's complement code, lowest first."""
+    return [((code + 256) >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+def step_readout(start):
+    """Outputs and codes at the end of the code step that began at `start`, and each output's drift.
+
+    The code is read back from the bit nodes themselves.
     """
-    text = circuit(path)
+    lines = ["let last = length(time) - 1", "let stepped_to = time[last]"]
     for k in range(SLICERS):
-        text = text.replace(f"vcode{k} code{k} 0 0\n", f"vcode{k} code{k} 0 pwl(0 0 {STEP_AT:g} {codes[k]})\n")
-    lines = [text, options, ".control", "set numdgt=12", AT_START,
-             f"tran {STEP_LIMIT / 5:g} {STEP_STOP:g} 0 {STEP_LIMIT:g}"]
-    for k in range(SLICERS):
+        weights = " + ".join(f"{2 ** bit}*v(c{k}{bit})[last]" for bit in range(CODE_BITS - 1))
         lines += [f"let out{k} = v(qp{k}) - v(qn{k})",
-                  f"meas tran early{k} find out{k} at={STEP_EARLY:g}",
-                  f"let trial{k} = out{k}[length(out{k}) - 1]",
-                  f"let code{k} = v(code{k})[length(out{k}) - 1]",
+                  f"meas tran early{k} find out{k} at={start + STEP_EARLY:.9g}",
+                  f"let trial{k} = out{k}[last]",
+                  f"let code{k} = ({weights} - {2 ** (CODE_BITS - 1)}*v(c{k}{CODE_BITS - 1})[last])/v(vdd)[last]",
                   f"let drift{k} = trial{k} - early{k}"]
-    lines += [f"print trial{k} code{k} drift{k}" for k in range(SLICERS)]
-    lines += ["quit", ".endc"]
+    lines += ["print stepped_to", *(f"print trial{k} code{k} drift{k}" for k in range(SLICERS))]
     return "\n".join(lines)
 
 
+class Chain:
+    """The code steps of a sample as segments of one transient, each run on from the last.
+
+    The transient starts from the operating point at code 0, which converges, and each segment
+    switches the bits to the trial's code at STEP_AT into it and stops STEP_STOP after its start.
+    A bit's source gets only its next edge, since a source holds its first level up to its first
+    point. A transient that had to find that operating point again for every step spent most of
+    the step's time on it (11 to 16 s at ss, against about 2 s for a segment).
+
+    The first quiet check (the eighth segment) stopped at its bit edges with timestep too small in
+    each of the five ss samples that stepped, also with the edges staggered or under Gear
+    integration, while eleven segments that toggled one bit ran through. The same codes passed as
+    the first segment of a new transient, so Tries.step runs such a trial again from code 0.
+    """
+
+    def __init__(self, session):
+        self.session = session
+        self.segments = 0
+        self.levels = {(k, bit): 0 for k in range(SLICERS) for bit in range(CODE_BITS)}
+
+    def full(self):
+        return self.segments >= STEP_SEGMENTS
+
+    def step(self, name, codes, meta):
+        start = self.segments * STEP_STOP
+        edge = start + STEP_AT
+        lines = ["delete all"]
+        for k in range(SLICERS):
+            for bit, level in enumerate(bits_of(codes[k])):
+                if self.levels[(k, bit)] == level:
+                    continue
+                lines.append(f"alter @vf{k}{bit}[pwl] = [ {edge:.9g} {self.levels[(k, bit)]} "
+                             f"{edge + STEP_EDGE:.9g} {level} ]")
+                self.levels[(k, bit)] = level
+        lines.append(f"stop when time > {start + STEP_STOP:.9g}")
+        if self.segments == 0:
+            lines += [AT_START, f"tran {STEP_LIMIT / 5:g} {STEP_SEGMENTS * STEP_STOP:g} 0 {STEP_LIMIT:g}"]
+        else:
+            lines.append("resume")
+        self.segments += 1
+        self.session.send("\n".join(lines), step=f"{name}_step")
+
+        # Check where the segment stopped, then the codes and settling
+        text = self.session.send(step_readout(start))
+        found = STEPPED_TO.search(text)
+        end = start + STEP_STOP
+        if not found or not end <= float(found[1]) <= end + 2 * STEP_LIMIT:
+            raise OffsetError(f"{name}: the code step stopped at {found[1] if found else 'no time'}, "
+                              f"not just after {end:g} s")
+        return read_stepped(text, codes, meta)
+
+
+STEPPED_TO = re.compile(r"^stepped_to = (\S+)\s*$", re.M)
 DRIFT = re.compile(r"^drift(\d) = (\S+)\s*$", re.M)
 
 
@@ -446,61 +519,132 @@ class OperatingPointError(SpiceError):
     pass
 
 
-def corner_trials(corner, path, nodesets, meta):
-    """evaluate(codes) on the corner, one deck a trial, each from the stored start where it converges.
+class Tries:
+    """The ngspice sessions of one sample, one for each solver set and start that it needs.
 
-    A later trial starts with the try that found the last operating point, since at ss a sample
-    whose first try failed once kept failing it. A trial whose operating point fails under every
-    try runs as a code step in a transient, and so do the later trials of that sample, since the
-    tries cost more than the step.
+    The stored start comes first under each solver set, then no start at all: tt sample 3 failed a
+    quiet-check trial from the start under both sets and converged under KLU without it. The
+    search runs every try and a trial only the first. A session opens when its try is first needed
+    and closes when an analysis in it fails, so that no later analysis starts from what the
+    failure left. The code steps run in a session of their own.
     """
+
+    def __init__(self, corner, path, nodesets):
+        self.corner = corner
+        self.bodies = [session_body(path, nodesets, options) for options in SOLVERS]
+        self.bodies.append(session_body(path, "", SOLVERS[0]))
+        self.names = [f"'{options}' from the stored start" for options in SOLVERS] + [f"'{SOLVERS[0]}' with no start"]
+        self.stepping = stepping_body(path, nodesets)
+        self.sessions = {}
+        self.opened = 0
+        self.chain = None
+
+    def open(self, body, about):
+        self.opened += 1
+        name = f"offset_session{self.opened}"
+        session = Session(self.corner, name, body)
+        print(f"{name}: {about}", flush=True)
+        session.send("\n".join(SETUP))
+        return session
+
+    def session(self, number):
+        if number not in self.sessions:
+            self.sessions[number] = self.open(self.bodies[number], f"under {self.names[number]}")
+        return self.sessions[number]
+
+    def step(self, name, codes, meta):
+        """Outputs at the codes after a code step, in the sample's running transient.
+
+        A segment that fails starts the transient again from code 0 once, as one step from there.
+        """
+        for attempt in range(2):
+            if self.chain is None or self.chain.full():
+                self.end_chain()
+                self.chain = Chain(self.open(self.stepping, f"under '{SOLVERS[0]}' from the stored start, "
+                                                           "code steps in one transient"))
+            try:
+                return self.chain.step(name, codes, meta)
+            except (SpiceError, OffsetError):
+                if attempt or self.chain.segments == 1:
+                    raise
+
+            # Name the failure in own words, as signoff voids a run that prints ngspice's
+            print(f"{name}: the running transient stopped in this code step (see {self.chain.session.name}.log), "
+                  "so it runs again from code 0", flush=True)
+            self.end_chain()
+
+    def end_chain(self):
+        if self.chain:
+            self.chain.session.close()
+            self.chain = None
+
+    def drop(self, number):
+        session = self.sessions.pop(number, None)
+        if session:
+            session.close()
+
+    def close(self):
+        for number in list(self.sessions):
+            self.drop(number)
+        self.end_chain()
+
+    def solve(self, name, commands, limit=None):
+        """Session of the first try whose analysis converges, and that try's number.
+
+        The first `limit` tries run, all where it is None. When the analysis fails under each,
+        OperatingPointError is raised.
+        """
+        for attempt, number in enumerate(range(len(self.bodies))[:limit]):
+            session = self.session(number)
+            label = name if attempt == 0 else f"{name}_{attempt}"
+            print(f"running {label} at {self.corner.name}", flush=True)
+            try:
+                session.send(commands, step=label)
+                return session, number
+            except SpiceError:
+                if not any(text in session.answer for text in FAILED_OP):
+                    raise
+            print(f"{label}: operating point failed under {self.names[number]}", flush=True)
+            self.drop(number)
+        raise OperatingPointError(f"{name}: operating point failed under every try it had")
+
+
+def corner_trials(tries, path, data, meta):
+    """evaluate(codes) of the sample, one operating point a trial in the sessions of `tries`.
+
+    All six slicers at code 0 sit exactly where the search starts, so that trial is read from the
+    search's first point. A trial whose operating point fails under the first solver set from the
+    stored start runs as a code step, and so do the later trials of the sample. A failed try cost
+    15 s at ss and a chained code step 2 to 3 s, where an operating point that converges costs 4
+    to 6 s, and a sample whose first try failed once mostly failed it again.
+    """
+    if path.points[0] != dict(clock=1.0, force=0.0, vf=0.0, vin=0.0):
+        raise OffsetError("the path does not start where the trials run")
+    start = {k: float(data[f"out{k}"][0]) for k in range(SLICERS)}
     count = [0]
-    first = [0]
     stepping = [False]
 
     def evaluate(codes):
         count[0] += 1
         name = f"offset_trial{count[0]}"
         labels = " ".join(str(codes[k]) for k in range(SLICERS))
+        if not any(codes.values()):
+            print(f"{name}: codes all 0, read from the first point of the search", flush=True)
+            return dict(start)
         try:
             if not stepping[0]:
                 try:
-                    text, first[0] = solved(corner, name, lambda options: trial_body(path, codes, options),
-                                            nodesets, first[0])
-                    return read_trial(text, codes)
+                    session, _ = tries.solve(name, trial_commands(codes), limit=1)
+                    return read_trial(session.send(trial_readout()), codes)
                 except OperatingPointError:
-                    print(f"{name}: no operating point at codes {labels} under any try, so this and every later "
-                          "trial of the sample run as a code step", flush=True)
+                    print(f"{name}: no operating point at codes {labels}, so this and every later trial of the "
+                          "sample run as a code step", flush=True)
                     stepping[0] = True
-            text = corner.run(f"{name}_step", nodesets + "\n" + stepped_body(path, codes), minutes=10)
-            return read_stepped(text, codes, meta)
+            print(f"running {name}_step at {tries.corner.name}", flush=True)
+            return tries.step(name, codes, meta)
         except SpiceError as error:
             raise SpiceError(f"trial at codes {labels}: {error}") from None
     return evaluate
-
-
-def solved(corner, name, body, nodesets, first=0):
-    """Log of deck `name` from the first try whose operating point converges, and that try's number.
-
-    The stored start comes first under each solver set, then no start at all: tt sample 3 failed a
-    quiet-check trial from the start under both sets and converged under KLU without it. Try
-    `first` runs ahead of the others. When the operating point fails under every try,
-    OperatingPointError is raised.
-    """
-    tries = [(options, nodesets) for options in SOLVERS] + [(SOLVERS[0], "")]
-    order = [first] + [number for number in range(len(tries)) if number != first]
-    for attempt, number in enumerate(order):
-        options, start = tries[number]
-        label = name if attempt == 0 else f"{name}_{attempt}"
-        try:
-            return corner.run(label, start + "\n" + body(options), minutes=10), number
-        except SpiceError:
-            log = corner.folder / f"{label}.log"
-            if not log.is_file() or not any(text in log.read_text() for text in FAILED_OP):
-                raise
-            print(f"{label}: operating point failed under '{options}'" + (" from the stored start" if start else ""),
-                  flush=True)
-    raise OperatingPointError(f"{name}: operating point failed under every try")
 
 
 # Evaluation
@@ -603,12 +747,16 @@ def stored_start(corner_name, table=None):
 
 
 def measure_sample(corner, start):
-    nodesets = start_nodesets(start)
     path = bench_path()
     print(f"path of {len(path.points)} points", flush=True)
-    solved(corner, "offset_search", lambda options: search_body(path, options), nodesets)
-    meta, untrimmed, gain = evaluate_search(read_sweep(corner.folder, "offset_search", path), path)
-    trials = successive_trials(meta, corner_trials(corner, path, nodesets, meta))
+    tries = Tries(corner, path, start_nodesets(start))
+    try:
+        tries.solve("offset_search", search_commands(path))
+        data = read_sweep(corner.folder, "offset_search", path)
+        meta, untrimmed, gain = evaluate_search(data, path)
+        trials = successive_trials(meta, corner_trials(tries, path, data, meta))
+    finally:
+        tries.close()
     codes, residual = evaluate_trim(trials, meta, gain)
     return meta, untrimmed, codes, residual
 

@@ -2,9 +2,11 @@
 
 import atexit
 import os
+import queue
 import re
 import resource
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -40,12 +42,17 @@ class Corner:
                 raise SpiceError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def run(self, name, body, minutes=60):
-        """Run one deck in the run folder; return the log text. Any ngspice error raises."""
+    def deck(self, name, body):
+        """Write deck `name` in the run folder with the corner's includes ahead of the body."""
         lines = [f"* {name} at {self.name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{path}"' for path in self.includes]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+        return deck
+
+    def run(self, name, body, minutes=60):
+        """Run one deck in the run folder; return the log text. Any ngspice error raises."""
+        deck = self.deck(name, body)
         log = self.folder / f"{name}.log"
         errors = self.folder / f"{name}.stderr"
         print(f"running {name} at {self.name}", flush=True)
@@ -114,6 +121,106 @@ class Corner:
             if line.strip().lower() != ".end":
                 body.append(line)
         return self.run(path.stem, "\n".join(body))
+
+
+class Session:
+    """One ngspice process in pipe mode on one deck, which takes commands and answers each in turn.
+
+    The circuit and the kit's models are read once, so that many analyses of the same circuit
+    (and the same mismatch draw) cost no start-up each. Every answer ends at a marker that the
+    session echoes after the commands. A missing marker, an early exit or an ngspice error raises;
+    the text of the last answer stays in `answer` for the caller.
+    """
+
+    def __init__(self, corner, name, body, minutes=10):
+        self.corner, self.name = corner, name
+        self.answer = ""
+        self.count = 0
+        self.used = 0.0
+        deck = corner.deck(name, body)
+        self.log = open(corner.folder / f"{name}.log", "w", newline="")
+        print(f"starting session {name} at {corner.name}", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=corner.folder, env=corner.environment(),
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._listen, daemon=True)
+        self.reader.start()
+        try:
+            self.send(f"source {deck.name}", step=name, minutes=minutes)
+        except SpiceError:
+            self.close()
+            raise
+
+    def send(self, commands, step=None, minutes=10):
+        """Answer to the commands, one per line; its CPU and wall time go to the folder's times as `step`."""
+        if self.process.poll() is not None:
+            raise SpiceError(f"{self.name}: ngspice has ended")
+        self.count += 1
+        marker = f"@@{self.count}@@"
+        started = time.monotonic()
+        try:
+            self.process.stdin.write(f"{commands.rstrip()}\necho {marker}\n".encode())
+            self.process.stdin.flush()
+        except OSError as error:
+            self.close(kill=True)
+            raise SpiceError(f"{self.name}: ngspice took no commands ({error})") from None
+
+        # Collect lines up to the marker
+        received = []
+        deadline = started + minutes * 60
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.01))
+            except queue.Empty:
+                self.close(kill=True)
+                raise SpiceError(f"{self.name}: ngspice did not answer within {minutes} minutes") from None
+            if line is None:
+                self.answer = _lines(RECORD.sub("", "".join(received)))
+                self.close()
+                raise SpiceError(f"{self.name}: ngspice ended before its answer; see {self.log.name}")
+            if line.strip() == marker:
+                break
+            received.append(line)
+        if step:
+            used = self._cpu()
+            _record(self.corner.folder, step, used - self.used, time.monotonic() - started)
+            self.used = used
+
+        self.answer = _lines(RECORD.sub("", "".join(received)))
+        found = ERROR.search(self.answer)
+        if found:
+            raise SpiceError(f"{self.name}: ngspice failed ({found.group(0).strip()}); see {self.log.name}")
+        return self.answer
+
+    def close(self, kill=False):
+        if self.process.poll() is None and not kill:
+            try:
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                pass
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.reader.join(timeout=10)
+        self.log.close()
+
+    def _listen(self):
+        """Copy the session's output to its log and the queue, line by line; None at its end."""
+        for raw in iter(self.process.stdout.readline, b""):
+            line = raw.decode(errors="replace")
+            self.log.write(line)
+            self.log.flush()
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def _cpu(self):
+        """User and system seconds of the ngspice process so far."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return self.used
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def _read(path):

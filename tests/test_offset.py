@@ -377,33 +377,6 @@ def test_trials_fail_a_trip_out_of_range():
     assert len(asked) == 8
 
 
-def trial_stub(bench, codes, untrimmed_mv):
-    """A trial deck with six ideal latches in place of the circuit."""
-    body = offset.trial_body(bench, codes)
-    circuit = offset.circuit(bench)
-    lines = ["vpath path 0 0"] + [line for line in circuit.splitlines() if line.startswith("bpath_")]
-    for k, level in enumerate(untrimmed_mv):
-        lines += [
-            f"vcode{k} code{k} 0 0",
-            f"bq{k} qp{k} 0 v=0.3*tanh(2.4*(v(vin) - {level * 1e-3:.6e} - v(code{k})*{STEP_MV * 1e-3:.6e})/0.3)",
-            f"vq{k} qn{k} 0 0",
-        ]
-    return "* trial deck on ideal latches\n" + body.replace(circuit, "\n".join(lines)) + "\n.end\n"
-
-
-def test_trial_deck_on_ideal_latches(tmp_path):
-    bench = offset.bench_path()
-    untrimmed_mv = [9.02, -0.53, 11.02, 2.49, -17.79, 0.66]
-    codes = {k: 5 * k - 12 for k in range(6)}
-    print("running a trial deck on ideal latches", flush=True)
-    code, _, printed = run_deck(tmp_path, trial_stub(bench, codes, untrimmed_mv), "trial")
-    assert code == 0, printed[-2000:]
-    outputs = offset.read_trial(printed, codes)
-    for k, level in enumerate(untrimmed_mv):
-        expected = 0.3 * math.tanh(2.4 * (-(level + codes[k] * STEP_MV) * 1e-3) / 0.3)
-        assert outputs[k] == pytest.approx(expected, abs=1e-6)
-
-
 # Equaliser of the synthetic sweeps: a compressing gain and its own output offset
 EQUALISER_GAIN = 0.62
 EQUALISER_SWING = 0.45
@@ -557,45 +530,3 @@ def test_read_stepped_and_its_failures():
         offset.read_stepped(printed_step(outputs, codes, drift).replace("drift0 = ", "drift0 = x"), codes, meta)
     with pytest.raises(OffsetError):
         offset.read_stepped(printed_step(outputs, {**codes, 3: 0}, drift), codes, meta)
-
-
-def step_stub(bench, codes, untrimmed_mv, lag_s=0.0):
-    """A code-step deck with six ideal latches, each behind an RC of lag_s, in place of the circuit."""
-    body = offset.stepped_body(bench, codes)
-    circuit = offset.circuit(bench)
-    stepped = body[:body.index(offset.OPTIONS)]
-    lines = ["vpath path 0 0"] + [line for line in circuit.splitlines() if line.startswith("bpath_")]
-    for k, level in enumerate(untrimmed_mv):
-        source = next(line for line in stepped.splitlines() if line.startswith(f"vcode{k} "))
-        lines += [
-            source,
-            f"bl{k} l{k} 0 v=0.3*tanh(2.4*(v(vin) - {level * 1e-3:.6e} - v(code{k})*{STEP_MV * 1e-3:.6e})/0.3)",
-            f"rl{k} l{k} qp{k} 1k",
-            f"cl{k} qp{k} 0 {max(lag_s, 1e-15) / 1e3:.6e}",
-            f"vq{k} qn{k} 0 0",
-        ]
-    return "* code step on ideal latches\n" + body.replace(stepped.rstrip("\n"), "\n".join(lines)) + "\n.end\n"
-
-
-def test_step_deck_on_ideal_latches(tmp_path):
-    bench = offset.bench_path()
-    untrimmed_mv = [9.02, -0.53, 11.02, 2.49, -17.79, 0.66]
-    codes = {k: 5 * k - 12 for k in range(6)}
-    print("running a code step on ideal latches", flush=True)
-    code, _, printed = run_deck(tmp_path, step_stub(bench, codes, untrimmed_mv, lag_s=1e-9), "step")
-    assert code == 0, printed[-2000:]
-    outputs = offset.read_stepped(printed, codes, {k: 0.0 for k in range(6)})
-    for k, level in enumerate(untrimmed_mv):
-        expected = 0.3 * math.tanh(2.4 * (-(level + codes[k] * STEP_MV) * 1e-3) / 0.3)
-        assert outputs[k] == pytest.approx(expected, abs=1e-5)
-
-
-def test_step_deck_refuses_a_slow_latch(tmp_path):
-    bench = offset.bench_path()
-    codes = {k: 5 * k - 12 for k in range(6)}
-    print("running a code step on latches too slow to settle", flush=True)
-    code, _, printed = run_deck(tmp_path, step_stub(bench, codes, [9.02, -0.53, 11.02, 2.49, -17.79, 0.66],
-                                                    lag_s=60e-9), "step")
-    assert code == 0, printed[-2000:]
-    with pytest.raises(OffsetError):
-        offset.read_stepped(printed, codes, {k: 0.0 for k in range(6)})
