@@ -2567,7 +2567,7 @@ Offset bench in one ngspice session
 
 The ``offset`` bench runs each sample in ngspice sessions in pipe mode (``ngspice -p``) in place of
 one deck an analysis. A session reads the circuit, the kit's models and the mismatch draw once,
-which took 1.2 to 2 s, where every deck of the earlier bench spent about 2.5 s on it. Python sends
+which took 1.1 to 2.0 s, where every deck of the earlier bench spent about 2.5 s on it. Python sends
 the commands of each analysis on standard input, follows them with an ``echo`` of a numbered
 marker and reads the answer up to that marker, so the trim rule of ``rtl/rx_train.sv`` stays in
 Python and picks each next code from the last answer. The circuit, the path of the sweeps, the
@@ -2593,10 +2593,10 @@ circuit state of the search's first point. In the 20 samples of the earlier benc
 below, its outputs and that point's differed by at most 0.4 pV, so the bench runs it no more.
 
 A trial whose operating point fails runs as a code step, and so do the later trials of its sample.
-The second solver set and the start-free try now serve only the search. At ss a failed try cost
-about 15 s and an operating point that converged 4 to 6 s, while a code step in the running
-transient costs 2 to 3 s, and in the earlier runs a sample that failed a try once mostly failed
-it again. Every answer is checked as before: an answer that lacks its marker within 10 minutes,
+The second solver set and the start-free try now serve only the search. At ss a failed try costs
+12 to 15 s and an operating point that converges 4.0 to 9.4 s (4.5 s median), while a code step
+in the running transient costs 1.8 to 3.7 s (2.2 s median), and in the earlier runs a sample that
+failed a try once mostly failed it again. Every answer is checked as before: an answer that lacks its marker within 10 minutes,
 a session that ends and any ngspice error fail the command, a trial reads back its codes with its
 outputs, and each trial begins with ``destroy all``, so that no value of an earlier analysis can
 be read as its answer. A session in which an operating point failed is closed.
@@ -2608,13 +2608,16 @@ Code steps in one transient
    when``, then ``resume``). The settling check is unchanged (at most 0.25 mV, or 5 % of the
    distance from the metastable point, over the last 20 ns), and the codes are read back from
    the bit nodes. Before, each step was a transient of its own that found the operating point at
-   code 0 again, 11 to 16 s of its 17 to 22 s at ss. A segment costs 2 to 3 s.
+   code 0 again, 11 to 16 s of its 17 to 22 s at ss. The first segment of a transient costs 10
+   to 18 s at ss, and each further one 1.8 to 3.7 s.
 
    The first quiet check stopped at its bit edges with timestep too small in each of the five ss
    samples that stepped, in tt sample 9 and in ss_cold samples 9 and 10, while ss_cold samples 1
-   and 4 and ff sample 4 stepped through their quiet checks. In ss sample 3 it also stopped with
-   the edges staggered by 50 or 200 ps and under Gear integration, while eleven segments that
-   toggled one bit ran through and read the same outputs within 1 µV each time. The same codes
+   and 4 and ff sample 4 stepped through their quiet checks. In ss sample 3 the segment stopped
+   as well with the edges staggered by 50 ps, under Gear integration, with the quiet checks in the
+   other order and after an extra segment at the trim codes, and with the edges staggered by 200
+   ps the second segment stopped. Eleven segments that toggled one bit ran through and read the
+   same outputs within 1 µV each time. The same codes
    passed as the first segment of a new transient, so a segment that fails runs once more as the
    first segment of a new transient from code 0, which costs about 16 s. The cause is not found.
 

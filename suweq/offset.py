@@ -378,10 +378,10 @@ class Chain:
     point. A transient that had to find that operating point again for every step spent most of
     the step's time on it (11 to 16 s at ss, against about 2 s for a segment).
 
-    The first quiet check (the eighth segment) stopped at its bit edges with timestep too small in
-    each of the five ss samples that stepped, also with the edges staggered or under Gear
-    integration, while eleven segments that toggled one bit ran through. The same codes passed as
-    the first segment of a new transient, so Tries.step runs such a trial again from code 0.
+    The first quiet check stopped at its bit edges with timestep too small in each of the five ss
+    samples that stepped, also with the edges staggered or under Gear integration, while eleven
+    segments that toggled one bit ran through. The same codes passed as the first segment of a
+    new transient, so Tries.step runs such a trial again from code 0.
     """
 
     def __init__(self, session):
@@ -614,9 +614,9 @@ def corner_trials(tries, path, data, meta):
 
     All six slicers at code 0 sit exactly where the search starts, so that trial is read from the
     search's first point. A trial whose operating point fails under the first solver set from the
-    stored start runs as a code step, and so do the later trials of the sample. A failed try cost
-    15 s at ss and a chained code step 2 to 3 s, where an operating point that converges costs 4
-    to 6 s, and a sample whose first try failed once mostly failed it again.
+    stored start runs as a code step, and so do the later trials of the sample. At ss a failed try
+    cost 12 to 15 s and a chained code step about 2 s, where an operating point that converges
+    costs 4 to 9 s, and a sample whose first try failed once mostly failed it again.
     """
     if path.points[0] != dict(clock=1.0, force=0.0, vf=0.0, vin=0.0):
         raise OffsetError("the path does not start where the trials run")
