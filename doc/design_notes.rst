@@ -2640,9 +2640,11 @@ Attempts that were left out
 Results
    Every run below is ``signoff sim signoff/suweq.toml offset -j N --corner C --samples 10 --out
    build/off_C``, a schematic simulation with extracted ``rx_term`` and ``ctle``. The earlier bench
-   ran in a copy of the tree at e5b1592 with N = 2 at ss and tt and 3 at ss_cold and ff, and this
-   one in the working tree of this change with N = 3 (2 at tt). CPU-minutes are the user and
-   system time of the whole command, ten samples.
+   ran in a copy of the tree at e5b1592 with N = 2 at ss and tt and 3 at ss_cold and ff (its run
+   folders are kept as ``build/off_before/off_C`` of the working tree), and this one in the
+   working tree of this change with N = 3 (2 at tt). CPU-minutes are the user and system time of
+   the whole command, ten samples. The stored start is made as before, and its bench at tt (run
+   ``build/off_start_tt``) gave the table's tt column exactly.
 
    ========  ===========  ===========  ================  ================  =================
    Corner    CPU-minutes  CPU-minutes  Untrimmed, mV     Residual, mV      Trim codes
