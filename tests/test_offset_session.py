@@ -15,8 +15,8 @@ STEP_MV = 2.5
 UNTRIMMED_MV = [9.02, -0.53, 11.02, 2.49, -17.79, 0.66]
 RC = "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\nc1 b 0 1p"
 
-# An operating point that fails (a source that must exceed itself) while any code is set, so
-# the transient's own operating point at code 0 and its later points still converge
+# An operating point that fails (a source that must exceed itself) while any code is set; the
+# stubs of the code steps leave it out
 FAILING = ("bfail fail 0 v=(abs(v(code0)) + abs(v(code5)) > 0.5) ? v(fail) + 1 : 0\n"
            "rfail fail 0 1k")
 
@@ -183,6 +183,18 @@ def test_code_step_refuses_a_slow_latch(corner):
     try:
         with pytest.raises(OffsetError):
             offset.Chain(session).step("slow", codes, {k: 0.0 for k in range(6)})
+    finally:
+        session.close()
+
+
+def test_code_step_refuses_a_bit_that_does_not_switch(corner):
+    body = stepping_latches(UNTRIMMED_MV, lag_s=1e-9).replace("bc23 c23 0 v=1.2*v(f23)", "bc23 c23 0 v=0")
+    session = open_session(corner, body)
+    codes = {k: 8 for k in range(6)}
+    print("code step with bit 3 of slicer 2 stuck at 0", flush=True)
+    try:
+        with pytest.raises(OffsetError, match="slicer 2 ran at code 0"):
+            offset.Chain(session).step("stuck", codes, {k: 0.0 for k in range(6)})
     finally:
         session.close()
 
