@@ -2682,7 +2682,9 @@ Results
    ======  ==========  ==========  ================================================
 
    At tt a sample took 30.3 to 68.1 CPU-seconds and now takes 13.3 to 47.8, sample 9 with code
-   steps from trial 3. The aim of 10 CPU-minutes a corner is met at tt, ss_cold and ff, and missed
+   steps from trial 3. A second tt run on the final tree (``build/off_tt_final``, other jobs
+   loading the machine) gave the same figures to the printed µV in 4.9 CPU-minutes, with the same
+   fallbacks, so the CPU time of a run varies by about a third with the machine's load. The aim of 10 CPU-minutes a corner is met at tt, ss_cold and ff, and missed
    at ss by 0.7 minutes.
 
    In ss_cold sample 9 slicer 0 trims to code -2 in place of -1, and the sample's residual is
