@@ -2562,6 +2562,139 @@ in the order of their rows, and those of the project's own rows after them, so t
 and ff started 26 minutes in or later, and the faults ran last, for about 6 minutes. The aim of 30
 minutes and 180 CPU-minutes is not met, and ``ci_time`` stays on the pending list.
 
+Offset bench in one ngspice session
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``offset`` bench runs each sample in ngspice sessions in pipe mode (``ngspice -p``) in place of
+one deck an analysis. A session reads the circuit, the kit's models and the mismatch draw once,
+which took 1.1 to 2.0 s, where every deck of the earlier bench spent about 2.5 s on it. Python sends
+the commands of each analysis on standard input, follows them with an ``echo`` of a numbered
+marker and reads the answer up to that marker, so the trim rule of ``rtl/rx_train.sv`` stays in
+Python and picks each next code from the last answer. The circuit, the path of the sweeps, the
+evaluation and the trim rule are those of `Static offset bench`_ and `Offset bench on the lane's
+wiring`_.
+
+A sample runs these steps:
+
+=====================  =====================================  ======================================
+Step                   Session                                Analysis
+=====================  =====================================  ======================================
+Search                 first solver set from the stored       ``dc`` along the path, as before
+                       start, then the other two tries
+Trial at code 0        none                                   read from the search's first point
+Other trials           first solver set from the stored       ``alter`` of the six code sources,
+                       start                                  then ``op``
+Code steps             own session, level sources on the      one transient, 100 ns a trial
+                       DAC bits
+=====================  =====================================  ======================================
+
+The first trial, all six slicers at code 0 with the latches tracking at zero input, is the
+circuit state of the search's first point. In the 20 samples of the earlier bench's ss and tt runs
+below, its outputs and that point's differed by at most 0.4 pV, so the bench runs it no more.
+
+A trial whose operating point fails runs as a code step, and so do the later trials of its sample.
+The second solver set and the start-free try now serve only the search. At ss a failed try costs
+12 to 15 s and an operating point that converges 4.0 to 9.4 s (4.5 s median), while a code step
+in the running transient costs 1.8 to 3.7 s (2.2 s median), and in the earlier runs a sample that
+failed a try once mostly failed it again. Every answer is checked as before: an answer that lacks its marker within 10 minutes,
+a session that ends and any ngspice error fail the command, a trial reads back its codes with its
+outputs, and each trial begins with ``destroy all``, so that no value of an earlier analysis can
+be read as its answer. A session in which an operating point failed is closed.
+
+Code steps in one transient
+   The code steps of a sample are the segments of one transient, which starts from the operating
+   point at code 0. In this session each DAC bit is vdd times a level source, and a segment
+   switches the changed bits in 10 ps at 1 ns into it and stops 100 ns after its start (``stop
+   when``, then ``resume``). The settling check is unchanged (at most 0.25 mV, or 5 % of the
+   distance from the metastable point, over the last 20 ns), and the codes are read back from
+   the bit nodes. Before, each step was a transient of its own that found the operating point at
+   code 0 again, 11 to 16 s of its 17 to 22 s at ss. The first segment of a transient costs 10
+   to 18 s at ss, and each further one 1.8 to 3.7 s.
+
+   The first quiet check stopped at its bit edges with timestep too small in each of the five ss
+   samples that stepped, in tt sample 9 and in ss_cold samples 9 and 10, while ss_cold samples 1
+   and 4 and ff sample 4 stepped through their quiet checks. In ss sample 3 the segment stopped
+   as well with the edges staggered by 50 ps, under Gear integration, with the quiet checks in the
+   other order and after an extra segment at the trim codes, and with the edges staggered by 200
+   ps the second segment stopped. Eleven segments that toggled one bit ran through and read the
+   same outputs within 1 µV each time. The same codes
+   passed as the first segment of a new transient, so a segment that fails runs once more as the
+   first segment of a new transient from code 0, which costs about 16 s. The cause is not found.
+
+Attempts that were left out
+   #. An operating point that starts from the last trial's solution: ngspice starts every ``op``
+      from its devices' junction values, so plain Newton iteration failed in a session even at the
+      codes of the solution just found, and nodesets can't be changed in a session. Nodesets from
+      the sample's own operating point at code 0, in a deck of their own, still needed gmin
+      stepping at code 0.
+   #. Every node clamped by ``.ic`` to the sample's own operating point at code 0: a code step
+      took 11 s in place of 19 s, but its operating point still ran dynamic gmin stepping for most
+      of those 11 s. From the same values with ``uic`` the outputs had not settled (31 mV of drift
+      over the last 20 ns).
+   #. A longer step limit in the code step: 1 ns saved no time and left 0.1 mV of drift, and 2 ns
+      stopped with timestep too small. Bits ramped over 1 ns stopped halfway up the ramp, and a
+      code ramped through the bit functions stopped at the step from 64 to 32.
+   #. Source stepping left out of the trials' operating points: it rescued none of 17 failed
+      operating points at ss and took 1.3 s of a 17 s failure.
+
+Results
+   Every run below is ``signoff sim signoff/suweq.toml offset -j N --corner C --samples 10 --out
+   build/off_C``, a schematic simulation with extracted ``rx_term`` and ``ctle``. The earlier bench
+   ran in a copy of the tree at e5b1592 with N = 2 at ss and tt and 3 at ss_cold and ff (its run
+   folders are kept as ``build/off_before/off_C`` of the working tree), and this one in the
+   working tree of this change with N = 3 (2 at tt). CPU-minutes are the user and system time of
+   the whole command, ten samples. The stored start is made as before, and its bench at tt (run
+   ``build/off_start_tt``) gave the table's tt column exactly.
+
+   ========  ===========  ===========  ================  ================  =================
+   Corner    CPU-minutes  CPU-minutes  Untrimmed, mV     Residual, mV      Trim codes
+             before       after        (worst of six)    (worst of six)
+   ========  ===========  ===========  ================  ================  =================
+   ss        24.6         10.7         19.71 to 59.76    1.719 to 2.497,   all 60 the same
+                                       both              after 2.494
+   tt        6.5          3.7          13.47 to 50.66    1.762 to 2.726    all 60 the same
+                                       both              both
+   ss_cold   9.9          6.5          13.83 to 53.02    2.232 to 2.933,   59 the same, see
+                                       both              after 2.481       below
+   ff        6.8          4.1          8.59 to 42.39     1.905 to 2.910    all 60 the same
+                                       both              both
+   ========  ===========  ===========  ================  ================  =================
+
+   At every corner each slicer's untrimmed trip is the same to the printed µV. At ss and tt the
+   residuals moved by at most 19 µV and 2 µV, in samples whose trials ran as code steps. At ss a
+   sample took 72.9 to 85.4 CPU-seconds where every operating point converged and 197.7 to 279.3
+   where trials ran as code steps, and now takes 48.4 to 57.1 and 67.5 to 93.8:
+
+   ======  ==========  ==========  ================================================
+   Sample  Before, s   After, s    Fallbacks after (before)
+   ======  ==========  ==========  ================================================
+   1       85.4        50.7        none
+   2       84.6        48.4        code steps from trial 2 (second set twice)
+   3       258.0       84.7        code steps from trial 2 (the same)
+   4       262.6       93.8        code steps from trial 2 (the same)
+   5       76.1        51.3        none
+   6       76.2        57.1        none
+   7       279.3       83.4        code steps from trial 2 (second set twice, then
+                                   code steps from trial 4)
+   8       74.0        50.0        none
+   9       197.7       67.5        code steps from trial 2 (code steps from trial 3)
+   10      72.9        52.7        none
+   ======  ==========  ==========  ================================================
+
+   At tt a sample took 30.3 to 68.1 CPU-seconds and now takes 13.3 to 47.8, sample 9 with code
+   steps from trial 3. A second tt run on the final tree (``build/off_tt_final``, other jobs
+   loading the machine) gave the same figures to the printed µV in 4.9 CPU-minutes, with the same
+   fallbacks, so the CPU time of a run varies by about a third with the machine's load. The aim of 10 CPU-minutes a corner is met at tt, ss_cold and ff, and missed
+   at ss by 0.7 minutes.
+
+   In ss_cold sample 9 slicer 0 trims to code -2 in place of -1, and the sample's residual is
+   2.832 mV in place of 2.232 mV (slicer 4). At code -1 that slicer's output lay 2 µV above its
+   metastable point (-9.964 mV) in the earlier bench's operating point and 1.8 µV below it after
+   the code step, so the trial sat at the metastable point, and its residual at code -1 was
+   0.001 mV. The other 59 slicers of that corner keep their codes, and their residuals moved by
+   at most 13 µV. At ff the residuals moved by at most 2 µV.
+
+
 Link budget of the model
 ------------------------
 
@@ -2989,135 +3122,3 @@ more, and stopped without one ("the sum of nPreTaps and nDFETaps must be less th
 The MMSE search stopped on an empty receiver FFE too. ``suweq/com.py`` gives four transmitter taps
 held at 0 and a four-tap receiver FFE whose bounds hold it at its main tap, and the run reports the
 FFE as [0, 1, 0, 0].
-
-Offset bench in one ngspice session
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``offset`` bench runs each sample in ngspice sessions in pipe mode (``ngspice -p``) in place of
-one deck an analysis. A session reads the circuit, the kit's models and the mismatch draw once,
-which took 1.1 to 2.0 s, where every deck of the earlier bench spent about 2.5 s on it. Python sends
-the commands of each analysis on standard input, follows them with an ``echo`` of a numbered
-marker and reads the answer up to that marker, so the trim rule of ``rtl/rx_train.sv`` stays in
-Python and picks each next code from the last answer. The circuit, the path of the sweeps, the
-evaluation and the trim rule are those of `Static offset bench`_ and `Offset bench on the lane's
-wiring`_.
-
-A sample runs these steps:
-
-=====================  =====================================  ======================================
-Step                   Session                                Analysis
-=====================  =====================================  ======================================
-Search                 first solver set from the stored       ``dc`` along the path, as before
-                       start, then the other two tries
-Trial at code 0        none                                   read from the search's first point
-Other trials           first solver set from the stored       ``alter`` of the six code sources,
-                       start                                  then ``op``
-Code steps             own session, level sources on the      one transient, 100 ns a trial
-                       DAC bits
-=====================  =====================================  ======================================
-
-The first trial, all six slicers at code 0 with the latches tracking at zero input, is the
-circuit state of the search's first point. In the 20 samples of the earlier bench's ss and tt runs
-below, its outputs and that point's differed by at most 0.4 pV, so the bench runs it no more.
-
-A trial whose operating point fails runs as a code step, and so do the later trials of its sample.
-The second solver set and the start-free try now serve only the search. At ss a failed try costs
-12 to 15 s and an operating point that converges 4.0 to 9.4 s (4.5 s median), while a code step
-in the running transient costs 1.8 to 3.7 s (2.2 s median), and in the earlier runs a sample that
-failed a try once mostly failed it again. Every answer is checked as before: an answer that lacks its marker within 10 minutes,
-a session that ends and any ngspice error fail the command, a trial reads back its codes with its
-outputs, and each trial begins with ``destroy all``, so that no value of an earlier analysis can
-be read as its answer. A session in which an operating point failed is closed.
-
-Code steps in one transient
-   The code steps of a sample are the segments of one transient, which starts from the operating
-   point at code 0. In this session each DAC bit is vdd times a level source, and a segment
-   switches the changed bits in 10 ps at 1 ns into it and stops 100 ns after its start (``stop
-   when``, then ``resume``). The settling check is unchanged (at most 0.25 mV, or 5 % of the
-   distance from the metastable point, over the last 20 ns), and the codes are read back from
-   the bit nodes. Before, each step was a transient of its own that found the operating point at
-   code 0 again, 11 to 16 s of its 17 to 22 s at ss. The first segment of a transient costs 10
-   to 18 s at ss, and each further one 1.8 to 3.7 s.
-
-   The first quiet check stopped at its bit edges with timestep too small in each of the five ss
-   samples that stepped, in tt sample 9 and in ss_cold samples 9 and 10, while ss_cold samples 1
-   and 4 and ff sample 4 stepped through their quiet checks. In ss sample 3 the segment stopped
-   as well with the edges staggered by 50 ps, under Gear integration, with the quiet checks in the
-   other order and after an extra segment at the trim codes, and with the edges staggered by 200
-   ps the second segment stopped. Eleven segments that toggled one bit ran through and read the
-   same outputs within 1 µV each time. The same codes
-   passed as the first segment of a new transient, so a segment that fails runs once more as the
-   first segment of a new transient from code 0, which costs about 16 s. The cause is not found.
-
-Attempts that were left out
-   #. An operating point that starts from the last trial's solution: ngspice starts every ``op``
-      from its devices' junction values, so plain Newton iteration failed in a session even at the
-      codes of the solution just found, and nodesets can't be changed in a session. Nodesets from
-      the sample's own operating point at code 0, in a deck of their own, still needed gmin
-      stepping at code 0.
-   #. Every node clamped by ``.ic`` to the sample's own operating point at code 0: a code step
-      took 11 s in place of 19 s, but its operating point still ran dynamic gmin stepping for most
-      of those 11 s. From the same values with ``uic`` the outputs had not settled (31 mV of drift
-      over the last 20 ns).
-   #. A longer step limit in the code step: 1 ns saved no time and left 0.1 mV of drift, and 2 ns
-      stopped with timestep too small. Bits ramped over 1 ns stopped halfway up the ramp, and a
-      code ramped through the bit functions stopped at the step from 64 to 32.
-   #. Source stepping left out of the trials' operating points: it rescued none of 17 failed
-      operating points at ss and took 1.3 s of a 17 s failure.
-
-Results
-   Every run below is ``signoff sim signoff/suweq.toml offset -j N --corner C --samples 10 --out
-   build/off_C``, a schematic simulation with extracted ``rx_term`` and ``ctle``. The earlier bench
-   ran in a copy of the tree at e5b1592 with N = 2 at ss and tt and 3 at ss_cold and ff (its run
-   folders are kept as ``build/off_before/off_C`` of the working tree), and this one in the
-   working tree of this change with N = 3 (2 at tt). CPU-minutes are the user and system time of
-   the whole command, ten samples. The stored start is made as before, and its bench at tt (run
-   ``build/off_start_tt``) gave the table's tt column exactly.
-
-   ========  ===========  ===========  ================  ================  =================
-   Corner    CPU-minutes  CPU-minutes  Untrimmed, mV     Residual, mV      Trim codes
-             before       after        (worst of six)    (worst of six)
-   ========  ===========  ===========  ================  ================  =================
-   ss        24.6         10.7         19.71 to 59.76    1.719 to 2.497,   all 60 the same
-                                       both              after 2.494
-   tt        6.5          3.7          13.47 to 50.66    1.762 to 2.726    all 60 the same
-                                       both              both
-   ss_cold   9.9          6.5          13.83 to 53.02    2.232 to 2.933,   59 the same, see
-                                       both              after 2.481       below
-   ff        6.8          4.1          8.59 to 42.39     1.905 to 2.910    all 60 the same
-                                       both              both
-   ========  ===========  ===========  ================  ================  =================
-
-   At every corner each slicer's untrimmed trip is the same to the printed µV. At ss and tt the
-   residuals moved by at most 19 µV and 2 µV, in samples whose trials ran as code steps. At ss a
-   sample took 72.9 to 85.4 CPU-seconds where every operating point converged and 197.7 to 279.3
-   where trials ran as code steps, and now takes 48.4 to 57.1 and 67.5 to 93.8:
-
-   ======  ==========  ==========  ================================================
-   Sample  Before, s   After, s    Fallbacks after (before)
-   ======  ==========  ==========  ================================================
-   1       85.4        50.7        none
-   2       84.6        48.4        code steps from trial 2 (second set twice)
-   3       258.0       84.7        code steps from trial 2 (the same)
-   4       262.6       93.8        code steps from trial 2 (the same)
-   5       76.1        51.3        none
-   6       76.2        57.1        none
-   7       279.3       83.4        code steps from trial 2 (second set twice, then
-                                   code steps from trial 4)
-   8       74.0        50.0        none
-   9       197.7       67.5        code steps from trial 2 (code steps from trial 3)
-   10      72.9        52.7        none
-   ======  ==========  ==========  ================================================
-
-   At tt a sample took 30.3 to 68.1 CPU-seconds and now takes 13.3 to 47.8, sample 9 with code
-   steps from trial 3. A second tt run on the final tree (``build/off_tt_final``, other jobs
-   loading the machine) gave the same figures to the printed µV in 4.9 CPU-minutes, with the same
-   fallbacks, so the CPU time of a run varies by about a third with the machine's load. The aim of 10 CPU-minutes a corner is met at tt, ss_cold and ff, and missed
-   at ss by 0.7 minutes.
-
-   In ss_cold sample 9 slicer 0 trims to code -2 in place of -1, and the sample's residual is
-   2.832 mV in place of 2.232 mV (slicer 4). At code -1 that slicer's output lay 2 µV above its
-   metastable point (-9.964 mV) in the earlier bench's operating point and 1.8 µV below it after
-   the code step, so the trial sat at the metastable point, and its residual at code -1 was
-   0.001 mV. The other 59 slicers of that corner keep their codes, and their residuals moved by
-   at most 13 µV. At ff the residuals moved by at most 2 µV.
