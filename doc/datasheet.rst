@@ -138,9 +138,9 @@ STATUS with the failing slicer.
 Modes
 -----
 
-The boost code of each mode sits in the BOOST register. The codes come from the model's
-worst-corner half-eye margin over the four corners, as the page "Boost modes" (``doc/modes.rst``)
-describes with the figures of every code.
+The boost code of each mode sits in the BOOST register. Each mode takes the code whose lesser
+share of margin over budget, in voltage and in time, is largest at its worst corner, as the page
+"Boost modes" (``doc/modes.rst``) describes with the figures of every code.
 
 .. list-table::
    :header-rows: 1
@@ -149,35 +149,34 @@ describes with the figures of every code.
      - Boost code
      - h1 over the corners (mV)
      - dLev over the corners (mV, DAC code)
-     - Worst half-eye margin (mV)
+     - Worst half-eye margin (mV, UI)
      - Least PDA eye (mV)
      - Least bathtub width at 1e-12 (UI)
-     - Transistor eye (mV, UI)
    * - long (0)
-     - 15
-     - -22.5 to -0.7
-     - 156.0 to 186.0 (59 to 64)
-     - 57.6 at ss
-     - 160.9 at ss
-     - 0.539 at ss
-     - 156.5, 0.697 at ss (CI run of c2e0899)
+     - 12
+     - -14.4 to 0.1
+     - 138.9 to 166.4 (53 to 57)
+     - 12.9 and 0.234 at ss
+     - 155.6 at ss
+     - 0.266 at ss
    * - short (1)
      - 3
      - -76.4 to -56.8
      - 215.0 to 247.5 (81 to 87)
-     - 181.2 at ff
-     - 404.8 at ff
-     - 0.738 at ss_cold
-     - 332.1, 0.845 at tt (CI run of c2e0899, 264 bits, 0 errors)
+     - 110.2 at ff, 0.452 at ss_cold
+     - 405.6 at ff
+     - 0.484 at ss_cold
 
-The model figures come from ``make modes`` (runs ``build/modes/{tt,ss,ss_cold,ff}``, schematic
-blocks with the extracted front end). Those margins and bathtub widths come from the budget
-before it counted the far end's noise and jitter and the clock's duty error, and "Margins and what
-they assume" under Results gives the long mode's figures with them. In the long mode the DFE adds 1.4 to 45.0 mV to the peak-distortion eye, and
-in the short mode 113.6 to 152.8 mV. The short mode's forward VBC at the equaliser's input pair
-stays at 129 mV or less (ss_cold), within the 0.3 V bound. Code 4 and above would add margin on
-the short channel, but dLev + \|h1\| would then pass the DAC's range less the room that the trim
-needs (128 codes at ss_cold against 117).
+The figures come from the model with the link budget of "Margins and what they assume" under
+Results (``make modes``, runs ``build/modes/{tt,ss,ss_cold,ff}``, schematic blocks with the
+extracted front end). Under the earlier budget, which counted neither the far end's noise and
+jitter nor the clock's duty error, the long mode took code 15. Code 12 leaves 12.9 mV and 0.234 UI
+at ss where code 15 leaves 10.1 mV and 0.191 UI. In the long mode the DFE adds 0.2 to 28.9 mV to
+the peak-distortion eye, and in the short mode 113.6 to 152.8 mV. The short mode's forward VBC at
+the equaliser's input pair stays at 129 mV or less (ss_cold), within the 0.3 V bound. Code 4 and
+above would add margin on the short channel, but dLev + \|h1\| would then pass the DAC's range less
+the room that the trim needs (128 codes at ss_cold against 117). The transistor lanes of CI run
+both modes at these codes (Results).
 
 Registers
 ---------
@@ -196,7 +195,7 @@ not name read 0 and ignore writes.
      - [0] start (0), [1] mode, 0 long or 1 short (0), [3] restart, a one-cycle pulse (reads 0)
    * - 0x01
      - BOOST
-     - [3:0] long-mode code (15), [7:4] short-mode code (3)
+     - [3:0] long-mode code (12), [7:4] short-mode code (3)
    * - 0x02
      - TRIM_TIMEOUT
      - [19:0] ``clk250`` cycles that the whole trim may take, counted from reset or restart (10000)
@@ -296,37 +295,38 @@ of the model") give every term.
 .. list-table::
    :header-rows: 1
 
-   * - Long channel, code 15
+   * - Long channel, code 12
      - tt
      - ss
      - ss_cold
      - ff
    * - Half-eye margin (mV)
-     - 23.4
-     - 10.1
-     - 21.6
-     - 28.6
+     - 22.1
+     - 12.9
+     - 22.2
+     - 21.2
    * - Timing margin (UI)
-     - 0.275
-     - 0.191
-     - 0.228
-     - 0.331
+     - 0.301
+     - 0.234
+     - 0.266
+     - 0.333
    * - Half eye over the voltage budget (dB)
-     - 2.41
-     - 1.17
-     - 2.07
-     - 2.93
+     - 2.50
+     - 1.57
+     - 2.29
+     - 2.47
 
-The figures come from the model on schematic blocks with the extracted front end (runs
-``build/h_budget/model_{tt,ss,ss_cold,ff}``). As an outside cross-check, COM of the long channel's
+The figures come from the model on schematic blocks with the extracted front end (``make modes``,
+runs ``build/modes/{tt,ss,ss_cold,ff}``). As an outside cross-check, COM of the long channel's
 Touchstone model with the same far end, COM's own CTLE and one DFE tap is 2.41 dB (pychopmarg
 3.4.0, ``make com``, parameters in the design notes). COM's receiver is not the lane's, and the two
-differ by up to 1.2 dB over the corners. No compliance with a standard is claimed.
+differ by up to 0.84 dB over the corners. No compliance with a standard is claimed.
 
 DFE at a low boost code
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-At code 15 the long channel leaves little h1, so the lane would pass with a wrong select. Every
+At the long mode's code 12 the long channel leaves little h1, so the lane would pass with a wrong
+select. Every
 lane run therefore checks each mux output against the slicer that the previous bit sent selects.
 The DFE's own effect is shown at code 0, where the long channel's h1 is largest (``make
 dfe-proof``, tt, transistors with the extracted front end, outside CI, on the committed logic of

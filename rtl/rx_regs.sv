@@ -60,7 +60,7 @@ module rx_regs #(
       prbs_clear <= 1'b0;
       short_mode <= 1'b0;
       prbs31 <= 1'b0;
-      boost_long <= 4'd15;
+      boost_long <= 4'd12;
       boost_short <= 4'd3;
       trim_timeout <= 20'd10000;
       settle <= 4'd6;

@@ -32,7 +32,7 @@ REGISTER = {"CONTROL": 0x00, "BOOST": 0x01, "TRIM_TIMEOUT": 0x02, "TRIM_TIMING":
 STATUS_NAMES = {0: "trimming", 1: "ready for data", 2: "adapting", 3: "trained", 8: "input not quiet",
                 9: "trim at range end", 10: "trim time-out", 11: "data level low",
                 12: "level out of range"}
-BOOST = {"long": 15, "short": 3}
+BOOST = {"long": 12, "short": 3}
 
 # Icarus runs the reset test in four-state logic, and Verilator every other case, because Icarus
 # spends about 10 ms a cycle in the PRBS generator's loops

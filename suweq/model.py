@@ -26,7 +26,8 @@ SOURCE_IMPEDANCE = 50.0     # ohm per side
 COUPLING = 100e-9           # F per side, between channel and pad
 CODES = range(16)
 # Mode codes from the mode table, held once in the logic bench's table
-# The short mode runs at code 3, because dLev + |h1| at code 4 leaves the trim no room in the error
+# The long mode runs at code 12, the best worst-corner margin in voltage and time together. The
+# short mode runs at code 3, because dLev + |h1| at code 4 leaves the trim no room in the error
 # slicer's DAC range at ss_cold.
 BOOST = logic.BOOST
 

@@ -253,7 +253,7 @@ own, so checking the link never writes CONTROL.
 | address | register | fields (reset value) |
 |---|---|---|
 | 0x00 | CONTROL | [0] start (0), [1] mode, 0 long or 1 short (0), [3] restart, a one-cycle pulse (reads 0) |
-| 0x01 | BOOST | [3:0] long-mode code (15), [7:4] short-mode code (3) |
+| 0x01 | BOOST | [3:0] long-mode code (12), [7:4] short-mode code (3) |
 | 0x02 | TRIM_TIMEOUT | [19:0] `clk250` cycles that the whole trim may take, counted from reset or restart (10000) |
 | 0x03 | TRIM_TIMING | [3:0] settle cycles, a value below 5 stored as 5 (6), [15:8] cycles a window (32) |
 | 0x04 | BOOST_WAIT | [15:0] `clk250` cycles from the release of `cal_short` to adaptation (250) |
@@ -315,12 +315,12 @@ The eye sums cursors −3 to 1024 of a 4096 UI pulse record (doubling the count 
 eye by −0.36 %). The bathtub spreads the sampling instant over the dual Dirac, the two halves'
 instants and the random jitter, with both noises on the voltage axis, and the timing margin is
 its width at 10⁻¹² less the 2 ps aperture. Summer and latch noise are not included, and a BER
-from the model is an estimate under these assumptions only. On the long channel at code 15 the
-model leaves 10.1 mV and 0.191 UI at ss and 23.4 mV and 0.275 UI at tt (model bench runs
-`build/h_budget/model_{tt,ss}`, schematic blocks with the extracted front end). As an outside
+from the model is an estimate under these assumptions only. On the long channel at the long
+mode's code 12 the model leaves 12.9 mV and 0.234 UI at ss and 22.1 mV and 0.301 UI at tt (`make
+modes`, runs `build/modes/{tt,ss}`, schematic blocks with the extracted front end). As an outside
 cross-check, `make touchstone` writes each channel as a Touchstone four-port with scikit-rf under
 `build/touchstone/`, and `make com` gives the long channel a COM of 2.41 dB with pychopmarg, every
-parameter printed (the model's half eye over its budget is 2.41 dB at tt and 1.17 dB at ss). No
+parameter printed (the model's half eye over its budget is 2.50 dB at tt and 1.57 dB at ss). No
 compliance with a standard is claimed.
 
 The same data give the latch-decision model in `suweq/decisions.py`, which steps the lane one
@@ -331,13 +331,14 @@ their own corner. The `logic` bench reads a snapshot of the tt model, `tests/cas
 which `make model-params` generates.
 
 Each mode's boost code comes from the mode table, `doc/modes.rst`, which `make modes` makes from
-the model at every code and corner. Its last run, on the present blocks (runs
-`build/modes/{tt,ss,ss_cold,ff}`, schematic blocks with the extracted front end, tt and ss_cold on
-46cd117, ss and ff on 7965308, which differ only in the VBC deck's retry of a stopped transient),
-keeps the long mode at code 15 (worst-corner half-eye margin 57.6 mV at ss) and moves the short
-mode from code 1 to code 3 (181.2 mV at ff). Code 4 would pass the DAC's range less the room that
-the trim needs at ss_cold. The BOOST reset values in `rtl/rx_regs.sv`, `BOOST` in the model and
-the datasheet hold these codes.
+the model at every code and corner. A code's share is the lesser of its half-eye margin over the
+voltage budget and its timing margin over the timing budget at its worst corner, and each mode
+takes the code of the largest share. The last run, with the link budget above (runs
+`build/modes/{tt,ss,ss_cold,ff}`, schematic blocks with the extracted front end), moves the long
+mode from code 15 to code 12 (12.9 mV and 0.234 UI at ss, against 10.1 mV and 0.191 UI at code 15)
+and keeps the short mode at code 3 (110.2 mV at ff and 0.452 UI at ss_cold). Code 4 would pass the
+DAC's range less the room that the trim needs at ss_cold. The BOOST reset values in
+`rtl/rx_regs.sv`, `BOOST` in the logic bench and the model, and the datasheet hold these codes.
 
 ## Benches
 
