@@ -1716,8 +1716,97 @@ The flow therefore keeps 3 threads.
 Of the 32.6 CPU-minutes, the detailed route takes 21 and global routing 4. The first three
 routing passes take about 18 CPU-minutes. The violations of the first pass are mostly spacing and
 shorts on Metal2, and they were not traced further. A sparser floorplan (lower
-``CORE_UTILIZATION``) and a larger adjustment on Metal2 and Metal3 have not been tried. The
-setup slack of the register read would limit both.
+``CORE_UTILIZATION``) and a larger adjustment on Metal2 and Metal3 were not tried in those runs.
+The setup slack of the register read would limit both.
+
+The logic has changed since those runs, and on e5b1592 the committed flow took 16.3 CPU-minutes,
+11.0 of them in the detailed route. The runs below started from it and were made in the same way
+(``build/hf/flowN``, with the ORFS logs and reports of each in ``build/hf/flowN/orfs``), one at a
+time while other simulations kept 4 to 10 of the 8 cores busy. From ``flow1`` on, every run also
+leaves out the IR-drop analysis, the clock skew reports and the pictures of the final step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run and change
+     - Violations, first pass and final
+     - Setup / hold slack (ns)
+     - Wall time, CPU time (min)
+   * - ``build/hf/flow0``: the starting flow, core utilization 45 %, placement density 0.50
+     - 2064, 0 after four more passes
+     - +0.21 / +0.02
+     - 7.9, 16.3
+   * - ``build/hf/flow1``: utilization 35 %, density 0.40
+     - 1909, 0 after three more passes
+     - +0.02 / +0.02
+     - 6.5, 14.1
+   * - ``build/hf/flow2``: utilization 55 %, density 0.60
+     - 2172, 0 after three more passes
+     - +0.13 / +0.03
+     - 8.0, 17.6
+   * - ``build/hf/flow3``: utilization 40 %, density 0.45 (the committed flow)
+     - 2006, 0 after three more passes
+     - +0.07 / +0.03
+     - 7.1, 14.1
+   * - ``build/hf/flow4``: as ``flow3``, with the global routing adjustment at 0.8 on Metal2 and
+       0.7 on Metal3
+     - 1725, 0 after four more passes
+     - -0.10 / +0.03, setup missed
+     - 6.4, 13.8
+   * - ``build/hf/flow5``: as ``flow3``, with global placement not routability-driven
+     - 2186, 0 after three more passes
+     - +0.01 / +0.03
+     - 7.7, 15.8
+   * - ``build/hf/flow6``: as ``flow3``, with one site of padding in global placement as well
+     - 1932, 0 after three more passes
+     - +0.23 / -0.005 (printed as 0.00 and VIOLATED), hold missed
+     - 8.1, 15.6
+   * - ``build/hf/flow7``: ``flow3`` again, from the committed files
+     - 2006, 0 after three more passes, the same final database as ``flow3``
+     - +0.07 / +0.03
+     - 6.6, 14.4
+   * - ``build/hf/flow8``: as ``flow3``, without the repair after global routing
+       (``SKIP_INCREMENTAL_REPAIR = 1``)
+     - 2014, 0 after four more passes
+     - +0.03 / +0.01
+     - 6.0, 13.2
+
+The detailed router's first three passes rip up and reroute every tile of 7 by 7 GCells that holds
+a violation, and only the later passes work on the violations alone. In every run the first pass
+left 1700 to 2200 violations spread over the whole block, so the second and third passes cost
+nearly as much as the first, and three full passes remain the floor of the detailed route. After
+two passes of ``flow5``'s database (an extra route stopped there, ``build/hf/scratch2``), 128 of
+the 238 violations left were Metal2 spacing between shapes of one net and 76 were Metal2 shorts.
+No setting in the table moved the first-pass count by more than a sixth.
+
+The sparser core saves time within the passes. The first pass took 247 CPU-seconds at 45 %, 189 at
+40 % and 159 at 35 %, and the whole detailed route 661, 531 and 532. At 35 % the register read from
+``reg_address`` to ``reg_read_data`` kept only 0.02 ns of setup slack at the slow corner, against
+0.07 ns at 40 %, so the flow now uses 40 % and 0.45. Taking more of Metal2 and Metal3 from the
+global router cut the first pass to 1725 violations but cost the same path 0.17 ns. Global placement
+without the routability mode saved 25 CPU-seconds in placement and lost 95 in routing. Padding in
+global placement broke hold by less than 5 ps at the fast corner, on the register read from
+``prbs.errors``. The flow bench took that report line, a negative slack that rounds to 0.00 and
+prints without its sign, for a malformed line, and now reads it as a miss of 5 ps.
+
+Without the repair after global routing, global routing took 55 CPU-seconds against 104, but the
+register read kept 0.03 ns of setup slack and the output ``word[71]`` 0.01 ns of hold slack, one
+step of the report's rounding. The flow keeps the repair.
+
+The IR-drop analysis of ``VDD`` and ``VSS``, the clock skew reports and the pictures that ORFS draws
+after the final report cost 10, 3 and 6 CPU-seconds. They were timed by running the final report
+step alone on the database of ``flow0`` (``build/hf/scratch``), which took 37 CPU-seconds with them
+and 18 without. Nothing in the project reads them. ``flow/post_report.tcl`` ends OpenROAD once the
+report is written, before the pictures. The final GDS is still merged, so ``make flow-png`` draws
+the block as before. The metal fill is off in ORFS by default (``USE_FILL``), so its step only
+copies the database, and the filler cells take 1 CPU-second.
+
+With the sparser core and the shorter final step, the flow takes about 14 CPU-minutes against
+16.3, and the detailed route 8.9 against 11.0. ``flow7`` wrote the same final database as ``flow3``
+(same SHA-1) in 14.4 against 14.1 CPU-minutes, which shows the spread that the load of the machine
+adds. The hold slack at the fast corner (0.02 to 0.03 ns in the runs that met it) and the setup
+slack of the register read stay small, and a change of the logic or the floorplan can move the
+latter by 0.1 ns either way.
 
 
 Device ratings in every state

@@ -17,8 +17,10 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.50
+# At 40 % the detailed route takes about a fifth less CPU time than at 45 %. At 35 % the register
+# read kept only 0.02 ns of setup slack.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.45
 # Pad every cell by one site on each side. With the cells abutting, each pin access of the
 # global and detailed routers took about two minutes on three threads, against about 15 s with
 # the padding.
@@ -46,3 +48,9 @@ export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # Plain fillers, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Leave out the IR-drop analysis, the clock skew reports and the final pictures, which nothing reads
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+export REPORT_CLOCK_SKEW = 0
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/post_report.tcl

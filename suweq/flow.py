@@ -59,11 +59,11 @@ def worst_path(body, source):
             raise FlowError(f"{source}: a path without its slack, group or corner")
         value = float(slack.group(1))
         violated = slack.group(2) == "VIOLATED"
-        if slack.group(1).startswith("-") != violated:
+        if (violated and value > 0) or (not violated and slack.group(1).startswith("-")):
             raise FlowError(f"{source}: slack {slack.group(1)} marked {slack.group(2)}")
 
-        # The report rounds to 10 ps. A miss printed as -0.00 counts as half a step, so that it
-        # can't pass a limit of zero.
+        # The report rounds to 10 ps. A miss printed as -0.00 or 0.00 counts as half a step, so
+        # that it can't pass a limit of zero.
         if violated and value == 0:
             value = -0.005
         if worst is None or value < worst[0]:

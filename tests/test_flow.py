@@ -34,12 +34,19 @@ def test_setup_and_hold_come_from_their_own_sections():
     assert setup[0] != hold[0]
 
 
-def test_rounded_miss_stays_negative():
-    text = case("finish.rpt").replace("-0.40   slack (VIOLATED)", "-0.00   slack (VIOLATED)")
+@pytest.mark.parametrize("printed", ["-0.00", " 0.00"])
+def test_rounded_miss_stays_negative(printed):
+    text = case("finish.rpt").replace("-0.40   slack (VIOLATED)", f"{printed}   slack (VIOLATED)")
     text = text.replace("-1.25   slack (VIOLATED)", " 0.50   slack (MET)")
     text = text.replace("worst slack max -1.25", "worst slack max -0.00")
     setup, _ = final_slacks(text)
     assert setup == (-0.005, "fast", "clk250")
+
+
+def test_positive_slack_marked_violated_fails():
+    text = case("finish.rpt").replace("0.07   slack (MET)", "0.07   slack (VIOLATED)")
+    with pytest.raises(FlowError, match="slack 0.07 marked VIOLATED"):
+        final_slacks(text)
 
 
 @pytest.mark.parametrize("name, message", [
