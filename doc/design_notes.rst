@@ -1770,6 +1770,10 @@ leaves out the IR-drop analysis, the clock skew reports and the pictures of the 
      - 2014, 0 after four more passes
      - +0.03 / +0.01
      - 6.0, 13.2
+   * - ``build/hf/flow9``: ``flow3`` again, from commit d3771c4
+     - 2006, 0 after three more passes, the same final database as ``flow3``
+     - +0.07 / +0.03
+     - 6.8, 15.0
 
 The detailed router's first three passes rip up and reroute every tile of 7 by 7 GCells that holds
 a violation, and only the later passes work on the violations alone. In every run the first pass
@@ -1801,12 +1805,12 @@ report is written, before the pictures. The final GDS is still merged, so ``make
 the block as before. The metal fill is off in ORFS by default (``USE_FILL``), so its step only
 copies the database, and the filler cells take 1 CPU-second.
 
-With the sparser core and the shorter final step, the flow takes about 14 CPU-minutes against
-16.3, and the detailed route 8.9 against 11.0. ``flow7`` wrote the same final database as ``flow3``
-(same SHA-1) in 14.4 against 14.1 CPU-minutes, which shows the spread that the load of the machine
-adds. The hold slack at the fast corner (0.02 to 0.03 ns in the runs that met it) and the setup
-slack of the register read stay small, and a change of the logic or the floorplan can move the
-latter by 0.1 ns either way.
+With the sparser core and the shorter final step, the flow takes 14 to 15 CPU-minutes against
+16.3, and the detailed route 8.9 to 9.7 against 11.0. ``flow7`` and ``flow9`` wrote the same final
+database as ``flow3`` (same SHA-1) in 14.4 and 15.0 against 14.1 CPU-minutes, which shows the
+spread that the load of the machine adds. The hold slack at the fast corner (0.02 to 0.03 ns in the
+runs that met it) and the setup slack of the register read stay small, and a change of the logic or
+the floorplan can move the latter by 0.1 ns either way.
 
 
 Device ratings in every state
