@@ -84,7 +84,7 @@ lane-duty: all
 # Stored start of the lane's operating-point search, outside CI. tt goes first, because the other
 # corners search from its column where theirs fails, and a corner whose point needs Sparse 1.3
 # stores none.
-START_CORNERS := tt ss ss_cold ff
+START_CORNERS ?= tt ss ss_cold ff
 lane-start: all
 	for corner in $(START_CORNERS); do \
 		$(PROGRESS) build/lane_start/$$corner -- \

@@ -1744,7 +1744,7 @@ leaves out the IR-drop analysis, the clock skew reports and the pictures of the 
      - 2172, 0 after three more passes
      - +0.13 / +0.03
      - 8.0, 17.6
-   * - ``build/hf/flow3``: utilization 40 %, density 0.45 (the committed flow)
+   * - ``build/hf/flow3``: utilization 40 %, density 0.45 (tried, not kept)
      - 2006, 0 after three more passes
      - +0.07 / +0.03
      - 7.1, 14.1
@@ -1786,7 +1786,9 @@ No setting in the table moved the first-pass count by more than a sixth.
 The sparser core saves time within the passes. The first pass took 247 CPU-seconds at 45 %, 189 at
 40 % and 159 at 35 %, and the whole detailed route 661, 531 and 532. At 35 % the register read from
 ``reg_address`` to ``reg_read_data`` kept only 0.02 ns of setup slack at the slow corner, against
-0.07 ns at 40 %, so the flow now uses 40 % and 0.45. Taking more of Metal2 and Metal3 from the
+0.07 ns at 40 % and 0.21 ns at 45 %. The flow keeps 45 % and 0.50, because the CI run starts the
+flow beside the tests, where its CPU time no longer sets the run's length, and the setup slack
+of the register read is the row's thinnest margin. Taking more of Metal2 and Metal3 from the
 global router cut the first pass to 1725 violations but cost the same path 0.17 ns. Global placement
 without the routability mode saved 25 CPU-seconds in placement and lost 95 in routing. Padding in
 global placement broke hold by less than 5 ps at the fast corner, on the register read from

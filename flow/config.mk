@@ -17,10 +17,10 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
-# At 40 % the detailed route takes about a fifth less CPU time than at 45 %. At 35 % the register
-# read kept only 0.02 ns of setup slack.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.45
+# At 40 % the detailed route took about a fifth less CPU time, but the register read kept 0.07 ns
+# of setup slack against 0.21 ns at 45 %, so the core stays at 45 %.
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.50
 # Pad every cell by one site on each side. With the cells abutting, each pin access of the
 # global and detailed routers took about two minutes on three threads, against about 15 s with
 # the padding.

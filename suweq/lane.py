@@ -747,9 +747,19 @@ def main(argv=None):
     if options.start:
         # Store only what KLU converges from, since the lane tries the stored start under KLU alone
         found, solver = lane_deck(corner, f"{name}_tran", codes, boost, delay, bits, analysis="op")
+
+        # Try KLU from the point that Sparse 1.3 found, which plain Newton iteration may reach
         if solver != SOLVERS[0]:
-            print(f"the operating point at {corner.name} needed {solver}, so no start is stored")
-            return 0
+            print(f"the operating point at {corner.name} needed {solver}; trying {SOLVERS[0]} from it", flush=True)
+            try:
+                found = lane_run(corner, f"{name}_tran", codes, boost, delay, bits, found, TIME_STEP,
+                                 SOLVERS[0], "op")
+            except SpiceError:
+                if not op_failed(corner.folder, f"lane_{name}_tran_op"):
+                    raise
+                print(f"{SOLVERS[0]} failed from it too, so no start is stored")
+                return 0
+            print(f"{SOLVERS[0]} converged from the point that {solver} found")
         write_table(folder / "lane_start.txt", {corner.name: found}, START_HEADER[:1])
         print(f"start_nodes = {len(found)}")
         return 0
