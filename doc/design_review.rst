@@ -524,3 +524,51 @@ constraints were read again. The findings B1 to B9 came from that reading, and n
        with both h1 slicers at code 0, 9 errors and an eye of -5.37 mV (model -5.72 mV).
      - ``make dfe-proof`` (runs ``build/dfe_proof/boost0`` and ``build/dfe_proof/boost0_no_h1``,
        transistors, extracted front end), recorded in the README and the datasheet.
+
+Energy and link budget
+----------------------
+
+The findings A4, A5, O1 and O2 of the review of the lane with its logic are taken up here, with
+the CI time that the issue of ratings and offsets left open. None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The long channel's COM with the usual far end (SNR 27 dB, 0.05 UI deterministic and
+       0.01 UI random jitter, one DFE tap) is about 2 dB at 1e-12, while the model reported 86 mV
+       of half-eye margin at ss with neither transmitter noise nor deterministic jitter.
+     - margins overstated
+     - The voltage budget adds the transmitter's noise through the pulse, the random jitter
+       through the eye's slope and the eye lost over the deterministic jitter and half the duty
+       error, and the bathtub spreads the sampling instant over all of them. Every value is a
+       stated constant or a block bench's figure (README, Model). The long channel at code 15 now
+       keeps 10.1 mV and 0.191 UI at ss. The long channel's COM from pychopmarg is 2.41 dB beside
+       the model's 1.57 to 2.50 dB of half eye over budget at code 12.
+     - ``tests/test_model.py`` and ``tests/test_pda.py`` (each budget term on known pulses,
+       garbled inputs); model bench in CI at every corner; ``make com`` and ``make touchstone``
+       outside CI (``tests/test_touchstone.py``).
+   * - O2
+     - 2048 to 16384 UI of pulse record moved the ss long eye by -3.6 %.
+     - figure depends on a setting
+     - The eye sums cursors -3 to 1024 of a 4096 UI record. Doubling the count moves the ss long
+       eye from 161.07 to 160.49 mV (-0.36 %).
+     - Design notes, "Post-cursors of the eye" (model runs at ss); ``tests/test_pda.py``.
+   * - A5
+     - At code 15 the long mode's h1 is small, the code was chosen on voltage margin alone, and no
+       bench drove a clock with duty-cycle error.
+     - margin and intent
+     - ``clk_duty`` bench (``clk_buf`` at 45 % and 55 % input duty, 6.3 ps at the slicers) feeds
+       the timing budget at every corner. Each mode takes the code of the best worst-corner share
+       of margin in voltage and time, and the mode table prints h1 against the code. The long
+       mode moves to code 12 (12.9 mV and 0.234 UI at ss). A lane with a 45 % duty clock at tt
+       made 0 errors in 264 bits with an eye of 194.19 mV.
+     - ``make modes`` (runs ``build/modes/{tt,ss,ss_cold,ff}``, ``doc/modes.rst``);
+       ``tests/test_modes.py``; ``make lane-duty`` (run ``build/lane_duty``, code 15, before the
+       move to code 12); the lanes of CI at code 12.
