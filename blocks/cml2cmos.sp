@@ -1,19 +1,20 @@
 * CML to CMOS converter
 .subckt cml2cmos inp inn out vbn vcc vdd vss
 * input followers, one VBE down
-xqfp vcc inp ep vss npn13G2 Nx=1  $ about 0.7 mA with its divider and pull-down
+xqfp vcc inp ep vss npn13G2 Nx=1  $ about 0.23 mA with its divider and pull-down
 xqfn vcc inn en vss npn13G2 Nx=1
 
 * dividers to the lv gates
 * The ratio scales the shift with vcc and VBE, so the high gate level stays near 1.05 V at ff.
-xr1p ep gp vss rppd w=2u l=6.8u b=0  $ 900 ohm
-xr2p gp vss vss rppd w=2u l=16u b=0  $ 2.1 kohm
-xr1n en gn vss rppd w=2u l=6.8u b=0
-xr2n gn vss vss rppd w=2u l=16u b=0
+* At 2.7 and 6.3 kohm a side draws 0.23 mA, and the 54 fF speed-up carries the edges.
+xr1p ep gp vss rppd w=2u l=20.4u b=0  $ 2.7 kohm
+xr2p gp vss vss rppd w=2u l=48u b=0  $ 6.3 kohm
+xr1n en gn vss rppd w=2u l=20.4u b=0
+xr2n gn vss vss rppd w=2u l=48u b=0
 xc1p ep gp cap_cmim w=6u l=6u  $ 54 fF speed-up across the top resistor
 xc1n en gn cap_cmim w=6u l=6u
-xmfp gp vbn vss vss sg13_lv_nmos w=4u l=0.5u m=1  $ 250 uA pull-down for the falling edge
-xmfn gn vbn vss vss sg13_lv_nmos w=4u l=0.5u m=1
+xmfp gp vbn vss vss sg13_lv_nmos w=1.33u l=0.5u m=1  $ 83 uA pull-down, scaled with the divider current
+xmfn gn vbn vss vss sg13_lv_nmos w=1.33u l=0.5u m=1
 
 * true amplifier, a low while inp is high
 xma1 da gn sa vss sg13_lv_nmos w=12u l=0.13u ng=8  $ wide pair switches 500 uA on 0.4 Vppd
