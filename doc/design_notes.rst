@@ -2988,3 +2988,171 @@ more, and stopped without one ("the sum of nPreTaps and nDFETaps must be less th
 The MMSE search stopped on an empty receiver FFE too. ``suweq/com.py`` gives four transmitter taps
 held at 0 and a four-tap receiver FFE whose bounds hold it at its main tap, and the run reports the
 FFE as [0, 1, 0, 0].
+
+Energy of the error path, dividers and converters
+-------------------------------------------------
+
+The lane spent 18.10 pJ/bit at tt. The error path, the 4 to 2 GHz divider and the converters'
+level-shift dividers were biased for faster edges or heavier loads than they drive. Their currents
+were cut as below, and the DFE loop itself (slicers, DACs, mux, ``xhd`` and the select followers),
+the CTLE and the clock buffer were left as they were. The converter change applies to all eleven
+``cml2cmos`` instances. ``cml_latch`` keeps its netlist, and only the instances named here take a
+lower ``units``. ``cml_div2`` gains the parameters ``fi`` (i followers) and ``units`` (latches), whose
+defaults keep ``xdiv4`` as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Before
+     - After
+     - Reason
+   * - ``xhe`` in both halves
+     - ``units=8``, 2 mA
+     - ``units=2``, 0.5 mA
+     - it drives one sub-sampler, whose 2 GHz capture needs only the level at its own edge
+   * - ``xsem``, ``xses``, ``xsor``, ``xsom``, ``xsos``
+     - ``units=4``, 1 mA
+     - ``units=2``, 0.5 mA
+     - each drives one latch or one converter follower at 2 GHz (``xsor`` at 4 GHz)
+   * - ``xdiv2`` latches
+     - 2 mA
+     - 1 mA
+     - they toggle at 4 GHz, half the rate of ``xdiv4``
+   * - ``xdiv2`` i followers
+     - 750 µA
+     - 250 µA
+     - the i line clocks only ``xsom`` and ``xsos``
+   * - ``xdiv2`` q followers
+     - 750 µA
+     - 1 mA
+     - the q line clocks 22 latches, and its falling edge is set by the sink
+   * - converter dividers, each side
+     - 900 Ω and 2.1 kΩ, 250 µA pull-down
+     - 2.7 kΩ and 6.3 kΩ, 83 µA pull-down
+     - the ratio and the 54 fF speed-up capacitor are kept, so the gate levels stay where they were
+
+The ``op`` bench at tt gives the supply current of each changed block. Every other block moved by
+less than 0.03 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (supply)
+     - Before, −20 °C / 105 °C (mA)
+     - After, −20 °C / 105 °C (mA)
+   * - ``xdiv2`` (vcc)
+     - 7.08 / 7.16
+     - 4.56 / 4.60
+   * - ``xeven``, ``xodd``, each (vcc)
+     - 18.58 / 18.51
+     - 17.08 / 16.99
+   * - ``xsem`` to ``xsos``, each (vcc)
+     - 1.00 / 1.02
+     - 0.50 / 0.51
+   * - converters, each (vcc)
+     - 1.33 / 1.37
+     - 0.45 / 0.47
+   * - converters, all eleven (vdd)
+     - 10.86 / 11.42
+     - 11.45 / 11.89
+   * - lane (vcc)
+     - 107.39 / 108.16
+     - 89.63 / 90.06
+   * - lane (vdd)
+     - 10.86 / 11.42
+     - 11.45 / 11.89
+
+Runs ``build/he/op_tt_before`` (this tree before the change) and ``build/he/op_tt_after``
+(schematic). The converters' vdd current rises by about 5 %. Their gate nodes sit about 35 mV
+higher (characterisation deck, tt), and the rise was not traced further.
+
+The converter's duty and delay were compared on the converter characterisation deck (clock load,
+2 GHz clock and the isolated-bit pattern), run by ngspice with the corner's model sections and not
+through ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty error, before / after (%)
+     - Delay, before / after (ps)
+     - Narrowest isolated bit, before / after (ps)
+   * - tt, 27 °C
+     - 1.21 / 0.74
+     - 246 / 261
+     - 494 / 486
+   * - ff, −20 °C
+     - 2.73 / 3.02
+     - 202 / 218
+     - 486 / 477
+   * - ss_cold
+     - not run / 3.41
+     - not run / 305
+     - not run / 463
+
+The lane bench at tt gives the energy. The before figures are those of the results, same tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane at tt
+     - Before
+     - After
+   * - energy per bit, lane and ten branches (pJ)
+     - 18.10
+     - 15.37
+   * - lane power without the branches (mW)
+     - 282.9
+     - 238.9
+   * - one 1:8 branch with a tenth of the divider (µW)
+     - 675.5
+     - 703.4
+   * - capture margin on the 2 GHz edge (ps)
+     - 224.3
+     - 207.4
+   * - eye height (mV) and width (UI)
+     - 194.19, 0.763
+     - 196.31, 0.766
+   * - model against transistors (%)
+     - 6.42
+     - 6.76
+
+Every check was run after the change on the schematic, with the drawn termination and CTLE
+extracted, one ngspice thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - ``lane`` at tt
+     - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
+       select-line errors, 15.37 pJ
+     - ``build/he/lane_tt``, 619 s
+   * - ``errpath`` at tt
+     - 0 mismatches in 34 bits, err1 capture margin 89.4 ps
+     - ``build/he/errpath_tt``, 233 s
+   * - ``errpath`` at ss
+     - 0 mismatches in 32 bits, err1 capture margin 87.7 ps
+     - ``build/he/errpath_ss``, 237 s
+   * - ``op`` at ss_cold
+     - rating margin 44.1 mV (−20 °C) and 135.6 mV (105 °C)
+     - ``build/he/op_ss_cold``, 136 s
+   * - ``op`` at ff
+     - rating margin 14.6 mV (105 °C, 14.4 mV before) and 23.5 mV (−20 °C)
+     - ``build/he/op_ff``, 99 s
+   * - ``dfe`` at ss
+     - loop delay 24.53 ps
+     - ``build/he/dfe_ss``, 50 s
+   * - ``lane`` at ss
+     - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
+       select-line errors, eye 156.85 mV and 0.694 UI, 13.89 pJ
+     - ``build/he/lane_ss``, 622 s
+
+The lane found its operating point from the stored start at tt and ss, so the start table still
+serves. Its values for the changed instances are out of date, though, and it should be generated
+again. The model of tt, which includes ``dfe_half``, moved by less than 0.4 µV in every cursor and
+by 1.4 nV in noise, so the model snapshot of the test cases no longer matches it exactly and
+should be generated again too.
