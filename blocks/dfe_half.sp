@@ -18,8 +18,7 @@ xmx plus_p plus_n minus_p minus_n selp seln mux_p mux_n vbn vcc vss cml_mux
 
 * hold latches, open while the slicers hold
 xhd mux_p mux_n clkp clkn dp dn vbn vcc vss cml_latch units=8
-* The error latch feeds only the 2 GHz sub-samplers, so 500 uA settles its 0.3 V well inside a UI.
-xhe level_p level_n clkp clkn ep en vbn vcc vss cml_latch units=2
+xhe level_p level_n clkp clkn ep en vbn vcc vss cml_latch units=1  $ one sub-sampler, read at 2 GHz
 
 * select drive to the other half
 xfs dp dn sp sn vbn vcc vss sel_follower

@@ -22,8 +22,8 @@ cwctlen ctlen vss 30f
 * clock buffer and dividers
 xck clkinp clkinn ckep cken ckop ckon ckdp ckdn vbn vcc vss clk_buf
 xdiv4 ckdp ckdn c4ip c4in c4qp c4qn c4dp c4dn vbn vcc vss cml_div2 fu=3
-* 1 mA latches toggle at 4 GHz. The q line takes 22 latch clocks and i only two sub-samplers.
-xdiv2 c4qp c4qn c2ip c2in c2qp c2qn c2dp c2dn vbn vcc vss cml_div2 fu=4 fi=1 units=4
+* 500 uA latches toggle at 4 GHz. The q line takes 22 latch clocks and i only two sub-samplers.
+xdiv2 c4qp c4qn c2ip c2in c2qp c2qn c2dp c2dn vbn vcc vss cml_div2 fu=4 fi=1 units=2
 cwckep ckep vss 50f
 cwcken cken vss 50f
 cwckop ckop vss 50f
@@ -50,12 +50,12 @@ xdme dep den c4qp c4qn c2qp c2qn e0p e0n e1p e1n e2p e2n e3p e3n vbn vcc vss dem
 xdmo dop don c4in c4ip c2qp c2qn o0p o0n o1p o1n o2p o2n o3p o3n vbn vcc vss demux_1to4
 
 * error sub-samplers at 2 GHz
-* 500 uA on 600 ohm loads a next latch or converter follower alone and settles in tens of ps.
-xsem erep eren c2qn c2qp sem1p sem1n vbn vcc vss cml_latch units=2
-xses sem1p sem1n c2qp c2qn sep sen vbn vcc vss cml_latch units=2
-xsor erop eron c4in c4ip sorp sorn vbn vcc vss cml_latch units=2
-xsom sorp sorn c2ip c2in som1p som1n vbn vcc vss cml_latch units=2
-xsos som1p som1n c2in c2ip sop son vbn vcc vss cml_latch units=2
+* Each drives one latch or converter follower, so 250 uA on 1.2 kohm settles well inside 250 ps.
+xsem erep eren c2qn c2qp sem1p sem1n vbn vcc vss cml_latch units=1
+xses sem1p sem1n c2qp c2qn sep sen vbn vcc vss cml_latch units=1
+xsor erop eron c4in c4ip sorp sorn vbn vcc vss cml_latch units=1
+xsom sorp sorn c2ip c2in som1p som1n vbn vcc vss cml_latch units=1
+xsos som1p som1n c2in c2ip sop son vbn vcc vss cml_latch units=1
 
 * converters in serial order
 xcv0 e0p e0n d0 vbn vcc vdd vss cml2cmos

@@ -2994,78 +2994,92 @@ Energy of the error path, dividers and converters
 
 The lane spent 18.10 pJ/bit at tt. The error path, the 4 to 2 GHz divider and the converters'
 level-shift dividers were biased for faster edges or heavier loads than they drive. Their currents
-were cut as below, and the DFE loop itself (slicers, DACs, mux, ``xhd`` and the select followers),
-the CTLE and the clock buffer were left as they were. The converter change applies to all eleven
-``cml2cmos`` instances. ``cml_latch`` keeps its netlist, and only the instances named here take a
-lower ``units``. ``cml_div2`` gains the parameters ``fi`` (i followers) and ``units`` (latches), whose
-defaults keep ``xdiv4`` as it was.
+were cut in two steps, and the DFE loop itself (slicers, DACs, mux, ``xhd`` and the select
+followers), the CTLE and the clock buffer were left as they were. The converter change applies to
+all eleven ``cml2cmos`` instances. ``cml_latch`` keeps its netlist, and only the instances named
+here take a lower ``units``. ``cml_div2`` gains the parameters ``fi`` (i followers) and ``units``
+(latches), whose defaults keep ``xdiv4`` as it was.
 
 .. list-table::
    :header-rows: 1
 
    * - Instance
      - Before
-     - After
+     - First step
+     - Final
      - Reason
    * - ``xhe`` in both halves
      - ``units=8``, 2 mA
      - ``units=2``, 0.5 mA
+     - ``units=1``, 0.25 mA
      - it drives one sub-sampler, whose 2 GHz capture needs only the level at its own edge
    * - ``xsem``, ``xses``, ``xsor``, ``xsom``, ``xsos``
      - ``units=4``, 1 mA
      - ``units=2``, 0.5 mA
+     - ``units=1``, 0.25 mA
      - each drives one latch or one converter follower at 2 GHz (``xsor`` at 4 GHz)
    * - ``xdiv2`` latches
      - 2 mA
      - 1 mA
+     - 0.5 mA
      - they toggle at 4 GHz, half the rate of ``xdiv4``
    * - ``xdiv2`` i followers
      - 750 µA
+     - 250 µA
      - 250 µA
      - the i line clocks only ``xsom`` and ``xsos``
    * - ``xdiv2`` q followers
      - 750 µA
      - 1 mA
+     - 1 mA
      - the q line clocks 22 latches, and its falling edge is set by the sink
    * - converter dividers, each side
      - 900 Ω and 2.1 kΩ, 250 µA pull-down
      - 2.7 kΩ and 6.3 kΩ, 83 µA pull-down
+     - as the first step
      - the ratio and the 54 fF speed-up capacitor are kept, so the gate levels stay where they were
 
 The ``op`` bench at tt gives the supply current of each changed block. Every other block moved by
-less than 0.03 mA.
+less than 0.04 mA.
 
 .. list-table::
    :header-rows: 1
 
    * - Block (supply)
      - Before, −20 °C / 105 °C (mA)
-     - After, −20 °C / 105 °C (mA)
+     - First step (mA)
+     - Final (mA)
    * - ``xdiv2`` (vcc)
      - 7.08 / 7.16
      - 4.56 / 4.60
+     - 3.56 / 3.59
    * - ``xeven``, ``xodd``, each (vcc)
      - 18.58 / 18.51
      - 17.08 / 16.99
+     - 16.82 / 16.73
    * - ``xsem`` to ``xsos``, each (vcc)
      - 1.00 / 1.02
      - 0.50 / 0.51
+     - 0.25 / 0.26
    * - converters, each (vcc)
      - 1.33 / 1.37
+     - 0.45 / 0.47
      - 0.45 / 0.47
    * - converters, all eleven (vdd)
      - 10.86 / 11.42
      - 11.45 / 11.89
+     - 11.47 / 11.97
    * - lane (vcc)
      - 107.39 / 108.16
      - 89.63 / 90.06
+     - 86.81 / 87.22
    * - lane (vdd)
      - 10.86 / 11.42
      - 11.45 / 11.89
+     - 11.47 / 11.98
 
-Runs ``build/he/op_tt_before`` (this tree before the change) and ``build/he/op_tt_after``
-(schematic). The converters' vdd current rises by about 5 %. Their gate nodes sit about 35 mV
-higher (characterisation deck, tt), and the rise was not traced further.
+The converters' vdd current rises by about 5 %. Their gate nodes sit about 35 mV higher
+(characterisation deck, tt), and the rise was not traced further.
 
 The converter's duty and delay were compared on the converter characterisation deck (clock load,
 2 GHz clock and the isolated-bit pattern), run by ngspice with the corner's model sections and not
@@ -3098,61 +3112,88 @@ The lane bench at tt gives the energy. The before figures are those of the resul
 
    * - Lane at tt
      - Before
-     - After
+     - First step
+     - Final
    * - energy per bit, lane and ten branches (pJ)
      - 18.10
      - 15.37
+     - 14.90
    * - lane power without the branches (mW)
      - 282.9
      - 238.9
+     - 231.9
    * - one 1:8 branch with a tenth of the divider (µW)
      - 675.5
      - 703.4
+     - 661.3
    * - capture margin on the 2 GHz edge (ps)
      - 224.3
      - 207.4
+     - 207.2
    * - eye height (mV) and width (UI)
-     - 194.19, 0.763
+     - 195.6, 0.766
      - 196.31, 0.766
+     - 196.29, 0.766
    * - model against transistors (%)
      - 6.42
      - 6.76
+     - 6.75
 
-Every check was run after the change on the schematic, with the drawn termination and CTLE
-extracted, one ngspice thread each.
+Every check was run after each step on the schematic, with the drawn termination and CTLE
+extracted, one ngspice thread each. The first step ran in this tree under ``build/he``. The
+final step ran in a copy of the tree under ``build/he/alt``, whose blocks differ from the
+committed ones in comments only, and its run folders below are relative to that copy.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Result
-     - Run
+     - First step
+     - Final
    * - ``lane`` at tt
      - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
-       select-line errors, 15.37 pJ
-     - ``build/he/lane_tt``, 619 s
+       select-line errors, 15.37 pJ (``build/he/lane_tt``, 619 s)
+     - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
+       select-line errors, 14.90 pJ (``build/he/lane_tt``, 530 s)
    * - ``errpath`` at tt
-     - 0 mismatches in 34 bits, err1 capture margin 89.4 ps
-     - ``build/he/errpath_tt``, 233 s
+     - 0 mismatches in 34 bits, err1 capture margin 89.4 ps (``build/he/errpath_tt``, 233 s)
+     - 0 mismatches in 32 bits, err1 capture margin 78.3 ps (``build/he/errpath_tt``, 167 s)
    * - ``errpath`` at ss
-     - 0 mismatches in 32 bits, err1 capture margin 87.7 ps
-     - ``build/he/errpath_ss``, 237 s
+     - 0 mismatches in 32 bits, err1 capture margin 87.7 ps (``build/he/errpath_ss``, 237 s)
+     - 0 mismatches in 32 bits, err1 capture margin 76.2 ps (``build/he/errpath_ss``, 182 s)
    * - ``op`` at ss_cold
-     - rating margin 44.1 mV (−20 °C) and 135.6 mV (105 °C)
-     - ``build/he/op_ss_cold``, 136 s
+     - rating margin 44.1 mV (−20 °C) and 135.6 mV (105 °C) (``build/he/op_ss_cold``, 136 s)
+     - rating margin 44.2 mV and 135.8 mV (``build/he/op_ss_cold``, 133 s)
    * - ``op`` at ff
      - rating margin 14.6 mV (105 °C, 14.4 mV before) and 23.5 mV (−20 °C)
-     - ``build/he/op_ff``, 99 s
+       (``build/he/op_ff``, 99 s)
+     - rating margin 14.5 mV and 23.4 mV (``build/he/op_ff``, 231 s)
    * - ``dfe`` at ss
-     - loop delay 24.53 ps
-     - ``build/he/dfe_ss``, 50 s
+     - loop delay 24.53 ps (``build/he/dfe_ss``, 50 s)
+     - loop delay 24.55 ps (``build/he/dfe_ss``, 44 s)
    * - ``lane`` at ss
      - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
-       select-line errors, eye 156.85 mV and 0.694 UI, 13.89 pJ
-     - ``build/he/lane_ss``, 622 s
+       select-line errors, eye 156.85 mV and 0.694 UI, 13.89 pJ (``build/he/lane_ss``, 622 s)
+     - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
+       select-line errors, eye 156.91 mV and 0.694 UI, 13.48 pJ (``build/he/lane_ss``, 641 s)
+   * - ``lane`` at ss_cold
+     - not run
+     - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
+       select-line errors, eye 200.84 mV and 0.707 UI, 13.24 pJ (``build/he/lane_ss_cold``, 547 s)
 
-The lane found its operating point from the stored start at tt and ss, so the start table still
+The lane found its operating point from the stored start at every corner it ran, so the start table still
 serves. Its values for the changed instances are out of date, though, and it should be generated
 again. The model of tt, which includes ``dfe_half``, moved by less than 0.4 µV in every cursor and
 by 1.4 nV in noise, so the model snapshot of the test cases no longer matches it exactly and
 should be generated again too.
+
+Converter amplifier tails and a higher divider impedance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The converters' amplifier tails draw 1 mA of vdd in each converter. On the characterisation deck
+with the final divider, tails of 250 µA each gave 5.96 % duty error at tt and 7.12 % at ff
+(−20 °C), and tails of 375 µA gave 3.38 % and 4.96 %, against 0.74 % and 3.02 % at 500 µA. The
+mirror load's slower edge no longer matches the pull-down's, so the tails stay at 500 µA. A
+divider of four times the old impedance (3.6 kΩ and 8.4 kΩ, 62.5 µA pull-down) saves 0.11 mA of
+vcc more in each converter. It held tt and ff, but at ss_cold its duty error rose to 4.08 % from
+3.41 % and its narrowest isolated bit shrank to 437 ps from 463 ps, so three times was kept.
