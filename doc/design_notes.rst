@@ -3101,9 +3101,12 @@ through ``signoff``.
      - 202 / 218
      - 486 / 477
    * - ss_cold
-     - not run / 3.41
-     - not run / 305
-     - not run / 463
+     - 2.57 / 3.41
+     - 303 / 305
+     - 490 / 463
+
+The higher impedance costs duty error at ff and ss_cold, where it now exceeds the 2.7 % of the
+original converter. Every lane row still holds at tt, ss, ss_cold and ff.
 
 The lane bench at tt gives the energy. The before figures are those of the results, same tree.
 
@@ -3175,25 +3178,32 @@ committed ones in comments only, and its run folders below are relative to that 
      - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
        select-line errors, eye 156.85 mV and 0.694 UI, 13.89 pJ (``build/he/lane_ss``, 622 s)
      - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
-       select-line errors, eye 156.91 mV and 0.694 UI, 13.48 pJ (``build/he/lane_ss``, 641 s)
+       select-line errors, eye 156.91 mV and 0.694 UI, 13.48 pJ against 16.27 pJ before
+       (``build/he/lane_ss``, 641 s)
    * - ``lane`` at ss_cold
      - not run
      - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
        select-line errors, eye 200.84 mV and 0.707 UI, 13.24 pJ (``build/he/lane_ss_cold``, 547 s)
+   * - ``lane`` at ff
+     - not run
+     - 0 bit errors in 224, branch 0 in 24, 223 mux decisions with 0 wrong selects and 0
+       select-line errors, eye 221.82 mV and 0.828 UI, 16.47 pJ against 20.12 pJ before
+       (``build/he/lane_ff``, 547 s)
 
-The lane found its operating point from the stored start at every corner it ran, so the start table still
-serves. Its values for the changed instances are out of date, though, and it should be generated
-again. The model of tt, which includes ``dfe_half``, moved by less than 0.4 µV in every cursor and
-by 1.4 nV in noise, so the model snapshot of the test cases no longer matches it exactly and
-should be generated again too.
+The lane found its operating point from the stored start at every corner it ran, so the start
+table still serves. Its values for the changed instances are out of date, though, and it should be
+generated again. The final model of tt, which includes ``dfe_half``, moved by at most 0.41 µV in
+any cursor and 2.2 nV in noise, so the model snapshot of the test cases no longer matches it
+exactly and should be generated again too.
 
 Converter amplifier tails and a higher divider impedance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The converters' amplifier tails draw 1 mA of vdd in each converter. On the characterisation deck
 with the final divider, tails of 250 µA each gave 5.96 % duty error at tt and 7.12 % at ff
-(−20 °C), and tails of 375 µA gave 3.38 % and 4.96 %, against 0.74 % and 3.02 % at 500 µA. The
-mirror load's slower edge no longer matches the pull-down's, so the tails stay at 500 µA. A
+(−20 °C), and tails of 375 µA gave 3.38 % and 4.96 %, against 0.74 % and 3.02 % at 500 µA.
+With less tail current the rising and falling outputs slow by different amounts, which was not
+traced further, and the tails stay at 500 µA. A
 divider of four times the old impedance (3.6 kΩ and 8.4 kΩ, 62.5 µA pull-down) saves 0.11 mA of
 vcc more in each converter. It held tt and ff, but at ss_cold its duty error rose to 4.08 % from
 3.41 % and its narrowest isolated bit shrank to 437 ps from 463 ps, so three times was kept.
