@@ -34,7 +34,7 @@ Key figures
    * - Temperature
      - -20 to 105 °C
    * - Energy
-     - 18.10 pJ/bit at tt, lane and ten 1:8 branches (transistors, CI run of c2e0899), logic not included
+     - 14.90 pJ/bit at tt, lane and ten 1:8 branches (transistors, CI run of 483308f), logic not included
    * - Training
      - 41.8 µs from reset at every corner (model with the logic, RTL pipelined for the flow)
    * - Drawn area
@@ -274,7 +274,7 @@ The corners are tt (27 °C, nominal supplies), ss (slow devices, supplies 5 % lo
 (slow devices, supplies 5 % low, -20 °C) and ff (fast devices, supplies 5 % high, -20 °C). Rows
 held only at the slow corners or at tt say so in the limit column.
 
-The tables below come from the run folders of the CI run of c2e0899.
+The tables below come from the run folders of the CI run of 483308f.
 
 .. include:: results.rst
 
@@ -398,19 +398,19 @@ and these are the ones a user of the IP should know:
    * - Item
      - State
    * - Device ratings (specification row)
-     - Met at every corner and both temperature ends: least margin +14.4 mV at ff and 105 °C with
-       the pads straight from the transmitter at boost code 15 (CI run of c2e0899). That state
-       binds the margin, and the long channel at code 15 and the short channel at code 15 lay
-       within 0.5 mV of it and never below (``make op-states``, last run in the CI run of 402145b).
+     - Met at every corner and both temperature ends: least margin +14.5 mV at ff and 105 °C with
+       the pads straight from the transmitter at boost code 15 (CI run of 483308f). That state
+       bound the margin in the last run of all three states, where the long channel at its code
+       and the short channel at code 15 lay within 0.5 mV of it and never below (``make
+       op-states``, CI run of 402145b, with the long mode then at code 15).
    * - Residual offset after trim (specification row)
-     - Met at every corner in CI: 1.76 to 2.73 mV at tt, 1.72 to 2.50 mV at ss, 2.23 to 2.93 mV at
+     - Met at every corner in CI: 1.76 to 2.73 mV at tt, 1.72 to 2.49 mV at ss, 2.48 to 2.93 mV at
        ss_cold and 1.91 to 2.91 mV at ff, worst of six over ten mismatch samples, against 8 mV (CI
-       run of c2e0899, static bench driven at the pads, schematic slicers, extracted ``rx_term``
-       and ``ctle``). Some trim trials of four ss samples and one ss_cold sample were read from a
-       code step in a transient. The static bench has no clock edge, and the latches'
+       run of 483308f, static bench driven at the pads, schematic slicers, extracted ``rx_term``
+       and ``ctle``). Some trim trials of eleven samples were read from code steps in a transient. The static bench has no clock edge, and the latches'
        self-heating leaves 2 to 6 mV of decision memory at code 0 in the transient benches.
    * - Return loss, 13 dB stretch
-     - Met only at ff (11.98 dB worst at ss, CI run of c2e0899). The pad's ESD and metal limit it.
+     - Met only at ff (11.98 dB worst at ss, CI run of 483308f). The pad's ESD and metal limit it.
    * - Forward VBC
      - 0.64 to 0.78 V at full-scale DAC codes, 0.38 to 0.42 V outside the full-scale half on the
        long channel at its code (demultiplexer and error sub-sampler, CI run of 402145b). No row

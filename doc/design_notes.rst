@@ -2657,6 +2657,45 @@ in the order of their rows, and those of the project's own rows after them, so t
 and ff started 26 minutes in or later, and the faults ran last, for about 6 minutes. The aim of 30
 minutes and 180 CPU-minutes is not met, and ``ci_time`` stays on the pending list.
 
+CI time with shared builds and the flow beside the sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 483308f took 20.1 minutes of wall time and 126.1 CPU-minutes on 8 cores, against
+51.4 and 349.4 for c2e0899. Before the changes, single benches on e5b1592 on this machine
+(``signoff sim signoff/suweq.toml BENCH --corner C``, up to eight runs at a time) took 10.0 to 13.1
+CPU-minutes a lane, of which 1.8 to 3.6 went into the corner's model, 2.2 to 3.6 a model bench,
+2.5 to 4.2 an errpath bench, 2.8 to 5.2 an op bench at its two temperatures, 2.1 a branch deck at
+tt and 23.5 the ten offset samples at ss. Eight copies of a lane deck at once took 15 % more CPU
+time each than one alone, so the load of a full run explains little of the difference between
+these runs and the CI figures of c2e0899, which came from another machine. The cuts:
+
+#. The ``lane``, ``lane_short`` and ``model`` benches share one model of their corner. The first
+   to start builds it from the block runs and stores it under ``build/model_cache/``, keyed by a
+   digest of the corner's header and netlist, the included blocks, the block decks and the model's
+   code, comments left out, and the others wait on its lock and read it. The lane now builds the
+   model with the model bench's includes, so both reach the same key. A lane at tt fell from 600 to
+   498 CPU-seconds with the same figures (eye 195.60 mV, energy 18.10 pJ).
+#. The logic runs share their Verilator and Icarus builds under ``build/logic_builds/``, keyed by
+   the sources, parameters and build options. The logic bench fell from 70 to 39 CPU-seconds.
+#. The lane run ends at 19 ns instead of 21.5 ns. The branch's reset is released 0.4 ns later, so
+   its three reads fall 0.2 ns or more inside the window at every corner (first reads at 9.70 to
+   10.35 ns and last reads at 17.70 to 18.35 ns in the CI run of 483308f, the earliest at ff),
+   where they came 50 to 320 ps after it opened before. The phase of the 2 GHz clock at the reset
+   still moves the reads by 0.65 ns over the corners, so the margin at ff is the smallest. The lane
+   compares 224 bits and 223 mux decisions, and the branch power is taken over three ``clk250``
+   periods. At ss_cold the transient took 425 against 585 CPU-seconds.
+#. The branch deck steps up to 10 ps between edges and reads a 5 ps grid, 81 against 122
+   CPU-seconds at tt with the same errors and the delays within 0.2 ps.
+#. The offset bench runs each sample in ngspice sessions (next section).
+#. ``make check`` starts the flow beside the tests and the sign-off, and the flow bench reads that
+   run when the RTL and the files under ``flow/`` are those it was made from. In the CI run it took
+   9.0 minutes of wall time and was done long before the sign-off reached the flow bench.
+
+In the CI run of 483308f the four lanes took 35.9 CPU-minutes, the offset bench 23.3, the op bench
+16.2, errpath 10.5, lane_short 5.8 and the fault ``boost_unit_area`` at least 5.4, and the spec
+check ended after 15.8 minutes. The run also holds the energy cut and the long mode's code 12, which
+change the lane's circuit but not the length of its runs.
+
 Offset bench in one ngspice session
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -307,7 +307,7 @@ are closed with the clock-path changes and covered by the CI run of a70f1b4. A1 
 circuit and covered by the ``op`` bench at every corner and both temperature ends in the CI run of
 402145b, where each point starts from the stored lane start of its corner's settings and each
 channel state from the pads state's operating point. A4, A5, O1 and O2 of the same reading (energy and the
-link budget) are still open, and none eased a limit.
+link budget) are closed under "Energy and link budget" below, and none eased a limit.
 
 .. list-table::
    :header-rows: 1
@@ -423,7 +423,8 @@ time"). The CI run of a70f1b4 took 59.7 minutes and 350.4 CPU-minutes, because t
 now runs three states (the short state alone takes 560 to 760 CPU-seconds a run) and the DAC
 linearity deck runs at every corner, so the aim stays on the pending list as ``ci_time``. The
 CI run of 402145b, with the ``offset`` bench's ten samples added, took 60.3 minutes and 353.0
-CPU-minutes, and its ``op`` bench 124 CPU-minutes.
+CPU-minutes, and its ``op`` bench 124 CPU-minutes. The CI run of 483308f met the aim in 20.1
+minutes and 126.1 CPU-minutes (T1 under "Energy and link budget").
 
 Lane with ratings and offsets
 -----------------------------
@@ -464,8 +465,8 @@ constraints were read again. The findings B1 to B9 came from that reading, and n
        ``make op-states`` runs all three states, and the README keeps their last figures.
      - CI times recorded by ``.ci/run``: the CI run of c2e0899 took 51.4 minutes and 349.4
        CPU-minutes on 8 cores, its ``op`` bench 36.4 CPU-minutes against 124 in the CI run of
-       402145b, while the ``offset`` bench's samples at every corner added 60. The aim is not met
-       and stays on the pending list as ``ci_time``.
+       402145b, while the ``offset`` bench's samples at every corner added 60. The aim was met
+       later (T1 under "Energy and link budget").
    * - B3
      - The README gave its results 310 lines down, after every section on how the lane is built.
      - documentation
@@ -529,7 +530,9 @@ Energy and link budget
 ----------------------
 
 The findings A4, A5, O1 and O2 of the review of the lane with its logic are taken up here, with
-the CI time that the issue of ratings and offsets left open. None eased a limit.
+the CI time that the issue of ratings and offsets left open (T1). None eased a limit, and each is
+covered by the CI run of 483308f on a clean clone, which ended SIGNOFF PASS on both
+configurations.
 
 .. list-table::
    :header-rows: 1
@@ -540,6 +543,31 @@ the CI time that the issue of ratings and offsets left open. None eased a limit.
      - Severity
      - Fix
      - Covered by
+   * - A4
+     - The lane spent 18.1 pJ/bit at tt. The error path (2 mA hold latches, five 1 mA
+       sub-samplers) delivers one sign at 2 GHz, the 4 to 2 GHz divider ran 2 mA latches, and each
+       converter's divider drew 1.33 mA from ``vcc``.
+     - costs margin (18.1 of 20 pJ)
+     - Hold latch and sub-samplers at 0.25 mA, the 4 to 2 GHz divider's latches at 0.5 mA with the
+       current moved to the followers of the 22-latch clock line, and the converters' dividers at
+       three times the impedance with the same speed-up capacitor, each size argued beside its
+       device. The DFE loop, CTLE and clock buffer are as they were. The converters' duty error
+       rose to 3.0 % at ff and 3.4 % at ss_cold in their characterisation deck, which no row
+       covers.
+     - ``energy_per_bit`` 14.90 pJ at tt and the own stretch row ``energy_goal`` (15 pJ) met, every
+       other row held at every corner (CI run of 483308f); supply current per block in the README.
+   * - T1
+     - The CI run of c2e0899 took 51.4 minutes and 349.4 CPU-minutes on 8 cores, so a 2-core
+       machine would not land it within 120 minutes.
+     - CI cannot land
+     - The lane, lane_short and model benches share a corner's model, the logic runs share their
+       builds, the lane run ends at 19 ns with the branch's reads inside its window, the branch
+       deck takes longer steps between edges, the offset bench runs a sample in ngspice sessions,
+       and the flow runs beside the tests and the sign-off. No row lost a bit, sample or corner.
+     - CI run of 483308f: 20.1 minutes and 126.1 CPU-minutes (design notes, "CI time with shared
+       builds and the flow beside the sign-off"); ``tests/test_model_cache.py`` and
+       ``tests/test_flow.py`` (a second run reads the first, a changed input builds anew, a failed
+       build leaves no mark, two benches at once build once).
    * - O1
      - The long channel's COM with the usual far end (SNR 27 dB, 0.05 UI deterministic and
        0.01 UI random jitter, one DFE tap) is about 2 dB at 1e-12, while the model reported 86 mV

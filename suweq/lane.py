@@ -208,7 +208,7 @@ LANE_START = 0.2e-9
 # The branch's reads lie between BRANCH_START + BYTE_SPAN and LANE_STOP. The divider's reset sets
 # their phase, and with its release at 3.0 ns the first read came 50 to 320 ps after the window
 # opened at the four corners, so a read could slip out of it. Released 0.4 ns later, the three reads
-# sit 0.45 ns or more inside a 9.5 ns window.
+# sat 0.2 ns or more inside a 9.5 ns window at the four corners (first read 9.70 ns at ff).
 LANE_STOP = 19.0e-9
 CAPTURE_START = 5.0e-9
 BRANCH_START = 3.5e-9    # the branch's first byte starts earlier so that three bytes fit in the run
