@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 import time
 
 import numpy as np
@@ -19,18 +18,6 @@ RC = "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\nc1 b 0 1p"
 # stubs of the code steps leave it out
 FAILING = ("bfail fail 0 v=(abs(v(code0)) + abs(v(code5)) > 0.5) ? v(fail) + 1 : 0\n"
            "rfail fail 0 1k")
-
-
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    startup = tmp_path / "startup"
-    startup.mkdir()
-    (startup / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset numdgt=10\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
-    for name in ("header.sp", "netlist.sp"):
-        (tmp_path / name).write_text("* empty\n")
-    return spice.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path / "run", "tt")
 
 
 def latches(bench, untrimmed_mv, lag_s=0.0):

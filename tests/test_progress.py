@@ -189,18 +189,6 @@ quit
 .endc"""
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    startup = tmp_path / "startup"
-    startup.mkdir()
-    (startup / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset numdgt=10\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
-    for name in ("header.sp", "netlist.sp"):
-        (tmp_path / name).write_text("* empty\n")
-    return spice.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path / "run", "tt")
-
-
 def test_log_grows_while_ngspice_runs(corner):
     print("RC transient under a start-up file with norefvalue; the log must show records before the end")
     log = corner.folder / "rc.log"
