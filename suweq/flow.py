@@ -1,8 +1,6 @@
 """OpenROAD flow of rx_logic"""
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
 import shutil
@@ -10,6 +8,8 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+from .keyed import file_digest, held
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -119,11 +119,8 @@ def check_derate(text, source="final constraints"):
 
 def flow_key():
     """Digest of the RTL and the flow's own files, the inputs of a run."""
-    digest = hashlib.sha256(os.environ.get("FLOW_HOME", "/opt/orfs/flow").encode())
     sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted(path for path in (ROOT / "flow").iterdir() if path.is_file())
-    for path in sources:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
+    return file_digest(sources, os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 
 def shared_flow(work=WORK):
@@ -135,8 +132,7 @@ def shared_flow(work=WORK):
     work.mkdir(parents=True, exist_ok=True)
     key = flow_key()
     done = work / "flow_inputs.sha256"
-    with open(work.parent / f"{work.name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with held(work.parent / f"{work.name}.lock"):
         if done.is_file() and done.read_text().strip() == key:
             print(f"flow: {work} holds a finished run of the same RTL and flow files", flush=True)
             return

@@ -2,8 +2,6 @@
 
 import argparse
 import dataclasses
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -15,6 +13,7 @@ import time
 from pathlib import Path
 
 from . import decisions
+from .keyed import file_digest, held
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rx_gearbox.sv", "prbs_gen.sv", "prbs_check.sv", "rx_train.sv", "rx_regs.sv", "rx_logic.sv"]
@@ -232,14 +231,10 @@ def shared_build(runner, simulator, parameters, builds=BUILDS):
     patched copy of the project builds anew. A run that finds the key's build under way waits for it.
     """
     sources = [ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "tb_rx_logic.sv"]
-    digest = hashlib.sha256(json.dumps([simulator, BUILD_ARGS[simulator], sorted(parameters.items())]).encode())
-    for path in sources:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    seed = json.dumps([simulator, BUILD_ARGS[simulator], sorted(parameters.items())])
     builds = Path(builds)
-    builds.mkdir(parents=True, exist_ok=True)
-    folder = builds / f"{simulator}_{digest.hexdigest()[:24]}"
-    with open(builds / f"{folder.name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    folder = builds / f"{simulator}_{file_digest(sources, seed, length=24)}"
+    with held(builds / f"{folder.name}.lock"):
         done = folder / "built"
         if done.is_file():
             print(f"logic: rx_logic for {simulator} already built in {folder}", flush=True)

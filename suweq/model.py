@@ -1,8 +1,6 @@
 """Lane model from small-signal and block data"""
 
 import argparse
-import fcntl
-import hashlib
 import json
 import os
 import pickle
@@ -14,6 +12,7 @@ import numpy as np
 from scipy.special import log_ndtr, ndtri
 
 from . import channel, logic, measure, pda, plots, prbs
+from .keyed import file_digest, held
 from .decisions import SLICERS, LaneParams, ModelError, params_from_json, params_to_dict
 from .spice import Corner, SpiceError, values
 
@@ -947,14 +946,9 @@ KEYED_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOF
 
 def model_key(corner):
     """Digest of the corner's header, cells, includes, model code and block decks, comments left out."""
-    digest = hashlib.sha256(corner.name.encode())
-    for name in KEYED_ENVIRONMENT:
-        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
-    for path in (corner.header, corner.netlist, *corner.includes, *KEYED_FILES):
-        text = Path(path).read_text()
-        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:32]
+    seed = corner.name + "".join(f"\n{name}={os.environ.get(name, '')}" for name in KEYED_ENVIRONMENT)
+    return file_digest([corner.header, corner.netlist, *corner.includes, *KEYED_FILES], seed, comments="*",
+                       length=32)
 
 
 def shared_corner_model(corner, cache=CACHE):
@@ -965,8 +959,7 @@ def shared_corner_model(corner, cache=CACHE):
     stored = cache / f"{key}.pickle"
 
     # Hold the key's lock while building, so that a bench of the same corner waits and reads
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with held(cache / f"{key}.lock"):
         if stored.is_file():
             found = pickle.loads(stored.read_bytes())
             print(f"model of {corner.name} read from {stored}, built by the block runs in {found['built_in']}",

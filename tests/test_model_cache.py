@@ -135,3 +135,16 @@ def test_logic_build_failure_leaves_no_mark(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.shared_build(Failing(), "icarus", {"POS0": 8, "POS1": 9}, tmp_path)
     assert not list(tmp_path.glob("*/built"))
+
+
+def test_file_digest_leaves_out_comment_lines_only_where_asked(tmp_path):
+    from suweq.keyed import file_digest
+    (tmp_path / "a.sp").write_text("* The cells of bench lane\n.subckt a 1 2\n.ends\n")
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "a.sp").write_text("* The cells of bench model\n.subckt a 1 2\n.ends\n")
+    assert file_digest([tmp_path / "a.sp"], comments="*") == file_digest([tmp_path / "b" / "a.sp"], comments="*")
+    assert file_digest([tmp_path / "a.sp"]) != file_digest([tmp_path / "b" / "a.sp"])
+    assert file_digest([tmp_path / "a.sp"], "tt") != file_digest([tmp_path / "a.sp"], "ss")
+    assert len(file_digest([tmp_path / "a.sp"], length=24)) == 24
+    with pytest.raises(FileNotFoundError):
+        file_digest([tmp_path / "missing.sp"])
