@@ -82,8 +82,8 @@ lane-duty: all
 		signoff sim benches/lane_duty.toml lane_duty45 --corner tt --out build/lane_duty
 
 # Stored start of the lane's operating-point search, outside CI. tt goes first, because the other
-# corners search from its column where theirs fails, and a corner whose point needs Sparse 1.3
-# stores none.
+# corners search from its column where theirs fails. A corner whose point needs Sparse 1.3 stores
+# it only where KLU then converges from that point.
 START_CORNERS ?= tt ss ss_cold ff
 lane-start: all
 	for corner in $(START_CORNERS); do \

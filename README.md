@@ -421,7 +421,9 @@ The figures come from the CI run (`.ci/run`, which runs `make check`) on a clean
 483308f, on 8 cores with nothing else running. It took 20.1 minutes of wall time and 126.1
 CPU-minutes, within the aim of 30 minutes and 150 CPU-minutes. A second clean-clone CI run on
 cfe1ebf, which differs only in documents, a comment and a shared test fixture, ended `SIGNOFF PASS`
-on both configurations in 17.6 minutes and 113.0 CPU-minutes. `signoff/suweq_front.toml` ended
+on both configurations in 17.6 minutes and 113.0 CPU-minutes, and a third on 57eece9, where the
+three shared builds take one digest and lock from `suweq/keyed.py`, in 20.4 minutes and 132.0
+CPU-minutes. `signoff/suweq_front.toml` ended
 `SIGNOFF PASS` (DRC 0 errors and an LVS match on both drawn cells, fault `bank_unit` caught).
 `signoff/suweq.toml` ended `SIGNOFF PASS`: all 36 items of its spec check were met, and the faults
 `lms_sign`, `boost_order` and `boost_unit_area` were caught. Every lane found its operating point
