@@ -78,7 +78,8 @@ Pins and supplies
      - 250 µA bias reference into the lane's mirror
    * - ``rst_n``
      - in
-     - asynchronous reset of the logic and the ÷8 divider, active low
+     - asynchronous reset of the logic and the ÷8 divider, active low, held after power-up as
+       "Bring-up" gives
    * - ``reg_address``, ``reg_write_data``, ``reg_write``
      - in
      - register writes on a rising ``clk250`` edge (8, 32 and 1 bits)
@@ -109,6 +110,18 @@ serial bit 8m + 8, and ``err1`` the odd half's of bit 8m + 9.
 
 Bring-up
 --------
+
+Hold ``rst_n`` low after power-up until ``vtt`` has settled. ``vtt`` charges the board's coupling
+capacitors, 200 nF in common mode, through the termination replica (1.55 kΩ to ``vcc`` beside
+2.5 kΩ and a diode to ``vss``, about 0.97 kΩ) and the two 50 Ω terminations in parallel. The time
+constant is 0.20 ms with the resistors at their typical value and 0.22 ms at their high corner,
+and ``vtt`` comes within 10 mV of its level about five time constants after the supplies, 1.0 to
+1.15 ms. Hold ``rst_n`` low for at least 1.5 ms after ``vcc`` and ``vdd`` are within their range,
+which also covers coupling capacitors up to 25 % above 100 nF, and scale the time in proportion
+for other values. Until ``vtt`` is up the equaliser's input pair has no headroom and passes
+nothing, so a trim taken earlier runs with the equaliser off and its output at the wrong common
+mode, and must be repeated with a restart. These figures are computed from the replica's
+schematic values; no bench of the project simulates the power-up.
 
 After ``rst_n`` is released the logic asserts ``cal_short``, holds the boost code at 0 and trims
 the six slicers one at a time. The far end must be idle during the trim. When STATUS reads 1

@@ -532,7 +532,7 @@ Energy and link budget
 The findings A4, A5, O1 and O2 of the review of the lane with its logic are taken up here, with
 the CI time that the issue of ratings and offsets left open (T1). None eased a limit, and each is
 covered by the CI run of 483308f on a clean clone, which ended SIGNOFF PASS on both
-configurations.
+configurations. P1 changes the datasheet alone.
 
 .. list-table::
    :header-rows: 1
@@ -600,3 +600,9 @@ configurations.
      - ``make modes`` (runs ``build/modes/{tt,ss,ss_cold,ff}``, ``doc/modes.rst``);
        ``tests/test_modes.py``; ``make lane-duty`` (run ``build/lane_duty``, code 15, before the
        move to code 12); the lanes of CI at code 12.
+   * - P1
+     - ``rst_n`` released with the supplies trims before ``vtt`` has charged the board's 200 nF
+       through about 1 kohm (1.0 to 1.15 ms).
+     - bring-up fault
+     - Datasheet, "Bring-up": hold ``rst_n`` low 1.5 ms.
+     - Computed from the replica's resistors; no bench runs power-up.

@@ -211,8 +211,9 @@ count.
 
 ### Training
 
-After reset the sequencer asserts `cal_short`, holds `boost` at 0 and trims the six slicers one at
-a time. A slicer's trim is the mean of two binary searches, one for the code where the ones density
+Release `rst_n` no earlier than the power-up hold time in the datasheet's section "Bring-up",
+which lets `vtt` charge the board's coupling capacitors. After reset the sequencer asserts
+`cal_short`, holds `boost` at 0 and trims the six slicers one at a time. A slicer's trim is the mean of two binary searches, one for the code where the ones density
 falls through 3/4 and one for 1/4, because the latch's limited sensitivity leaves a flat 50 %
 region. To trim an even data slicer, both odd data slicers are driven to full scale, so the odd
 decisions and the even mux select stay constant; the error slicers are read on `err`. After each
