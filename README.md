@@ -424,7 +424,11 @@ CPU-minutes, within the aim of 30 minutes and 150 CPU-minutes. A second clean-cl
 cfe1ebf, which differs only in documents, a comment and a shared test fixture, ended `SIGNOFF PASS`
 on both configurations in 17.6 minutes and 113.0 CPU-minutes, and a third on 57eece9, where the
 three shared builds take one digest and lock from `suweq/keyed.py`, in 20.4 minutes and 132.0
-CPU-minutes. `signoff/suweq_front.toml` ended
+CPU-minutes. A fourth on e4f6e23, which changes documents alone, ended `SIGNOFF PASS` on both
+configurations with every figure of the tables below unchanged, in 24.8 minutes and 159.2
+CPU-minutes: with no deck, corner or sample added, each bench took 23 to 40 % longer than in the run
+of 483308f, so that run stands above the 150 CPU-minute aim and under 180 CPU-minutes, which keep a
+2-core machine within 120 minutes. `signoff/suweq_front.toml` ended
 `SIGNOFF PASS` (DRC 0 errors and an LVS match on both drawn cells, fault `bank_unit` caught).
 `signoff/suweq.toml` ended `SIGNOFF PASS`: all 36 items of its spec check were met, and the faults
 `lms_sign`, `boost_order` and `boost_unit_area` were caught. Every lane found its operating point
