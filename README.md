@@ -211,21 +211,22 @@ count.
 
 ### Training
 
-Release `rst_n` no earlier than the power-up hold time in the datasheet's section "Bring-up",
-which lets `vtt` charge the board's coupling capacitors. After reset the sequencer asserts
-`cal_short`, holds `boost` at 0 and trims the six slicers one at a time. A slicer's trim is the mean of two binary searches, one for the code where the ones density
-falls through 3/4 and one for 1/4, because the latch's limited sensitivity leaves a flat 50 %
-region. To trim an even data slicer, both odd data slicers are driven to full scale, so the odd
-decisions and the even mux select stay constant; the error slicers are read on `err`. After each
-search the density must be at most 5 % four codes above the trim and at least 95 % four codes
-below, and the mean even and odd trims must agree within the mismatch bound, or trim ends "input
-not quiet". A trim that reaches the end of the DAC range ends "trim at range end". Each window of
-the search begins after the settle count, which must cover the cycles from a new code to the first
-chunk decided with it. These are one for the code register, two from the DAC lines to the branch
-data (as the logic bench models the DAC and the branches), one for the gearbox register, and one
-more because the error signs at positions 8 and 9 arrive a cycle ahead of their data. The least
-settle count is therefore 5, and TRIM_TIMING stores 5 for any smaller value. The far end must be
-idle during the trim, because `cal_short` passes most of a live far end's signal.
+Release `rst_n` no earlier than the power-up hold time in the datasheet's section "Bring-up", which
+lets `vtt` charge the board's coupling capacitors. After reset the sequencer asserts `cal_short`,
+holds `boost` at 0 and trims the six slicers one at a time. A slicer's trim is the mean of two
+binary searches, one for the code where the ones density falls through 3/4 and one for 1/4, because
+the latch's limited sensitivity leaves a flat 50 % region. To trim an even data slicer, both odd
+data slicers are driven to full scale, so the odd decisions and the even mux select stay constant;
+the error slicers are read on `err`. After each search the density must be at most 5 % four codes
+above the trim and at least 95 % four codes below, and the mean even and odd trims must agree within
+the mismatch bound, or trim ends "input not quiet". A trim that reaches the end of the DAC range
+ends "trim at range end". Each window of the search begins after the settle count, which must cover
+the cycles from a new code to the first chunk decided with it. These are one for the code register,
+two from the DAC lines to the branch data (as the logic bench models the DAC and the branches), one
+for the gearbox register, and one more because the error signs at positions 8 and 9 arrive a cycle
+ahead of their data. The least settle count is therefore 5, and TRIM_TIMING stores 5 for any smaller
+value. The far end must be idle during the trim, because `cal_short` passes most of a live far end's
+signal.
 
 The sequencer then waits in "ready for data" until you set the start bit. Only then does it release
 `cal_short` and apply the boost code of the selected mode, so that no far end drives the equaliser
@@ -427,17 +428,16 @@ three shared builds take one digest and lock from `suweq/keyed.py`, in 20.4 minu
 CPU-minutes. A fourth on e4f6e23, which changes documents alone, ended `SIGNOFF PASS` on both
 configurations with every figure of the tables below unchanged, in 24.8 minutes and 159.2
 CPU-minutes: with no deck, corner or sample added, each bench took 23 to 40 % longer than in the run
-of 483308f, so that run stands above the 150 CPU-minute aim and under 180 CPU-minutes, which keep a
-2-core machine within 120 minutes. `signoff/suweq_front.toml` ended
-`SIGNOFF PASS` (DRC 0 errors and an LVS match on both drawn cells, fault `bank_unit` caught).
-`signoff/suweq.toml` ended `SIGNOFF PASS`: all 36 items of its spec check were met, and the faults
-`lms_sign`, `boost_order` and `boost_unit_area` were caught. Every lane found its operating point
-under KLU from its corner's stored start (`benches/lane_start.txt`). The `op` bench found seven of
-its eight operating points at the first try, and ff at 105 °C under Sparse 1.3 after KLU failed
-from the `vtt` nodeset. The `offset` bench completed its ten mismatch samples at each of the four
-corners. Eleven samples (five at ss, four at ss_cold, one each at tt and ff) ran trials whose
-operating point failed as code steps, and eight of them started their code steps once more after a
-segment stopped.
+of 483308f, so the fourth run stands above the 150 CPU-minute aim and under 180 CPU-minutes, which
+keep a 2-core machine within 120 minutes. `signoff/suweq_front.toml` ended `SIGNOFF PASS` (DRC 0
+errors and an LVS match on both drawn cells, fault `bank_unit` caught). `signoff/suweq.toml` ended
+`SIGNOFF PASS`: all 36 items of its spec check were met, and the faults `lms_sign`, `boost_order`
+and `boost_unit_area` were caught. Every lane found its operating point under KLU from its corner's
+stored start (`benches/lane_start.txt`). The `op` bench found seven of its eight operating points at
+the first try, and ff at 105 °C under Sparse 1.3 after KLU failed from the `vtt` nodeset. The
+`offset` bench completed its ten mismatch samples at each of the four corners. Eleven samples (five
+at ss, four at ss_cold, one each at tt and ff) ran trials whose operating point failed as code
+steps, and eight of them started their code steps once more after a segment stopped.
 
 <!-- results: generated by python3 -m suweq.results, do not edit -->
 
